@@ -1,0 +1,1 @@
+"""Analog primitive cells on IHP SG13G2."""
