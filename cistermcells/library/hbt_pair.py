@@ -11,8 +11,8 @@ EMITTER_TOP = 0.77
 DEVICE_BOX = (-3.35, -3.33, 3.35, 3.78)
 
 PITCH = 7.0  # outer Activ 6.3 um wide, spaced well past Act.b
-TRACK = 0.8  # bus pitch
-BUS_WIDTH = 0.4
+TRACK = 1.2  # bus pitch, wide to keep the base buses' coupling off X
+BUS_WIDTH = 0.3
 STRAP = 0.4
 COLLECTOR_X = -0.6
 EMITTER_X = 0.6
@@ -102,12 +102,15 @@ class HbtPair:
         top_ring = ring[3] - 0.25
         bottom_ring = ring[1] + 0.25
 
-        bus_left, bus_right = inner[0] + 0.3, inner[2] - 0.3
+        # each bus spans only the devices of its net
         pins = []
         for net, y in track_y.items():
-            canvas.box(kit.METAL3, bus_left, y - BUS_WIDTH / 2, bus_right, y + BUS_WIDTH / 2)
-            canvas.label("Metal3", net, bus_left + 0.5, y)
-            pins.append((net, "SIGNAL", kit.METAL3, (bus_left, y - BUS_WIDTH / 2, bus_right, y + BUS_WIDTH / 2)))
+            places = [i * PITCH for i, role in enumerate(row) if role == net[1]]
+            left = min(places) + min(COLLECTOR_X, 0) - 0.5
+            right = max(places) + EMITTER_X + 0.5
+            canvas.box(kit.METAL3, left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
+            canvas.label("Metal3", net, left + 0.3, y)
+            pins.append((net, "SIGNAL", kit.METAL3, (left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)))
 
         # devices and straps
         for i, role in enumerate(row):

@@ -1,0 +1,34 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+
+.PHONY: views test check signoff commit-views clean
+
+# set-up
+$(PY): requirements.txt
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $(PY)
+
+# every GDS, SPICE and LEF view from source
+views: $(PY)
+	$(PY) -m cistermcells.build --out build
+
+# unit tests and the layout check of the built cells
+test: views
+	$(PY) -m pytest -q
+	$(PY) -m cistermcells.checks.rings build/gds/*.gds
+
+check: views
+	$(PY) -m cistermcells.checks.rings build/gds/*.gds
+
+signoff: views
+	signoff run signoff/goc_term.toml
+
+# refresh the committed small views after a change to a cell
+commit-views: views
+	cp build/spice/*.spice views/spice/
+	cp build/lef/*.lef views/lef/
+
+clean:
+	rm -rf build
