@@ -1,0 +1,245 @@
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from cistermcells import kit
+from cistermcells.build import INPUT_ARRAY, LOAD_STRING
+from cistermcells.checks import rings
+from cistermcells.library import HbtPair, ResistorString
+from cistermcells.library.geometry import PSD_OVER_ACTIV, RING_WIDTH
+from cistermcells.library.resistor_string import PAD
+from cistermcells.library.views import write_views
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "ring_check")
+KINDS = ["hbt", "resistor"]
+PRIMITIVES = {"hbt": INPUT_ARRAY, "resistor": LOAD_STRING}
+DEVICE_MARGIN = 0.8  # um around TRANS, enough to take the npn13G2's own ring
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("views")
+    paths = {}
+    for kind, primitive in PRIMITIVES.items():
+        paths[kind] = str(write_views(primitive, out / "gds", out / "spice", out / "lef")["gds"])
+    return paths
+
+
+def _check(path):
+    passed, lines = rings.check_file(str(path))
+    return passed, "\n".join(lines)
+
+
+def _edited_copy(source, target, edit):
+    layout = db.Layout()
+    layout.read(source)
+    edit(layout, layout.top_cell())
+    layout.write(str(target))
+    return target
+
+
+def _row(layout, cell):
+    """Device areas left to right: TRANS, or the rppd body with its contact heads."""
+    hbt = cell.name.startswith("hbt_pair_")
+    bodies = db.Region(cell.shapes(layout.layer(*(kit.TRANS if hbt else kit.POLYRES))))
+    heads = 0 if hbt else round(PAD[1] / layout.dbu)
+    return sorted((body.bbox().enlarged(0, heads) for body in bodies.each()), key=lambda box: box.center().x)
+
+
+def _lowest_terminal(layout, cell, device):
+    metal1 = db.Region(cell.shapes(layout.layer(*kit.METAL1))) & db.Region(device)
+    return min((piece.bbox() for piece in metal1.each()), key=lambda box: box.bottom)
+
+
+def _inside(layout, cell, area):
+    """(shapes, shape) for every shape whose box lies inside the area."""
+    for index in layout.layer_indexes():
+        shapes = cell.shapes(index)
+        for shape in [s for s in shapes.each_overlapping(area) if s.bbox().inside(area)]:
+            yield shapes, shape
+
+
+def _cut(layout, cell, specs, slab):
+    for spec in specs:
+        shapes = cell.shapes(layout.layer(*spec))
+        kept = db.Region(shapes) - slab
+        shapes.clear()
+        shapes.insert(kept)
+
+
+# CLEAN CELLS
+@pytest.mark.parametrize("kind", KINDS)
+def test_clean_cell_passes(built, kind):
+    passed, text = _check(built[kind])
+    assert passed, text
+    assert text.startswith("PASS ") and "dummies 1 left and 1 right" in text
+
+
+def _drawn_in_parent(primitive, path):
+    """The primitive as drawn, kit PCells unflattened, placed in another cell."""
+    layout = kit.new_layout()
+    cell, _ = primitive.draw(layout)
+    parent = layout.create_cell("chip_top")
+    parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(100.0, 50.0)))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_cell_is_checked_through_its_hierarchy(kind, tmp_path):
+    passed, text = _check(_drawn_in_parent(PRIMITIVES[kind], tmp_path / "hierarchy.gds"))
+    assert passed, text
+    assert len(text.splitlines()) == 1 and PRIMITIVES[kind].name in text
+
+
+@pytest.mark.parametrize("primitive", [HbtPair(units=2, replica=0, dummies=2),
+                                       ResistorString(segments=3, w=1.0, l=5.0, dummies=2)])
+def test_two_dummies_at_each_end_pass(primitive, tmp_path):
+    passed, text = _check(_drawn_in_parent(primitive, tmp_path / "two.gds"))
+    assert passed, text
+    assert "dummies 2 left and 2 right" in text
+
+
+def test_command_line(built, tmp_path):
+    command = [sys.executable, "-m", "cistermcells.checks.rings"]
+    result = subprocess.run(command + list(built.values()), cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert len(result.stdout.splitlines()) == 2
+
+    missing = str(tmp_path / "absent.gds")
+    result = subprocess.run(command + [built["hbt"], missing], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout.splitlines()[0].startswith("PASS ")
+    assert result.stdout.splitlines()[1] == f"FAIL {missing}: no such file"
+
+
+# RING
+def _cut_left_side(layout, cell):
+    box = cell.dbbox()
+    middle = box.center().y
+    slab = db.DBox(box.left - 0.1, middle - 1.0, box.left + RING_WIDTH + 2 * PSD_OVER_ACTIV + 0.05, middle + 1.0)
+    _cut(layout, cell, (kit.ACTIV, kit.PSD, kit.METAL1, kit.CONT), db.Region(slab.to_itype(layout.dbu)))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_open_ring_fails(built, kind, tmp_path):
+    passed, text = _check(_edited_copy(built[kind], tmp_path / "open.gds", _cut_left_side))
+    assert not passed
+    assert "no tap ring" in text
+
+
+def _copy_device_outside(layout, cell):
+    area = _row(layout, cell)[-1].enlarged(round(DEVICE_MARGIN / layout.dbu))
+    shift = db.Trans(cell.bbox().width() + round(2.0 / layout.dbu), 0)
+    for shapes, shape in list(_inside(layout, cell, area)):
+        shapes.insert(shape, shift)
+
+
+@pytest.mark.parametrize("kind, devices", [("hbt", "9 npn13G2"), ("resistor", "15 rppd")])
+def test_device_outside_ring_fails(built, kind, devices, tmp_path):
+    passed, text = _check(_edited_copy(built[kind], tmp_path / "outside.gds", _copy_device_outside))
+    assert not passed
+    assert f"no tap ring (Activ and pSD with Cont) is closed around the {devices} devices" in text
+
+
+# DUMMIES
+def _remove_end_device(end):
+    def edit(layout, cell):
+        row = _row(layout, cell)
+        area = (row[0] if end == "left" else row[-1]).enlarged(round(DEVICE_MARGIN / layout.dbu))
+        for shapes, shape in list(_inside(layout, cell, area)):
+            shapes.erase(shape)
+    return edit
+
+
+def _cut_left_dummy_below(layout, cell):
+    device = _row(layout, cell)[0]
+    slab = db.Region(db.Box(device.left, round(0.7 / layout.dbu), device.right,
+                            _lowest_terminal(layout, cell, device).bottom - round(0.1 / layout.dbu)))
+    _cut(layout, cell, (kit.METAL1, kit.METAL2), slab)
+
+
+def _short_second_device_to_ring(layout, cell):
+    terminal = _lowest_terminal(layout, cell, _row(layout, cell)[1])
+    x, step = terminal.center().x, round(0.1 / layout.dbu)
+    cell.shapes(layout.layer(*kit.METAL1)).insert(db.Box(x - step, step, x + step, terminal.bottom + step))
+
+
+@pytest.mark.parametrize("end, other", [("left", "right"), ("right", "left")])
+@pytest.mark.parametrize("kind", KINDS)
+def test_missing_dummy_fails(built, kind, end, other, tmp_path):
+    copy = _edited_copy(built[kind], tmp_path / f"no_{end}_dummy.gds", _remove_end_device(end))
+    counts = []
+    for path in (built[kind], copy):
+        layout = db.Layout()
+        layout.read(str(path))
+        counts.append(len(_row(layout, layout.top_cell())))
+    assert counts[0] - counts[1] == 1
+
+    passed, text = _check(copy)
+    assert not passed
+    assert f"{end} end device" in text and "is not a dummy" in text
+    assert f"{other} end device" not in text
+    assert "no tap ring" not in text
+
+
+@pytest.mark.parametrize("kind, tied", [("hbt", "2 of 3"), ("resistor", "1 of 2")])
+def test_partly_tied_dummy_fails(built, kind, tied, tmp_path):
+    passed, text = _check(_edited_copy(built[kind], tmp_path / "loose.gds", _cut_left_dummy_below))
+    assert not passed
+    assert "left end device at x = " in text and f"is not a dummy ({tied} terminals on the ring net)" in text
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_active_device_on_ring_fails(built, kind, tmp_path):
+    passed, text = _check(_edited_copy(built[kind], tmp_path / "short.gds", _short_second_device_to_ring))
+    assert not passed
+    assert "active device at x = " in text and "has a terminal on the ring net" in text
+    assert "end device" not in text
+
+
+# CHECKS THAT CANNOT RUN
+def test_missing_file_fails(tmp_path):
+    passed, text = _check(tmp_path / "absent.gds")
+    assert not passed
+    assert text == f"FAIL {tmp_path / 'absent.gds'}: no such file"
+
+
+def _truncated(source, target):
+    data = open(source, "rb").read()
+    target.write_bytes(data[: len(data) // 2])
+    return target
+
+
+@pytest.mark.parametrize("case", ["text", "truncated"])
+def test_garbled_file_fails(built, case, tmp_path):
+    path = os.path.join(CASES, "garbled.gds") if case == "text" else _truncated(built["hbt"], tmp_path / "cut.gds")
+    passed, text = _check(path)
+    assert not passed
+    assert text.startswith(f"FAIL {path}: cannot read")
+
+
+def test_no_library_cell_fails(tmp_path):
+    layout = db.Layout()
+    cell = layout.create_cell("bandgap_core")
+    cell.shapes(layout.layer(*kit.METAL1)).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "other.gds"
+    layout.write(str(path))
+    passed, text = _check(path)
+    assert not passed
+    assert "no cell whose name starts with hbt_pair_ or resistor_string_" in text
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_cell_without_devices_fails(built, kind, tmp_path):
+    def strip(layout, cell):
+        for spec in (kit.TRANS, kit.POLYRES):
+            cell.shapes(layout.layer(*spec)).clear()
+
+    passed, text = _check(_edited_copy(built[kind], tmp_path / "empty.gds", strip))
+    assert not passed
+    assert "device found" in text
