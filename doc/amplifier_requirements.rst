@@ -1,0 +1,171 @@
+Requirements on pg_amp, goc_term and their benches
+==================================================
+
+These rules apply to the precise-gain amplifier pg_amp, to the termination cell goc_term and
+to the benches that sign them off. They come from cases S1 to S3 of the design review
+(``doc/design_review.rst``), and each of them closes a gap that the plan left open. None of
+these parts is built yet, so every rule waits on a pending row. The figures quoted come from
+runs S1 and S2, whose decks and commands are listed at the end.
+
+Base-current cancellation in pg_amp
+-----------------------------------
+
+The replica npn13G2 runs at the collector current of one side of the pair, and a PMOS mirror
+copies its base current into X and into vamp. The replica's base must sit at vcmi like the
+bases of the pair, so that its emitter and its tail see the same headroom.
+
+- The mirror's input device is never diode-connected onto the replica's base. A loop drives
+  the mirror gates and holds the replica's base at vcmi. A diode-connected sg13_lv_pmos at
+  60 nA needs 374 to 538 mV of Vsg at ss_cold over the sizes tried, while only 149 mV is left
+  above the replica (run S1).
+- Both mirror devices work at the same Vsd, vdd - vcmi (0.09 to 0.14 V at ss_cold). With the
+  copy at 0.14 V and the input at its own Vsg, the copy came out 3 to 38 % low at ss_cold
+  (run S1), which alone can exceed the 5 % cancellation budget.
+- The loop is stable at tt, ss_cold and ff_hot, with the loads it sees in the cell.
+- The mirror output device's capacitance at X is counted in the 20 fF budget of X. One device
+  of the sizes in run S1 adds 0.19 to 11.8 fF.
+
+The headroom table of the amplifier gains these rows at ss_cold (1.14 V, -40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Node
+     - Level
+     - Note
+   * - replica base
+     - vcmi, 1.0 to 1.05 V
+     - held by the loop
+   * - replica emitter
+     - vcmi - VBE, at least 0.15 V
+     - VBE is 840.9 mV at 42.5 uA per instance with hbt wcs (run S1), so the emitter sits
+       at 0.159 V with vcmi = 1.0 V and the tail has 9 mV to spare
+   * - mirror input device
+     - Vsd = vdd - vcmi, 0.09 to 0.14 V
+     - equal to the copy at X
+   * - mirror gates (loop output)
+     - vdd - Vsg, about 0.6 to 0.77 V
+     - Vsg of the sizes in run S1 at ss_cold
+
+An amplifier bench measures the net DC current into X with X and vamp held at vcmi by
+sources and out held at vcmo. The net current (the base current of the device at X less the
+mirror's copy) must stay within 5 % of that base current at tt, ss_cold, ff_hot and at the
+crossing of ff transistors with hbt wcs at 125 C. amp_gain cannot show this, because its
+servo holds X whatever the residual is.
+
+Signal ranges of goc_term
+-------------------------
+
+The dc gain of the cell is C1/C3 = 2 from vin and Cq/C3 = 1 from voq, and the response is
+largest at dc. The output also passes an output-domain switch (C3 to out in phase 2), so out
+must stay within the switch range as well as the amplifier's. The ranges below hold the output
+inside both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Signal
+     - Range
+     - Reason
+   * - out
+     - 0.4 to 0.8 V (vcmo +- 0.2 V)
+     - switch range 0.4 to 0.8 V, amplifier range 0.35 to 0.85 V
+   * - vin and voq together
+     - -0.2 V <= 2 (vin - vcmo) + (voq - vcmo) <= 0.2 V
+     - keeps the dc output within vcmo +- 0.2 V
+   * - vin alone, voq at vcmo
+     - 0.5 to 0.7 V (vcmo +- 0.1 V)
+     - follows from the joint range
+   * - vin and voq moving independently
+     - vin within vcmo +- 0.05 V, voq within vcmo +- 0.1 V
+     - follows from the joint range
+
+Within these ranges the output changes by at most (C3 x 0.2 V + C3 x 0.2 V)/(C2 + C3) from one
+phase 2 to the next, which is 6.4/65 = 98 mV at 16 and 49 units. This is the largest output
+step that amp_settle must apply.
+
+Bench rules
+-----------
+
+amp_settle
+~~~~~~~~~~
+
+- Applies output steps of 0.1 V in the cell's phase-2 network with X floating on Ch, rising
+  from 0.4 V and falling from 0.8 V.
+- During the falling step no fold node may fall below its HBT's base.
+
+term_response
+~~~~~~~~~~~~~
+
+- Drives vin with held tones. The input changes only in phase 1 and stays constant from
+  before phase 2 begins until after the phase-2 switches have opened. voq stays at vcmo.
+- Computes H from the held input values and the output, both sampled at the end of phase 2
+  just before the switches open.
+- Runs at full amplitude. The tone amplitudes sum to 0.1 V, and the dc point uses +-0.1 V.
+- Does not use a continuous tone for magnitude_error or phase_error_fp. In run S2 a
+  continuous tone added +1.71 % at f_g and -0.74 degrees at f_p through the amplifier's lag,
+  and made a cell with C2 one unit long read +0.22 %. The held tone read -1.46 % for that
+  cell and +0.03 % for the correct one.
+
+Behavioural bench
+~~~~~~~~~~~~~~~~~
+
+- Uses the same held source and sample instants as term_response, so the two results stay
+  comparable. Its ideal amplifier has no lag, so agreement there says nothing about the
+  choice of source.
+
+Where the rules are held
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Rule
+     - Part
+     - Pending row
+   * - Replica base held at vcmi, matched mirror Vsd, loop stability, headroom rows
+     - pg_amp
+     - brief:cell:pg_amp
+   * - Net current at X within 5 % at the corners and the crossing
+     - pg_amp bench
+     - brief:cell:pg_amp, brief:crossings:corner_crossings
+   * - Mirror capacitance inside the X budget
+     - goc_term
+     - brief:design:pog_sizing, goc_term:pex:goc_term
+   * - Signal ranges of vin, voq and out
+     - goc_term
+     - brief:cell:goc_term
+   * - amp_settle steps of 0.1 V from each end of the range
+     - amp_settle bench
+     - goc_term:spec:amp_settling
+   * - Held tones at full amplitude, H from held values
+     - term_response bench
+     - goc_term:spec:magnitude_error
+
+Runs
+----
+
+Both commands start in the repository root.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Deck and command
+   * - S1
+     - ``base_mirror_headroom.cir`` with ``base_mirror_headroom_ss_cold.inc`` or ``base_mirror_headroom_tt.inc``.
+       ``mkdir -p /tmp/checks && cp benches/checks/base_mirror_headroom*
+       $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit /tmp/checks/ && cd /tmp/checks &&
+       for corner in ss_cold tt; do cp base_mirror_headroom_$corner.inc corner.inc &&
+       PDK=ihp-sg13g2 ngspice -b base_mirror_headroom.cir; done``
+   * - S2
+     - ``goc_input_lag.cir`` with ``goc_input_lag_fit.py``.
+       ``mkdir -p /tmp/checks/lag && cp benches/checks/goc_input_lag.cir
+       benches/checks/goc_input_lag_fit.py /tmp/checks/lag/ && cd /tmp/checks/lag &&
+       ngspice -b goc_input_lag.cir && python3 goc_input_lag_fit.py lag_fg_gm1m6.txt 6.105e6
+       lag_fg_gm160m.txt 6.105e6 lag_fp_gm1m6.txt 2.35e6 lag_fg_gm1m6_c2short.txt 6.105e6
+       lag_fg_gm1m6_c2long.txt 6.105e6``

@@ -1,0 +1,404 @@
+Design review
+=============
+
+The plan for goc_term and its precise-gain amplifier pg_amp was checked for faults
+before any block was designed. Three reviews of the first plan, each looking for one kind of
+failure, found ten faults (R1 to R10). The plan was corrected for each of them and no limit
+was eased. One binding row was added to the specification (amp_dc_gain_mc). A second reading
+of the corrected plan raised three more cases (S1 to S3). We ran each of them as a short
+single-block simulation or worked it by calculation, and all three hold.
+
+This page keeps, for every case, the failing case, its severity, the fix or the reason for
+none, and the test or run in this repository that covers it. Where that test does not exist
+yet, the entry says so and names the row of ``signoff/pending`` that holds it.
+
+State of the repository
+-----------------------
+
+Two library cells exist, beside the layout check of their rings and dummies and the CI script.
+There is no amplifier, termination cell, sizing model, z-domain model, signoff bench or planted
+fault yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - ``hbt_pair_u2_r2_d1``
+     - npn13G2 input array of pg_amp. Two Nx = 1 instances on each side of the pair (42.5 uA
+       each at the planned 85 uA tail), a replica of two instances, one dummy at each end and
+       a ptap ring.
+   * - ``resistor_string_series12_w1_l19_d1``
+     - Load string of pg_amp. Twelve rppd segments (w = 1 um, l = 19 um) in series.
+   * - ``cistermcells/checks/rings.py``
+     - Guard-ring and dummy layout check of pairs and strings, with its failing cases in
+       ``tests/test_ring_check.py``. Mirrors and capacitor arrays are not built, so the row
+       brief:check:guard_ring_dummies is still pending.
+   * - ``.ci/run``
+     - Prints the elapsed seconds of each step (install, build, tests, signoff) and the total.
+   * - ``benches/checks/``
+     - The decks of cases S1 and S2 below.
+
+Findings of the first review
+----------------------------
+
+Severity follows the review's own scale (blocks the design, costs a specification row, costs
+margin, minor).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 20 8 22 30
+
+   * - No.
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run in this repository
+   * - R1
+     - The npn13G2 base current drains X, and X has no DC path.
+     - At tt, 100 uA and beta 800 the base current of 125 nA puts about 62 mV on the output
+       with 5 fF units (limit 5 mV). The output ramps during phase 2, so amp_settle would
+       read the end of its window and the offset ratio would read about 1.1.
+     - Blocks the design
+     - A replica npn13G2 at the pair's current, whose base current a PMOS mirror returns to X
+       within 5 %. Units of 20 fF. A charge budget for X and N. amp_settle keeps X floating on
+       Ch, and the ratio bench subtracts two runs.
+     - Partly built. ``hbt_pair_u2_r2_d1`` contains the replica beside the pair. The
+       cancellation, the offset rows, the residual bench and the corner crossings are not
+       built yet. They are held on the pending list as brief:cell:pg_amp,
+       goc_term:spec:output_offset_corners, goc_term:spec:output_offset_mc and
+       brief:crossings:corner_crossings. Case S1 shows that the planned mirror cannot work as
+       drawn at ss_cold.
+   * - R2
+     - The CI time for benches does not close.
+     - 55 bench runs of 60 to 73 s each make 33 minutes of benches and about 68 minutes of CI
+       against the 60-minute budget.
+     - Blocks the design
+     - A short offset bench, bench lengths set from timed runs on the first extracted
+       netlist, 10 minutes of slack.
+     - In part. ``.ci/run`` prints the time of each step. The signoff benches run inside one
+       step, so no single bench is timed yet. No extracted pg_amp or goc_term exists to time
+       (goc_term:pex:pg_amp, goc_term:pex:goc_term).
+   * - R3
+     - Forty periods cannot measure the magnitude error.
+     - The cell's pole is 0.758 per period. A fit over periods 20 to 40 reads 1.01 % on a cell
+       whose true error is 0.04 %.
+     - Costs a row (magnitude_error and the C2 fault)
+     - About 100 periods, the first 36 discarded and 64 samples fitted.
+     - Not built yet. The response measurement and the z-domain model it is compared with are
+       held as goc_term:spec:magnitude_error and brief:design:zmodel_agreement.
+   * - R4
+     - The dc point of term_response reads the output offset.
+     - A 30 mV dc input with 5 mV of output offset gives 8.3 % error at dc on a good cell.
+     - Costs a row
+     - The dc gain is taken from two settled runs at +Vdc and -Vdc.
+     - Not built yet. The behavioural run with vamp moved by 10 mV needs the behavioural bench
+       (brief:design:zmodel_agreement), and the row itself is goc_term:spec:magnitude_error.
+   * - R5
+     - The capacitance at X is left out of the POG sizing.
+     - With 5 fF units, 80 fF at X costs 0.98 % on a clean cell and hides the C2 fault
+       (0.53 %).
+     - Costs margin, and beyond 75 fF a row and a fault
+     - C_X kept under 20 fF by layout, 20 fF units, and a sizing model that takes the
+       extracted C_X and C_N.
+     - Not built yet. The sizing model is held as brief:design:pog_sizing, the extraction as
+       goc_term:pex:goc_term and the fault as brief:fault:integrating_cap_short. Run S1 gives
+       the share of one mirror output device (0.19 to 11.8 fF).
+   * - R6
+     - The fold current is below the largest collector current.
+     - Fold 150 uA against a fully steered collector at 200 uA. Falling steps above 126 mV
+       starve the fold, the HBT saturates and draws about 10 fC from X (about 0.1 V of error).
+     - Costs margin
+     - Each fold source carries at least twice the tail current.
+     - Not built yet (brief:cell:pg_amp, goc_term:spec:amp_settling). Case S3 sets the
+       largest step that amp_settle must apply.
+   * - R7
+     - The gain budget does not close over corners and mismatch.
+     - At ss_cold the tail mirror at 0.928 of its tt current and r_e = 40 ohm give 0.954 of
+       the tt gain. A 1:8 PTAT core with the kit's 10 % area sigma per npn13G2 gives 2 % gain
+       sigma (6 % at 3 sigma).
+     - Costs margin
+     - Tail mirror cascoded or referenced at the emitter voltage, r_e counted in the gain,
+       PTAT ratio of 24 or more, and the binding row amp_dc_gain_mc.
+     - Not built yet. The rows are goc_term:spec:amp_dc_gain and
+       goc_term:spec:amp_dc_gain_mc, the core and mirrors are part of brief:cell:pg_amp and
+       brief:library:mos_mirror. Only the rppd load string exists.
+   * - R8
+     - The planted load fault may not leave the gain window.
+     - A design at A = 98 with R_L 10 % long and R_o = 20 R_L reads 107.3, inside the
+       108 limit, so the fault passes.
+     - Costs margin (fault coverage)
+     - Typical gain centred at 100 and R_L planted 25 % long, which moves A by a factor of at
+       least 1.2 (above 108/92 = 1.174).
+     - Not built yet. Held as brief:fault:amp_load_missized.
+   * - R9
+     - The phase-2 feedback factor and load were misstated.
+     - The feedback factor is 0.52 to 0.58, not 0.37. With poles at 3 x 370 MHz the phase
+       margin is 48 degrees.
+     - Costs margin
+     - Feedback factor 0.55 and 0.7 pF of load at 20 fF units, at least 60 degrees of phase
+       margin in the cell's own phase-2 network.
+     - Not built yet. amp_settle is held as goc_term:spec:amp_settling. The loop-gain bench is
+       part of brief:cell:pg_amp and has no pending row of its own.
+   * - R10
+     - A 1 % test of equation (13) has no slack.
+     - The first-order form gives 0.0405 % and 0.0475 % against the printed 0.0401 % and
+       0.0471 % (Radev and Ivanov, section 2, equation (13)).
+     - Minor
+     - The test compares within 2 %.
+     - Not built yet. The model's tests against the paper are held as
+       brief:design:pog_sizing.
+
+Cases of the second reading
+---------------------------
+
+The three cases were raised by reading the corrected plan and the specification. Each
+concerns a part that is not built yet, so each was checked on the smallest piece that shows
+it. The rules that follow from them are in ``doc/amplifier_requirements.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 26 30 20
+
+   * - No.
+     - Case
+     - What was run
+     - What it showed
+     - Where it stands
+   * - S1
+     - A diode-connected PMOS on the replica's base leaves the replica's tail without
+       headroom at ss_cold, and the base-current cancellation is lost.
+     - Run S1. One diode-connected sg13_lv_pmos at 60 nA in six sizes, the 1:1 mirror output
+       at X, and the two-instance replica at 85 uA, at ss_cold and at tt.
+     - Holds. Every size needs 374 to 538 mV of Vsg at ss_cold, against 149 mV left above the
+       replica. The mirror output device adds 0.19 to 11.8 fF at X over these sizes.
+     - Not built yet. Rule in the pg_amp section of the requirements. Held under
+       brief:cell:pg_amp.
+   * - S2
+     - A continuous input tone makes the output lag, which adds a magnitude error at f_g that
+       can hide a real miss.
+     - Run S2. Behavioural switch table of the plan with a single-pole 1.6 mS amplifier of
+       gain 100, one cell driven by a continuous tone and one by a tone held through phase 2.
+     - Holds. The continuous tone reads +1.71 % at f_g and -0.74 degrees at f_p, the held
+       tone +0.03 % and +0.02 degrees. A cell that is really -1.46 % reads +0.22 % with the
+       continuous tone.
+     - Not built yet. Rule in the bench section of the requirements. Held under
+       goc_term:spec:magnitude_error.
+   * - S3
+     - No signal range is set, and an input driven over the switch range clips the output.
+     - Calculation only.
+     - Holds. A 0.2 V input excursion asks for 0.2 to 1.0 V at the output against the
+       amplifier's 0.35 to 0.85 V.
+     - Not built yet. Ranges set in the requirements. Held under brief:cell:goc_term and
+       goc_term:spec:amp_settling.
+
+Runs
+~~~~
+
+Every figure of S1 and S2 comes from one of these commands, started in the repository root.
+The kit decks need the kit's ``.spiceinit`` (it loads the PSP model) in the folder they run in.
+The behavioural deck uses no kit model and runs without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Command
+   * - S1
+     - ``mkdir -p /tmp/checks && cp benches/checks/base_mirror_headroom*
+       $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit /tmp/checks/ && cd /tmp/checks &&
+       for corner in ss_cold tt; do cp base_mirror_headroom_$corner.inc corner.inc &&
+       PDK=ihp-sg13g2 ngspice -b base_mirror_headroom.cir; done``
+   * - S2
+     - ``mkdir -p /tmp/checks/lag && cp benches/checks/goc_input_lag.cir
+       benches/checks/goc_input_lag_fit.py /tmp/checks/lag/ && cd /tmp/checks/lag &&
+       ngspice -b goc_input_lag.cir && python3 goc_input_lag_fit.py lag_fg_gm1m6.txt 6.105e6
+       lag_fg_gm160m.txt 6.105e6 lag_fp_gm1m6.txt 2.35e6 lag_fg_gm1m6_c2short.txt 6.105e6
+       lag_fg_gm1m6_c2long.txt 6.105e6``
+
+S1 base-current mirror headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a plain mirror the replica's base sits at vdd - Vsg. Its emitter then sits at
+vdd - Vsg - VBE, and the tail needs 0.15 V there. The replica in run S1 is two Nx = 1
+instances sharing an 85 uA tail with base and collector at vcmi = 1.0 V. Each PMOS is
+diode-connected at 60 nA. Its 1:1 copy has its drain held at vcmi, where its current and its
+capacitance (from a 1 MHz AC run) are read.
+
+.. list-table:: Replica npn13G2 (deck ``base_mirror_headroom.cir``, run S1)
+   :header-rows: 1
+
+   * - Corner
+     - VBE (mV)
+     - Base current of the replica (nA)
+     - Left for Vsg, vdd - 0.15 V - VBE (mV)
+   * - ss_cold (mos_ss, hbt_wcs, 1.14 V, -40 C)
+     - 840.9
+     - 102.1
+     - 149
+   * - tt (mos_tt, hbt_typ, 1.2 V, 27 C)
+     - 765.8
+     - 107.3
+     - 284
+
+.. list-table:: Diode-connected sg13_lv_pmos at 60 nA (run S1)
+   :header-rows: 1
+
+   * - W/L (um)
+     - Vsg at ss_cold (mV)
+     - Vsg at tt (mV)
+     - Capacitance at X, ss_cold (fF)
+     - Copy at X, ss_cold, Vsd 0.14 V (nA)
+     - Copy at X, tt, Vsd 0.2 V (nA)
+   * - 0.15/0.13
+     - 538
+     - 393
+     - 0.19
+     - 36.9
+     - 50.1
+   * - 0.5/0.5
+     - 437
+     - 342
+     - 0.67
+     - 56.2
+     - 58.7
+   * - 1/1
+     - 422
+     - 331
+     - 1.34
+     - 57.5
+     - 59.2
+   * - 2/0.5
+     - 396
+     - 296
+     - 2.65
+     - 57.5
+     - 59.3
+   * - 5/0.5
+     - 374
+     - 267
+     - 6.62
+     - 58.2
+     - 59.6
+   * - 10/0.13
+     - 390
+     - 231
+     - 11.8
+     - 42.5
+     - 58.0
+
+At ss_cold every size needs more than twice the 149 mV that is left, so the case holds with
+margin. The case's own estimate of about 0.3 V is low. Even at tt only the two widest devices
+fit under the 284 mV left. The run also shows a second weakness of the plain mirror. Its copy
+at X runs at a Vsd of 0.14 V against 0.37 to 0.54 V on the diode, and comes out 3 to 38 %
+low at ss_cold. Three of the six sizes miss the 5 % cancellation budget on that alone.
+If the cancellation is lost altogether, the 102 nA of run S1 and the plan's output
+sensitivity of 0.12 mV/nA give about 12 mV of output offset against the 5 mV rows
+(calculation).
+
+S2 input lag
+~~~~~~~~~~~~
+
+Deck ``goc_input_lag.cir`` builds the switch table of the plan with ideal switches (10 ohm
+on), 20 fF units (Cq = C3 = 16, C1 = 32, C2 = Ch = 49), 0.15 pF of other load at out and a
+bench-only transconductor of 1.6 mS with a 62.5 kohm output resistance (gain 100). One copy
+of the cell is driven by a continuous 0.1 V tone. The other is driven by the same tone through
+a track-and-hold that follows it in phase 1 and holds it through phase 2. Each run lasts
+100 clock periods at 400 steps a period. ``goc_input_lag_fit.py`` takes input and output
+samples 0.16 ns before each period ends (the switches open 0.15 ns before), discards the
+first 36 periods, fits 64 samples and compares H with the ideal LDI response of the standard
+capacitor values (Radev and Ivanov, section 2, equation (2), with C2 as the z^-1
+coefficient).
+
+.. list-table:: Error against the ideal response (deck ``goc_input_lag.cir``, run S2)
+   :header-rows: 1
+
+   * - Variant
+     - Tone (MHz)
+     - Continuous, magnitude (%)
+     - Continuous, phase (deg)
+     - Held, magnitude (%)
+     - Held, phase (deg)
+   * - 1.6 mS, C2 = 49 units
+     - 6.105
+     - +1.71
+     - -2.28
+     - +0.03
+     - +0.01
+   * - 160 mS, gain still 100
+     - 6.105
+     - +0.05
+     - -0.02
+     - +0.03
+     - +0.02
+   * - 1.6 mS, C2 = 49 units
+     - 2.35
+     - +0.27
+     - -0.74
+     - +0.00
+     - +0.02
+   * - 1.6 mS, C2 = 48 units
+     - 6.105
+     - +3.24
+     - -1.94
+     - +1.57
+     - +0.35
+   * - 1.6 mS, C2 = 50 units
+     - 6.105
+     - +0.22
+     - -2.60
+     - -1.46
+     - -0.31
+
+The continuous tone adds +1.7 % at f_g and -0.7 degrees at f_p, and the error falls to
+0.05 % when gm is raised a hundredfold at the same gain, so it is the amplifier's lag. With C2
+one unit long the cell's true error is -1.46 %, which fails the 1 % row, yet the continuous
+tone reads +0.22 % and passes. The held tone does not move with gm (+0.03 % at 1.6 mS and at
+160 mS) and reads +1.57 % and -1.46 % with C2 one unit short and one unit long.
+
+The continuous reading also depends on where the samples are taken. With the samples 0.3 ns
+before each period ends (``sed 's/^SAMPLE_BEFORE_PERIOD_END = 0.16e-9/SAMPLE_BEFORE_PERIOD_END
+= 0.3e-9/' goc_input_lag_fit.py > fit_early.py && python3 fit_early.py lag_fg_gm1m6.txt
+6.105e6 lag_fg_gm160m.txt 6.105e6`` in the run S2 folder) it reads +1.97 % at 1.6 mS and
++0.31 % at 160 mS, while the held tone stays at +0.03 %.
+
+The run does not show the lag of the real amplifier. The transconductor is linear with one
+pole and has no slew limit, input capacitance or output range. The run has no C_X, C_N or
+switch charge, and uses one amplitude. The small residual of the held runs is what remains
+with A = 100 and these unit counts. It has not been compared with a z-domain model, which is
+not built yet.
+
+S3 signal range
+~~~~~~~~~~~~~~~
+
+This case is shown by calculation only. The dc gain of the cell from vin is C1/C3 = 32/16 = 2
+and from voq is Cq/C3 = 1. The magnitude of the response is largest at dc, because the
+magnitude of its denominator C2 + C3 - C2 z^-1 is never smaller than C3 on the unit circle. The output-domain switches,
+which also pass vin and voq, are specified for 0.4 to 0.8 V, so a user may read the input
+range as vcmo +- 0.2 V.
+
+.. list-table:: Output at dc against the amplifier's range of 0.35 to 0.85 V (calculation)
+   :header-rows: 1
+
+   * - vin - vcmo
+     - voq - vcmo
+     - out
+     - Within 0.35 to 0.85 V
+   * - +0.2 V
+     - 0
+     - 0.6 - 2 x 0.2 = 0.2 V
+     - No, 0.15 V below
+   * - -0.2 V
+     - 0
+     - 0.6 + 2 x 0.2 = 1.0 V
+     - No, 0.15 V above
+   * - +-0.1 V
+     - 0
+     - 0.4 to 0.8 V
+     - Yes
+
+The case holds. The output also feeds an output-domain switch (C3 to out in phase 2), so the
+output itself must stay within 0.4 to 0.8 V. The joint ranges are set in the requirements.

@@ -6,7 +6,9 @@ offset-compensated first-order switched-capacitor termination at 54 MHz with a p
 
 The cells built so far are the amplifier's npn13G2 input array and its rppd load string
 (see `doc/library.rst`). The design review's findings and what covers each are in
-`doc/design_review.rst`; what is not met yet is listed in `signoff/pending`.
+`doc/design_review.rst`, and the rules that the amplifier, the cell and their benches must meet
+beyond the plan are in `doc/amplifier_requirements.rst`. What is not met yet is listed in
+`signoff/pending`.
 
 ## Set-up
 
