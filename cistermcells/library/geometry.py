@@ -1,7 +1,6 @@
 from .. import kit
 
 VIA_SIZE = 0.19
-VIA_SPACE = 0.22
 CONT_SIZE = 0.16
 CONT_SPACE = 0.18
 RING_WIDTH = 0.5
@@ -27,10 +26,6 @@ class Canvas:
         x1, x2 = sorted((snap(x1), snap(x2)))
         y1, y2 = sorted((snap(y1), snap(y2)))
         self.cell.shapes(self.layer(spec)).insert(self.db.DBox(x1, y1, x2, y2))
-
-    def polygon(self, spec, points):
-        pts = [self.db.DPoint(snap(x), snap(y)) for x, y in points]
-        self.cell.shapes(self.layer(spec)).insert(self.db.DPolygon(pts))
 
     def label(self, metal, text, x, y):
         trans = self.db.DTrans(snap(x), snap(y))
