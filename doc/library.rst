@@ -25,14 +25,14 @@ Metal3 buses below it. Each bus spans only the devices of its net, and the buses
 because the base bus of side ``a`` is the amplifier's input X and its capacitance costs gain
 accuracy. The straps of the dummies run on to the ring instead.
 
-=========  ==========================================  ==============================
-parameter  meaning                                     allowed
-=========  ==========================================  ==============================
-units      instances on each side of the pair          even, at least 2
-replica    instances of the replica                    0 or even
-dummies    instances at each end of the row            at least 1
-nx, le, we npn13G2 size                                1, 0.9 um, 0.07 um only
-=========  ==========================================  ==============================
+==========  ==========================================  ==============================
+parameter   meaning                                     allowed
+==========  ==========================================  ==============================
+units       instances on each side of the pair          even, at least 2
+replica     instances of the replica                    0 or even
+dummies     instances at each end of the row            at least 1
+nx, le, we  npn13G2 size                                1, 0.9 um, 0.07 um only
+==========  ==========================================  ==============================
 
 =====================  ============================================
 port                   net
@@ -86,4 +86,8 @@ The load string is about 60 kohm for a first amplifier; it will be retuned with 
 2 %).
 
 Both cells are clean in signoff's drc, lvs, pex, lef and rebuilt checks, and pass the guard-ring
-and dummy check (``python3 -m cistermcells.checks.rings``).
+and dummy check (``python3 -m cistermcells.checks.rings``), in ``.ci/run`` on a fresh clone.
+The same signoff run extracts 27.0 fF of wiring capacitance in the input array and 49.2 fF in the
+load string (figure ``wiring_fF``). Of the input array's share, about 4.2 fF lies on ``ba``, the
+net that becomes X, with 1.2 fF of it to ``bb`` and 2.4 fF to ``sub``
+(``build/signoff/goc_term/netlists/hbt_pair_u2_r2_d1.spice``).
