@@ -2,6 +2,8 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 
+SOURCES := $(shell find cistermcells -name '*.py')
+
 .PHONY: views test check signoff commit-views clean
 
 # set-up
@@ -11,13 +13,15 @@ $(PY): requirements.txt
 	touch $(PY)
 
 # every GDS, SPICE and LEF view from source
-views: $(PY)
+views: build/views.stamp
+
+build/views.stamp: $(PY) $(SOURCES)
 	$(PY) -m cistermcells.build --out build
+	touch $@
 
 # unit tests and the layout check of the built cells
-test: views
+test: check
 	$(PY) -m pytest -q
-	$(PY) -m cistermcells.checks.rings build/gds/*.gds
 
 check: views
 	$(PY) -m cistermcells.checks.rings build/gds/*.gds

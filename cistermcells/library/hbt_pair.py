@@ -106,7 +106,7 @@ class HbtPair:
         pins = []
         for net, y in track_y.items():
             places = [i * PITCH for i, role in enumerate(row) if role == net[1]]
-            left = min(places) + min(COLLECTOR_X, 0) - 0.5
+            left = min(places) + COLLECTOR_X - 0.5
             right = max(places) + EMITTER_X + 0.5
             canvas.box(kit.METAL3, left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
             canvas.label("Metal3", net, left + 0.3, y)

@@ -99,15 +99,14 @@ class ResistorString:
         first = self.dummies * pitch
         last = (self.dummies + self.segments - 1) * pitch
         nets = self.nodes()
-        for i in range(self.segments - 1):
-            x = first + i * pitch
-            if self.connection == "parallel":
-                continue
-            span = top_pad if nets[i][0] == nets[i + 1][0] else bottom_pad
-            canvas.box(kit.METAL1, x + 0.02, span[0], x + pitch + self.w - 0.02, span[1])
         if self.connection == "parallel":
             canvas.box(kit.METAL1, first + 0.02, top_pad[0], last + self.w - 0.02, top_pad[1])
             canvas.box(kit.METAL1, first + 0.02, bottom_pad[0], last + self.w - 0.02, bottom_pad[1])
+        else:
+            for i in range(self.segments - 1):
+                x = first + i * pitch
+                span = top_pad if nets[i][0] == nets[i + 1][0] else bottom_pad
+                canvas.box(kit.METAL1, x + 0.02, span[0], x + pitch + self.w - 0.02, span[1])
 
         # ports on the free pads
         pins = []
