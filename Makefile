@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 
 SOURCES := $(shell find cistermcells -name '*.py')
 
-.PHONY: views test check signoff commit-views clean
+.PHONY: views test check signoff commit-views doc clean
 
 # set-up
 $(PY): requirements.txt
@@ -33,6 +33,11 @@ signoff: views
 commit-views: views
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
+
+# generated tables of the termination's design note
+doc: $(PY)
+	$(PY) -m cistermcells.design.report --out doc/generated/termination_model.rst
+	$(PY) -m cistermcells.design.behavioural build/behavioural --out doc/generated/behavioural.rst
 
 clean:
 	rm -rf build

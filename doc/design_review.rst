@@ -16,8 +16,9 @@ State of the repository
 -----------------------
 
 Two library cells exist, beside the layout check of their rings and dummies and the CI script.
-There is no amplifier, termination cell, sizing model, z-domain model, signoff bench or planted
-fault yet.
+The capacitor sizing, the z-domain model, the behavioural bench of both cells and the
+measurement code of the signoff benches exist (``doc/termination_design.rst``). There is no
+amplifier, termination cell, signoff bench or planted fault yet.
 
 .. list-table::
    :header-rows: 1
@@ -39,6 +40,12 @@ fault yet.
      - Prints the elapsed seconds of each step (install, build, tests, signoff) and the total.
    * - ``benches/checks/``
      - The decks of cases S1 and S2 below.
+   * - ``cistermcells/design``, ``cistermcells/measure``
+     - POG sizing, closed forms of the reference paper, the z-domain model and its reports, and
+       the measurement code of the termination's benches, with ``tests/test_design.py``,
+       ``tests/test_behavioural.py`` and ``tests/test_measure.py``.
+   * - ``benches/behavioural/term_cells.cir``
+     - Behavioural GOC and conventional cells (ideal switches, ideal gain-A amplifier).
 
 Findings of the first review
 ----------------------------
@@ -87,15 +94,20 @@ margin, minor).
        whose true error is 0.04 %.
      - Costs a row (magnitude_error and the C2 fault)
      - About 100 periods, the first 36 discarded and 64 samples fitted.
-     - Not built yet. The response measurement and the z-domain model it is compared with are
-       held as goc_term:spec:magnitude_error and brief:design:zmodel_agreement.
+     - Measurement built and checked on the behavioural bench. ``cistermcells.measure.response``
+       fits 64 end-of-phase-2 samples after 36 discarded periods, and on
+       ``benches/behavioural/term_cells.cir`` it agrees with the z-domain model within 0.001 %
+       (``tests/test_behavioural.py``, limit 0.02 %). The row itself waits for goc_term
+       (goc_term:spec:magnitude_error).
    * - R4
      - The dc point of term_response reads the output offset.
      - A 30 mV dc input with 5 mV of output offset gives 8.3 % error at dc on a good cell.
      - Costs a row
      - The dc gain is taken from two settled runs at +Vdc and -Vdc.
-     - Not built yet. The behavioural run with vamp moved by 10 mV needs the behavioural bench
-       (brief:design:zmodel_agreement), and the row itself is goc_term:spec:magnitude_error.
+     - Measurement built. In the behavioural runs with vamp at vcmi and 10 mV above, the dc
+       gain from the +50 mV and -50 mV runs is the same to 1e-6 in both cells
+       (``test_dc_gain_ignores_the_amplifier_offset``). The row itself waits for goc_term
+       (goc_term:spec:magnitude_error).
    * - R5
      - The capacitance at X is left out of the POG sizing.
      - With 5 fF units, 80 fF at X costs 0.98 % on a clean cell and hides the C2 fault
@@ -103,9 +115,13 @@ margin, minor).
      - Costs margin, and beyond 75 fF a row and a fault
      - C_X kept under 20 fF by layout, 20 fF units, and a sizing model that takes the
        extracted C_X and C_N.
-     - Not built yet. The sizing model is held as brief:design:pog_sizing, the extraction as
-       goc_term:pex:goc_term and the fault as brief:fault:integrating_cap_short. Run S1 gives
-       the share of one mirror output device (0.19 to 11.8 fF).
+     - Model built. ``python -m cistermcells.design.report`` takes C_X and C_N and gives the
+       magnitude error over A = 92 to 108 for the nominal sizing and for C2 one unit short
+       (tables in ``doc/termination_design.rst``). It reproduces this failing case (0.975 % and
+       0.530 % at 5 fF units) and gives 0.33 % and 1.19 % at 20 fF units and 80 fF. Reading
+       C_X and C_N from the extraction waits for goc_term:pex:goc_term, and the fault for
+       brief:fault:integrating_cap_short. Run S1 gives the share of one mirror output device
+       (0.19 to 11.8 fF).
    * - R6
      - The fold current is below the largest collector current.
      - Fold 150 uA against a fully steered collector at 200 uA. Falling steps above 126 mV
@@ -148,8 +164,8 @@ margin, minor).
        0.0471 % (Radev and Ivanov, section 2, equation (13)).
      - Minor
      - The test compares within 2 %.
-     - Not built yet. The model's tests against the paper are held as
-       brief:design:pog_sizing.
+     - ``test_equation_13_within_two_percent`` in ``tests/test_design.py`` (1.0 % and 0.9 %
+       off). The exact difference from the z-domain model is 0.0396 % and 0.0464 %.
 
 Cases of the second reading
 ---------------------------
@@ -184,8 +200,10 @@ it. The rules that follow from them are in ``doc/amplifier_requirements.rst``.
      - Holds. The continuous tone reads +1.71 % at f_g and -0.74 degrees at f_p, the held
        tone +0.03 % and +0.02 degrees. A cell that is really -1.46 % reads +0.22 % with the
        continuous tone.
-     - Not built yet. Rule in the bench section of the requirements. Held under
-       goc_term:spec:magnitude_error.
+     - Rule in the bench section of the requirements. The behavioural bench
+       ``benches/behavioural/term_cells.cir`` and the response measurement use held tones, and
+       the held readings of run S2 agree with the z-domain model to their two printed decimals. The row
+       itself waits for goc_term (goc_term:spec:magnitude_error).
    * - S3
      - No signal range is set, and an input driven over the switch range clips the output.
      - Calculation only.
@@ -367,9 +385,11 @@ before each period ends (``sed 's/^SAMPLE_BEFORE_PERIOD_END = 0.16e-9/SAMPLE_BEF
 
 The run does not show the lag of the real amplifier. The transconductor is linear with one
 pole and has no slew limit, input capacitance or output range. The run has no C_X, C_N or
-switch charge, and uses one amplitude. The small residual of the held runs is what remains
-with A = 100 and these unit counts. It has not been compared with a z-domain model, which is
-not built yet.
+switch charge, and uses one amplitude. The residual of the held runs is what remains with
+A = 100 and these unit counts. The z-domain model of ``cistermcells/design/zmodel.py`` gives
++0.033 %, +1.567 % and -1.458 % at f_g for C2 at 49, 48 and 50 units and A = 100
+(``doc/termination_design.rst``), so the amplifier's bandwidth added nothing that the held
+tone can see.
 
 S3 signal range
 ~~~~~~~~~~~~~~~

@@ -5,7 +5,9 @@ offset-compensated first-order switched-capacitor termination at 54 MHz with a p
 (A0 = 100) HBT amplifier. Each primitive is a frozen dataclass that writes its SPICE, GDS and LEF views.
 
 The cells built so far are the amplifier's npn13G2 input array and its rppd load string
-(see `doc/library.rst`). The design review's findings and what covers each are in
+(see `doc/library.rst`). The termination's capacitor sizing, its z-domain model, a behavioural
+ngspice bench of the GOC and conventional cells and the measurement code of the signoff benches
+are described in `doc/termination_design.rst`. The design review's findings and what covers each are in
 `doc/design_review.rst`, and the rules that the amplifier, the cell and their benches must meet
 beyond the plan are in `doc/amplifier_requirements.rst`. What is not met yet is listed in
 `signoff/pending`.
@@ -18,7 +20,10 @@ On a fresh machine, from the repository's root:
     make test     # runs the unit tests and the guard-ring and dummy check of build/gds
 
 `make views` first makes a virtual environment in `build/venv` with the Python packages of
-`requirements.txt` (klayout and pytest, both from PyPI).
+`requirements.txt` (klayout, numpy and pytest, from PyPI). `make test` also runs the
+behavioural deck `benches/behavioural/term_cells.cir` in ngspice (a few seconds).
+
+    make doc      # regenerates the tables in doc/generated from the model and a behavioural run
 
 ## Tools the project needs
 
