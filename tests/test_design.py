@@ -221,6 +221,18 @@ def test_planted_c2_fault_margins():
     assert hidden < 0.01
 
 
+def test_margins_pick_the_same_worst_and_least_in_either_order(monkeypatch):
+    units = report.short_c2(sizing.quantize(GOC))
+    grid = report.frequency_grid(13)
+    forward = report.margins(units, 40.0, 0.0, frequencies=grid)
+    assert report.worst_error(units, 108, 40.0, 0.0, report.UNIT_FF, grid)[1] == grid[-1]
+    assert report.worst_error(units, 108, 40.0, 0.0, report.UNIT_FF, grid[::-1])[1] == grid[-1]
+    monkeypatch.setattr(report, "GAINS", report.GAINS[::-1])
+    backward = report.margins(units, 40.0, 0.0, frequencies=grid[::-1])
+    assert backward == forward
+    assert forward[0] > forward[1]
+
+
 def test_committed_report_is_current():
     with open(os.path.join(ROOT, "doc", "generated", "termination_model.rst")) as stream:
         committed = stream.read()

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from ..measure import MeasureError
 from ..measure import offset as offset_measure
 from ..measure import response as response_measure
-from ..measure.waveform import column, period_instants, read_wrdata, sample, whole_run_instants
+from ..measure.waveform import column, read_wrdata, sample, whole_run_instants
 from . import paper, zmodel
 from .sizing import CLOCK, Capacitors
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy
 
+from . import paper
 from .sizing import CLOCK, STANDARD
 
 # Voltages are taken from each net's own reference (vcmi in the X/N domain, vcmo in the output
@@ -70,8 +71,7 @@ class Cell:
 
     def magnitude_error(self, frequency, standard=STANDARD, clock=CLOCK):
         z = cmath.exp(2j * math.pi * frequency / clock)
-        ideal = -standard.c1 / (standard.c2 + standard.c3 - standard.c2 / z)
-        return abs(self.transfer(z)) / abs(ideal) - 1
+        return abs(self.transfer(z)) / abs(paper.ideal(standard, z)) - 1
 
 
 def goc_cell(capacitors, gain, cx=0.0, cn=0.0):
