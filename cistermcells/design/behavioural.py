@@ -11,6 +11,7 @@ from ..measure import offset as offset_measure
 from ..measure import response as response_measure
 from ..measure.waveform import column, read_wrdata, sample, whole_run_instants
 from . import paper, zmodel
+from .report import table
 from .sizing import CLOCK, Capacitors
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -165,14 +166,6 @@ def magnitude_agreement(points):
 
 
 # REPORT
-def _table(header, rows):
-    cells = [header] + [[str(value) for value in row] for row in rows]
-    widths = [max(len(row[k]) for row in cells) for k in range(len(header))]
-    rule = "  ".join("=" * w for w in widths)
-    line = lambda row: "  ".join(value.ljust(w) for value, w in zip(row, widths)).rstrip()
-    return [rule, line(cells[0]), rule] + [line(row) for row in cells[1:]] + [rule, ""]
-
-
 def _complex(value):
     return f"{value.real:+.6f} {value.imag:+.6f}j"
 
@@ -183,7 +176,7 @@ def report(folder):
              f"{os.path.relpath(DECK, ROOT)}; do not edit by hand.", ""]
 
     lines += ["Sampled response against the model", "^" * 34, ""]
-    lines += _table(["run", "cell", "f, MHz", "bench H", "model H", "gap"],
+    lines += table(["run", "cell", "f, MHz", "bench H", "model H", "gap"],
                     [(p.run, p.cell, f"{p.frequency / 1e6:g}", _complex(p.bench), _complex(p.model), f"{p.gap:.1e}")
                      for p in points])
 
@@ -192,16 +185,16 @@ def report(folder):
     for (run, cell), (bench, model) in magnitude_agreement(points).items():
         rows.append((run, cell, f"{bench.mag_err_signed_pct:+.4f}", f"{model.mag_err_signed_pct:+.4f}",
                      f"{bench.phase_err_deg:+.5f}", f"{model.phase_err_deg:+.5f}"))
-    lines += _table(["run", "cell", "bench mag, %", "model mag, %", "bench phase at f_p, deg",
+    lines += table(["run", "cell", "bench mag, %", "model mag, %", "bench phase at f_p, deg",
                      "model phase at f_p, deg"], rows)
 
     lines += ["Dc gain from the +50 mV and -50 mV runs", "^" * 39, ""]
-    lines += _table(["vamp", "cell", "bench", "model"],
+    lines += table(["vamp", "cell", "bench", "model"],
                     [("vcmi" if run == "dc_plus" else "vcmi + 10 mV", cell, f"{bench:.8f}", f"{model:.8f}")
                      for (run, cell), (bench, model) in dc_gains(folder).items()])
 
     lines += ["Output shift per volt of vamp over vcmi", "^" * 39, ""]
-    lines += _table(["cell", "bench", "model", "equation (15) or (16)"],
+    lines += table(["cell", "bench", "model", "equation (15) or (16)"],
                     [(cell, f"{bench:.6f}", f"{model:.6f}", f"{closed:.6f}")
                      for cell, (bench, model, closed) in offsets(folder).items()])
     return "\n".join(lines)

@@ -53,12 +53,13 @@ def nyquist_difference(delta):
 
 
 # TABLES
-def _table(header, rows):
+def table(header, rows):
+    """Lines of a reStructuredText simple table, ending in a blank line."""
     cells = [header] + [[str(value) for value in row] for row in rows]
     widths = [max(len(row[k]) for row in cells) for k in range(len(header))]
     rule = "  ".join("=" * w for w in widths)
     line = lambda row: "  ".join(value.ljust(w) for value, w in zip(row, widths)).rstrip()
-    return "\n".join([rule, line(cells[0]), rule] + [line(row) for row in cells[1:]] + [rule, ""])
+    return [rule, line(cells[0]), rule] + [line(row) for row in cells[1:]] + [rule, ""]
 
 
 def paper_table():
@@ -80,7 +81,7 @@ def paper_table():
         closed = paper.nyquist_error_difference(STANDARD, goc, NOMINAL_GAIN, delta)
         rows.append((f"equation (13), A = {NOMINAL_GAIN + delta}", f"{100 * printed:.4f} %",
                      f"{100 * closed:.4f} % (model {100 * nyquist_difference(delta):.4f} %)"))
-    return _table(["quantity", "printed", "computed"], rows)
+    return "\n".join(table(["quantity", "printed", "computed"], rows))
 
 
 def quantization_table(units_per_cq=16):
@@ -92,7 +93,7 @@ def quantization_table(units_per_cq=16):
         ideal = getattr(goc, name) / unit
         rows.append((symbol, f"{ideal:.3f}", getattr(units, name),
                      f"{100 * (getattr(units, name) / ideal - 1):+.3f} %"))
-    return _table(["capacitor", "POG value in units", "units", "quantized over POG"], rows)
+    return "\n".join(table(["capacitor", "POG value in units", "units", "quantized over POG"], rows))
 
 
 def margin_table(cx_values, cn_values):
@@ -106,8 +107,8 @@ def margin_table(cx_values, cn_values):
         fault_most, fault_least = margins(short_c2(units), cx, cn, unit_ff)
         rows.append((grid, f"{unit_ff:g}", f"{cx:g}", f"{cn:g}", f"{100 * nominal:.3f}",
                      f"{100 * fault_least:.3f}", f"{100 * fault_most:.3f}"))
-    return _table(["Cq units", "unit fF", "C_X fF", "C_N fF", "nominal worst %",
-                   "C2 short, least %", "C2 short, worst %"], rows)
+    return "\n".join(table(["Cq units", "unit fF", "C_X fF", "C_N fF", "nominal worst %",
+                   "C2 short, least %", "C2 short, worst %"], rows))
 
 
 def measured_points_table():
@@ -121,7 +122,7 @@ def measured_points_table():
             at_points, point = worst_error(sized, gain, 0.0, 0.0, UNIT_FF, MEASURED)
             rows.append((label, gain, f"{100 * over_grid:.4f} at {where / 1e6:.3f} MHz",
                          f"{100 * at_points:.4f} at {point / 1e6:.3f} MHz"))
-    return _table(["sizing", "A", "worst over 61 points, %", "worst over the measured points, %"], rows)
+    return "\n".join(table(["sizing", "A", "worst over 61 points, %", "worst over the measured points, %"], rows))
 
 
 def offset_table():
@@ -133,7 +134,7 @@ def offset_table():
         for sized, grid in ((values, "exact"), (sizing.quantize(values), "16 units")):
             for gain in (GAINS[0], NOMINAL_GAIN, GAINS[-1]):
                 rows.append((label, grid, gain, f"{cell(sized, gain).offset_gain():.6f}", f"{closed(sized, gain):.6f}"))
-    return _table(["cell", "values", "A", "model", "equation (15) or (16)"], rows)
+    return "\n".join(table(["cell", "values", "A", "model", "equation (15) or (16)"], rows))
 
 
 def report(cx_values, cn_values):

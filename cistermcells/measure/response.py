@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from ..design import paper
 from ..design.sizing import CLOCK, STANDARD
 from . import MeasureError
 from .waveform import about, column, period_instants, read_wrdata, sample, whole_run_instants
@@ -19,8 +20,7 @@ LARGEST_PHASE_ERROR = 90.0
 
 
 def ideal_ldi(frequency, clock=CLOCK):
-    c1, c2, c3 = STANDARD.c1, STANDARD.c2, STANDARD.c3
-    return -c1 / (c2 + c3 - c2 * np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / clock))
+    return paper.ideal(STANDARD, np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / clock))
 
 
 def fit_tones(instants, values, frequencies):
