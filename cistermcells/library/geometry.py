@@ -5,6 +5,7 @@ CONT_SIZE = 0.16
 CONT_SPACE = 0.18
 RING_WIDTH = 0.5
 PSD_OVER_ACTIV = 0.1
+NWELL_OVER_ACTIV = 0.31  # as the kit's pmos draws it, past NW.c for an n+ tap
 
 
 def snap(value):
@@ -46,8 +47,11 @@ class Canvas:
         return self.cell.insert(self.db.DCellInstArray(device.cell_index(), self.db.DTrans(snap(x), snap(y))))
 
 
-def tap_ring(canvas, x1, y1, x2, y2, width=RING_WIDTH):
-    """Closed ptap ring whose inner edge is the box (x1, y1, x2, y2); returns its outer box."""
+def tap_ring(canvas, x1, y1, x2, y2, width=RING_WIDTH, well=False):
+    """Closed tap ring whose inner edge is the box (x1, y1, x2, y2); returns its outer box.
+
+    A ptap ring by default; with well=True an ntap ring in one NWell that also covers the inside.
+    """
     ox1, oy1, ox2, oy2 = x1 - width, y1 - width, x2 + width, y2 + width
     frame = [(ox1, oy1, ox2, y1), (ox1, y2, ox2, oy2), (ox1, y1, x1, y2), (x2, y1, ox2, y2)]
 
@@ -55,9 +59,13 @@ def tap_ring(canvas, x1, y1, x2, y2, width=RING_WIDTH):
     for spec in (kit.ACTIV, kit.METAL1):
         for bx in frame:
             canvas.box(spec, *bx)
-    g = PSD_OVER_ACTIV
-    for bx1, by1, bx2, by2 in frame:
-        canvas.box(kit.PSD, bx1 - g, by1 - g, bx2 + g, by2 + g)
+    if well:
+        g = NWELL_OVER_ACTIV
+        canvas.box(kit.NWELL, ox1 - g, oy1 - g, ox2 + g, oy2 + g)
+    else:
+        g = PSD_OVER_ACTIV
+        for bx1, by1, bx2, by2 in frame:
+            canvas.box(kit.PSD, bx1 - g, by1 - g, bx2 + g, by2 + g)
 
     # contacts along the centre line of each side
     pitch = CONT_SIZE + CONT_SPACE + 0.02
@@ -82,9 +90,9 @@ def tap_ring(canvas, x1, y1, x2, y2, width=RING_WIDTH):
     return ox1, oy1, ox2, oy2
 
 
-def ring_pins(ring, net="sub", width=RING_WIDTH):
+def ring_pins(ring, net="sub", width=RING_WIDTH, use="GROUND"):
     """The four sides of a tap ring as LEF pin rectangles on Metal1."""
     x1, y1, x2, y2 = ring
     sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2),
              (x2 - width, y1, x2, y2)]
-    return [(net, "GROUND", kit.METAL1, side) for side in sides]
+    return [(net, use, kit.METAL1, side) for side in sides]
