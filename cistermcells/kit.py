@@ -28,14 +28,26 @@ EMWIND = (33, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
 METAL4_LABEL = (50, 25)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+METAL5_LABEL = (67, 25)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_LABEL = (126, 25)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
 TEXT = (63, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 
-METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4}
+METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5,
+          "TopMetal1": TOPMETAL1}
 LABELS = {"Metal1": METAL1_LABEL, "Metal2": METAL2_LABEL, "Metal3": METAL3_LABEL,
-          "Metal4": METAL4_LABEL}
-VIAS = {("Metal1", "Metal2"): VIA1, ("Metal2", "Metal3"): VIA2, ("Metal3", "Metal4"): VIA3}
+          "Metal4": METAL4_LABEL, "Metal5": METAL5_LABEL, "TopMetal1": TOPMETAL1_LABEL}
+VIAS = {("Metal1", "Metal2"): VIA1, ("Metal2", "Metal3"): VIA2, ("Metal3", "Metal4"): VIA3,
+        ("Metal4", "Metal5"): VIA4, ("Metal5", "TopMetal1"): TOPVIA1}
 
 
 def pdk_root():

@@ -231,7 +231,7 @@ def test_no_library_cell_fails(tmp_path):
     layout.write(str(path))
     passed, text = _check(path)
     assert not passed
-    assert "no cell whose name starts with hbt_pair_ or resistor_string_" in text
+    assert "no cell whose name starts with hbt_pair_, resistor_string_, mos_mirror_" in text
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -243,3 +243,20 @@ def test_cell_without_devices_fails(built, kind, tmp_path):
     passed, text = _check(_edited_copy(built[kind], tmp_path / "empty.gds", strip))
     assert not passed
     assert "device found" in text
+
+
+# FOOTPRINT MARGIN
+def test_ring_inside_the_footprint_margin_fails(tmp_path, monkeypatch):
+    """A string whose ring lies 0.4 to 0.9 um from its bars, inside the 1.0 um margin, fails on that alone."""
+    from cistermcells.library import resistor_string
+
+    monkeypatch.setattr(resistor_string, "CLEARANCE", 0.2)
+    primitive = ResistorString(segments=3, w=1.0, l=5.0, dummies=1)
+    path = _drawn_in_parent(primitive, tmp_path / "tight.gds")
+    passed, text = _check(path)
+    assert not passed
+    assert text.endswith("no tap ring (Activ and pSD with Cont) is closed around the 5 rppd devices")
+
+    monkeypatch.setattr(rings, "FOOTPRINT_MARGIN", 0.3)
+    passed, text = _check(path)
+    assert passed, text
