@@ -19,12 +19,13 @@ build/views.stamp: $(PY) $(SOURCES)
 	$(PY) -m cistermcells.build --out build
 	touch $@
 
-# unit tests and the layout check of the built cells
+# unit tests, and the ring and antenna checks of the built cells
 test: check
 	$(PY) -m pytest -q
 
 check: views
 	$(PY) -m cistermcells.checks.rings build/gds/*.gds
+	$(PY) -m cistermcells.checks.antenna --run-dir build/antenna build/gds/*.gds
 
 signoff: views
 	signoff run signoff/goc_term.toml
