@@ -300,11 +300,12 @@ def check_cell(cell):
     for kind, group in sorted(needs.items()):
         net = extraction.ring_around(kind, [d.box for d in group])
         if net is None:
-            name = group[0].kind if family != "MOS" else f"{group[0].kind.upper()}"
-            return [f"no tap ring ({RINGS[kind]}) is closed around the {len(group)} {name} devices"], ""
+            return [f"no tap ring ({RINGS[kind]}) is closed around the {len(group)} {group[0].kind} devices"], ""
         ring_nets[kind] = net
     rings = " and ".join(f"{kind} ring" for kind in sorted(ring_nets))
-    summary = f"{rings} closed around {len(devices)} {family} devices"
+    kinds = sorted({d.kind for d in devices})
+    counted = " and ".join(f"{sum(d.kind == kind for d in devices)} {kind}" for kind in kinds)
+    summary = f"{rings} closed around {counted} devices"
 
     # dummies
     if prefix == "switch_pair_":
