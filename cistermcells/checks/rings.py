@@ -173,13 +173,15 @@ class Extraction:
 
 
 def rows(devices, dbu):
-    """Devices grouped by the centre line of their row, bottom to top, each left to right."""
-    grouped = []
-    for device in sorted(devices, key=lambda d: (d.box.center().y, d.box.center().x)):
-        if grouped and abs(device.box.center().y - grouped[-1][0].box.center().y) <= round(0.05 / dbu):
+    """Devices grouped into rows by their overlap in y, bottom to top, each left to right."""
+    grouped, top = [], None
+    for device in sorted(devices, key=lambda d: (d.box.bottom, d.box.center().x)):
+        if grouped and device.box.bottom < top:
             grouped[-1].append(device)
+            top = max(top, device.box.top)
         else:
             grouped.append([device])
+            top = device.box.top
     return [sorted(row, key=lambda d: d.box.center().x) for row in grouped]
 
 
