@@ -114,7 +114,11 @@ class MosMirror:
             half = _spread(tuple((b, n // 2) for b, n in self.branches if n // 2))
             middle = odd if odd else []
             return half + middle + half[::-1]
-        found = _balanced(self.branches)
+        single = [b for b, n in self.branches if n == 1]
+        if len(single) > 1:
+            raise ValueError(f"branches: {single} have one unit each, and only one unit can sit at the "
+                             f"row's centre")
+        found = _triples(self.branches) or _balanced(self.branches)
         if found is None:
             raise ValueError(f"branches: no row of {total} units puts the centroid of every branch of "
                              f"{self.branches} at the centre")
@@ -255,11 +259,40 @@ def _spread(branches):
     return [b for _, _, b in sorted(places)]
 
 
+def _triples(branches):
+    """A row of odd length for three or more odd counts, or None when no set of triples fits.
+
+    Offsets from the centre: one odd branch takes the centre, every other pair of odd branches takes
+    the triples (-(a + b), a, b) and (a + b, -a, -b), and the rest is placed as mirror-image pairs.
+    """
+    total = sum(n for _, n in branches)
+    half = (total - 1) // 2
+    odd = sorted((b for b, n in branches if n % 2), key=lambda b: dict(branches)[b])
+    places = {0: odd[0]}
+    free = set(range(1, half + 1))
+    for first, second in zip(odd[1::2], odd[2::2]):
+        triple = next(((a, b) for a in sorted(free) for b in sorted(free)
+                       if b > a and a + b in free), None)
+        if triple is None:
+            return None
+        a, b = triple
+        free -= {a, b, a + b}
+        places.update({-(a + b): first, a: first, b: first, a + b: second, -a: second, -b: second})
+    used = {name: 0 for name, _ in branches}
+    for name in places.values():
+        used[name] += 1
+    rest = tuple((name, (n - used[name]) // 2) for name, n in branches if n > used[name])
+    for magnitude, name in zip(sorted(free, reverse=True), _spread(rest)):
+        places[-magnitude] = places[magnitude] = name
+    return [places[offset] for offset in range(-half, half + 1)]
+
+
 def _balanced(branches, budget=200000):
     """A row whose every branch has its centroid at the centre, by a bounded search, or None."""
     total = sum(n for _, n in branches)
     names = [b for b, _ in branches]
-    left = {b: n for b, n in branches}
+    counts = dict(branches)
+    left = dict(branches)
     # sum of places still owed by each branch, doubled to stay in integers
     owed = {b: n * (total - 1) for b, n in branches}
     chosen = []
@@ -282,8 +315,7 @@ def _balanced(branches, budget=200000):
             return False
         # the branch furthest behind its even share goes first
         behind = sorted((b for b in names if left[b]),
-                        key=lambda b: (-(dict(branches)[b] * (p + 0.5) / total - (dict(branches)[b] - left[b])),
-                                       names.index(b)))
+                        key=lambda b: (counts[b] - left[b] - counts[b] * (p + 0.5) / total, names.index(b)))
         for b in behind:
             left[b] -= 1
             owed[b] -= 2 * p
@@ -295,7 +327,12 @@ def _balanced(branches, budget=200000):
             left[b] += 1
         return False
 
-    return chosen if feasible(0) and search(0) else None
+    if feasible(0) and search(0):
+        return chosen
+    if steps[0] > budget:
+        raise ValueError(f"branches: the search for a common-centroid row of {branches} gave up after "
+                         f"{budget} steps")
+    return None
 
 
 # PARAMETERS

@@ -1,0 +1,366 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from cistermcells.library.mos_mirror import MosMirror, _balanced, _triples
+from cistermcells.library.views import write_views
+
+# tail unit of the precise-gain amplifier: 85 uA per branch over four units
+TAIL_UNIT = {"w": 20.0, "l": 1.0}
+TAIL_UNIT_CURRENT = 85e-6 / 4
+
+
+# PARAMETER CHECKS
+@pytest.mark.parametrize("kwargs, field", [
+    ({"device": "cmos"}, "device"),
+    ({"device": "NMOS"}, "device"),
+    ({"branches": (("ref", 1),)}, "branches"),
+    ({"branches": ()}, "branches"),
+    ({"branches": "ref1 out1"}, "branches"),
+    ({"branches": (("ref", 1), ("out",))}, "branches"),
+    ({"branches": (("ref", 1), ("out", 0))}, "branches"),
+    ({"branches": (("ref", 1), ("out", -2))}, "branches"),
+    ({"branches": (("ref", 1), ("out", 2.0))}, "branches"),
+    ({"branches": (("ref", 1), ("out", True))}, "branches"),
+    ({"branches": (("ref", 1), ("Out", 1))}, "branches"),
+    ({"branches": (("ref", 1), ("2out", 1))}, "branches"),
+    ({"branches": (("ref", 1), ("out_a", 1))}, "branches"),
+    ({"branches": (("ref", 1), ("", 1))}, "branches"),
+    ({"branches": (("ref", 1), ("dummy", 1))}, "branches"),
+    ({"branches": (("ref", 1), ("ref", 1))}, "branches"),
+    ({"branches": (("ref", 1), ("out", 64))}, "branches"),
+    ({"w": 0.49}, "w"),
+    ({"w": 20.01}, "w"),
+    ({"w": 5.005}, "w"),
+    ({"w": "5"}, "w"),
+    ({"l": 0.49}, "l"),
+    ({"l": 10.01}, "l"),
+    ({"l": 1.005}, "l"),
+    ({"l": -1.0}, "l"),
+    ({"order": "random"}, "order"),
+    ({"order": "common-centroid"}, "order"),
+    ({"cascode": 1}, "cascode"),
+    ({"cascode": "yes"}, "cascode"),
+    ({"cascode_w": 5.0}, "cascode_w"),
+    ({"cascode_l": 1.0}, "cascode_l"),
+    ({"cascode": True, "cascode_w": 0.49}, "cascode_w"),
+    ({"cascode": True, "cascode_w": 20.01}, "cascode_w"),
+    ({"cascode": True, "cascode_l": 0.49}, "cascode_l"),
+    ({"cascode": True, "cascode_l": 0.505}, "cascode_l"),
+    ({"dummies": 0}, "dummies"),
+    ({"dummies": -1}, "dummies"),
+    ({"dummies": 1.0}, "dummies"),
+    ({"dummies": True}, "dummies"),
+    ({"kit": "nokit"}, "kit"),
+])
+def test_refuses(kwargs, field):
+    with pytest.raises(ValueError, match=rf"^{field}\b"):
+        MosMirror(**kwargs)
+
+
+@pytest.mark.parametrize("branches", [
+    (("a", 1), ("b", 1)),  # even row, odd counts
+    (("a", 3), ("b", 5)),
+    (("a", 5), ("b", 3)),
+    (("a", 2), ("b", 1), ("c", 1)),
+    (("a", 1), ("b", 1), ("c", 1)),  # odd row, but two single units for one centre
+    (("a", 1), ("b", 3), ("c", 1)),
+])
+def test_refuses_rows_with_no_common_centroid(branches):
+    with pytest.raises(ValueError, match=r"^branches\b"):
+        MosMirror(branches=branches, order="common_centroid")
+    MosMirror(branches=branches, order="interdigitated")
+
+
+def test_least_and_greatest_sizes_are_accepted():
+    MosMirror(w=0.5, l=0.5, dummies=1)
+    MosMirror(w=20.0, l=10.0, cascode=True, cascode_w=0.5, cascode_l=10.0)
+    MosMirror(branches=(("ref", 32), ("out", 32)))
+
+
+# ROW ORDER
+BRANCH_LISTS = [
+    (("ref", 1), ("out", 1)),
+    (("ref", 1), ("out", 2)),
+    (("ref", 2), ("out", 1)),
+    (("a", 2), ("b", 6)),
+    (("a", 6), ("b", 2)),
+    (("ref", 1), ("outa", 2), ("outb", 2)),
+    (("ref", 4), ("outa", 4), ("outb", 4)),
+    (("ref", 2), ("outa", 16), ("outb", 16)),
+    (("a", 1), ("b", 3), ("c", 5)),
+    (("a", 5), ("b", 3), ("c", 1)),
+    (("a", 3), ("b", 3), ("c", 1)),
+    (("a", 3), ("b", 3), ("c", 3)),
+    (("a", 15), ("b", 3), ("c", 15), ("d", 3), ("e", 15)),
+    (("a", 7), ("b", 5), ("c", 3), ("d", 1), ("e", 2)),
+]
+
+
+def _places(row, role):
+    return [i for i, r in enumerate(row) if r == role]
+
+
+def _check_counts(mirror):
+    row = mirror.row()
+    d = mirror.dummies
+    assert row[:d] == row[-d:] == ["dummy"] * d
+    assert "dummy" not in row[d:-d]
+    assert sorted(row[d:-d]) == sorted(b for b, n in mirror.branches for _ in range(n))
+    return row[d:-d]
+
+
+@pytest.mark.parametrize("branches", BRANCH_LISTS)
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_interdigitated_spreads_every_branch(branches, dummies):
+    active = _check_counts(MosMirror(branches=branches, dummies=dummies))
+    total = len(active)
+    # each unit lies within (branches - 1) / 2 places of its even share
+    slack = (len(branches) - 1) / 2
+    for name, count in branches:
+        for k, place in enumerate(_places(active, name)):
+            assert abs(place - ((k + 0.5) * total / count - 0.5)) <= slack + 1e-9
+
+
+def test_interdigitated_two_equal_branches_alternate():
+    active = _check_counts(MosMirror(branches=(("a", 4), ("b", 4))))
+    assert active == ["a", "b"] * 4
+
+
+CENTRED_LISTS = [
+    (("ref", 1), ("out", 2)),
+    (("ref", 2), ("out", 1)),
+    (("a", 2), ("b", 6)),
+    (("a", 6), ("b", 2)),
+    (("ref", 1), ("outa", 2), ("outb", 2)),
+    (("ref", 4), ("outa", 4), ("outb", 4)),
+    (("ref", 2), ("outa", 16), ("outb", 16)),
+    (("a", 1), ("b", 3), ("c", 5)),
+    (("a", 5), ("b", 3), ("c", 1)),
+    (("a", 3), ("b", 3), ("c", 1)),
+    (("a", 3), ("b", 3), ("c", 3)),
+    (("a", 15), ("b", 3), ("c", 15), ("d", 3), ("e", 15)),
+    # too few places for disjoint triples, so these take the search
+    (("a", 3), ("b", 3), ("c", 3), ("d", 3), ("e", 1)),
+    (("a", 3), ("b", 3), ("c", 3), ("d", 3), ("e", 3), ("f", 3), ("g", 3)),
+]
+
+
+@pytest.mark.parametrize("branches", CENTRED_LISTS)
+@pytest.mark.parametrize("dummies", [1, 3])
+def test_common_centroid_centres_every_branch(branches, dummies):
+    mirror = MosMirror(branches=branches, order="common_centroid", dummies=dummies)
+    row = mirror.row()
+    _check_counts(mirror)
+    centre = (len(row) - 1) / 2
+    for name, count in branches:
+        assert sum(_places(row, name)) / count == pytest.approx(centre, abs=1e-12)
+
+
+def test_search_that_runs_out_of_steps_refuses():
+    branches = (("a", 3), ("b", 3), ("c", 3), ("d", 3), ("e", 1))
+    assert _triples(branches) is None
+    with pytest.raises(ValueError, match=r"^branches\b.*gave up"):
+        _balanced(branches, budget=3)
+
+
+def test_both_rows_of_a_cascode_share_one_order():
+    mirror = MosMirror(branches=(("ref", 2), ("out", 4)), cascode=True, order="common_centroid")
+    lines = [line.split() for line in mirror.spice().splitlines() if line.startswith("XM")]
+    count = len(mirror.row())
+    lower = [line[1] for line in lines[:count]]
+    upper = [line[3] for line in lines[count:]]  # the cascode's source is the middle net
+    assert lower == upper
+
+
+# SCHEMATIC
+def _devices(mirror):
+    return [line.split() for line in mirror.spice().splitlines() if line.startswith("XM")]
+
+
+@pytest.mark.parametrize("device, cascode", [("nmos", False), ("pmos", False), ("nmos", True), ("pmos", True)])
+def test_netlist_has_one_instance_per_unit(device, cascode):
+    mirror = MosMirror(device=device, branches=(("ref", 1), ("outa", 2), ("outb", 3)), w=2.5, l=0.8,
+                       cascode=cascode, cascode_w=1.5 if cascode else None, dummies=2)
+    text = mirror.spice()
+    devices = _devices(mirror)
+    rows = 2 if cascode else 1
+    assert len(devices) == rows * (6 + 4)
+    assert [d[0] for d in devices] == [f"XM{i}" for i in range(len(devices))]
+    assert not re.search(r"\bm=", text)
+    model = f"sg13_lv_{device}"
+    assert all(d[5:] == [model, "w=2.5u", "l=0.8u", "ng=1"] for d in devices[:10])
+    if cascode:
+        assert all(d[5:] == [model, "w=1.5u", "l=0.8u", "ng=1"] for d in devices[10:])
+    ring = "sub" if device == "nmos" else "well"
+    header = f".subckt {mirror.name} g s dref douta doutb"
+    header += " gc mref mouta moutb" if cascode else ""
+    assert f"{header} {ring}\n" in text
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_dummies_are_tied_to_the_ring_net(device):
+    mirror = MosMirror(device=device, branches=(("ref", 2), ("out", 4)), cascode=True, dummies=2)
+    ring = mirror.ring_net
+    row = mirror.row()
+    for i, d in enumerate(_devices(mirror)):
+        role = row[i % len(row)]
+        if role == "dummy":
+            assert d[1:5] == [ring] * 4
+        else:
+            assert d[4] == ring and ring not in d[1:4]
+
+
+def test_netlist_nets_of_each_branch():
+    mirror = MosMirror(branches=(("ref", 1), ("out", 2)), cascode=True, order="common_centroid")
+    devices = _devices(mirror)
+    row = mirror.row()
+    count = len(row)
+    for i, role in enumerate(row):
+        if role == "dummy":
+            continue
+        assert devices[i][1:4] == [f"m{role}", "g", "s"]
+        assert devices[count + i][1:4] == [f"d{role}", "gc", f"m{role}"]
+
+
+def test_names_carry_the_parameters():
+    assert MosMirror(branches=(("ref", 1), ("outa", 2), ("outb", 2)), w=5.0, l=1.0).name == \
+        "mos_mirror_n_ref1_outa2_outb2_w5_l1_ic_d1"
+    assert MosMirror(device="pmos", branches=(("ref", 2), ("out", 2)), w=2.5, l=0.5, order="common_centroid",
+                     cascode=True, cascode_w=1.0, cascode_l=0.75, dummies=2).name == \
+        "mos_mirror_p_ref2_out2_w2p5_l0p5_cc_cw1_cl0p75_d2"
+    assert re.fullmatch(r"[A-Za-z0-9_]+", MosMirror(w=1.25, l=0.55).name)
+
+
+# VIEWS
+VIEW_CELLS = [
+    MosMirror(device="nmos", branches=(("ref", 1), ("outa", 2), ("outb", 2)), w=2.0, l=0.5),
+    MosMirror(device="pmos", branches=(("ref", 2), ("out", 4)), w=3.0, l=1.0, order="common_centroid",
+              cascode=True, cascode_w=2.0, cascode_l=0.6, dummies=2),
+]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("mirror_views")
+    return [(m, write_views(m, out / "gds", out / "spice", out / "lef")) for m in VIEW_CELLS]
+
+
+def _labels(layout, cell):
+    labels = []
+    for metal in (8, 10, 30):
+        index = layout.find_layer(metal, 25)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.append((shape.text_string, metal, shape.text_dpos.x, shape.text_dpos.y))
+    return labels
+
+
+def _lef_pins(text):
+    pins = {}
+    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1", text, re.M | re.S):
+        rects = []
+        layer = None
+        for line in body.splitlines():
+            found = re.match(r"\s+LAYER (\S+) ;", line)
+            if found:
+                layer = found.group(1)
+            found = re.match(r"\s+RECT (\S+) (\S+) (\S+) (\S+) ;", line)
+            if found:
+                rects.append((layer, *map(float, found.groups())))
+        pins[name] = rects
+    return pins
+
+
+def test_lef_pins_match_labels_and_ports(built):
+    import klayout.db as db
+
+    lef_layers = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
+    for mirror, paths in built:
+        layout = db.Layout()
+        layout.read(str(paths["gds"]))
+        cell = layout.cell(mirror.name)
+        lef = open(paths["lef"]).read()
+        pins = _lef_pins(lef)
+        labels = _labels(layout, cell)
+        assert sorted(pins) == sorted(mirror.ports)
+        assert sorted({text for text, *_ in labels}) == sorted(mirror.ports)
+        # every label sits on a pin rectangle of its own name and metal
+        for text, metal, x, y in labels:
+            assert any(lef_layers[layer] == metal and x1 <= x <= x2 and y1 <= y <= y2
+                       for layer, x1, y1, x2, y2 in pins[text]), (mirror.name, text)
+        ring = [p for p in re.findall(r"PIN (\S+)\n\s+DIRECTION INOUT ;\n\s+USE (\S+) ;", lef)]
+        expected_use = "GROUND" if mirror.device == "nmos" else "POWER"
+        assert (mirror.ring_net, expected_use) in ring
+        size = re.search(r"SIZE (\S+) BY (\S+) ;", lef)
+        box = cell.dbbox()
+        assert (float(size.group(1)), float(size.group(2))) == pytest.approx((box.width(), box.height()))
+
+
+def test_units_stand_in_horizontal_rows(built):
+    import klayout.db as db
+
+    for mirror, paths in built:
+        layout = db.Layout()
+        layout.read(str(paths["gds"]))
+        cell = layout.cell(mirror.name)
+        poly = db.Region(cell.begin_shapes_rec(layout.find_layer(5, 0)))
+        activ = db.Region(cell.begin_shapes_rec(layout.find_layer(1, 0)))
+        gates = (poly & activ).merged()
+        rows = {}
+        for gate in gates.each():
+            rows.setdefault(gate.bbox().bottom, []).append(gate.bbox())
+        assert len(rows) == (2 if mirror.cascode else 1)
+        for boxes in rows.values():
+            assert len(boxes) == len(mirror.row())
+        if mirror.cascode:
+            # every cascode unit stands straight above its lower unit
+            lower, upper = (sorted(rows[y], key=lambda b: b.left) for y in sorted(rows))
+            for a, b in zip(lower, upper):
+                assert a.right == b.right
+
+
+# SECOND SIMULATION: 1:2 MIRROR AT MATCHED DRAIN VOLTAGES
+def test_copy_is_twice_the_reference_in_ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    models = os.path.join(kit, "libs.tech", "ngspice", "models")
+    mirror = MosMirror(device="nmos", branches=(("ref", 1), ("copy", 2)), **TAIL_UNIT)
+    assert mirror.ports == ["g", "s", "dref", "dcopy", "sub"]
+    deck = tmp_path / "mirror.sp"
+    deck.write_text("\n".join([
+        "1:2 mirror of the tail unit at tt, 27 C",
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        ".temp 27",
+        mirror.spice(),
+        "* BENCH",
+        f"X1 dref 0 dref dcopy 0 {mirror.name}",
+        f"Iref 0 dref {TAIL_UNIT_CURRENT}",
+        "Ecopy dcopy 0 dref 0 1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let copy = -i(Ecopy)",
+        "print v(dref)",
+        "print copy",
+        ".endc",
+        ".end",
+    ]))
+    shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
+                            cwd=tmp_path, env=env)
+    drain = re.search(r"^v\(dref\) = ([-+0-9.eE]+)", result.stdout, re.M)
+    copy = re.search(r"^copy = ([-+0-9.eE]+)", result.stdout, re.M)
+    assert drain and copy, result.stdout + result.stderr
+    ratio = float(copy.group(1)) / TAIL_UNIT_CURRENT
+    print(f"reference {TAIL_UNIT_CURRENT * 1e6:.2f} uA at {float(drain.group(1)):.4f} V, copy "
+          f"{float(copy.group(1)) * 1e6:.3f} uA, ratio {ratio:.4f}")
+    assert 0.2 < float(drain.group(1)) < 0.6
+    assert ratio == pytest.approx(2.0, rel=0.03)
