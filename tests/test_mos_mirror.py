@@ -27,6 +27,7 @@ TAIL_UNIT_CURRENT = 85e-6 / 4
     ({"branches": (("ref", 1), ("out", True))}, "branches"),
     ({"branches": (("ref", 1), ("Out", 1))}, "branches"),
     ({"branches": (("ref", 1), ("2out", 1))}, "branches"),
+    ({"branches": (("ref", 1), ("out2", 1))}, "branches"),
     ({"branches": (("ref", 1), ("out_a", 1))}, "branches"),
     ({"branches": (("ref", 1), ("", 1))}, "branches"),
     ({"branches": (("ref", 1), ("dummy", 1))}, "branches"),
@@ -50,6 +51,10 @@ TAIL_UNIT_CURRENT = 85e-6 / 4
     ({"cascode": True, "cascode_w": 20.01}, "cascode_w"),
     ({"cascode": True, "cascode_l": 0.49}, "cascode_l"),
     ({"cascode": True, "cascode_l": 0.505}, "cascode_l"),
+    # Activ out of the ring's reach (LU.a, LU.b), just past the limit
+    ({"cascode": True, "w": 15.81, "cascode_w": 15.8}, "w"),
+    ({"cascode": True, "w": 0.5, "cascode_w": 20.0, "branches": tuple((c, 1) for c in "abcdefgh")}, "cascode_w"),
+    ({"w": 20.0, "branches": tuple((c, 1) for c in "abcdefghijklmnopqrs")}, "w"),
     ({"dummies": 0}, "dummies"),
     ({"dummies": -1}, "dummies"),
     ({"dummies": 1.0}, "dummies"),
@@ -79,6 +84,10 @@ def test_least_and_greatest_sizes_are_accepted():
     MosMirror(w=0.5, l=0.5, dummies=1)
     MosMirror(w=20.0, l=10.0, cascode=True, cascode_w=0.5, cascode_l=10.0)
     MosMirror(branches=(("ref", 32), ("out", 32)))
+    # just within the ring's reach
+    MosMirror(cascode=True, w=15.8, cascode_w=15.8)
+    MosMirror(cascode=True, w=0.5, cascode_w=20.0, branches=tuple((c, 1) for c in "abcdefg"))
+    MosMirror(w=20.0, branches=tuple((c, 1) for c in "abcdefghijklmnopqr"))
 
 
 # ROW ORDER
