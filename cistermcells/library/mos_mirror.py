@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 
 from .. import kit
-from .geometry import Canvas, ring_pins, tap_ring
+from .geometry import CONT_SIZE, Canvas, ring_pins, tap_ring
 from .views import spice_subckt
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -250,7 +250,7 @@ class MosMirror:
     def _gate_contact(canvas, x, bottom, l):
         """Poly extension, Cont and Metal1 pad below the unit's Activ."""
         canvas.box(kit.GATPOLY, x - l / 2, bottom + POLY_END, x + l / 2, bottom)
-        half = 0.08
+        half = CONT_SIZE / 2
         canvas.box(kit.CONT, x - half, bottom + GATE_CONTACT[0], x + half, bottom + GATE_CONTACT[1])
         canvas.box(kit.METAL1, x - STRAP / 2, bottom + GATE_PAD[0], x + STRAP / 2, bottom + GATE_PAD[1])
 
@@ -259,11 +259,11 @@ class MosMirror:
         canvas.via("Metal1", "Metal2", x, tracks[net], pad=VIA_PAD)
         vias[net].append(x)
 
-    def _strap(self, canvas, vias, net, x, y_start, tracks):
+    @staticmethod
+    def _strap(canvas, vias, net, x, y_start, tracks):
         """Vertical Metal1 strap from a terminal to its bus."""
-        y = tracks[net]
-        canvas.box(kit.METAL1, x - STRAP / 2, y_start, x + STRAP / 2, y)
-        self._via(canvas, vias, net, x, tracks)
+        canvas.box(kit.METAL1, x - STRAP / 2, y_start, x + STRAP / 2, tracks[net])
+        MosMirror._via(canvas, vias, net, x, tracks)
 
 
 # ORDER OF THE UNITS
