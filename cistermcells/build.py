@@ -1,7 +1,7 @@
 import argparse
 import os
 
-from .library import HbtPair, ResistorString
+from .library import HbtPair, MosMirror, ResistorString
 from .library.views import write_views
 
 # CELLS
@@ -10,8 +10,20 @@ from .library.views import write_views
 INPUT_ARRAY = HbtPair(units=2, replica=2, dummies=1)
 # Gain-setting load of the precise-gain amplifier, about 60 kohm; retuned with the amplifier.
 LOAD_STRING = ResistorString(segments=12, w=1.0, l=19.0, connection="series", dummies=1)
+# Split tail: a reference and two outputs of 85 uA, 21.25 uA per unit, Vov 0.06 V at ss_cold.
+TAIL_MIRROR = MosMirror(device="nmos", branches=(("ref", 4), ("outa", 4), ("outb", 4)), w=20.0, l=1.0,
+                        order="common_centroid", dummies=1)
+# Fold sources: 200 uA per output at 0.15 V of Vsd, 12.5 uA per unit; the middle nets are the fold nodes.
+FOLD_MIRROR = MosMirror(device="pmos", branches=(("ref", 2), ("outa", 16), ("outb", 16)), w=20.0, l=0.5,
+                        order="common_centroid", cascode=True, cascode_w=8.0, cascode_l=0.5, dummies=1)
+# Low-voltage cascode mirror that turns the folded cascode single-ended, about 115 uA a side.
+OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 6), ("out", 6)), w=15.0, l=0.5,
+                          order="common_centroid", cascode=True, cascode_w=15.0, cascode_l=0.5, dummies=1)
+# Base-current cancellation: 60 to 210 nA per branch in weak inversion, gates driven by a loop.
+BASE_CURRENT_MIRROR = MosMirror(device="pmos", branches=(("input", 2), ("x", 2), ("vamp", 2)), w=4.0,
+                                l=2.0, order="common_centroid", dummies=1)
 
-CELLS = [INPUT_ARRAY, LOAD_STRING]
+CELLS = [INPUT_ARRAY, LOAD_STRING, TAIL_MIRROR, FOLD_MIRROR, OUTPUT_MIRROR, BASE_CURRENT_MIRROR]
 
 
 def main():

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from cistermcells import kit
-from cistermcells.build import INPUT_ARRAY, LOAD_STRING
+from cistermcells.build import BASE_CURRENT_MIRROR, INPUT_ARRAY, LOAD_STRING, OUTPUT_MIRROR
 from cistermcells.checks import rings
 from cistermcells.library import HbtPair, ResistorString
 from cistermcells.library.geometry import PSD_OVER_ACTIV, RING_WIDTH
@@ -16,7 +16,8 @@ from cistermcells.library.views import write_views
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "ring_check")
 KINDS = ["hbt", "resistor"]
-PRIMITIVES = {"hbt": INPUT_ARRAY, "resistor": LOAD_STRING}
+PRIMITIVES = {"hbt": INPUT_ARRAY, "resistor": LOAD_STRING, "mirror": OUTPUT_MIRROR, "pmirror": BASE_CURRENT_MIRROR}
+MOS = ["mirror", "pmirror"]
 DEVICE_MARGIN = 0.8  # um around TRANS, enough to take the npn13G2's own ring
 
 
@@ -72,11 +73,17 @@ def _cut(layout, cell, specs, slab):
 
 
 # CLEAN CELLS
-@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("kind", KINDS + MOS)
 def test_clean_cell_passes(built, kind):
     passed, text = _check(built[kind])
     assert passed, text
     assert text.startswith("PASS ") and "dummies 1 left and 1 right" in text
+
+
+def test_mirror_rows_are_counted(built):
+    assert _check(built["mirror"])[1].endswith(
+        "ptap ring closed around 28 nmos devices, dummies 1 left and 1 right in each of 2 rows")
+    assert _check(built["pmirror"])[1].endswith("ntap ring closed around 8 pmos devices, dummies 1 left and 1 right")
 
 
 def _drawn_in_parent(primitive, path):
@@ -108,7 +115,7 @@ def test_command_line(built, tmp_path):
     command = [sys.executable, "-m", "cistermcells.checks.rings"]
     result = subprocess.run(command + list(built.values()), cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert len(result.stdout.splitlines()) == 2
+    assert len(result.stdout.splitlines()) == len(built)
 
     missing = str(tmp_path / "absent.gds")
     result = subprocess.run(command + [built["hbt"], missing], cwd=ROOT, capture_output=True, text=True)
@@ -260,3 +267,66 @@ def test_ring_inside_the_footprint_margin_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(rings, "FOOTPRINT_MARGIN", 0.3)
     passed, text = _check(path)
     assert passed, text
+
+
+# MIRROR ROWS
+def _mos_rows(layout, cell):
+    """Transistor diffusions (Activ under a gate), grouped into rows bottom to top, each left to right."""
+    activ = db.Region(cell.shapes(layout.layer(*kit.ACTIV))).merged()
+    gates = db.Region(cell.shapes(layout.layer(*kit.GATPOLY)))
+    islands = sorted((island.bbox() for island in activ.interacting(gates & activ).each()),
+                     key=lambda box: (box.bottom, box.left))
+    grouped = []
+    for box in islands:
+        if grouped and box.bottom < grouped[-1][0].top:
+            grouped[-1].append(box)
+        else:
+            grouped.append([box])
+    return [sorted(row, key=lambda box: box.left) for row in grouped]
+
+
+def _remove_unit(row, end):
+    """Remove a unit with its gate contact and straps, but not the buses or the ring."""
+    def edit(layout, cell):
+        unit = _mos_rows(layout, cell)[row][0 if end == "left" else -1]
+        area = unit.enlarged(round(0.3 / layout.dbu), round(0.6 / layout.dbu))
+        for shapes, shape in list(_inside(layout, cell, area)):
+            shapes.erase(shape)
+    return edit
+
+
+@pytest.mark.parametrize("kind, row, end", [("mirror", 1, "right"), ("mirror", 0, "left"),
+                                            ("pmirror", 0, "right")])
+def test_mirror_row_without_end_dummy_fails(built, kind, row, end, tmp_path):
+    copy = _edited_copy(built[kind], tmp_path / "short_row.gds", _remove_unit(row, end))
+    layout = db.Layout()
+    layout.read(str(copy))
+    after = _mos_rows(layout, layout.top_cell())
+    layout = db.Layout()
+    layout.read(built[kind])
+    before = _mos_rows(layout, layout.top_cell())
+    assert [len(r) for r in before][row] - [len(r) for r in after][row] == 1
+    assert sum(map(len, before)) - sum(map(len, after)) == 1
+
+    passed, text = _check(copy)
+    assert not passed
+    findings = [line for line in text.splitlines()[1:]]
+    assert len(findings) == 1, text
+    assert f"{end} end device at " in findings[0] and "is not a dummy (0 of 3 terminals on the ring net)" in findings[0]
+
+
+def _tie_second_unit_gate_to_ring(layout, cell):
+    """A Metal1 strap from the gate pad of the second unit in the lower row down into the ring."""
+    unit = _mos_rows(layout, cell)[0][1]
+    metal1 = db.Region(cell.shapes(layout.layer(*kit.METAL1)))
+    below = db.Box(unit.left, unit.bottom - round(0.6 / layout.dbu), unit.right, unit.bottom)
+    pad = min((piece.bbox() for piece in (metal1 & db.Region(below)).each()), key=lambda box: box.bottom)
+    x, step = pad.center().x, round(0.08 / layout.dbu)
+    cell.shapes(layout.layer(*kit.METAL1)).insert(db.Box(x - step, round(0.1 / layout.dbu), x + step, pad.top))
+
+
+@pytest.mark.parametrize("kind", MOS)
+def test_mirror_unit_on_ring_fails(built, kind, tmp_path):
+    passed, text = _check(_edited_copy(built[kind], tmp_path / "tied.gds", _tie_second_unit_gate_to_ring))
+    assert not passed
+    assert "active device at " in text and "has a terminal on the ring net" in text
