@@ -15,7 +15,8 @@ MOST_L = 10.0
 
 CONTACT_AREA = 0.3  # the S/D contact pads of a narrow finger are 0.3 um square
 
-PITCH = 1.8  # device to device
+PITCH = 1.8  # device to device, at least
+DEVICE_GAP = 1.0  # between the Activ of neighbours, so that long PMOS keep pSD.b
 TRACK = 0.8  # bus pitch
 BUS_WIDTH = 0.3
 VIA_PAD = 0.29  # Metal1 and Metal2 around a Via1, with the 0.05 um end caps on every side
@@ -122,10 +123,10 @@ class SwitchPair:
             first = x
             for _, _, source, drain, gate, _, w in group:
                 nets = {"s": source, "d": drain, "g": gate}
-                right = self._device(canvas, device_type, x, w, nets, track_y, spans)
-                x += PITCH
+                right = x + self._device(canvas, device_type, x, w, nets, track_y, spans)
+                x = max(x + PITCH, right + DEVICE_GAP)
             inner = (first - CLEARANCE, track_y["b"] - BUS_WIDTH / 2 - CLEARANCE,
-                     x - PITCH + right + CLEARANCE, track_y["clkn"] + BUS_WIDTH / 2 + CLEARANCE)
+                     right + CLEARANCE, track_y["clkn"] + BUS_WIDTH / 2 + CLEARANCE)
             ring = tap_ring(canvas, *inner, well=device_type == "pmos")
             rings.append((device_type, ring))
             x = ring[2] + RING_GAP + NWELL_OVER_ACTIV + RING_WIDTH + CLEARANCE
@@ -173,7 +174,7 @@ class SwitchPair:
         canvas.box(kit.METAL1, gate_x - VIA_PAD / 2, centre_y - 0.13, gate_x + VIA_PAD / 2, y)
         self._via(canvas, gate_x, y)
         spans[nets["g"]].append(gate_x)
-        return device.dbbox().right
+        return device.dbbox_per_layer(canvas.layer(kit.ACTIV)).right
 
     @staticmethod
     def _via(canvas, x, y):
