@@ -193,6 +193,80 @@ def test_row_is_dummy_main_dummy(built):
         assert len(rows) <= 2  # one row, with the narrow dummies' gates lifted to the PCell's contact pads
 
 
+def extracted_devices(path, name):
+    """MOS devices of the drawn cell: type, gate centre, W, and nets of gate, left and right diffusion."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(name), []))
+    layers = {}
+
+    def layer(number, datatype=0):
+        if (number, datatype) not in layers:
+            layers[(number, datatype)] = l2n.make_layer(layout.layer(number, datatype), f"l{number}_{datatype}")
+        return layers[(number, datatype)]
+
+    activ, poly, cont, metal1, via1, metal2, psd, nwell = (layer(n) for n in (1, 5, 6, 8, 19, 10, 14, 31))
+    gate = poly & activ
+    nsd = (activ - poly) - psd - nwell
+    psd_device = (activ - poly) & psd & nwell
+    ptap = (activ & psd) - nwell
+    ntap = (activ & nwell) - psd
+    for region, label in ((nsd, "nsd"), (psd_device, "psd_device"), (ptap, "ptap"), (ntap, "ntap")):
+        l2n.register(region, label)
+    substrate = l2n.make_layer("substrate")
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("nmos"),
+                        {"SD": nsd, "G": gate - nwell, "P": poly, "W": substrate})
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("pmos"),
+                        {"SD": psd_device, "G": gate & nwell, "P": poly, "W": nwell})
+
+    # connectivity and port labels
+    labels = [l2n.make_text_layer(layout.layer(n, 25), f"t{n}") for n in (8, 10)]
+    pairs = [(poly, cont), (nsd, cont), (psd_device, cont), (ptap, cont), (ntap, cont), (ntap, nwell),
+             (cont, metal1), (metal1, via1), (via1, metal2), (metal1, labels[0]), (metal2, labels[1])]
+    for lower, upper in pairs:
+        l2n.connect(lower)
+        if not isinstance(upper, db.Texts):
+            l2n.connect(upper)
+        l2n.connect(lower, upper)
+    l2n.connect_global(ptap, "sub")
+    l2n.connect_global(substrate, "sub")
+    l2n.extract_netlist()
+
+    found = []
+    for circuit in l2n.netlist().each_circuit():
+        for device in circuit.each_device():
+            kind = device.device_class().name
+            diffusion = nsd if kind == "nmos" else psd_device
+            centre = device.trans.disp
+            reach = device.parameter("L") / 2 + 0.05
+            sides = []
+            for dx in (-reach, reach):
+                net = l2n.probe_net(diffusion, db.DPoint(centre.x + dx, centre.y))
+                sides.append(net.expanded_name() if net else None)
+            gate_net = device.net_for_terminal(db.DeviceClassMOS4Transistor.TERMINAL_G)
+            found.append((kind, centre.x, device.parameter("W"), gate_net.expanded_name(), *sides))
+    return sorted(found, key=lambda device: device[1])
+
+
+def test_layout_has_a_dummy_on_each_side(built):
+    """The rule of the guard-ring and dummy check, on devices extracted from the GDS by position."""
+    for name, (switch, paths) in built.items():
+        found = extracted_devices(paths["gds"], name)
+        assert [d[0] for d in found] == [t for t in switch.types for _ in range(3)]
+        mains = [i for i, d in enumerate(found) if d[4] != d[5]]
+        assert len(mains) == len(switch.types)
+        for i in mains:
+            kind, _, w, gate, left_net, right_net = found[i]
+            assert sorted((left_net, right_net)) == ["a", "b"]
+            for neighbour, net in ((found[i - 1], left_net), (found[i + 1], right_net)):
+                assert neighbour[0] == kind
+                assert neighbour[2] == pytest.approx(w / 2)
+                assert neighbour[4] == neighbour[5] == net
+                assert neighbour[3] != gate
+
+
 # CHARGE MEASUREMENT
 def bench_output(dv_open, dv_late, closed=1.0, source=1.0):
     return (f"No. of Data Rows : 12557\nRESULT v_source {source}\nRESULT v_closed {closed}\n"
@@ -323,7 +397,7 @@ def simulate(folder, netlist):
 
 @pytest.fixture(scope="module")
 def patched(tmp_path_factory):
-    """A copy of the package with the planted bug, and the netlist writer of that copy."""
+    """A copy of the package with the planted bug; runs code with that copy's SwitchPair."""
     copy = tmp_path_factory.mktemp("fault")
     shutil.copytree(os.path.join(ROOT, "cistermcells"), copy / "cistermcells",
                     ignore=shutil.ignore_patterns("__pycache__"))
@@ -331,24 +405,31 @@ def patched(tmp_path_factory):
                              capture_output=True, text=True, timeout=60)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    def spice(switch):
+    def run(switch, statement):
         code = ("import sys\nfrom cistermcells.library.switch_pair import SwitchPair\n"
-                f"sys.stdout.write(SwitchPair(kind={switch.kind!r}, w={switch.w!r}, wn={switch.wn!r}, "
-                f"wp={switch.wp!r}, l={switch.l!r}).spice())\n")
+                "from cistermcells.library.views import write_views\n"
+                f"switch = SwitchPair(kind={switch.kind!r}, w={switch.w!r}, wn={switch.wn!r}, wp={switch.wp!r}, "
+                f"l={switch.l!r})\n{statement}\n")
         result = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True,
-                                timeout=60, env=dict(os.environ, PYTHONPATH=str(copy)))
+                                timeout=120, env=dict(os.environ, PYTHONPATH=str(copy)))
         assert result.returncode == 0, result.stderr
         return result.stdout
 
-    return spice
+    return run
 
 
-def test_planted_bug_puts_the_dummies_on_the_main_clock(patched):
+def test_planted_bug_puts_the_dummies_on_the_main_clock(patched, tmp_path):
     switch = SwitchPair(kind="cmos", wn=1.0, wp=2.0)
-    text = patched(switch)
+    text = patched(switch, "sys.stdout.write(switch.spice())")
     assert text != switch.spice()
-    for device_type, group in zip(("nmos", "pmos"), (devices(text)[:3], devices(text)[3:])):
+    for group in (devices(text)[:3], devices(text)[3:]):
         assert len({d[2] for d in group}) == 1
+
+    # the layout of the copy fails the dummy rule
+    patched(switch, f"write_views(switch, {str(tmp_path)!r}, {str(tmp_path)!r}, {str(tmp_path)!r})")
+    found = extracted_devices(tmp_path / f"{switch.name}.gds", switch.name)
+    mains = [i for i, d in enumerate(found) if d[4] != d[5]]
+    assert mains and all(found[i - 1][3] == found[i][3] == found[i + 1][3] for i in mains)
 
 
 # one NMOS switch as well, though the termination uses none
@@ -363,7 +444,8 @@ def test_dummies_cut_the_held_charge(name, level, tmp_path, patched):
     charges = {
         "with dummies": simulate(tmp_path / "with", dut(text, switch, level)),
         "without dummies": simulate(tmp_path / "without", dut(without_dummies(text), switch, level)),
-        "dummies on the same clock": simulate(tmp_path / "same_clock", dut(patched(switch), switch, level)),
+        "dummies on the same clock": simulate(tmp_path / "same_clock",
+                                              dut(patched(switch, "sys.stdout.write(switch.spice())"), switch, level)),
     }
     print(f"{switch.name} at {level} V: " + ", ".join(f"{k} {q * 1e15:+.4f} fC" for k, q in charges.items()))
     ratio, worst = least_ratio(charges["with dummies"], {k: q for k, q in charges.items() if k != "with dummies"})

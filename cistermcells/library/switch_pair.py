@@ -113,7 +113,7 @@ class SwitchPair:
         gate_top = tallest + 0.18 + GATE_PAD
         track_y = {"b": -0.5 - 2 * TRACK, "a": -0.5 - TRACK,
                    "clk": gate_top + 0.6, "clkn": gate_top + 0.6 + TRACK}
-        spans = {net: [] for net in track_y}
+        reach = []
 
         # devices, grouped by type, each group in its own ring
         x = 0.0
@@ -123,7 +123,7 @@ class SwitchPair:
             first = x
             for _, _, source, drain, gate, _, w in group:
                 nets = {"s": source, "d": drain, "g": gate}
-                right = x + self._device(canvas, device_type, x, w, nets, track_y, spans)
+                right = x + self._device(canvas, device_type, x, w, nets, track_y, reach)
                 x = max(x + PITCH, right + DEVICE_GAP)
             inner = (first - CLEARANCE, track_y["b"] - BUS_WIDTH / 2 - CLEARANCE,
                      right + CLEARANCE, track_y["clkn"] + BUS_WIDTH / 2 + CLEARANCE)
@@ -133,7 +133,6 @@ class SwitchPair:
 
         # buses, each across every device so that a lone via still meets M2.d
         pins = []
-        reach = [x for xs in spans.values() for x in xs]
         left, right = min(reach) - VIA_PAD / 2, max(reach) + VIA_PAD / 2
         for net, y in track_y.items():
             canvas.box(kit.METAL2, left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
@@ -147,7 +146,7 @@ class SwitchPair:
             pins += ring_pins(ring, net=net, use=use)
         return cell, pins
 
-    def _device(self, canvas, device_type, x, w, nets, track_y, spans):
+    def _device(self, canvas, device_type, x, w, nets, track_y, reach):
         """One ng = 1 device at x with its S/D strips down to the buses and its gate up to one."""
         params = {"w": f"{_tag(w, '.')}u", "l": f"{_tag(self.l, '.')}u", "ng": 1}
         device = canvas.place(PCELLS[device_type], params, x, 0).cell
@@ -160,7 +159,7 @@ class SwitchPair:
             y = track_y[net]
             canvas.box(kit.METAL1, centre - 0.08, y, centre + 0.08, strip.bottom + 0.1)
             self._via(canvas, centre, y)
-            spans[net].append(centre)
+            reach.append(centre)
 
         # gate contact above the finger, its Metal1 0.18 um clear of the strips (M1.b)
         gate_x = x + poly.center().x
@@ -173,7 +172,7 @@ class SwitchPair:
         y = track_y[nets["g"]]
         canvas.box(kit.METAL1, gate_x - VIA_PAD / 2, centre_y - 0.13, gate_x + VIA_PAD / 2, y)
         self._via(canvas, gate_x, y)
-        spans[nets["g"]].append(gate_x)
+        reach.append(gate_x)
         return device.dbbox_per_layer(canvas.layer(kit.ACTIV)).right
 
     @staticmethod
