@@ -21,11 +21,11 @@ FAULT = os.path.join(ROOT, "tests", "faults", "switch_dummy_same_clock.patch")
 # their domain: vcmi for the PMOS switches, vcmo and the ends of the output range for the CMOS ones.
 SWITCHES = {
     "SWITCH_X": (SwitchPair(kind="pmos", w=4.0), [1.0, 1.05]),
-    "SWITCH_VCMI_49": (SwitchPair(kind="pmos", w=26.0), [1.0, 1.05]),
-    "SWITCH_VCMI_32": (SwitchPair(kind="pmos", w=17.0), [1.0, 1.05]),
+    "SWITCH_VCMI_49": (SwitchPair(kind="pmos", w=27.0, fingers=3), [1.0, 1.05]),
+    "SWITCH_VCMI_32": (SwitchPair(kind="pmos", w=18.0, fingers=2), [1.0, 1.05]),
     "SWITCH_VCMI_16": (SwitchPair(kind="pmos", w=9.0), [1.0, 1.05]),
-    "SWITCH_OUT_32": (SwitchPair(kind="cmos", wn=16.0, wp=32.0), [0.4, 0.6, 0.8]),
-    "SWITCH_OUT_16": (SwitchPair(kind="cmos", wn=8.0, wp=16.0), [0.4, 0.6, 0.8]),
+    "SWITCH_OUT_32": (SwitchPair(kind="cmos", wn=16.0, wp=32.0, fingers=4), [0.4, 0.6, 0.8]),
+    "SWITCH_OUT_16": (SwitchPair(kind="cmos", wn=8.0, wp=16.0, fingers=2), [0.4, 0.6, 0.8]),
 }
 
 
@@ -42,7 +42,16 @@ def params(fields):
     ({"kind": "bmos", "w": 1.0}, "kind"),
     ({"kind": "pmos"}, "w"),
     ({"kind": "pmos", "w": 0.29}, "w"),
-    ({"kind": "pmos", "w": 50.01}, "w"),
+    ({"kind": "pmos", "w": 10.01}, "fingers"),
+    ({"kind": "pmos", "w": 20.01, "fingers": 2}, "fingers"),
+    ({"kind": "pmos", "w": 0.59, "fingers": 2}, "w"),  # dummies of 0.1475 um
+    ({"kind": "nmos", "w": 0.9, "fingers": 2}, "w"),  # dummies of 0.225 um
+    ({"kind": "pmos", "w": 2.0, "fingers": 0}, "fingers"),
+    ({"kind": "pmos", "w": 2.0, "fingers": 17}, "fingers"),
+    ({"kind": "pmos", "w": 2.0, "fingers": 2.0}, "fingers"),
+    ({"kind": "pmos", "w": 2.0, "fingers": True}, "fingers"),
+    ({"kind": "cmos", "wn": 8.0, "wp": 16.0}, "fingers"),
+    ({"kind": "pmos", "w": 0.0}, "w"),
     ({"kind": "pmos", "w": -2.0}, "w"),
     ({"kind": "pmos", "w": "2u"}, "w"),
     ({"kind": "pmos", "w": True}, "w"),
@@ -70,8 +79,11 @@ def test_switch_pair_refuses(kwargs, field):
     {"kind": "nmos", "w": 0.3},
     {"kind": "nmos", "w": 0.58},
     {"kind": "pmos", "w": 0.61},
-    {"kind": "pmos", "w": 50.0, "l": 10.0},
+    {"kind": "pmos", "w": 10.0, "l": 10.0},
+    {"kind": "pmos", "w": 160.0, "fingers": 16},
+    {"kind": "nmos", "w": 0.6, "fingers": 2},
     {"kind": "cmos", "wn": 0.3, "wp": 0.62},
+    {"kind": "cmos", "wn": 0.6, "wp": 20.0, "fingers": 2},
 ])
 def test_least_and_greatest_sizes_are_accepted(kwargs):
     SwitchPair(**kwargs)
@@ -81,6 +93,8 @@ def test_names_carry_the_parameters():
     assert SwitchPair(kind="pmos", w=2.0).name == "switch_pair_p_w2_l0p13"
     assert SwitchPair(kind="nmos", w=0.5, l=0.2).name == "switch_pair_n_w0p5_l0p2"
     assert SwitchPair(kind="cmos", wn=2.0, wp=4.0).name == "switch_pair_c_wn2_wp4_l0p13"
+    assert SwitchPair(kind="pmos", w=27.0, fingers=3).name == "switch_pair_p_w27_f3_l0p13"
+    assert SwitchPair(kind="cmos", wn=8.0, wp=16.0, fingers=2).name == "switch_pair_c_wn8_wp16_f2_l0p13"
 
 
 # SCHEMATIC
@@ -88,6 +102,7 @@ def test_names_carry_the_parameters():
     SwitchPair(kind="nmos", w=1.0),
     SwitchPair(kind="pmos", w=0.3, l=0.2),
     SwitchPair(kind="cmos", wn=1.0, wp=2.5),
+    SwitchPair(kind="nmos", w=3.0, fingers=3),
 ] + [switch for switch, _ in SWITCHES.values()], ids=lambda switch: switch.name)
 def test_netlist_has_a_dummy_on_each_side(switch):
     text = switch.spice()
@@ -96,8 +111,9 @@ def test_netlist_has_a_dummy_on_each_side(switch):
     assert not re.search(r"\bm=", text)
     found = devices(text)
     assert [d[0] for d in found] == [f"XM{i}" for i in range(len(found))]
-    assert len(found) == 3 * len(switch.types)
-    for device_type, group in zip(switch.types, (found[i:i + 3] for i in range(0, len(found), 3))):
+    assert len(found) == 3 * len(switch.types) * switch.fingers
+    types = [t for t in switch.types for _ in range(switch.fingers)]
+    for device_type, group in zip(types, (found[i:i + 3] for i in range(0, len(found), 3))):
         model = f"sg13_lv_{device_type}"
         main_gate, dummy_gate = ("clk", "clkn") if device_type == "nmos" else ("clkn", "clk")
         bulk = "sub" if device_type == "nmos" else "well"
@@ -106,7 +122,7 @@ def test_netlist_has_a_dummy_on_each_side(switch):
         assert sorted((main[1], main[3])) == ["a", "b"] and main[2] == main_gate
         assert left[1] == left[3] == "a" and right[1] == right[3] == "b"
         assert left[2] == right[2] == dummy_gate != main_gate
-        w = switch.width(device_type)
+        w = switch.width(device_type) / switch.fingers
         for device, width in ((left, w / 2), (main, w), (right, w / 2)):
             assert device[4] == bulk and device[5] == model
             values = params(device)
@@ -123,7 +139,7 @@ def test_cmos_is_two_switches_in_parallel():
 
 # VIEWS
 VIEW_CELLS = [SwitchPair(kind="nmos", w=1.0), SwitchPair(kind="pmos", w=0.3),
-              SwitchPair(kind="cmos", wn=1.0, wp=2.0, l=0.2)]
+              SwitchPair(kind="cmos", wn=1.0, wp=2.0, l=0.2), SwitchPair(kind="cmos", wn=0.6, wp=2.0, fingers=2)]
 
 
 @pytest.fixture(scope="module")
@@ -186,8 +202,8 @@ def test_row_is_dummy_main_dummy(built):
         widths = [round(gate.bbox().height() * layout.dbu, 3) for gate in gates]
         expected = []
         for device_type in switch.types:
-            w = switch.width(device_type)
-            expected += [w / 2, w, w / 2]
+            w = switch.width(device_type) / switch.fingers
+            expected += [w / 2, w, w / 2] * switch.fingers
         assert widths == pytest.approx(expected)
         rows = {round(gate.bbox().bottom * layout.dbu, 3) for gate in gates}
         assert len(rows) <= 2  # one row, with the narrow dummies' gates lifted to the PCell's contact pads
@@ -254,9 +270,9 @@ def test_layout_has_a_dummy_on_each_side(built):
     """The rule of the guard-ring and dummy check, on devices extracted from the GDS by position."""
     for name, (switch, paths) in built.items():
         found = extracted_devices(paths["gds"], name)
-        assert [d[0] for d in found] == [t for t in switch.types for _ in range(3)]
+        assert [d[0] for d in found] == [t for t in switch.types for _ in range(3 * switch.fingers)]
         mains = [i for i, d in enumerate(found) if d[4] != d[5]]
-        assert len(mains) == len(switch.types)
+        assert len(mains) == len(switch.types) * switch.fingers
         for i in mains:
             kind, _, w, gate, left_net, right_net = found[i]
             assert sorted((left_net, right_net)) == ["a", "b"]
@@ -409,7 +425,7 @@ def patched(tmp_path_factory):
         code = ("import sys\nfrom cistermcells.library.switch_pair import SwitchPair\n"
                 "from cistermcells.library.views import write_views\n"
                 f"switch = SwitchPair(kind={switch.kind!r}, w={switch.w!r}, wn={switch.wn!r}, wp={switch.wp!r}, "
-                f"l={switch.l!r})\n{statement}\n")
+                f"l={switch.l!r}, fingers={switch.fingers!r})\n{statement}\n")
         result = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True,
                                 timeout=120, env=dict(os.environ, PYTHONPATH=str(copy)))
         assert result.returncode == 0, result.stderr

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from typing import Optional
 
@@ -9,9 +10,10 @@ KINDS = ("nmos", "pmos", "cmos")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PCELLS = {"nmos": "nmos", "pmos": "pmos"}
 LEAST_FINGER = 0.15  # the PCell's Wmin
+MOST_FINGER = 10.0  # the kit's models give a wider single finger too little current
 LEAST_L = 0.13
-MOST_W = 50.0  # one finger per device, so taller rows than this are left to a larger cell
 MOST_L = 10.0
+MOST_FINGERS = 16
 
 CONTACT_AREA = 0.3  # the S/D contact pads of a narrow finger are 0.3 um square
 
@@ -27,11 +29,11 @@ RING_GAP = 1.5  # between the ptap ring and the NWell of the ntap ring
 
 @dataclass(frozen=True)
 class SwitchPair:
-    """MOS switch between a and b whose main device has a half-size dummy on each side.
+    """MOS switch between a and b whose main devices each have a half-size dummy on each side.
 
-    kind: "nmos", "pmos" or "cmos"; w: width of the main device for nmos and pmos; wn, wp: widths
-    of the NMOS and PMOS main devices of a cmos switch; l: length of every device. Widths and
-    lengths in um.
+    kind: "nmos", "pmos" or "cmos"; w: total width of the main devices for nmos and pmos; wn, wp:
+    total widths of the NMOS and PMOS main devices of a cmos switch; l: length of every device;
+    fingers: main devices of each type in parallel, each w / fingers wide. Widths and lengths in um.
     """
 
     kind: str = "pmos"
@@ -39,6 +41,7 @@ class SwitchPair:
     l: float = 0.13
     wn: Optional[float] = None
     wp: Optional[float] = None
+    fingers: int = 1
     kit: str = kit.KIT
 
     def __post_init__(self):
@@ -55,7 +58,14 @@ class SwitchPair:
             if getattr(self, field) is not None:
                 raise ValueError(f"{field}: only a cmos switch takes {field}, not a {self.kind} one")
         for field in wanted:
-            _check_width(field, getattr(self, field))
+            value = getattr(self, field)
+            if not _is_number(value) or value <= 0:
+                raise ValueError(f"{field}: must be a width in um, not {value!r}")
+        fingers = self.fingers
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or not 1 <= fingers <= MOST_FINGERS:
+            raise ValueError(f"fingers: must be a whole count from 1 to {MOST_FINGERS}, not {fingers!r}")
+        for field in wanted:
+            _check_finger(field, getattr(self, field), fingers)
         if not _is_number(self.l) or not LEAST_L <= self.l <= MOST_L:
             raise ValueError(f"l: must lie from {LEAST_L} to {MOST_L} um, not {self.l!r}")
         if not kit.on_grid(self.l, 0.01):
@@ -64,9 +74,10 @@ class SwitchPair:
     # NAMING AND ORDER
     @property
     def name(self):
+        split = f"_f{self.fingers}" if self.fingers > 1 else ""
         if self.kind == "cmos":
-            return f"switch_pair_c_wn{_tag(self.wn)}_wp{_tag(self.wp)}_l{_tag(self.l)}"
-        return f"switch_pair_{self.kind[0]}_w{_tag(self.w)}_l{_tag(self.l)}"
+            return f"switch_pair_c_wn{_tag(self.wn)}_wp{_tag(self.wp)}{split}_l{_tag(self.l)}"
+        return f"switch_pair_{self.kind[0]}_w{_tag(self.w)}{split}_l{_tag(self.l)}"
 
     @property
     def types(self):
@@ -78,6 +89,7 @@ class SwitchPair:
         return ["a", "b", "clk", "clkn"] + [rings[t] for t in self.types]
 
     def width(self, device_type):
+        """Total width of the main devices of one type."""
         if self.kind == "cmos":
             return self.wn if device_type == "nmos" else self.wp
         return self.w
@@ -88,10 +100,10 @@ class SwitchPair:
         for device_type in self.types:
             main_gate, dummy_gate = ("clk", "clkn") if device_type == "nmos" else ("clkn", "clk")
             bulk = "sub" if device_type == "nmos" else "well"
-            w = self.width(device_type)
+            w = self.width(device_type) / self.fingers
             out += [(device_type, "dummy", "a", "a", dummy_gate, bulk, w / 2),
                     (device_type, "main", "a", "b", main_gate, bulk, w),
-                    (device_type, "dummy", "b", "b", dummy_gate, bulk, w / 2)]
+                    (device_type, "dummy", "b", "b", dummy_gate, bulk, w / 2)] * self.fingers
         return out
 
     # SCHEMATIC
@@ -188,17 +200,21 @@ def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
-def _check_width(field, value):
-    if not _is_number(value):
-        raise ValueError(f"{field}: must be a width in um, not {value!r}")
-    if not 2 * LEAST_FINGER <= value <= MOST_W:
-        raise ValueError(f"{field}: must lie from {2 * LEAST_FINGER} to {MOST_W} um so that the half-size "
-                         f"dummies can be drawn, not {value!r}")
+def _check_finger(field, value, fingers):
+    finger = value / fingers
+    if finger > MOST_FINGER + 1e-9:
+        raise ValueError(f"fingers: {fingers} for {field} = {value} um gives main devices of {finger:g} um, "
+                         f"over the {MOST_FINGER:g} um to which the kit's models scale; take at least "
+                         f"{math.ceil(value / MOST_FINGER - 1e-9)}")
+    if finger < 2 * LEAST_FINGER - 1e-9:
+        raise ValueError(f"{field}: {value} um in {fingers} finger(s) gives dummies of {finger / 2:g} um, "
+                         f"under the PCell's least {LEAST_FINGER} um")
     # The PCell draws a finger under 0.3 um with no contacts unless it is a multiple of 10 nm.
-    half = value / 2
+    half = finger / 2
     if not kit.on_grid(half, 0.01 if half < CONTACT_AREA else kit.GRID):
-        raise ValueError(f"{field}: {value} um gives dummies of {half:g} um, which the PCell can't draw "
-                         f"(a finger under 0.3 um must be a multiple of 10 nm, and every finger on the 5 nm grid)")
+        raise ValueError(f"{field}: {value} um in {fingers} finger(s) gives dummies of {half:g} um, which the "
+                         f"PCell can't draw (a finger under 0.3 um must be a multiple of 10 nm, and every "
+                         f"finger on the 5 nm grid)")
 
 
 def _tag(value, point="p"):
