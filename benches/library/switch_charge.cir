@@ -3,6 +3,7 @@ Charge left on a 200 fF hold capacitor when a switch opens, tt, 27 C
 * MODELS
 .lib cornerMOSlv.lib mos_tt
 .temp 27
+* Tolerances far under the defaults, because the step to be read is tens of microvolts on a 1 V node.
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-20
 
 * SWITCH UNDER TEST
