@@ -24,14 +24,17 @@ Vclkn clkn 0 PWL(0 0 5n 0 5.05n 1.2)
 
 .control
 set num_threads=1
-set numdgt=12
 tran 2p 25n 0 2p
 meas tran v_source find v(a) at=4.9n
 meas tran v_closed find v(b) at=4.9n
-meas tran v_open find v(b) at=15n
-meas tran v_late find v(b) at=25n
-let dv_open = v_open - v_closed
-let dv_late = v_late - v_closed
+
+* the step is read on v(b) - v(a), because meas keeps six digits of what it finds
+let across = v(b) - v(a)
+meas tran across_closed find across at=4.9n
+meas tran across_open find across at=15n
+meas tran across_late find across at=25n
+let dv_open = across_open - across_closed
+let dv_late = across_late - across_closed
 echo "RESULT v_source $&v_source"
 echo "RESULT v_closed $&v_closed"
 echo "RESULT dv_open $&dv_open"
