@@ -1,0 +1,222 @@
+import math
+from dataclasses import dataclass
+from typing import Optional
+
+from .. import kit
+from .geometry import Canvas, NWELL_OVER_ACTIV, RING_WIDTH, ring_pins, tap_ring
+from .views import spice_subckt
+
+KINDS = ("nmos", "pmos", "cmos")
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+PCELLS = {"nmos": "nmos", "pmos": "pmos"}
+LEAST_FINGER = 0.15  # the PCell's Wmin
+MOST_FINGER = 10.0  # the kit's models give a wider single finger too little current
+LEAST_L = 0.13
+MOST_L = 10.0
+MOST_FINGERS = 16
+
+CONTACT_AREA = 0.3  # the S/D contact pads of a narrow finger are 0.3 um square
+
+PITCH = 1.8  # device to device, at least
+DEVICE_GAP = 1.0  # between the Activ of neighbours, so that long PMOS keep pSD.b
+TRACK = 0.8  # bus pitch
+BUS_WIDTH = 0.3
+VIA_PAD = 0.29  # Metal1 and Metal2 around a Via1, with the 0.05 um end caps on every side
+GATE_PAD = 0.3  # GatPoly around the gate contact (Cnt.d)
+CLEARANCE = 1.0  # from devices and buses to the inner edge of a ring
+RING_GAP = 1.5  # between the ptap ring and the NWell of the ntap ring
+
+
+@dataclass(frozen=True)
+class SwitchPair:
+    """MOS switch between a and b whose main devices each have a half-size dummy on each side.
+
+    kind: "nmos", "pmos" or "cmos"; w: total width of the main devices for nmos and pmos; wn, wp:
+    total widths of the NMOS and PMOS main devices of a cmos switch; l: length of every device;
+    fingers: main devices of each type in parallel, each w / fingers wide. Widths and lengths in um.
+    """
+
+    kind: str = "pmos"
+    w: Optional[float] = None
+    l: float = 0.13
+    wn: Optional[float] = None
+    wp: Optional[float] = None
+    fingers: int = 1
+    kit: str = kit.KIT
+
+    def __post_init__(self):
+        kit.check_kit(self.kit)
+        if self.kind not in KINDS:
+            raise ValueError(f"kind: must be one of {KINDS}, not {self.kind!r}")
+        if self.kind == "cmos":
+            if self.w is not None:
+                raise ValueError(f"w: a cmos switch takes wn and wp, not w = {self.w!r}")
+            wanted, unwanted = ("wn", "wp"), ()
+        else:
+            wanted, unwanted = ("w",), ("wn", "wp")
+        for field in unwanted:
+            if getattr(self, field) is not None:
+                raise ValueError(f"{field}: only a cmos switch takes {field}, not a {self.kind} one")
+        for field in wanted:
+            value = getattr(self, field)
+            if not _is_number(value) or value <= 0:
+                raise ValueError(f"{field}: must be a width in um, not {value!r}")
+        fingers = self.fingers
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or not 1 <= fingers <= MOST_FINGERS:
+            raise ValueError(f"fingers: must be a whole count from 1 to {MOST_FINGERS}, not {fingers!r}")
+        for field in wanted:
+            _check_finger(field, getattr(self, field), fingers)
+        if not _is_number(self.l) or not LEAST_L <= self.l <= MOST_L:
+            raise ValueError(f"l: must lie from {LEAST_L} to {MOST_L} um, not {self.l!r}")
+        if not kit.on_grid(self.l, 0.01):
+            raise ValueError(f"l: {self.l} um is off the 0.01 um grid")
+
+    # NAMING AND ORDER
+    @property
+    def name(self):
+        split = f"_f{self.fingers}" if self.fingers > 1 else ""
+        if self.kind == "cmos":
+            return f"switch_pair_c_wn{_tag(self.wn)}_wp{_tag(self.wp)}{split}_l{_tag(self.l)}"
+        return f"switch_pair_{self.kind[0]}_w{_tag(self.w)}{split}_l{_tag(self.l)}"
+
+    @property
+    def types(self):
+        return ["nmos", "pmos"] if self.kind == "cmos" else [self.kind]
+
+    @property
+    def ports(self):
+        rings = {"nmos": "sub", "pmos": "well"}
+        return ["a", "b", "clk", "clkn"] + [rings[t] for t in self.types]
+
+    def width(self, device_type):
+        """Total width of the main devices of one type."""
+        if self.kind == "cmos":
+            return self.wn if device_type == "nmos" else self.wp
+        return self.w
+
+    def devices(self):
+        """(type, role, source, drain, gate, bulk, w) of every device, left to right."""
+        out = []
+        for device_type in self.types:
+            main_gate, dummy_gate = ("clk", "clkn") if device_type == "nmos" else ("clkn", "clk")
+            bulk = "sub" if device_type == "nmos" else "well"
+            w = self.width(device_type) / self.fingers
+            out += [(device_type, "dummy", "a", "a", dummy_gate, bulk, w / 2),
+                    (device_type, "main", "a", "b", main_gate, bulk, w),
+                    (device_type, "dummy", "b", "b", dummy_gate, bulk, w / 2)] * self.fingers
+        return out
+
+    # SCHEMATIC
+    def spice(self):
+        lines = []
+        for i, (device_type, _, source, drain, gate, bulk, w) in enumerate(self.devices()):
+            lines.append(f"XM{i} {drain} {gate} {source} {bulk} {MODELS[device_type]} "
+                         f"w={_tag(w, '.')}u l={_tag(self.l, '.')}u ng=1")
+        return spice_subckt(self.name, self.ports, lines, "generated by cistermcells.library.switch_pair")
+
+    # LAYOUT
+    def draw(self, layout):
+        cell = layout.create_cell(self.name)
+        canvas = Canvas(layout, cell)
+        devices = self.devices()
+        tallest = max(max(d[6], CONTACT_AREA) for d in devices)
+
+        # tracks: b and a below the row, the main gate's clock and the dummies' clock above it
+        gate_top = tallest + 0.18 + GATE_PAD
+        track_y = {"b": -0.5 - 2 * TRACK, "a": -0.5 - TRACK,
+                   "clk": gate_top + 0.6, "clkn": gate_top + 0.6 + TRACK}
+        reach = []
+
+        # devices, grouped by type, each group in its own ring
+        x = 0.0
+        rings = []
+        for device_type in self.types:
+            group = [d for d in devices if d[0] == device_type]
+            first = x
+            for _, _, source, drain, gate, _, w in group:
+                nets = {"s": source, "d": drain, "g": gate}
+                right = x + self._device(canvas, device_type, x, w, nets, track_y, reach)
+                x = max(x + PITCH, right + DEVICE_GAP)
+            inner = (first - CLEARANCE, track_y["b"] - BUS_WIDTH / 2 - CLEARANCE,
+                     right + CLEARANCE, track_y["clkn"] + BUS_WIDTH / 2 + CLEARANCE)
+            ring = tap_ring(canvas, *inner, well=device_type == "pmos")
+            rings.append((device_type, ring))
+            x = ring[2] + RING_GAP + NWELL_OVER_ACTIV + RING_WIDTH + CLEARANCE
+
+        # buses, each across every device so that a lone via still meets M2.d
+        pins = []
+        left, right = min(reach) - VIA_PAD / 2, max(reach) + VIA_PAD / 2
+        for net, y in track_y.items():
+            canvas.box(kit.METAL2, left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
+            canvas.label("Metal2", net, left + 0.15, y)
+            pins.append((net, "SIGNAL", kit.METAL2, (left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)))
+
+        # rings
+        for device_type, ring in rings:
+            net, use = ("sub", "GROUND") if device_type == "nmos" else ("well", "POWER")
+            canvas.label("Metal1", net, ring[0] + RING_WIDTH / 2, (ring[1] + ring[3]) / 2)
+            pins += ring_pins(ring, net=net, use=use)
+        return cell, pins
+
+    def _device(self, canvas, device_type, x, w, nets, track_y, reach):
+        """One ng = 1 device at x with its S/D strips down to the buses and its gate up to one."""
+        params = {"w": f"{_tag(w, '.')}u", "l": f"{_tag(self.l, '.')}u", "ng": 1}
+        device = canvas.place(PCELLS[device_type], params, x, 0).cell
+        strips = sorted(_boxes(canvas, device, kit.METAL1), key=lambda b: b.left)
+        poly = _boxes(canvas, device, kit.GATPOLY)[0]
+
+        # source and drain strips
+        for net, strip in ((nets["s"], strips[0]), (nets["d"], strips[-1])):
+            centre = x + strip.center().x
+            y = track_y[net]
+            canvas.box(kit.METAL1, centre - 0.08, y, centre + 0.08, strip.bottom + 0.1)
+            self._via(canvas, centre, y)
+            reach.append(centre)
+
+        # gate contact above the finger, its Metal1 0.18 um clear of the strips (M1.b)
+        gate_x = x + poly.center().x
+        pad_bottom = max(poly.top, max(s.top for s in strips) + 0.18 - 0.02)
+        canvas.box(kit.GATPOLY, x + poly.left, poly.top - 0.01, x + poly.right, pad_bottom + 0.01)
+        half = GATE_PAD / 2
+        canvas.box(kit.GATPOLY, gate_x - half, pad_bottom, gate_x + half, pad_bottom + GATE_PAD)
+        centre_y = pad_bottom + GATE_PAD / 2
+        canvas.box(kit.CONT, gate_x - 0.08, centre_y - 0.08, gate_x + 0.08, centre_y + 0.08)
+        y = track_y[nets["g"]]
+        canvas.box(kit.METAL1, gate_x - VIA_PAD / 2, centre_y - 0.13, gate_x + VIA_PAD / 2, y)
+        self._via(canvas, gate_x, y)
+        reach.append(gate_x)
+        return device.dbbox_per_layer(canvas.layer(kit.ACTIV)).right
+
+    @staticmethod
+    def _via(canvas, x, y):
+        canvas.via("Metal1", "Metal2", x, y, pad=VIA_PAD)
+
+
+def _boxes(canvas, cell, spec):
+    return [shape.dbbox() for shape in cell.shapes(canvas.layer(spec)).each() if shape.is_box()]
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _check_finger(field, value, fingers):
+    finger = value / fingers
+    if finger > MOST_FINGER + 1e-9:
+        raise ValueError(f"fingers: {fingers} for {field} = {value} um gives main devices of {finger:g} um, "
+                         f"over the {MOST_FINGER:g} um to which the kit's models scale; take at least "
+                         f"{math.ceil(value / MOST_FINGER - 1e-9)}")
+    if finger < 2 * LEAST_FINGER - 1e-9:
+        raise ValueError(f"{field}: {value} um in {fingers} finger(s) gives dummies of {finger / 2:g} um, "
+                         f"under the PCell's least {LEAST_FINGER} um")
+    # The PCell draws a finger under 0.3 um with no contacts unless it is a multiple of 10 nm.
+    half = finger / 2
+    if not kit.on_grid(half, 0.01 if half < CONTACT_AREA else kit.GRID):
+        raise ValueError(f"{field}: {value} um in {fingers} finger(s) gives dummies of {half:g} um, which the "
+                         f"PCell can't draw (a finger under 0.3 um must be a multiple of 10 nm, and every "
+                         f"finger on the 5 nm grid)")
+
+
+def _tag(value, point="p"):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", point)
