@@ -1,7 +1,7 @@
 import argparse
 import os
 
-from .library import HbtPair, MosMirror, ResistorString
+from .library import HbtPair, MosMirror, ResistorString, SwitchPair
 from .library.views import write_views
 
 # CELLS
@@ -23,7 +23,20 @@ OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 6), ("out", 6)), w=15
 BASE_CURRENT_MIRROR = MosMirror(device="pmos", branches=(("input", 2), ("x", 2), ("vamp", 2)), w=4.0,
                                 l=2.0, order="common_centroid", dummies=1)
 
-CELLS = [INPUT_ARRAY, LOAD_STRING, TAIL_MIRROR, FOLD_MIRROR, OUTPUT_MIRROR, BASE_CURRENT_MIRROR]
+# Switches of the X/N domain (vcmi, 1.0 to 1.05 V), PMOS with R_on times the capacitor served near
+# 0.1 ns at tt. The X switch (C2 to X in phase 1) is of least useful width, for its charge on X.
+SWITCH_X = SwitchPair(kind="pmos", w=4.0)
+SWITCH_VCMI_49 = SwitchPair(kind="pmos", w=27.0, fingers=3)  # C2 and Ch plates
+SWITCH_VCMI_32 = SwitchPair(kind="pmos", w=18.0, fingers=2)  # C1 plate
+SWITCH_VCMI_16 = SwitchPair(kind="pmos", w=9.0)  # Cq and C3 plates
+# Switches of the output domain (0.4 to 0.8 V), CMOS with R_on times the capacitor served near
+# 0.17 ns at tt; at ss_cold it is 1.3 ns.
+SWITCH_OUT_32 = SwitchPair(kind="cmos", wn=16.0, wp=32.0, fingers=4)  # C1 plate
+SWITCH_OUT_16 = SwitchPair(kind="cmos", wn=8.0, wp=16.0, fingers=2)  # Cq and C3 plates
+
+MIRRORS = [TAIL_MIRROR, FOLD_MIRROR, OUTPUT_MIRROR, BASE_CURRENT_MIRROR]
+SWITCHES = [SWITCH_X, SWITCH_VCMI_49, SWITCH_VCMI_32, SWITCH_VCMI_16, SWITCH_OUT_32, SWITCH_OUT_16]
+CELLS = [INPUT_ARRAY, LOAD_STRING] + MIRRORS + SWITCHES
 
 
 def main():

@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from cistermcells import kit
-from cistermcells.build import BASE_CURRENT_MIRROR, INPUT_ARRAY, LOAD_STRING, OUTPUT_MIRROR
+from cistermcells.build import (BASE_CURRENT_MIRROR, INPUT_ARRAY, LOAD_STRING, OUTPUT_MIRROR, SWITCH_OUT_16,
+                                SWITCH_X)
 from cistermcells.checks import rings
 from cistermcells.library import HbtPair, ResistorString
 from cistermcells.library.geometry import PSD_OVER_ACTIV, RING_WIDTH
@@ -16,7 +17,8 @@ from cistermcells.library.views import write_views
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "ring_check")
 KINDS = ["hbt", "resistor"]
-PRIMITIVES = {"hbt": INPUT_ARRAY, "resistor": LOAD_STRING, "mirror": OUTPUT_MIRROR, "pmirror": BASE_CURRENT_MIRROR}
+PRIMITIVES = {"hbt": INPUT_ARRAY, "resistor": LOAD_STRING, "mirror": OUTPUT_MIRROR, "pmirror": BASE_CURRENT_MIRROR,
+              "switch": SWITCH_X, "cmos": SWITCH_OUT_16}
 MOS = ["mirror", "pmirror"]
 DEVICE_MARGIN = 0.8  # um around TRANS, enough to take the npn13G2's own ring
 
@@ -330,3 +332,22 @@ def test_mirror_unit_on_ring_fails(built, kind, tmp_path):
     passed, text = _check(_edited_copy(built[kind], tmp_path / "tied.gds", _tie_second_unit_gate_to_ring))
     assert not passed
     assert "active device at " in text and "has a terminal on the ring net" in text
+
+
+# SWITCH DUMMIES
+def test_clean_switches_pass(built):
+    assert _check(built["switch"])[1].endswith(
+        "ntap ring closed around 3 pmos devices, 1 switch device(s), each between two half-size dummies")
+    assert _check(built["cmos"])[1].endswith("ntap ring and ptap ring closed around 6 nmos and 6 pmos devices, "
+                                             "4 switch device(s), each between two half-size dummies")
+
+
+@pytest.mark.parametrize("kind, end, side", [("switch", "left", "left"), ("switch", "right", "right"),
+                                             ("cmos", "left", "left")])
+def test_switch_without_one_dummy_fails(built, kind, end, side, tmp_path):
+    copy = _edited_copy(built[kind], tmp_path / "one_dummy.gds", _remove_unit(0, end))
+    passed, text = _check(copy)
+    assert not passed
+    findings = text.splitlines()[1:]
+    assert len(findings) == 1, text
+    assert findings[0].endswith(f"has no device on its {side}")

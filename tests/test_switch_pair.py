@@ -7,6 +7,9 @@ import sys
 
 import pytest
 
+from cistermcells.build import (SWITCH_OUT_16, SWITCH_OUT_32, SWITCH_VCMI_16, SWITCH_VCMI_32, SWITCH_VCMI_49,
+                                SWITCH_X)
+from cistermcells.checks import rings
 from cistermcells.library.switch_pair import SwitchPair
 from cistermcells.library.views import write_views
 from cistermcells.measure import MeasureError
@@ -17,15 +20,15 @@ CASES = os.path.join(ROOT, "tests", "cases", "switch_charge")
 BENCH = os.path.join(ROOT, "benches", "library", "switch_charge.cir")
 FAULT = os.path.join(ROOT, "tests", "faults", "switch_dummy_same_clock.patch")
 
-# The switch cells of the termination, as proposed for cistermcells/build.py, with the levels of
-# their domain: vcmi for the PMOS switches, vcmo and the ends of the output range for the CMOS ones.
+# The switch cells of the termination with the levels of their domain: vcmi for the PMOS switches,
+# vcmo and the ends of the output range for the CMOS ones.
 SWITCHES = {
-    "SWITCH_X": (SwitchPair(kind="pmos", w=4.0), [1.0, 1.05]),
-    "SWITCH_VCMI_49": (SwitchPair(kind="pmos", w=27.0, fingers=3), [1.0, 1.05]),
-    "SWITCH_VCMI_32": (SwitchPair(kind="pmos", w=18.0, fingers=2), [1.0, 1.05]),
-    "SWITCH_VCMI_16": (SwitchPair(kind="pmos", w=9.0), [1.0, 1.05]),
-    "SWITCH_OUT_32": (SwitchPair(kind="cmos", wn=16.0, wp=32.0, fingers=4), [0.4, 0.6, 0.8]),
-    "SWITCH_OUT_16": (SwitchPair(kind="cmos", wn=8.0, wp=16.0, fingers=2), [0.4, 0.6, 0.8]),
+    "SWITCH_X": (SWITCH_X, [1.0, 1.05]),
+    "SWITCH_VCMI_49": (SWITCH_VCMI_49, [1.0, 1.05]),
+    "SWITCH_VCMI_32": (SWITCH_VCMI_32, [1.0, 1.05]),
+    "SWITCH_VCMI_16": (SWITCH_VCMI_16, [1.0, 1.05]),
+    "SWITCH_OUT_32": (SWITCH_OUT_32, [0.4, 0.6, 0.8]),
+    "SWITCH_OUT_16": (SWITCH_OUT_16, [0.4, 0.6, 0.8]),
 }
 
 
@@ -209,78 +212,12 @@ def test_row_is_dummy_main_dummy(built):
         assert len(rows) <= 2  # one row, with the narrow dummies' gates lifted to the PCell's contact pads
 
 
-def extracted_devices(path, name):
-    """MOS devices of the drawn cell: type, gate centre, W, and nets of gate, left and right diffusion."""
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.read(str(path))
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(name), []))
-    layers = {}
-
-    def layer(number, datatype=0):
-        if (number, datatype) not in layers:
-            layers[(number, datatype)] = l2n.make_layer(layout.layer(number, datatype), f"l{number}_{datatype}")
-        return layers[(number, datatype)]
-
-    activ, poly, cont, metal1, via1, metal2, psd, nwell = (layer(n) for n in (1, 5, 6, 8, 19, 10, 14, 31))
-    gate = poly & activ
-    nsd = (activ - poly) - psd - nwell
-    psd_device = (activ - poly) & psd & nwell
-    ptap = (activ & psd) - nwell
-    ntap = (activ & nwell) - psd
-    for region, label in ((nsd, "nsd"), (psd_device, "psd_device"), (ptap, "ptap"), (ntap, "ntap")):
-        l2n.register(region, label)
-    substrate = l2n.make_layer("substrate")
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("nmos"),
-                        {"SD": nsd, "G": gate - nwell, "P": poly, "W": substrate})
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("pmos"),
-                        {"SD": psd_device, "G": gate & nwell, "P": poly, "W": nwell})
-
-    # connectivity and port labels
-    labels = [l2n.make_text_layer(layout.layer(n, 25), f"t{n}") for n in (8, 10)]
-    pairs = [(poly, cont), (nsd, cont), (psd_device, cont), (ptap, cont), (ntap, cont), (ntap, nwell),
-             (cont, metal1), (metal1, via1), (via1, metal2), (metal1, labels[0]), (metal2, labels[1])]
-    for lower, upper in pairs:
-        l2n.connect(lower)
-        if not isinstance(upper, db.Texts):
-            l2n.connect(upper)
-        l2n.connect(lower, upper)
-    l2n.connect_global(ptap, "sub")
-    l2n.connect_global(substrate, "sub")
-    l2n.extract_netlist()
-
-    found = []
-    for circuit in l2n.netlist().each_circuit():
-        for device in circuit.each_device():
-            kind = device.device_class().name
-            diffusion = nsd if kind == "nmos" else psd_device
-            centre = device.trans.disp
-            reach = device.parameter("L") / 2 + 0.05
-            sides = []
-            for dx in (-reach, reach):
-                net = l2n.probe_net(diffusion, db.DPoint(centre.x + dx, centre.y))
-                sides.append(net.expanded_name() if net else None)
-            gate_net = device.net_for_terminal(db.DeviceClassMOS4Transistor.TERMINAL_G)
-            found.append((kind, centre.x, device.parameter("W"), gate_net.expanded_name(), *sides))
-    return sorted(found, key=lambda device: device[1])
-
-
-def test_layout_has_a_dummy_on_each_side(built):
-    """The rule of the guard-ring and dummy check, on devices extracted from the GDS by position."""
+def test_layout_passes_the_ring_check(built):
     for name, (switch, paths) in built.items():
-        found = extracted_devices(paths["gds"], name)
-        assert [d[0] for d in found] == [t for t in switch.types for _ in range(3 * switch.fingers)]
-        mains = [i for i, d in enumerate(found) if d[4] != d[5]]
-        assert len(mains) == len(switch.types) * switch.fingers
-        for i in mains:
-            kind, _, w, gate, left_net, right_net = found[i]
-            assert sorted((left_net, right_net)) == ["a", "b"]
-            for neighbour, net in ((found[i - 1], left_net), (found[i + 1], right_net)):
-                assert neighbour[0] == kind
-                assert neighbour[2] == pytest.approx(w / 2)
-                assert neighbour[4] == neighbour[5] == net
-                assert neighbour[3] != gate
+        passed, lines = rings.check_file(str(paths["gds"]))
+        assert passed, lines
+        assert lines[0].endswith(f"{len(switch.types) * switch.fingers} switch device(s), each between two "
+                                 "half-size dummies")
 
 
 # CHARGE MEASUREMENT
@@ -441,11 +378,11 @@ def test_planted_bug_puts_the_dummies_on_the_main_clock(patched, tmp_path):
     for group in (devices(text)[:3], devices(text)[3:]):
         assert len({d[2] for d in group}) == 1
 
-    # the layout of the copy fails the dummy rule
+    # the layout of the copy fails the ring check
     patched(switch, f"write_views(switch, {str(tmp_path)!r}, {str(tmp_path)!r}, {str(tmp_path)!r})")
-    found = extracted_devices(tmp_path / f"{switch.name}.gds", switch.name)
-    mains = [i for i, d in enumerate(found) if d[4] != d[5]]
-    assert mains and all(found[i - 1][3] == found[i][3] == found[i + 1][3] for i in mains)
+    passed, lines = rings.check_file(str(tmp_path / f"{switch.name}.gds"))
+    assert not passed
+    assert sum("on the switch's own clock" in line for line in lines) == 4
 
 
 # one NMOS switch as well, though the termination uses none
