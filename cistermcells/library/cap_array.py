@@ -1,0 +1,524 @@
+import math
+import os
+import re
+from dataclasses import dataclass
+
+from .. import kit
+from .geometry import Canvas, ring_pins, tap_ring
+from .views import spice_subckt
+
+# LAYERS
+METAL5 = (67, 0)
+VIA4 = (66, 0)
+MIM = (36, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+
+# RULES
+VIA = 0.19  # Via1 to Via4
+TOPVIA = 0.42
+TOPVIA_METAL5 = 0.1  # TV1.c
+TOPVIA_TOPMETAL = 0.42  # TV1.d
+TOPMETAL_WIDTH = 1.64  # TM1.a
+TOPMETAL_SPACE = 1.64  # TM1.b
+PLATE_SPACE = 0.3  # M5 plates and buses, past Mn_e for wide lines
+
+# PLAN
+LEAST_UNIT = 2.4  # the PCell's TopMetal1 pad is narrower than TM1.a below this
+LARGEST_UNIT = 25.0
+BOTTOM_PITCH = 0.6  # Metal4 buses under a row of plates
+BOTTOM_WIDTH = 0.3
+TOP_PITCH = 0.75  # Metal5 buses in a channel
+TOP_WIDTH = 0.3
+LANDING = TOPVIA + 2 * TOPVIA_METAL5
+SPINE_WIDTH = 0.3
+BOTTOM_SPINE_PITCH = 0.6  # Metal3, left of the array
+TOP_SPINE_PITCH = 0.8  # Metal4, right of the array
+SPINE_CLEARANCE = 0.6
+RING_CLEARANCE = 1.0
+NAME = re.compile(r"^[a-z][a-z0-9]*$")
+DUMMY = None
+
+
+def _tag(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+@dataclass(frozen=True)
+class CapArray:
+    """cap_cmim unit array: common-centroid capacitors, one ring of dummy units and a ptap ring.
+
+    unit: side of one square MIM in um; capacitors: (name, unit count) pairs.
+    """
+
+    unit: float = 3.6
+    capacitors: tuple = (("c1", 32), ("cq", 16), ("c3", 16), ("c2", 49), ("ch", 49))
+    kit: str = kit.KIT
+
+    def __post_init__(self):
+        kit.check_kit(self.kit)
+        unit = self.unit
+        if isinstance(unit, bool) or not isinstance(unit, (int, float)):
+            raise ValueError(f"unit: must be a size in um, not {unit!r}")
+        if not LEAST_UNIT <= unit <= LARGEST_UNIT:
+            raise ValueError(f"unit: the array draws {LEAST_UNIT} to {LARGEST_UNIT} um units, not {unit}")
+        if not kit.on_grid(unit, 2 * kit.GRID):
+            raise ValueError(f"unit: {unit} um is off the {2 * kit.GRID:.2f} um grid")
+
+        capacitors = self.capacitors
+        if not isinstance(capacitors, (tuple, list)) or not capacitors:
+            raise ValueError(f"capacitors: must be a non-empty list of (name, count) pairs, not {capacitors!r}")
+        names = []
+        for entry in capacitors:
+            if not isinstance(entry, (tuple, list)) or len(entry) != 2:
+                raise ValueError(f"capacitors: {entry!r} is not a (name, count) pair")
+            name, count = entry
+            if not isinstance(name, str) or not NAME.match(name) or name == "sub":
+                raise ValueError(f"capacitors: {name!r} is not a usable name (lower case, a letter first, "
+                                 f"not 'sub')")
+            if name in names:
+                raise ValueError(f"capacitors: {name!r} appears twice")
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise ValueError(f"capacitors: the count of {name!r} must be a positive whole number, "
+                                 f"not {count!r}")
+            names.append(name)
+        if len(names) > self.most_capacitors():
+            raise ValueError(f"capacitors: {len(names)} capacitors do not fit the buses under a "
+                             f"{unit} um unit; at most {self.most_capacitors()}")
+        if sum(1 for _, count in capacitors if count == 1) > 1:
+            raise ValueError("capacitors: only one capacitor can be a single unit, because only the centre "
+                             "cell is its own mirror image")
+        object.__setattr__(self, "capacitors", tuple((name, count) for name, count in capacitors))
+        object.__setattr__(self, "unit", float(unit))
+
+    # NAMING AND PORTS
+    @property
+    def name(self):
+        parts = "_".join(f"{name}x{count}" for name, count in self.capacitors)
+        return f"cap_array_u{_tag(self.unit)}_{parts}"
+
+    @property
+    def names(self):
+        return [name for name, _ in self.capacitors]
+
+    @property
+    def ports(self):
+        return [port for name in self.names for port in self.plates(name)] + ["sub"]
+
+    def plates(self, name):
+        """(top-plate port, bottom-plate port) of one capacitor.
+
+        The top plate is the TopMetal1 side. Its capacitance to the substrate is far lower than the
+        bottom plate's, so it is the plate meant to face the amplifier's input X and the node N.
+        """
+        if name not in self.names:
+            raise ValueError(f"name: {name!r} is not a capacitor of {self.name}")
+        return f"{name}_top", f"{name}_bot"
+
+    def most_capacitors(self):
+        plate = self.unit + 2 * _plate_margin()
+        return int((plate - 2 * PLATE_SPACE - BOTTOM_WIDTH) / BOTTOM_PITCH + 1e-9)
+
+    # CAPACITANCE
+    def unit_farads(self, corner="cap_typ"):
+        """Nominal unit capacitance from the area and perimeter terms of cmim_core."""
+        area, perimeter = model_terms(corner)
+        return area * self.unit ** 2 + perimeter * 4 * self.unit
+
+    def farads(self, name, corner="cap_typ"):
+        counts = dict(self.capacitors)
+        if name not in counts:
+            raise ValueError(f"name: {name!r} is not a capacitor of {self.name}")
+        return counts[name] * self.unit_farads(corner)
+
+    # PLACEMENT
+    def pitch(self):
+        """(x, y) pitch of the unit grid in um."""
+        margin = _plate_margin()
+        plate = self.unit + 2 * margin
+        pad = self.unit - 2 * _pad_inset(self.unit)
+        x = max(plate + PLATE_SPACE, pad + TOPMETAL_SPACE)
+        y = plate + self._channel()
+        return _ceil(x), _ceil(y)
+
+    def _channel(self):
+        return self._lowest_top_bus() + (len(self.capacitors) - 1) * TOP_PITCH + LANDING / 2 + PLATE_SPACE
+
+    def _lowest_top_bus(self):
+        """Height of the lowest channel bus over the plate below, so that a TopMetal1 drop ending
+        under its via stays TM1.b away from the pad of the unit below."""
+        inset = _plate_margin() + _pad_inset(self.unit)
+        return TOPMETAL_SPACE + TOPVIA / 2 + TOPVIA_TOPMETAL - inset
+
+    def grid(self):
+        """(rows, columns) of the active area, both odd, the ring of dummies not counted."""
+        needed = self._pairs_needed()
+        px, py = self.pitch()
+        best = None
+        for rows in range(1, 4 * int(math.sqrt(2 * needed + 1)) + 4, 2):
+            for columns in range(1, 4 * int(math.sqrt(2 * needed + 1)) + 4, 2):
+                if (rows * columns - 1) // 2 < needed:
+                    continue
+                width, height = (columns + 2) * px, (rows + 2) * py
+                key = (round(width * height, 3), abs(math.log(width / height)))
+                if best is None or key < best[0]:
+                    best = (key, rows, columns)
+        return best[1], best[2]
+
+    def _pairs_needed(self):
+        odd = [count for _, count in self.capacitors if count % 2]
+        triples = max(len(odd) - 1, 0)
+        pairs = sum(count // 2 for _, count in self.capacitors)
+        # the centre takes one odd unit; each further odd capacitor takes a triple out of its pairs,
+        # and a triple with its mirror uses three pairs
+        return pairs - triples + 3 * ((triples + 1) // 2)
+
+    def placement(self):
+        """Capacitor name (or None for a dummy) of every unit, rows from the bottom, ring included."""
+        rows, columns = self.grid()
+        while True:
+            cells = _assign(self.capacitors, rows, columns, self.pitch())
+            if cells is not None:
+                break
+            rows, columns = rows + 2, columns + 2  # no zero-sum triple fits this grid
+        layout = [[DUMMY] * (columns + 2) for _ in range(rows + 2)]
+        for (dx, dy), name in cells.items():
+            layout[dy + rows // 2 + 1][dx + columns // 2 + 1] = name
+        return layout
+
+    def centroids(self):
+        """Offset of each capacitor's centroid from the array's centre, (dx, dy) in um."""
+        layout = self.placement()
+        px, py = self.pitch()
+        centre = ((len(layout[0]) - 1) / 2, (len(layout) - 1) / 2)
+        offsets = {}
+        for name in self.names:
+            places = [(c, r) for r, row in enumerate(layout) for c, who in enumerate(row) if who == name]
+            offsets[name] = ((sum(c for c, _ in places) / len(places) - centre[0]) * px,
+                             (sum(r for _, r in places) / len(places) - centre[1]) * py)
+        return offsets
+
+    def spread(self):
+        """Each capacitor's RMS distance from the centre over that of every active unit.
+
+        1.0 means the capacitor is spread like the array as a whole; under 1 it gathers at the
+        centre, over 1 towards the edge.
+        """
+        layout = self.placement()
+        px, py = self.pitch()
+        centre = ((len(layout[0]) - 1) / 2, (len(layout) - 1) / 2)
+
+        def rms(names):
+            squares = [((c - centre[0]) * px) ** 2 + ((r - centre[1]) * py) ** 2
+                       for r, row in enumerate(layout) for c, who in enumerate(row) if who in names]
+            return math.sqrt(sum(squares) / len(squares))
+
+        whole = rms(set(self.names))
+        return {name: (rms({name}) / whole if whole else 1.0) for name in self.names}
+
+    def report(self):
+        """name = value lines of the placement."""
+        rows, columns = self.grid()
+        px, py = self.pitch()
+        lines = [f"grid = {rows + 2} x {columns + 2}", f"pitch_um = {px:.3f} x {py:.3f}",
+                 f"inner_dummies = {rows * columns - sum(c for _, c in self.capacitors)}",
+                 f"unit_fF = {self.unit_farads() * 1e15:.3f}"]
+        spread = self.spread()
+        for name, (dx, dy) in self.centroids().items():
+            lines.append(f"{name}: units = {dict(self.capacitors)[name]}, C_fF = {self.farads(name) * 1e15:.2f}, "
+                         f"centroid_um = ({dx:+.4f}, {dy:+.4f}), spread = {spread[name]:.3f}")
+        return lines
+
+    # SCHEMATIC
+    def spice(self):
+        device = f"cap_cmim w={_tag(self.unit).replace('p', '.')}u l={_tag(self.unit).replace('p', '.')}u"
+        lines = []
+        i = 0
+        for row in self.placement():
+            for who in row:
+                if who is DUMMY:
+                    lines.append(f"XC{i} sub sub {device}")
+                else:
+                    top, bottom = self.plates(who)
+                    lines.append(f"XC{i} {top} {bottom} {device}")
+                i += 1
+        return spice_subckt(self.name, self.ports, lines, "generated by cistermcells.library.cap_array")
+
+    # LAYOUT
+    def draw(self, layout):
+        cell = layout.create_cell(self.name)
+        canvas = Canvas(layout, cell)
+        grid = self.placement()
+        rows, columns = len(grid), len(grid[0])
+        px, py = self.pitch()
+        u = self.unit
+        margin = _plate_margin()
+        inset = _pad_inset(u)
+        names = self.names
+        size = f"{_tag(u).replace('p', '.')}u"
+
+        def plate(c, r):
+            x, y = c * px, r * py
+            return x - margin, y - margin, x + u + margin, y + u + margin
+
+        def centre_x(c):
+            return c * px + u / 2
+
+        # units
+        for r in range(rows):
+            for c in range(columns):
+                canvas.place("cmim", {"w": size, "l": size}, c * px, r * py)
+
+        # dummy frame: the ring rows and the left column share one Metal5 piece
+        for r in (0, rows - 1):
+            x1, y1, _, y2 = plate(0, r)
+            x2 = plate(columns - 1, r)[2]
+            canvas.box(METAL5, x1, y1, x2, y2)
+        x1, y1, x2, _ = plate(0, 0)
+        canvas.box(METAL5, x1, y1, x2, plate(0, rows - 1)[3])
+
+        # right column: dummy top plates joined by one TopMetal1 strap
+        cx = centre_x(columns - 1)
+        canvas.box(TOPMETAL1, cx - TOPMETAL_WIDTH / 2, inset, cx + TOPMETAL_WIDTH / 2,
+                   (rows - 1) * py + u - inset)
+
+        # every dummy's top plate to its own bottom plate, beside the MIM
+        for r in range(rows):
+            for c in range(columns):
+                if grid[r][c] is not DUMMY:
+                    continue
+                x, y = centre_x(c), r * py
+                via_bottom = y - margin + TOPVIA_METAL5
+                canvas.box(TOPVIA1, x - TOPVIA / 2, via_bottom, x + TOPVIA / 2, via_bottom + TOPVIA)
+                canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, via_bottom - TOPVIA_TOPMETAL,
+                           x + TOPMETAL_WIDTH / 2, y + u / 2)
+
+        # bus heights
+        bottom_slot = {name: i for i, name in enumerate(names + ["sub"])}
+
+        def bottom_y(r, net):
+            return r * py - margin + PLATE_SPACE + BOTTOM_WIDTH / 2 + bottom_slot[net] * BOTTOM_PITCH
+
+        def top_y(r, name):
+            return (r - 1) * py + u + margin + self._lowest_top_bus() + names.index(name) * TOP_PITCH
+
+        # spines
+        frame_left = plate(0, 0)[0]
+        frame_right = plate(columns - 1, 0)[2]
+        bottom_spine = {}
+        for i, net in enumerate(names):
+            bottom_spine[net] = frame_left - SPINE_CLEARANCE - SPINE_WIDTH / 2 - i * BOTTOM_SPINE_PITCH
+        top_spine = {}
+        for i, name in enumerate(names):
+            top_spine[name] = frame_right + SPINE_CLEARANCE + SPINE_WIDTH / 2 + i * TOP_SPINE_PITCH
+
+        # bottom plates to Metal4 buses under their row
+        bottom_ends = {}
+        for r in range(1, rows - 1):
+            for c in range(1, columns - 1):
+                who = grid[r][c]
+                net = "sub" if who is DUMMY else who
+                y = bottom_y(r, net)
+                for dx in (-0.3, 0.3):
+                    _square(canvas, VIA4, centre_x(c) + dx, y, VIA)
+                ends = bottom_ends.setdefault((r, net), [centre_x(c)] * 2)
+                ends[0], ends[1] = min(ends[0], centre_x(c)), max(ends[1], centre_x(c))
+        for (r, net), (left, right) in bottom_ends.items():
+            y = bottom_y(r, net)
+            if net == "sub":
+                start = centre_x(0) - 0.45
+                for dx in (-0.3, 0.3):
+                    _square(canvas, VIA4, centre_x(0) + dx, y, VIA)
+            else:
+                start = bottom_spine[net] - SPINE_WIDTH / 2
+                _square(canvas, kit.VIA3, bottom_spine[net], y, VIA)
+            canvas.box(kit.METAL4, start, y - BOTTOM_WIDTH / 2, right + 0.45, y + BOTTOM_WIDTH / 2)
+
+        # top plates: TopMetal1 drops to Metal5 buses in the channel under their row
+        top_ends = {}
+        for r in range(1, rows - 1):
+            for c in range(1, columns - 1):
+                who = grid[r][c]
+                if who is DUMMY:
+                    continue
+                x, y = centre_x(c), top_y(r, who)
+                _square(canvas, TOPVIA1, x, y, TOPVIA)
+                _square(canvas, METAL5, x, y, LANDING)
+                canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, y - TOPVIA / 2 - TOPVIA_TOPMETAL,
+                           x + TOPMETAL_WIDTH / 2, r * py + u / 2)
+                top_ends.setdefault((r, who), []).append(x)
+        for (r, name), places in top_ends.items():
+            y = top_y(r, name)
+            spine = top_spine[name]
+            canvas.box(METAL5, min(places), y - TOP_WIDTH / 2, spine + SPINE_WIDTH / 2, y + TOP_WIDTH / 2)
+            _square(canvas, VIA4, spine, y, VIA)
+
+        # spine bodies and ports
+        pins = []
+        for name in names:
+            top, bottom = self.plates(name)
+            ys = [bottom_y(r, name) for (r, net) in bottom_ends if net == name]
+            x = bottom_spine[name]
+            box = (x - SPINE_WIDTH / 2, min(ys) - 0.3, x + SPINE_WIDTH / 2, max(ys) + 0.3)
+            canvas.box(kit.METAL3, *box)
+            canvas.label("Metal3", bottom, x, box[1] + 0.15)
+            pins.append((bottom, "SIGNAL", kit.METAL3, box))
+
+            ys = [top_y(r, name) for (r, who) in top_ends if who == name]
+            x = top_spine[name]
+            box = (x - SPINE_WIDTH / 2, min(ys) - 0.3, x + SPINE_WIDTH / 2, max(ys) + 0.3)
+            canvas.box(kit.METAL4, *box)
+            canvas.label("Metal4", top, x, box[1] + 0.15)
+            pins.append((top, "SIGNAL", kit.METAL4, box))
+
+        # tap ring, tied to the frame at the top and bottom rows
+        inner = (min(bottom_spine.values()) - SPINE_WIDTH / 2 - RING_CLEARANCE,
+                 plate(0, 0)[1] - RING_CLEARANCE,
+                 max(top_spine.values()) + SPINE_WIDTH / 2 + RING_CLEARANCE,
+                 plate(0, rows - 1)[3] + RING_CLEARANCE)
+        ring = tap_ring(canvas, *inner)
+        for y_ring, y_frame in ((ring[1] + 0.25, plate(0, 0)[1]), (ring[3] - 0.25, plate(0, rows - 1)[3])):
+            for c in (1, columns // 2, columns - 2):
+                x = centre_x(c)
+                canvas.box(METAL5, x - 0.3, min(y_ring, y_frame) - 0.2, x + 0.3, max(y_ring, y_frame) + 0.2)
+                _stack(canvas, x, y_ring)
+        canvas.label("Metal1", "sub", ring[0] + 0.25, (ring[1] + ring[3]) / 2)
+        pins += ring_pins(ring)
+        return cell, pins
+
+
+def _ceil(value):
+    return math.ceil(round(value / kit.GRID, 6)) * kit.GRID
+
+
+def _square(canvas, spec, x, y, side):
+    canvas.box(spec, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def _stack(canvas, x, y):
+    """Vias from Metal1 up to Metal5 at one point."""
+    canvas.via("Metal1", "Metal2", x, y)
+    canvas.via("Metal2", "Metal3", x, y)
+    canvas.via("Metal3", "Metal4", x, y)
+    _square(canvas, VIA4, x, y, VIA)
+
+
+# PCELL GEOMETRY
+def _plate_margin():
+    return 0.6  # Metal5 past the MIM on every side, as cmim draws it (MIM.c)
+
+
+def _pad_inset(unit):
+    """Distance from the MIM edge to the edge of the TopMetal1 pad that cmim draws."""
+    mim_via, via, space = 0.36, 0.42, 0.84
+    count = int((unit - 2 * mim_via + space) / (via + space) + 1e-9)
+    used = count * (via + space) - space + 2 * mim_via
+    offset = round((unit - used) / 2 / kit.GRID) * kit.GRID
+    return offset + mim_via - via
+
+
+# MODEL
+def model_terms(corner="cap_typ"):
+    """(area term in F/um2, perimeter term in F/um) of cap_cmim at a cap corner, from the kit's files."""
+    models = os.path.join(kit.pdk_root(), "libs.tech", "ngspice", "models")
+    corners = open(os.path.join(models, "cornerCAP.lib")).read()
+    block = re.search(rf"^\.LIB\s+{re.escape(corner)}\s*$(.*?)^\.ENDL", corners, re.M | re.S | re.I)
+    if block is None:
+        raise ValueError(f"corner: {corner!r} is not a section of cornerCAP.lib")
+    params = {m.group(1).lower(): _number(m.group(2))
+              for m in re.finditer(r"^\.param\s+(\w+)\s*=\s*(\S+)", block.group(1), re.M | re.I)}
+    library = open(os.path.join(models, "capacitors_mod.lib")).read()
+    model = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", library, re.M | re.I)
+    if model is None:
+        raise RuntimeError("capacitors_mod.lib has no cmim_core model")
+    fields = dict(re.findall(r"(\w+)\s*=\s*(\S+)", model.group(1)))
+    terms = []
+    for key in ("CJ", "CJSW"):
+        text = fields[key]
+        terms.append(params[text.lower()] if text.lower() in params else _number(text))
+    return tuple(terms)
+
+
+def _number(text):
+    if not re.fullmatch(r"[0-9eE.+\-*/]+", text):
+        raise ValueError(f"model: cannot read the value {text!r}")
+    return float(eval(text, {"__builtins__": {}}))  # plain arithmetic, checked above
+
+
+# PLACEMENT
+def _assign(capacitors, rows, columns, pitch):
+    """Cell (dx, dy) about the centre of every active unit, or None when no triple fits."""
+    px, py = pitch
+    half_c, half_r = columns // 2, rows // 2
+
+    def inside(p):
+        return abs(p[0]) <= half_c and abs(p[1]) <= half_r
+
+    def distance(p):
+        return (math.hypot(p[0] * px, p[1] * py), math.atan2(p[1], p[0]) % (2 * math.pi))
+
+    pairs = sorted(((dx, dy) for dy in range(0, half_r + 1) for dx in range(-half_c, half_c + 1)
+                    if dy > 0 or dx > 0), key=distance)
+    free = list(pairs)
+    cells = {}
+    odd = sorted((i for i, (_, count) in enumerate(capacitors) if count % 2),
+                 key=lambda i: (capacitors[i][1], i))
+    if odd:
+        cells[(0, 0)] = capacitors[odd[0]][0]
+
+    # zero-sum triples for the other odd capacitors, a triple and its mirror at a time; a mirror that no
+    # capacitor takes is left to dummies, so that one is sought among the outermost pairs
+    rest = [capacitors[i][0] for i in odd[1:]]
+    while rest:
+        found = _triple(free, inside, distance, outermost=len(rest) == 1)
+        if found is None:
+            return None
+        first = rest.pop(0)
+        for p in found:
+            free.remove(_representative(p))
+            cells[p] = first
+        if rest:
+            second = rest.pop(0)
+            for p in found:
+                cells[(-p[0], -p[1])] = second
+
+    # pairs from the centre outward, proportional round-robin
+    need = {}
+    for i, (name, count) in enumerate(capacitors):
+        used = sum(1 for who in cells.values() if who == name)
+        need[name] = (count - used) // 2
+    total = sum(need.values())
+    if total > len(free):
+        return None
+    given = {name: 0 for name in need}
+    order = {name: i for i, (name, _) in enumerate(capacitors)}
+    for step in range(total):
+        name = max((n for n in need if given[n] < need[n]),
+                   key=lambda n: (need[n] * (step + 1) / total - given[n], need[n], -order[n]))
+        p = free[step]
+        cells[p] = name
+        cells[(-p[0], -p[1])] = name
+        given[name] += 1
+    return cells
+
+
+def _representative(p):
+    return p if p[1] > 0 or (p[1] == 0 and p[0] > 0) else (-p[0], -p[1])
+
+
+def _triple(free, inside, distance, outermost):
+    """Three cells of distinct free pairs whose offsets add up to zero, nearest the centre or furthest."""
+    cells = [p for q in free for p in (q, (-q[0], -q[1]))]
+    taken = set(free)
+    best = None
+    for i, a in enumerate(cells):
+        for b in cells[i + 1:]:
+            c = (-a[0] - b[0], -a[1] - b[1])
+            reps = {_representative(p) for p in (a, b, c) if p != (0, 0)}
+            if len(reps) != 3 or not inside(c) or not reps <= taken:
+                continue
+            radii = [distance(p)[0] for p in (a, b, c)]
+            key = -min(radii) if outermost else max(radii)
+            if best is None or key < best[0]:
+                best = (key, (a, b, c))
+    return None if best is None else best[1]
