@@ -1,0 +1,190 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from cistermcells.checks import array_parasitics
+from cistermcells.library import views
+from cistermcells.library.cap_array import METAL5, PLATE_MARGIN, TOPMETAL1, TOPMETAL2, CapArray
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "array_parasitics")
+CELL = "cap_array_u3p6_ax1_bx2"
+TERM_ARRAY = CapArray(unit=3.6, capacitors=(("c1", 32), ("cq", 16), ("c3", 16), ("c2", 49), ("ch", 49)),
+                      x_plates=("c2", "ch"))
+ONE_UNIT = CapArray(unit=3.6, capacitors=(("a", 1),))
+
+
+def _run(*args):
+    result = subprocess.run([sys.executable, "-m", "cistermcells.checks.array_parasitics", *args],
+                            capture_output=True, text=True, cwd=ROOT, timeout=60)
+    return result.returncode, result.stdout + result.stderr
+
+
+def _figure(text, name):
+    found = re.search(rf"^{name} = ([-+0-9.eE]+)$", text, re.M)
+    assert found, text
+    return float(found.group(1))
+
+
+# HAND-WRITTEN EXTRACTIONS
+def test_clean_case_figures():
+    status, text = _run(os.path.join(CASES, "clean.spice"), "--cell", CELL, "--x", "b")
+    assert status == 0, text
+    assert _figure(text, "units") == 3 and _figure(text, "dummy_units") == 6
+    assert _figure(text, "wiring_fF") == pytest.approx(0.5 + 2.0 + 1.5 + 2.5 + 1.0 + 4.0 + 0.25 + 0.5)
+    assert _figure(text, "x_to_sub_fF") == pytest.approx(1.0)
+    assert _figure(text, "x_to_own_bottom_fF") == pytest.approx(0.0)
+    assert _figure(text, "x_to_other_plates_fF") == pytest.approx(1.75)
+    assert _figure(text, "x_wiring_fF") == pytest.approx(2.75)
+    assert re.search(r"^PASS ", text, re.M)
+
+
+def test_other_x_plate_and_both_orders_of_a_coupling():
+    # a_top to sub is written once as (a_top, sub) and once as (sub, a_top)
+    status, text = _run(os.path.join(CASES, "clean.spice"), "--cell", CELL, "--x", "a")
+    assert status == 0, text
+    assert _figure(text, "x_to_sub_fF") == pytest.approx(3.0)
+    assert _figure(text, "x_to_own_bottom_fF") == pytest.approx(0.5)
+    assert _figure(text, "x_to_other_plates_fF") == pytest.approx(1.5)
+    assert _figure(text, "x_wiring_fF") == pytest.approx(4.5)
+
+
+def test_table_lists_every_plate_net():
+    status, text = _run(os.path.join(CASES, "clean.spice"), "--cell", CELL, "--x", "a,b")
+    assert status == 0, text
+    header = next(line for line in text.splitlines() if line.startswith("plate net"))
+    assert header.split()[2:] == ["sub", "a_top", "a_bot", "b_top", "b_bot"]
+    row = next(line for line in text.splitlines() if line.startswith("a_top "))
+    assert row.split()[1:] == ["3.00", "-", "0.50", "1.50", "0.00"]
+    # the coupling between the two X plates is inside X
+    assert _figure(text, "x_between_fF") == pytest.approx(1.5)
+    assert _figure(text, "x_wiring_fF") == pytest.approx(3.0 + 1.0 + 0.25)
+
+
+@pytest.mark.parametrize("budget, status", [("2.75", 0), ("2.74", 1)])
+def test_budget_edge(budget, status):
+    code, text = _run(os.path.join(CASES, "clean.spice"), "--cell", CELL, "--x", "b", "--budget", budget)
+    assert code == status, text
+    assert re.search(rf"^{'PASS' if status == 0 else 'FAIL'} {CELL}: x_wiring_fF", text, re.M)
+
+
+def test_out_file(tmp_path):
+    out = tmp_path / "report.txt"
+    status, text = _run(os.path.join(CASES, "clean.spice"), "--cell", CELL, "--x", "b", "--out", str(out))
+    assert status == 0 and out.read_text() == text
+
+
+@pytest.mark.parametrize("case, args, message", [
+    ("plate_missing.spice", ["--x", "a"], "plate net(s) missing: b_top"),
+    ("garbled.spice", ["--x", "a"], "unparsed capacitor"),
+    ("bad_value.spice", ["--x", "a"], "unparsed value"),
+    ("no_such_file.spice", ["--x", "a"], "cannot read"),
+    ("clean.spice", [], "the X capacitor 'c2' is not in"),
+])
+def test_fails(case, args, message):
+    status, text = _run(os.path.join(CASES, case), "--cell", CELL, *args)
+    assert status == 1, text
+    assert re.search(r"^FAIL ", text, re.M) and message in text, text
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("unit_short.spice", CELL, "b has 1 units in the netlist, the cell name says 2"),
+    ("clean.spice", "cap_array_u3p6_ax1", "unexpected subcircuit"),
+    ("clean.spice", "hbt_pair_u2_r2_d1", "is not a cap_array_ cell name"),
+    ("clean.spice", "cap_array_uq_ax1_bx2", "cannot read the unit size"),
+])
+def test_fails_on_a_cell_that_does_not_match(case, cell, message):
+    status, text = _run(os.path.join(CASES, case), "--cell", cell, "--x", "a")
+    assert status == 1 and message in text, text
+
+
+# REAL EXTRACTION
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    out = tmp_path_factory.mktemp("array_views")
+    with pytest.MonkeyPatch.context() as patch:
+        # the layers that the change proposed for views.LEF_LAYERS adds
+        for spec, name in ((METAL5, "Metal5"), (TOPMETAL1, "TopMetal1"), (TOPMETAL2, "TopMetal2")):
+            patch.setitem(views.LEF_LAYERS, spec, name)
+        for array in (TERM_ARRAY, ONE_UNIT):
+            views.write_views(array, out / "gds", out / "spice", out / "lef")
+    config = out / "test_array_parasitics.toml"
+    config.write_text("\n".join([
+        'kind = "analog"', 'kit = "ihp-sg13g2"', "", "[library]",
+        f'cells = ["{TERM_ARRAY.name}", "{ONE_UNIT.name}"]',
+        f'layout = "{out}/gds/{{cell}}.gds"', f'schematic = "{out}/spice/{{cell}}.spice"', ""]))
+    result = subprocess.run(["signoff", "run", str(config), "--only", "lvs,pex"], capture_output=True, text=True,
+                            cwd=ROOT, timeout=1800)
+    assert "PASS  pex" in result.stdout, result.stdout + result.stderr
+    netlists = os.path.join(ROOT, "build", "signoff", "test_array_parasitics", "netlists")
+    return {array.name: (os.path.join(netlists, f"{array.name}.spice"), out / "gds" / f"{array.name}.gds")
+            for array in (TERM_ARRAY, ONE_UNIT)}
+
+
+def test_real_extraction_is_read(extracted):
+    status, text = _run(extracted[TERM_ARRAY.name][0], "--cell", TERM_ARRAY.name)
+    assert "unparsed" not in text and "missing" not in text, text
+    assert _figure(text, "units") == 162
+    rows, columns = TERM_ARRAY.grid()
+    assert _figure(text, "dummy_units") == (rows + 2) * (columns + 2) - 162
+    assert _figure(text, "x_wiring_fF") > 0
+
+
+def test_term_array_x_wiring_within_budget(extracted):
+    status, text = _run(extracted[TERM_ARRAY.name][0], "--cell", TERM_ARRAY.name)
+    assert status == 0, text
+
+
+def _magic_coefficients():
+    """Default-style coefficients of Magic's IHP extraction deck, aF/um2 and aF/um."""
+    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
+                        "ihp-sg13g2-extract.tech")
+    text = open(path).read()
+
+    def first(pattern):
+        return [float(v) for v in re.search(pattern, text, re.M).groups()]
+
+    return {
+        "m5_sidewall": first(r"^\s*defaultsidewall\s+allm5 metal5\s+(\S+)\s+(\S+)"),
+        "m5_area": first(r"^\s*defaultareacap\s+allm5 metal5\s+(\S+)")[0],
+        "m5_perimeter": first(r"^\s*defaultperimeter\s+allm5 metal5\s+(\S+)")[0],
+        "m4_area": first(r"^\s*defaultareacap\s+allm4 metal4\s+(\S+)")[0],
+        "m4_perimeter": first(r"^\s*defaultperimeter\s+allm4 metal4\s+(\S+)")[0],
+        "m5_over_m4": first(r"^\s*defaultoverlap\s+allm5 metal5 allm4 metal4\s+(\S+)")[0],
+    }
+
+
+def test_bottom_plate_to_substrate_against_hand_calculation(extracted):
+    import klayout.db as db
+
+    # one unit inside eight dummies, every neighbour on sub
+    path, gds = extracted[ONE_UNIT.name]
+    status, text = _run(path, "--cell", ONE_UNIT.name, "--x", "a")
+    found = re.search(r"^a_bot\s+(\S+)", text, re.M)
+    assert found, text
+    measured = float(found.group(1))
+
+    k = _magic_coefficients()
+    side = ONE_UNIT.unit + 2 * PLATE_MARGIN
+    px, py = ONE_UNIT.pitch()
+    gaps = (px - side, px - side, py - side, py - side)
+    coefficient, offset = k["m5_sidewall"]
+    sidewall = sum(coefficient * side / (gap + offset) for gap in gaps)
+    plate = k["m5_area"] * side ** 2 + k["m5_perimeter"] * 4 * side
+
+    # the plate's Metal4 bus, the longest Metal4 piece, passes under the dummy column on its way out
+    layout = db.Layout()
+    layout.read(str(gds))
+    metal4 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(50, 0))).merged()
+    bus = max((p.bbox() for p in metal4.each()), key=lambda b: b.width())
+    length, width = bus.width() * layout.dbu, bus.height() * layout.dbu
+    assert width == pytest.approx(0.3) and length > side
+    wire = k["m4_area"] * length * width + k["m4_perimeter"] * 2 * length + k["m5_over_m4"] * side * width
+    hand = (sidewall + plate + wire) * 1e-3  # fF
+    assert 0.8 < measured / hand < 1.25, (measured, hand)

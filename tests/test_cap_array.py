@@ -1,0 +1,243 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from cistermcells.library import views
+from cistermcells.library.cap_array import DUMMY, METAL5, TOPMETAL1, TOPMETAL2, CapArray, model_terms
+
+TERM = (("c1", 32), ("cq", 16), ("c3", 16), ("c2", 49), ("ch", 49))
+TERM_ARRAY = CapArray(unit=3.6, capacitors=TERM, x_plates=("c2", "ch"))
+
+
+@pytest.fixture
+def lef_layers(monkeypatch):
+    """Metal5 and the top metals in the LEF writer, as the change proposed for views.LEF_LAYERS has them."""
+    for spec, name in ((METAL5, "Metal5"), (TOPMETAL1, "TopMetal1"), (TOPMETAL2, "TopMetal2")):
+        monkeypatch.setitem(views.LEF_LAYERS, spec, name)
+
+
+# PARAMETER CHECKS
+@pytest.mark.parametrize("kwargs, field", [
+    ({"unit": 2.39}, "unit"),
+    ({"unit": 25.01}, "unit"),
+    ({"unit": 3.605}, "unit"),
+    ({"unit": "3.6"}, "unit"),
+    ({"unit": True}, "unit"),
+    ({"capacitors": ()}, "capacitors"),
+    ({"capacitors": "c1"}, "capacitors"),
+    ({"capacitors": (("a", 2, 1),)}, "capacitors"),
+    ({"capacitors": (("A", 2),)}, "capacitors"),
+    ({"capacitors": (("sub", 2),)}, "capacitors"),
+    ({"capacitors": (("1a", 2),)}, "capacitors"),
+    ({"capacitors": (("a_b", 2),)}, "capacitors"),
+    ({"capacitors": (("a", 2), ("a", 3))}, "capacitors"),
+    ({"capacitors": (("a", 0),)}, "capacitors"),
+    ({"capacitors": (("a", -4),)}, "capacitors"),
+    ({"capacitors": (("a", 2.0),)}, "capacitors"),
+    ({"capacitors": (("a", True),)}, "capacitors"),
+    ({"capacitors": (("a", 1), ("b", 1))}, "capacitors"),
+    ({"capacitors": tuple((f"c{i}", 2) for i in range(7))}, "capacitors"),
+    ({"capacitors": (("a", 4), ("b", 4), ("c", 4)), "x_plates": ("a", "b", "c")}, "x_plates"),
+    ({"capacitors": (("a", 4), ("b", 4)), "x_plates": ("a", "a")}, "x_plates"),
+    ({"capacitors": (("a", 4), ("b", 4)), "x_plates": ("z",)}, "x_plates"),
+    ({"capacitors": (("a", 1), ("b", 4)), "x_plates": ("a",)}, "x_plates"),
+    ({"capacitors": (("a", 4),), "x_plates": "a"}, "x_plates"),
+    ({"kit": "nokit"}, "kit"),
+])
+def test_refuses(kwargs, field):
+    with pytest.raises(ValueError, match=rf"^{field}\b"):
+        CapArray(**kwargs)
+
+
+def test_limits_are_accepted():
+    CapArray(unit=2.4, capacitors=(("a", 1),))
+    CapArray(unit=25.0, capacitors=(("a", 1),))
+    CapArray(capacitors=tuple((f"c{i}", 2) for i in range(6)))
+
+
+def test_name_carries_parameters():
+    assert TERM_ARRAY.name == "cap_array_u3p6_c1x32_cqx16_c3x16_c2x49_chx49_xc2_xch"
+    assert CapArray(unit=4.0, capacitors=(("a", 3),)).name == "cap_array_u4_ax3"
+
+
+def test_plates_name_top_first():
+    assert TERM_ARRAY.plates("ch") == ("ch_top", "ch_bot")
+    with pytest.raises(ValueError, match=r"^name\b"):
+        TERM_ARRAY.plates("c9")
+
+
+# PLACEMENT
+LISTS = [
+    (TERM, ()),
+    (TERM, ("c2", "ch")),
+    (TERM, ("ch", "c2")),
+    ((("c1", 32), ("c2", 49), ("c3", 16), ("cq", 16), ("ch", 49)), ("ch", "c2")),
+    ((("a", 5), ("b", 12)), ()),
+    ((("b", 12), ("a", 5)), ()),
+    ((("a", 3), ("b", 5), ("c", 7)), ()),
+    ((("a", 3), ("b", 5), ("c", 7), ("d", 9)), ()),
+    ((("a", 1), ("b", 2)), ()),
+    ((("a", 1),), ()),
+    ((("a", 2),), ()),
+    ((("p", 9), ("q", 9), ("r", 4)), ("p", "q")),
+    ((("p", 9), ("q", 9), ("r", 4)), ("q", "p")),
+    ((("p", 4), ("q", 11)), ("q",)),
+]
+
+
+@pytest.mark.parametrize("capacitors, x_plates", LISTS)
+def test_placement(capacitors, x_plates):
+    array = CapArray(capacitors=capacitors, x_plates=x_plates)
+    grid = array.placement()
+    rows, columns = array.grid()
+    assert len(grid) == rows + 2 and all(len(row) == columns + 2 for row in grid)
+    assert rows % 2 == 1 and columns % 2 == 1
+
+    # counts exact
+    for name, count in capacitors:
+        assert sum(row.count(name) for row in grid) == count
+    inner = [who for row in grid[1:-1] for who in row[1:-1]]
+    assert inner.count(DUMMY) == rows * columns - sum(count for _, count in capacitors)
+
+    # exactly one complete ring of dummies
+    ring = grid[0] + grid[-1] + [row[0] for row in grid] + [row[-1] for row in grid]
+    assert all(who is DUMMY for who in ring)
+    if rows > 1 and columns > 1:
+        sides = [grid[1][1:-1], grid[-2][1:-1], [row[1] for row in grid[1:-1]], [row[-2] for row in grid[1:-1]]]
+        assert all(any(who is not DUMMY for who in side) for side in sides)
+
+    # common centroid, exact
+    for dx, dy in array.centroids().values():
+        assert abs(dx) < 1e-9 and abs(dy) < 1e-9
+
+    # rows of their own for the TopMetal2 capacitors
+    for row in grid:
+        assert sum(1 for name in x_plates if name in row) <= 1
+
+
+def test_term_array_is_spread():
+    spread = TERM_ARRAY.spread()
+    assert all(0.9 < value < 1.1 for value in spread.values()), spread
+    assert TERM_ARRAY.grid() == (11, 15)
+
+
+def test_odd_capacitor_takes_the_centre():
+    array = CapArray(capacitors=(("a", 4), ("b", 3)))
+    grid = array.placement()
+    assert grid[len(grid) // 2][len(grid[0]) // 2] == "b"
+
+
+# CAPACITANCE
+def test_unit_capacitance_from_the_model():
+    area, perimeter = model_terms("cap_typ")
+    assert area == pytest.approx(1.5e-15) and perimeter == pytest.approx(40e-18)
+    assert TERM_ARRAY.unit_farads() == pytest.approx(1.5e-15 * 3.6 ** 2 + 40e-18 * 4 * 3.6)
+    assert model_terms("cap_wcs")[0] == pytest.approx(1.1 * 1.5e-15)
+    assert model_terms("cap_bcs")[0] == pytest.approx(0.9 * 1.5e-15)
+    assert TERM_ARRAY.farads("c2") == pytest.approx(49 * TERM_ARRAY.unit_farads())
+    with pytest.raises(ValueError, match=r"^corner\b"):
+        model_terms("cap_nominal")
+
+
+# SCHEMATIC
+def test_every_unit_is_its_own_instance():
+    text = TERM_ARRAY.spice()
+    rows, columns = TERM_ARRAY.grid()
+    assert f".subckt {TERM_ARRAY.name} c1_top c1_bot cq_top cq_bot c3_top c3_bot c2_top c2_bot ch_top ch_bot sub" in text
+    devices = [line.split() for line in text.splitlines() if line.startswith("XC")]
+    assert len(devices) == (rows + 2) * (columns + 2)
+    assert [d[0] for d in devices] == [f"XC{i}" for i in range(len(devices))]
+    assert all(d[3:] == ["cap_cmim", "w=3.6u", "l=3.6u"] for d in devices)
+    assert not re.search(r"\bm=", text)
+    for name, count in TERM:
+        assert sum(d[1:3] == [f"{name}_top", f"{name}_bot"] for d in devices) == count
+    dummies = [d for d in devices if "sub" in d[1:3]]
+    assert all(d[1:3] == ["sub", "sub"] for d in dummies)
+    assert len(dummies) == len(devices) - 162
+
+
+# VIEWS
+@pytest.fixture
+def built(tmp_path, lef_layers):
+    arrays = [TERM_ARRAY, CapArray(capacitors=(("a", 2), ("b", 3))), CapArray(capacitors=(("a", 4), ("b", 3)),
+                                                                             x_plates=("a",))]
+    return {a.name: views.write_views(a, tmp_path / "gds", tmp_path / "spice", tmp_path / "lef") for a in arrays}
+
+
+def test_lef_pins_match_labels(built):
+    import klayout.db as db
+
+    for name, paths in built.items():
+        layout = db.Layout()
+        layout.read(str(paths["gds"]))
+        cell = layout.cell(name)
+        box = cell.dbbox()
+        assert (box.left, box.bottom) == (0, 0)
+        lef = open(paths["lef"]).read()
+        size = re.search(r"SIZE (\S+) BY (\S+) ;", lef)
+        assert (float(size.group(1)), float(size.group(2))) == pytest.approx((box.width(), box.height()))
+        ports = re.search(r"\.subckt \S+ (.*)", open(paths["spice"]).read()).group(1).split()
+        assert sorted(re.findall(r"^  PIN (\S+)", lef, re.M)) == sorted(ports)
+
+        # every label sits on a rectangle of its own pin, on the pin's layer
+        layers = {"Metal1": 8, "Metal3": 30, "Metal4": 50, "TopMetal2": 134}
+        pins = {}
+        for pin, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1", lef, re.M | re.S):
+            pins[pin] = [(layer, tuple(map(float, rect.split())))
+                         for layer, rect in re.findall(r"LAYER (\S+) ;\s+RECT ([^;]+);", body)]
+        labels = {}
+        for layer_name, number in layers.items():
+            index = layout.find_layer(number, 25)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    labels[shape.text_string] = (layer_name, shape.text_dpos.x, shape.text_dpos.y)
+        assert set(labels) == set(ports)
+        for port, (layer_name, x, y) in labels.items():
+            assert any(layer == layer_name and r[0] - 1e-6 <= x <= r[2] + 1e-6 and r[1] - 1e-6 <= y <= r[3] + 1e-6
+                       for layer, r in pins[port]), port
+
+
+# SECOND SIMULATION OF THE CAPACITANCES
+def test_capacitances_against_ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    models = os.path.join(kit, "libs.tech", "ngspice", "models")
+    ports = TERM_ARRAY.ports
+    frequency = 1e6
+
+    # every top plate driven at once; the plates of one capacitor are no other's
+    sources = []
+    for port in ports:
+        drive = "ac 1" if port.endswith("_top") else "ac 0"
+        sources.append(f"V{port} {port} 0 dc 0 {drive}")
+    prints = " ".join(f"mag(i(V{name}_top))" for name in TERM_ARRAY.names)
+    deck = tmp_path / "array.sp"
+    deck.write_text("\n".join([
+        "capacitance of each capacitor of the termination array at cap typ, 27 C",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        TERM_ARRAY.spice(),
+        f"X1 {' '.join(ports)} {TERM_ARRAY.name}",
+        *sources,
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {frequency:g} {frequency:g}",
+        f"print {prints}",
+        ".endc",
+        ".end",
+    ]))
+    shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
+                            cwd=tmp_path, env=env)
+    unit = TERM_ARRAY.unit_farads()
+    for name, count in TERM:
+        found = re.search(rf"mag\(i\(v{name}_top\)\)\s*=\s*([-+0-9.eE]+)", result.stdout)
+        assert found, result.stdout + result.stderr
+        simulated = float(found.group(1)) / (2 * 3.141592653589793 * frequency)
+        assert simulated == pytest.approx(count * unit, rel=0.01), name
