@@ -40,6 +40,7 @@ BOTTOM_WIDTH = 0.3
 TOP_PITCH = 0.75  # Metal5 buses in a channel
 TOP_WIDTH = 0.3
 LANDING = TOPVIA + 2 * TOPVIA_METAL5
+BUS_CLEARANCE = 0.8  # from the highest channel bus to the plates above, to keep its coupling down
 SPINE_WIDTH = 0.3
 BOTTOM_SPINE_PITCH = 0.6  # Metal3, left of the array
 TOP_SPINE_PITCH = 0.8  # Metal4, right of the array
@@ -168,7 +169,7 @@ class CapArray:
         slots = len(self.channel_names)
         channel = max(PLATE_SPACE, TOPMETAL_SPACE + DUMMY_DROP - PLATE_MARGIN - _pad_inset(self.unit))
         if slots:
-            channel = max(channel, self._lowest_top_bus() + (slots - 1) * TOP_PITCH + LANDING / 2 + PLATE_SPACE)
+            channel = max(channel, self._lowest_top_bus() + (slots - 1) * TOP_PITCH + LANDING / 2 + BUS_CLEARANCE)
         y = max(plate + channel, TOPMETAL2_WIDTH + TOPMETAL2_SPACE)
         return _ceil(x), _ceil(y)
 
@@ -505,24 +506,28 @@ def _plan(capacitors, x_plates, pitch):
 
 
 def _row_classes(capacitors, x_plates, rows, columns):
-    """Symmetric row colourings by |dy|: the x_plates capacitor each row may hold, best first."""
+    """Symmetric row colourings by |dy|: the x_plates capacitor each row may hold, best first.
+
+    The fewest rows go to x_plates capacitors, because their TopMetal2 runs the length of every row
+    they hold; among those, the colouring with the fewest neighbouring rows of one kind comes first.
+    """
     half = rows // 2
     if not x_plates:
         yield tuple([None] * (half + 1))
         return
     counts = dict(capacitors)
-    options = list(x_plates) if len(x_plates) == 2 else [x_plates[0], None]
     scored = []
-    for colouring in itertools.product(options, repeat=half + 1):
+    for colouring in itertools.product(list(x_plates) + [None], repeat=half + 1):
         capacity = {name: 0 for name in x_plates}
         for dy in range(-half, half + 1):
             if colouring[abs(dy)] is not None:
                 capacity[colouring[abs(dy)]] += columns
         if any(capacity[name] < counts[name] for name in x_plates):
             continue
+        used = sum(1 for dy in range(-half, half + 1) if colouring[abs(dy)] is not None)
         same = sum(1 for dy in range(-half, half) if colouring[abs(dy)] == colouring[abs(dy + 1)])
-        scored.append((same, colouring))
-    for _, colouring in sorted(scored, key=lambda item: item[0]):
+        scored.append((used, same, colouring))
+    for _, _, colouring in sorted(scored, key=lambda item: item[:2]):
         yield colouring
 
 
