@@ -40,6 +40,8 @@ def test_clean_case_figures():
     assert _figure(text, "x_to_own_bottom_fF") == pytest.approx(0.0)
     assert _figure(text, "x_to_other_plates_fF") == pytest.approx(1.75)
     assert _figure(text, "x_wiring_fF") == pytest.approx(2.75)
+    assert _figure(text, "own_a_fF_per_unit") == pytest.approx(0.5)
+    assert _figure(text, "own_b_fF_per_unit") == pytest.approx(0.0)
     assert re.search(r"^PASS ", text, re.M)
 
 

@@ -241,3 +241,66 @@ def test_capacitances_against_ngspice(tmp_path):
         assert found, result.stdout + result.stderr
         simulated = float(found.group(1)) / (2 * 3.141592653589793 * frequency)
         assert simulated == pytest.approx(count * unit, rel=0.01), name
+
+
+def test_units_on_a_regular_grid_and_dummies_on_the_ring(built):
+    import klayout.db as db
+
+    paths = built[TERM_ARRAY.name]
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    cell = layout.cell(TERM_ARRAY.name)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(spec):
+        return extractor.make_layer(layout.layer(*spec), f"l{spec[0]}_{spec[1]}")
+
+    # conductors from Metal1 up, with the MIM itself as the top plate under Vmim
+    m1, v1, m2, v2, m3, v3, m4, v4, m5 = (layer(s) for s in ((8, 0), (19, 0), (10, 0), (29, 0), (30, 0),
+                                                              (49, 0), (50, 0), (66, 0), (67, 0)))
+    tv1, tm1, tv2, tm2, mim, vmim = (layer(s) for s in ((125, 0), (126, 0), (133, 0), (134, 0), (36, 0), (129, 0)))
+    chain = [m1, v1, m2, v2, m3, v3, m4, v4, m5, tv1, tm1, tv2, tm2]
+    for lower, upper in zip(chain, chain[1:]):
+        extractor.connect(lower)
+        extractor.connect(lower, upper)
+    extractor.connect(tm2)
+    for piece in (mim, vmim):
+        extractor.connect(piece)
+    extractor.connect(mim, vmim)
+    extractor.connect(vmim, tm1)
+    extractor.extract_netlist()
+
+    def net(region, x, y):
+        found = extractor.probe_net(region, db.DPoint(x, y))
+        return None if found is None else found.cluster_id
+
+    # MIM units on the pitch grid, in the placement's order
+    grid = TERM_ARRAY.placement()
+    px, py = TERM_ARRAY.pitch()
+    mims = sorted((b.left * layout.dbu, b.bottom * layout.dbu)
+                  for b in (p.bbox() for p in db.Region(cell.begin_shapes_rec(layout.layer(36, 0))).each()))
+    expected = sorted((c * px, r * py) for r in range(len(grid)) for c in range(len(grid[0])))
+    assert len(mims) == len(expected)
+    for (x, y), (ex, ey) in zip(mims, expected):
+        assert (x - mims[0][0], y - mims[0][1]) == pytest.approx((ex, ey))
+
+    ring_net = net(m1, 0.25, cell.dbbox().height() / 2)
+    assert ring_net is not None
+    unit = TERM_ARRAY.unit
+    x0, y0 = mims[0]
+    plates = {}
+    for r, row in enumerate(grid):
+        for c, who in enumerate(row):
+            x, y = x0 + c * px + unit / 2, y0 + r * py + unit / 2
+            plates[(r, c)] = (who, net(mim, x, y), net(m5, x, y))
+    for (r, c), (who, top, bottom) in plates.items():
+        assert top is not None and bottom is not None
+        if who is DUMMY:
+            assert top == bottom == ring_net, (r, c)
+        else:
+            assert ring_net not in (top, bottom) and top != bottom, (r, c)
+    # one net per plate of each capacitor
+    for name, _ in TERM:
+        tops = {t for who, t, _ in plates.values() if who == name}
+        bottoms = {b for who, _, b in plates.values() if who == name}
+        assert len(tops) == 1 and len(bottoms) == 1, name

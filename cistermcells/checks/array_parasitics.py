@@ -150,6 +150,9 @@ def analyse(path, cell, x_caps):
     # wiring from a top plate to its own bottom plate lies in parallel with the capacitor, so it is kept
     # out of X's share
     figures["x_wiring_fF"] = figures["x_to_sub_fF"] + figures["x_to_other_plates_fF"]
+    # wiring in parallel with each unit, which moves the capacitor ratios when it differs between them
+    for name, count in counts.items():
+        figures[f"own_{name}_fF_per_unit"] = between(f"{name}_top", f"{name}_bot") * 1e15 / count
     figures["x_between_fF"] = sum(between(a, b) for i, a in enumerate(x_nets) for b in x_nets[i + 1:]) * 1e15
     return plates, between, figures, x_nets
 

@@ -366,6 +366,10 @@ class CapArray:
                 x = centre_x(c)
                 if who in self.x_plates:
                     _square(canvas, TOPVIA2, x, r * py + u / 2, TOPVIA2_SIZE)
+                    # the same TopMetal1 over the plate's edge as a channel unit's drop, so that every unit
+                    # carries about the same wiring in parallel
+                    canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, r * py - margin - DUMMY_DROP,
+                               x + TOPMETAL_WIDTH / 2, r * py + u / 2)
                     x_ends.setdefault((r, who), []).append(x)
                     continue
                 y = top_y(r, who)
