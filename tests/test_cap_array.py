@@ -304,3 +304,18 @@ def test_units_on_a_regular_grid_and_dummies_on_the_ring(built):
         tops = {t for who, t, _ in plates.values() if who == name}
         bottoms = {b for who, _, b in plates.values() if who == name}
         assert len(tops) == 1 and len(bottoms) == 1, name
+
+
+@pytest.mark.parametrize("unit", [2.4, 2.5, 3.6, 5.03, 7.77, 25.0])
+def test_pad_inset_matches_the_pcell(unit):
+    from cistermcells import kit
+    from cistermcells.library.cap_array import _pad_inset
+
+    layout = kit.new_layout()
+    size = f"{unit}u"
+    device = layout.create_cell("cmim", "SG13_dev", {"w": size, "l": size})
+    pad = device.dbbox_per_layer(layout.layer(*TOPMETAL1))
+    metal5 = device.dbbox_per_layer(layout.layer(*METAL5))
+    assert pad.left == pytest.approx(_pad_inset(unit)) and pad.bottom == pytest.approx(_pad_inset(unit))
+    assert pad.right == pytest.approx(unit - _pad_inset(unit))
+    assert metal5.left == pytest.approx(-0.6) and metal5.right == pytest.approx(unit + 0.6)

@@ -12,7 +12,6 @@ from .views import spice_subckt
 # LAYERS
 METAL5 = (67, 0)
 VIA4 = (66, 0)
-MIM = (36, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPVIA2 = (133, 0)
