@@ -165,7 +165,7 @@ def _magic_coefficients():
 def test_bottom_plate_to_substrate_against_hand_calculation(extracted):
     import klayout.db as db
 
-    # one unit inside eight dummies, every neighbour on sub
+    # one unit inside eight dummies, and the shield of the channel under it, every neighbour on sub
     path, gds = extracted[ONE_UNIT.name]
     status, text = _run(path, "--cell", ONE_UNIT.name, "--x", "a")
     found = re.search(r"^a_bot\s+(\S+)", text, re.M)
@@ -175,7 +175,7 @@ def test_bottom_plate_to_substrate_against_hand_calculation(extracted):
     k = _magic_coefficients()
     side = ONE_UNIT.unit + 2 * PLATE_MARGIN
     px, py = ONE_UNIT.pitch()
-    gaps = (px - side, px - side, py - side, py - side)
+    gaps = (px - side, px - side, ONE_UNIT._plate_space(), py - side)
     coefficient, offset = k["m5_sidewall"]
     sidewall = sum(coefficient * side / (gap + offset) for gap in gaps)
     plate = k["m5_area"] * side ** 2 + k["m5_perimeter"] * 4 * side
@@ -189,4 +189,4 @@ def test_bottom_plate_to_substrate_against_hand_calculation(extracted):
     assert width == pytest.approx(0.3) and length > side
     wire = k["m4_area"] * length * width + k["m4_perimeter"] * 2 * length + k["m5_over_m4"] * side * width
     hand = (sidewall + plate + wire) * 1e-3  # fF
-    assert 0.8 < measured / hand < 1.25, (measured, hand)
+    assert 0.85 < measured / hand < 1.15, (measured, hand)

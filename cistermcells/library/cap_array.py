@@ -28,7 +28,9 @@ TOPMETAL_SPACE = 1.64  # TM1.b
 TOPVIA2_SIZE = 0.9  # TV2.a
 TOPMETAL2_WIDTH = 2.0  # TM2.a, also past TV2.d around a TopVia2
 TOPMETAL2_SPACE = 2.0  # TM2.b
-PLATE_SPACE = 0.3  # Metal5 plates and buses, past Mn_e for wide lines
+PLATE_SPACE = 0.3  # Metal5 beside a plate, past Mn_e for wide lines
+WIDE_PLATE = 5.0  # M5.f: a Metal5 plate wider than this keeps WIDE_PLATE_SPACE from its neighbours
+WIDE_PLATE_SPACE = 0.6
 PLATE_MARGIN = 0.6  # Metal5 past the MIM on every side, as cmim draws it (MIM.c)
 
 # PLAN
@@ -39,7 +41,8 @@ BOTTOM_WIDTH = 0.3
 TOP_PITCH = 0.75  # Metal5 buses in a channel
 TOP_WIDTH = 0.3
 LANDING = TOPVIA + 2 * TOPVIA_METAL5
-BUS_CLEARANCE = 0.8  # from the highest channel bus to the plates above, to keep its coupling down
+SHIELD_WIDTH = 0.28
+SHIELD_SPACE = 0.22  # from the shield to the landing pads of the highest channel bus
 SPINE_WIDTH = 0.3
 BOTTOM_SPINE_PITCH = 0.6  # Metal3, left of the array
 TOP_SPINE_PITCH = 0.8  # Metal4, right of the array
@@ -155,6 +158,10 @@ class CapArray:
         plate = self.unit + 2 * PLATE_MARGIN
         return int((plate - 2 * PLATE_SPACE - BOTTOM_WIDTH) / BOTTOM_PITCH + 1e-9) + 1
 
+    def _plate_space(self):
+        plate = self.unit + 2 * PLATE_MARGIN
+        return WIDE_PLATE_SPACE if plate > WIDE_PLATE - 1e-9 else PLATE_SPACE
+
     @property
     def channel_names(self):
         """Capacitors whose top plates reach Metal5 buses in the channel under their row."""
@@ -164,11 +171,13 @@ class CapArray:
         """(x, y) pitch of the unit grid in um."""
         plate = self.unit + 2 * PLATE_MARGIN
         pad = self.unit - 2 * _pad_inset(self.unit)
-        x = max(plate + PLATE_SPACE, pad + TOPMETAL_SPACE)
+        space = self._plate_space()
+        x = max(plate + space, pad + TOPMETAL_SPACE)
         slots = len(self.channel_names)
-        channel = max(PLATE_SPACE, TOPMETAL_SPACE + DUMMY_DROP - PLATE_MARGIN - _pad_inset(self.unit))
+        channel = max(space, TOPMETAL_SPACE + DUMMY_DROP - PLATE_MARGIN - _pad_inset(self.unit))
         if slots:
-            channel = max(channel, self._lowest_top_bus() + (slots - 1) * TOP_PITCH + LANDING / 2 + BUS_CLEARANCE)
+            clearance = space + SHIELD_WIDTH + SHIELD_SPACE
+            channel = max(channel, self._lowest_top_bus() + (slots - 1) * TOP_PITCH + LANDING / 2 + clearance)
         y = max(plate + channel, TOPMETAL2_WIDTH + TOPMETAL2_SPACE)
         return _ceil(x), _ceil(y)
 
@@ -353,6 +362,14 @@ class CapArray:
                 start = bottom_spine[net] - SPINE_WIDTH / 2
                 _square(canvas, kit.VIA3, bottom_spine[net], y, VIA)
             canvas.box(kit.METAL4, start, y - BOTTOM_WIDTH / 2, right + 0.45, y + BOTTOM_WIDTH / 2)
+
+        # a shield on sub between every channel's buses and the plates above them. Without it the highest
+        # bus couples to its own capacitor's plates in the row above, which adds about 0.15 fF to each of
+        # that capacitor's units and moves the ratios.
+        if channel:
+            for r in range(1, rows - 1):
+                y1 = plate(0, r)[1] - self._plate_space() - SHIELD_WIDTH
+                canvas.box(METAL5, frame_left, y1, frame_right, y1 + SHIELD_WIDTH)
 
         # top plates: TopMetal1 drops to Metal5 buses in the channel under their row, or TopMetal2
         top_ends = {}
