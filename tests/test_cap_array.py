@@ -40,6 +40,7 @@ def lef_layers(monkeypatch):
     ({"capacitors": (("a", True),)}, "capacitors"),
     ({"capacitors": (("a", 1), ("b", 1))}, "capacitors"),
     ({"capacitors": tuple((f"c{i}", 2) for i in range(7))}, "capacitors"),
+    ({"capacitors": (("a", 500), ("b", 501))}, "capacitors"),
     ({"capacitors": (("a", 4), ("b", 4), ("c", 4)), "x_plates": ("a", "b", "c")}, "x_plates"),
     ({"capacitors": (("a", 4), ("b", 4)), "x_plates": ("a", "a")}, "x_plates"),
     ({"capacitors": (("a", 4), ("b", 4)), "x_plates": ("z",)}, "x_plates"),
@@ -85,6 +86,7 @@ LISTS = [
     ((("p", 9), ("q", 9), ("r", 4)), ("p", "q")),
     ((("p", 9), ("q", 9), ("r", 4)), ("q", "p")),
     ((("p", 4), ("q", 11)), ("q",)),
+    ((("a", 499), ("b", 501)), ("a", "b")),
 ]
 
 

@@ -36,6 +36,7 @@ PLATE_MARGIN = 0.6  # Metal5 past the MIM on every side, as cmim draws it (MIM.c
 # PLAN
 LEAST_UNIT = 2.4  # the PCell's TopMetal1 pad is narrower than TM1.a below this
 LARGEST_UNIT = 25.0
+MOST_UNITS = 1000  # keeps the placement search to seconds
 BOTTOM_PITCH = 0.6  # least pitch of the Metal4 buses under a row of plates
 BOTTOM_WIDTH = 0.3
 TOP_PITCH = 0.75  # Metal5 buses in a channel
@@ -99,6 +100,9 @@ class CapArray:
                                  f"not {count!r}")
             names.append(name)
         object.__setattr__(self, "capacitors", tuple((name, count) for name, count in capacitors))
+        total = sum(count for _, count in capacitors)
+        if total > MOST_UNITS:
+            raise ValueError(f"capacitors: {total} units are more than the {MOST_UNITS} that the array draws")
         if len(names) + 1 > self._bottom_slots():
             raise ValueError(f"capacitors: {len(names)} capacitors do not fit the buses under a "
                              f"{self.unit} um unit; at most {self._bottom_slots() - 1}")
@@ -536,8 +540,13 @@ def _row_classes(capacitors, x_plates, rows, columns):
         yield tuple([None] * (half + 1))
         return
     counts = dict(capacitors)
+    options = list(x_plates) + [None]
+    if len(options) ** (half + 1) <= 20000:
+        candidates = itertools.product(options, repeat=half + 1)
+    else:
+        candidates = _spread_colourings(counts, x_plates, half, columns)
     scored = []
-    for colouring in itertools.product(list(x_plates) + [None], repeat=half + 1):
+    for colouring in candidates:
         capacity = {name: 0 for name in x_plates}
         for dy in range(-half, half + 1):
             if colouring[abs(dy)] is not None:
@@ -549,6 +558,30 @@ def _row_classes(capacitors, x_plates, rows, columns):
         scored.append((used, same, colouring))
     for _, _, colouring in sorted(scored, key=lambda item: item[:2]):
         yield colouring
+
+
+def _spread_colourings(counts, x_plates, half, columns):
+    """Colourings for grids too tall to try every one: each x_plates capacitor gets a few more row
+    levels than it needs, dealt out among the levels in a proportional round-robin."""
+    for centre in list(x_plates) + [None]:
+        for extra in itertools.product(range(3), repeat=len(x_plates)):
+            levels = {}
+            for name, more in zip(x_plates, extra):
+                rows_needed = -(-counts[name] // columns) - (1 if centre == name else 0)
+                levels[name] = max(0, -(-rows_needed // 2)) + more
+            spare = half - sum(levels.values())
+            if spare < 0:
+                continue
+            shares = dict(levels)
+            shares[None] = spare
+            given = {key: 0 for key in shares}
+            colouring = [centre]
+            for step in range(half):
+                key = max((k for k in shares if given[k] < shares[k]),
+                          key=lambda k: (shares[k] * (step + 1) / half - given[k], str(k)))
+                colouring.append(key)
+                given[key] += 1
+            yield tuple(colouring)
 
 
 def _assign(capacitors, rows, columns, pitch, classes):
