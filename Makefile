@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 
 SOURCES := $(shell find cistermcells -name '*.py')
 
-.PHONY: views test check signoff commit-views doc clean
+.PHONY: views test check signoff parasitics commit-views doc clean
 
 # set-up
 $(PY): requirements.txt
@@ -29,6 +29,17 @@ check: views
 
 signoff: views
 	signoff run signoff/goc_term.toml
+
+# wiring capacitance of each capacitor array's plates, read from signoff's extracted netlist
+# (run after make signoff); fails when a netlist or a plate is missing
+parasitics: $(PY)
+	mkdir -p build/parasitics
+	$(PY) -c "from cistermcells.build import CELLS; [print(c.name, ','.join(c.x_plates)) for c in CELLS if c.name.startswith('cap_array_')]" > build/parasitics/arrays.txt
+	test -s build/parasitics/arrays.txt
+	while read -r cell x; do \
+		$(PY) -m cistermcells.checks.array_parasitics build/signoff/goc_term/netlists/$$cell.spice \
+			--cell $$cell --x "$$x" --out build/parasitics/$$cell.txt || exit 1; \
+	done < build/parasitics/arrays.txt
 
 # refresh the committed small views after a change to a cell
 commit-views: views

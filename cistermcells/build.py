@@ -1,7 +1,7 @@
 import argparse
 import os
 
-from .library import HbtPair, MosMirror, ResistorString, SwitchPair
+from .library import CapArray, HbtPair, MosMirror, ResistorString, SwitchPair
 from .library.views import write_views
 
 # CELLS
@@ -34,9 +34,14 @@ SWITCH_VCMI_16 = SwitchPair(kind="pmos", w=9.0)  # Cq and C3 plates
 SWITCH_OUT_32 = SwitchPair(kind="cmos", wn=16.0, wp=32.0, fingers=4)  # C1 plate
 SWITCH_OUT_16 = SwitchPair(kind="cmos", wn=8.0, wp=16.0, fingers=2)  # Cq and C3 plates
 
+# Capacitor array of the termination, about 20 fF a unit (architecture, capacitor sizing); the top
+# plates of C2 and Ch face X and N.
+TERM_ARRAY = CapArray(unit=3.6, capacitors=(("c1", 32), ("cq", 16), ("c3", 16), ("c2", 49), ("ch", 49)),
+                      x_plates=("c2", "ch"))
+
 MIRRORS = [TAIL_MIRROR, FOLD_MIRROR, OUTPUT_MIRROR, BASE_CURRENT_MIRROR]
 SWITCHES = [SWITCH_X, SWITCH_VCMI_49, SWITCH_VCMI_32, SWITCH_VCMI_16, SWITCH_OUT_32, SWITCH_OUT_16]
-CELLS = [INPUT_ARRAY, LOAD_STRING] + MIRRORS + SWITCHES
+CELLS = [INPUT_ARRAY, LOAD_STRING] + MIRRORS + SWITCHES + [TERM_ARRAY]
 
 
 def main():

@@ -36,6 +36,7 @@ TOPMETAL1 = (126, 0)
 TOPMETAL1_LABEL = (126, 25)
 TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
+TOPMETAL2_LABEL = (134, 25)
 MIM = (36, 0)
 VMIM = (129, 0)
 TEXT = (63, 0)
@@ -43,9 +44,10 @@ POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 
 METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5,
-          "TopMetal1": TOPMETAL1}
+          "TopMetal1": TOPMETAL1, "TopMetal2": TOPMETAL2}
 LABELS = {"Metal1": METAL1_LABEL, "Metal2": METAL2_LABEL, "Metal3": METAL3_LABEL,
-          "Metal4": METAL4_LABEL, "Metal5": METAL5_LABEL, "TopMetal1": TOPMETAL1_LABEL}
+          "Metal4": METAL4_LABEL, "Metal5": METAL5_LABEL, "TopMetal1": TOPMETAL1_LABEL,
+          "TopMetal2": TOPMETAL2_LABEL}
 VIAS = {("Metal1", "Metal2"): VIA1, ("Metal2", "Metal3"): VIA2, ("Metal3", "Metal4"): VIA3,
         ("Metal4", "Metal5"): VIA4, ("Metal5", "TopMetal1"): TOPVIA1}
 

@@ -15,8 +15,10 @@ yet, the entry says so and names the row of ``signoff/pending`` that holds it.
 State of the repository
 -----------------------
 
-Two library cells exist, beside the layout check of their rings and dummies and the CI script.
-The capacitor sizing, the z-domain model, the behavioural bench of both cells and the
+The primitive library is complete at first sizes: the HBT pair, the load string, four MOS
+mirrors, six switch pairs and the termination's capacitor array, with the layout check of their
+rings and dummies, an antenna check, the parasitics report of the array and the CI script
+(``doc/library.rst``). The capacitor sizing, the z-domain model, the behavioural bench of both cells and the
 measurement code of the signoff benches exist (``doc/termination_design.rst``). There is no
 amplifier, termination cell, signoff bench or planted fault yet.
 
@@ -32,12 +34,21 @@ amplifier, termination cell, signoff bench or planted fault yet.
        a ptap ring.
    * - ``resistor_string_series12_w1_l19_d1``
      - Load string of pg_amp. Twelve rppd segments (w = 1 um, l = 19 um) in series.
-   * - ``cistermcells/checks/rings.py``
-     - Guard-ring and dummy layout check of pairs and strings, with its failing cases in
-       ``tests/test_ring_check.py``. Mirrors and capacitor arrays are not built, so the row
-       brief:check:guard_ring_dummies is still pending.
+   * - MOS mirrors, switch pairs, ``cap_array_u3p6_c1x32_cqx16_c3x16_c2x49_chx49_xc2_xch``
+     - The tail, fold, NMOS cascode and base-current mirrors, the PMOS switches of the vcmi
+       domain and the CMOS switches of the output domain, and the termination's array of
+       20.016 fF units (C1 32, Cq 16, C3 16, C2 49, Ch 49). Sizes and figures in
+       ``doc/library.rst``.
+   * - ``cistermcells/checks/rings.py``, ``cistermcells/checks/antenna.py``
+     - Guard-ring and dummy layout check of every family, with its failing cases in
+       ``tests/test_ring_check.py``; the kit's antenna deck on every layout, with its failing
+       case in ``tests/test_antenna_check.py``.
+   * - ``cistermcells/checks/array_parasitics.py``
+     - Each plate's wiring capacitance of the array, read from signoff's extraction
+       (``make parasitics``), with ``tests/test_array_parasitics.py``.
    * - ``.ci/run``
-     - Prints the elapsed seconds of each step (install, build, tests, signoff) and the total.
+     - Prints the elapsed seconds of each step (install, build, tests, signoff, parasitics) and
+       the total.
    * - ``benches/checks/``
      - The decks of cases S1 and S2 below.
    * - ``cistermcells/design``, ``cistermcells/measure``
@@ -121,7 +132,12 @@ margin, minor).
        0.530 % at 5 fF units) and gives 0.33 % and 1.19 % at 20 fF units and 80 fF. Reading
        C_X and C_N from the extraction waits for goc_term:pex:goc_term, and the fault for
        brief:fault:integrating_cap_short. Run S1 gives the share of one mirror output device
-       (0.19 to 11.8 fF).
+       (0.19 to 11.8 fF). The array's share is read by the parasitics report
+       (``python -m cistermcells.checks.array_parasitics``, ``make parasitics``) from
+       signoff's extraction. In the signoff run of 2026-12-23 the top plates of C2 and Ch carry
+       88.3 fF (50.9 fF to sub, 37.5 fF to the other plates): over the 20 fF, and past the
+       75 fF of this case. The array must be redrawn before goc_term; the test that asks for
+       20 fF is a listed miss (``test_term_array_x_wiring_within_budget``).
    * - R6
      - The fold current is below the largest collector current.
      - Fold 150 uA against a fully steered collector at 200 uA. Falling steps above 126 mV

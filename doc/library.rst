@@ -60,20 +60,177 @@ connection  ``series`` or ``parallel``
 dummies     segments at each end                    at least 1
 ==========  ======================================  =====================================
 
-Cells of the amplifier
-----------------------
+MosMirror
+---------
 
-The two cells below are built by ``make views`` (``cistermcells/build.py``). Their sizes are from
-the LEF that the build writes, and their areas from ``signoff run signoff/goc_term.toml``.
+A current mirror of sg13_lv_nmos or sg13_lv_pmos units. Every unit is its own ng = 1 instance of
+w by l, and the units of all branches share one horizontal row. In an interdigitated row every
+branch is spread evenly along the row. In a common-centroid row every branch has its centroid at
+the row's centre, and a branch list that can't be placed so is refused. A cascoded mirror has a
+second row of cascode units, each straight above its lower unit, with its own gate ``gc``, so every
+branch has its own middle net. Every row ends in dummy units whose gate, source, drain and bulk are
+tied to the ring. A ptap ring (``sub``) surrounds an NMOS mirror and an ntap ring in NWell
+(``well``) a PMOS mirror.
 
-==================================  ===============================================  ==============  ==========
-cell                                content                                          size (um)       area (um2)
-==================================  ===============================================  ==============  ==========
-hbt_pair_u2_r2_d1                   input array: 2 + 2 instances, replica of 2,      58.1 x 20.31    1180.01
-                                    one dummy at each end
-resistor_string_series12_w1_l19_d1  R_L: 12 segments of w = 1 um, l = 19 um in       30.6 x 23.42    716.65
-                                    series, one dummy at each end
-==================================  ===============================================  ==============  ==========
+Gates, sources and drains reach horizontal Metal2 buses through Metal1 straps, and each bus spans
+only the units of its net. The source bus is 2 um wide because it carries the whole current, and
+the block should connect it at its centre. A row is refused when its Activ would lie more than
+19.5 um from the ring's top or bottom side (latch-up rules LU.a and LU.b).
+
+==========  ==============================================  =====================================
+parameter   meaning                                         allowed
+==========  ==============================================  =====================================
+device      ``nmos`` or ``pmos``
+branches    (name, unit count) pairs                        at least two, lower-case letters,
+                                                            at most 64 units in a row
+w, l        one unit                                        w 0.5 to 20 um, l 0.5 to 10 um,
+                                                            on a 0.01 um grid
+order       ``interdigitated`` or ``common_centroid``
+cascode     a second, cascode row                           True or False
+cascode_w,  one cascode unit (default w and l)              as w and l, only with cascode
+cascode_l
+dummies     units at each end of every row                  at least 1
+==========  ==============================================  =====================================
+
+=====================  ==================================================
+port                   net
+=====================  ==================================================
+g                      gates of the lower row
+s                      sources of the lower row
+d<branch>              drain of each branch (``dref``, ``douta``)
+gc                     gates of the cascode row (cascode only)
+m<branch>              middle net of each branch (cascode only)
+sub or well            the tap ring, every dummy and every bulk
+=====================  ==================================================
+
+The middle nets are ports, because in the fold mirror they are the fold nodes where the HBT
+collectors land.
+
+SwitchPair
+----------
+
+A MOS switch between ``a`` and ``b`` in one row. Each main device has a dummy of half its width on
+each side. The dummy on the ``a`` side has both diffusions on ``a`` and the one on the ``b`` side
+both on ``b``. The dummies take the opposite clock, so when the switch opens they take up the
+channel charge that the main device leaves on each side. ``clk`` high closes the switch. An NMOS
+main device takes ``clk`` and its dummies ``clkn``, and a PMOS main device takes ``clkn`` and its
+dummies ``clk``. A CMOS switch is an NMOS and a PMOS switch in parallel.
+
+A wide switch is split into ``fingers`` main devices, each with its own two dummies, because the
+kit's models give a single finger wider than about 12 um too little current (at ss and -40 C one
+26 um finger conducts a twenty-sixth of what four 6.5 um fingers do). Every device is its own
+ng = 1 instance.
+
+Sources and drains reach Metal2 buses below the row (``b``, then ``a``), and gates reach Metal2
+buses above it (``clk``, then ``clkn``). Every bus runs across the whole cell. NMOS devices sit in
+a ptap ring and PMOS devices in an ntap ring in one NWell. A CMOS switch has both rings side by
+side, with the NMOS ring on the left.
+
+==========  =================================================  ====================================
+parameter   meaning                                            allowed
+==========  =================================================  ====================================
+kind        ``nmos``, ``pmos`` or ``cmos``
+w           total width of the main devices (nmos, pmos)       at least 0.3 um
+wn, wp      total widths of the NMOS and PMOS main devices     as w
+            (cmos only)
+l           length of every device                             0.13 to 10 um, on a 0.01 um grid
+fingers     main devices of each type in parallel              1 to 16, each at most 10 um wide
+==========  =================================================  ====================================
+
+Each dummy (w / fingers / 2) must be at least 0.15 um wide and on the 5 nm grid, and a multiple of
+10 nm when under 0.3 um, because the PCell draws narrower off-grid fingers without contacts.
+
+=====================  ===================================================
+port                   net
+=====================  ===================================================
+a, b                   the two sides of the switch (Metal2)
+clk, clkn              clock (high closes the switch) and its complement
+sub                    the ptap ring (nmos and cmos), a GROUND pin
+well                   the ntap ring and NWell (pmos and cmos), a POWER pin
+=====================  ===================================================
+
+CapArray
+--------
+
+A grid of square cap_cmim units of side ``unit``, one PCell instance per unit, with one complete
+ring of dummy units around the active ones. Every dummy has both plates on ``sub``, the ptap ring
+around the array. The placement is computed by code for any list of capacitors. The active area
+has an odd number of rows and of columns, and every capacitor's units are placed in point-symmetric
+pairs about the centre cell, from the centre outward in turn, so every capacitor's centroid is the
+array's centre. Of the capacitors with an odd count, one takes the centre cell and each other takes
+three cells whose offsets add up to zero (so only one count may be 1). Active positions left over
+are inner dummies. ``centroids()`` gives each capacitor's centroid offset and ``spread()`` its RMS
+distance from the centre over that of all active units (1.0 is spread like the array as a whole).
+
+Each capacitor has two ports of its own, ``<name>_top`` and ``<name>_bot``, because the cell's
+switches join them. The top plate is the TopMetal1 side, whose capacitance to the substrate is far
+lower than the Metal5 bottom plate's, so it is the plate that faces the amplifier's input X and the
+node N. ``plates(name)`` gives (top, bottom). Bottom plates reach Metal4 buses under their row and
+a Metal3 spine left of the array. The top plates of most capacitors reach Metal5 buses in the
+channel under their row and a Metal4 spine right of the array, with a Metal5 shield on ``sub``
+between the buses and the plates above. The top plates of the capacitors named in ``x_plates`` (at
+most two) take rows of their own and are joined on TopMetal2, with a TopMetal2 port outside the
+array, so that no channel bus runs beside them. ``unit_farads()`` gives the unit's capacitance from
+the area and perimeter terms of the kit's cmim model.
+
+==========  ================================================  ======================================
+parameter   meaning                                           allowed
+==========  ================================================  ======================================
+unit        side of one square MIM unit                       2.4 to 25 um, on a 0.01 um grid
+capacitors  (name, unit count) pairs                          lower-case names, not ``sub``; at
+                                                              most 1000 units; at most one count
+                                                              of 1; as many names as there are
+                                                              bus slots under a row, less one
+x_plates    capacitors whose top plates join on TopMetal2     at most two, none a single unit
+==========  ================================================  ======================================
+
+=====================  ====================================================
+port                   net
+=====================  ====================================================
+<name>_top             top plate (TopMetal1) of each capacitor: a Metal4
+                       port, or a TopMetal2 port for the x_plates
+<name>_bot             bottom plate (Metal5) of each capacitor, a Metal3 port
+sub                    the ptap ring, the Metal5 frame and every dummy
+=====================  ====================================================
+
+Cells of the block
+------------------
+
+The cells below are built by ``make views`` (``cistermcells/build.py``) at first sizes; the final
+sizes of the amplifier's cells come with the amplifier. Their sizes are from the LEF that the build
+writes, and their areas from ``signoff run signoff/goc_term.toml`` (run of 2026-12-23, figure
+``area_um2`` for the area and ``wiring_fF`` for the wiring capacitance that its extraction
+adds).
+
+========================================================  ===========================================  ==============  ==========  ===========
+cell                                                      content                                      size (um)       area (um2)  wiring (fF)
+========================================================  ===========================================  ==============  ==========  ===========
+hbt_pair_u2_r2_d1                                         input array: 2 + 2 instances, replica of 2,  58.1 x 20.31    1180.01     27.0
+                                                          one dummy at each end
+resistor_string_series12_w1_l19_d1                        R_L: 12 segments of w = 1 um, l = 19 um in   30.6 x 23.42    716.65      49.2
+                                                          series, one dummy at each end
+mos_mirror_n_ref4_outa4_outb4_w20_l1_cc_d1                tail: NMOS 4 : 4 : 4 units of 20 / 1 um,     39.72 x 27.9    1108.19     81.9
+                                                          common centroid
+mos_mirror_p_ref2_outa16_outb16_w20_l0p5_cc_cw8_cl0p5_d1  fold sources: PMOS 2 : 16 : 16 units of      81.1 x 40.42    3278.06     311.2
+                                                          20 / 0.5 um, cascodes 8 / 0.5 um
+mos_mirror_n_ref6_out6_w15_l0p5_cc_cw15_cl0p5_d1          NMOS cascode mirror: 6 : 6 units of          32.72 x 40.4    1321.89     102.5
+                                                          15 / 0.5 um, cascodes 15 / 0.5 um
+mos_mirror_p_input2_x2_vamp2_w4_l2_cc_d1                  base-current mirror of case S1: PMOS         32.06 x 12.32   394.98      25.6
+                                                          2 : 2 : 2 units of 4 / 2 um
+switch_pair_p_w4_l0p13                                    X switch: PMOS, w 4 um                       8.05 x 11.9     95.80       5.8
+switch_pair_p_w27_f3_l0p13                                vcmi switch of C2 and Ch: PMOS, w 27 um      18.91 x 16.9    319.58      20.8
+                                                          in 3 fingers
+switch_pair_p_w18_f2_l0p13                                vcmi switch of C1: PMOS, w 18 um in 2        13.48 x 16.9    227.81      14.3
+                                                          fingers
+switch_pair_p_w9_l0p13                                    vcmi switch of Cq and C3: PMOS, w 9 um       8.05 x 16.9     136.05      7.9
+switch_pair_c_wn16_wp32_f4_l0p13                          output switch of C1: CMOS, wn 16 um and      49.66 x 15.9    789.59      49.1
+                                                          wp 32 um in 4 fingers each
+switch_pair_c_wn8_wp16_f2_l0p13                           output switch of Cq and C3: CMOS, wn 8 um    27.94 x 15.9    444.25      26.3
+                                                          and wp 16 um in 2 fingers each
+cap_array_u3p6_c1x32_cqx16_c3x16_c2x49_chx49_xc2_xch      termination array: 3.6 um units, C1 32,      100.6 x 110.48  11114.29    937.9
+                                                          Cq 16, C3 16, C2 49, Ch 49; C2 and Ch top
+                                                          plates on TopMetal2
+========================================================  ===========================================  ==============  ==========  ===========
 
 The plan gives each side of the input pair 85 uA. Two Nx = 1 instances per side carry 42.5 uA
 each, about 0.67 mA per um2 of emitter, and the pair's emitter resistance per side is that of two
@@ -85,9 +242,116 @@ The load string is about 60 kohm for a first amplifier; it will be retuned with 
 ``res_typ`` models at 27 C gives 59.42 kohm (``tests/test_library.py``, which holds the two within
 2 %).
 
-Both cells are clean in signoff's drc, lvs, pex, lef and rebuilt checks, and pass the guard-ring
-and dummy check (``python3 -m cistermcells.checks.rings``), in ``.ci/run`` on a fresh clone.
-The same signoff run extracts 27.0 fF of wiring capacitance in the input array and 49.2 fF in the
-load string (figure ``wiring_fF``). Of the input array's share, about 4.2 fF lies on ``ba``, the
-net that becomes X, with 1.2 fF of it to ``bb`` and 2.4 fF to ``sub``
+All thirteen cells are clean in signoff's drc, lvs, pex, lef and rebuilt checks in the signoff run
+of 2026-12-23 on this checkout, and pass the guard-ring and dummy check and the antenna check below
+(``make check``). Of the input array's wiring, about 4.2 fF lies on ``ba``, the net that becomes
+X, with 1.2 fF of it to ``bb`` and 2.4 fF to ``sub``
 (``build/signoff/goc_term/netlists/hbt_pair_u2_r2_d1.spice``).
+
+Figures against a second simulation
+-----------------------------------
+
+Each figure below is printed by the test named, with ``python -m pytest -s``, on this checkout on
+2026-12-23.
+
+Mirror ratio. A 1:2 NMOS mirror of 20 / 1 um units (``tests/test_mos_mirror.py``,
+``test_copy_is_twice_the_reference_in_ngspice``), at tt and 27 C with the copy's drain held at the
+reference's own drain voltage, copies 21.25 uA at 0.2613 V into 42.500 uA, a ratio of 2.0000; the
+test holds it within 3 % of 2. This second simulation is weak: in a nominal run without mismatch
+two equal units at equal voltages can only give 2, so it catches a miswired or missing unit and
+not a systematic error of the layout.
+
+Capacitor values. Each capacitor of the termination array, from the array's own netlist in an
+ngspice ac run at 1 MHz with cap_typ and every top plate driven at once (``tests/test_cap_array.py``,
+``test_capacitances_against_ngspice``, which holds each within 1 %), against the unit count times
+the 20.016 fF unit that ``unit_farads()`` reports:
+
+=========  =====  ============  ==============
+capacitor  units  code (fF)     ngspice (fF)
+=========  =====  ============  ==============
+C1         32     640.51        640.51
+Cq         16     320.26        320.26
+C3         16     320.26        320.26
+C2         49     980.78        980.78
+Ch         49     980.78        980.78
+=========  =====  ============  ==============
+
+The two agree to the last digit shown, because the code reads the same area and perimeter terms
+from the kit's model; the run checks the netlist's unit counts and plate nets, not the model.
+
+Switch charge. The charge that each switch leaves on a 200 fF hold capacitor when it opens, with
+50 ps clock edges at tt and 27 C (``benches/library/switch_charge.cir``, run by
+``tests/test_switch_pair.py``, ``test_dummies_cut_the_held_charge``). "Without dummies" is the
+netlist with the dummies taken out; "same clock" is the planted test bug
+``tests/faults/switch_dummy_same_clock.patch`` applied to a copy, which puts the dummies on the
+switch's own clock. The test asks that each of the two other cases leave at least twice the charge
+that the switch with its dummies leaves.
+
+==================================  ==========  ==============  ===============  ============
+switch                              level (V)   with (fC)       without (fC)     same clock
+                                                                                 (fC)
+==================================  ==========  ==============  ===============  ============
+switch_pair_p_w4_l0p13              1.00        -0.0084         +2.9165          +5.7320
+switch_pair_p_w4_l0p13              1.05        -0.0141         +2.9760          +5.8479
+switch_pair_p_w27_f3_l0p13          1.00        -0.4776         +16.7166         +30.4562
+switch_pair_p_w27_f3_l0p13          1.05        -0.6250         +16.6555         +30.3428
+switch_pair_p_w18_f2_l0p13          1.00        -0.2480         +11.8539         +22.2000
+switch_pair_p_w18_f2_l0p13          1.05        -0.3293         +11.9079         +22.2950
+switch_pair_p_w9_l0p13              1.00        -0.0711         +6.3287          +12.2219
+switch_pair_p_w9_l0p13              1.05        -0.0968         +6.4193          +12.3930
+switch_pair_c_wn16_wp32_f4_l0p13    0.40        +0.0184         +4.0160          +6.9651
+switch_pair_c_wn16_wp32_f4_l0p13    0.60        -0.0095         +6.1234          +10.5724
+switch_pair_c_wn16_wp32_f4_l0p13    0.80        -0.0778         +8.3597          +14.4130
+switch_pair_c_wn8_wp16_f2_l0p13     0.40        +0.0030         +2.1880          +4.0427
+switch_pair_c_wn8_wp16_f2_l0p13     0.60        -0.0040         +3.3300          +6.1332
+switch_pair_c_wn8_wp16_f2_l0p13     0.80        -0.0205         +4.6071          +8.4625
+switch_pair_n_w4_l0p13 (not used)   0.40        -0.0011         -3.1948          -6.2653
+==================================  ==========  ==============  ===============  ============
+
+The least ratio is that of the 27 um switch at 1.05 V, about 27 times less charge than without
+dummies. The bench runs at tt only; the corners are not run.
+
+Parasitics of the array
+-----------------------
+
+``make parasitics`` runs ``python -m cistermcells.checks.array_parasitics`` on the array's netlist
+that signoff extracts (``build/signoff/goc_term/netlists/<cell>.spice``) and writes one table per
+array to ``build/parasitics``: each plate net's wiring capacitance to ``sub`` and to every other
+plate, and ``x_wiring_fF``, the wiring on the top plates of the ``x_plates`` capacitors to ``sub``
+and to the other capacitors' plates, against the 20 fF that the plan allows at X (design review,
+R5). The capacitance of a top plate to its own bottom plate and between the two X plates is listed
+apart, because it adds to a capacitor rather than to X. The report fails when the netlist or a
+plate net is missing or can't be read; a figure over the 20 fF is printed as a MISS line and does
+not fail it. ``.ci/run`` runs it after signoff.
+
+In the signoff run of 2026-12-23, the termination array's top plates of C2 and Ch carry
+x_wiring_fF = 88.3 fF: 50.9 fF to ``sub`` and 37.5 fF to the plates of C1, Cq and C3. Of the rest,
+29.5 fF lies between the X plates and their own bottom plates and 15.2 fF between the two X plates.
+That is over the 20 fF, and over the 75 fF past which case R5 costs a row and hides the C2 fault.
+``tests/test_array_parasitics.py``, ``test_term_array_x_wiring_within_budget``, asks for it and is
+a listed miss (an expected failure). The same run gives the top plates of C1 and C3 48.2 fF and
+52.3 fF of coupling to the top plate of Cq.
+
+Layout checks of our own
+------------------------
+
+``python -m cistermcells.checks.rings FILE.gds ...`` extracts each library cell with klayout.db
+from a flat copy and checks, by family, that a closed tap ring surrounds every device (ptap, or
+ntap in NWell for PMOS devices), and that:
+
+* in pairs, strings and mirrors, every row (devices grouped by vertical overlap) ends at each side
+  in dummies whose terminals are all on the ring net, and no active device has a terminal on it;
+* in switch pairs, each main device (source and drain on two nets) has a device on each side of
+  half its width, with both diffusions on the main device's net on that side (not the ring net)
+  and a gate that is not the switch's own clock; the dummies' length is not checked;
+* in capacitor arrays, every unit on the outer ring of the grid is a dummy with both plates on the
+  ring net, no inner unit has one plate on it, and at least one active unit lies inside.
+
+A margin of 1.0 um around each npn13G2 and rppd device keeps its own diffusion out of the tap
+search. The failing cases are in ``tests/test_ring_check.py``.
+
+``python -m cistermcells.checks.antenna --run-dir DIR FILE.gds ...`` runs the kit's antenna deck
+(its ``run_drc.py`` with ``--antenna_only``) on each layout, because signoff's drc leaves the
+antenna rules aside, and fails on any violation, on a missing or unreadable report, a crash or a
+time-out. Its failing case (``tests/test_antenna_check.py``) is a layout made in the test: a long
+Metal1 on a small gate.

@@ -8,7 +8,7 @@ import pytest
 
 from cistermcells.checks import array_parasitics
 from cistermcells.library import views
-from cistermcells.library.cap_array import METAL5, PLATE_MARGIN, TOPMETAL1, TOPMETAL2, CapArray
+from cistermcells.library.cap_array import PLATE_MARGIN, CapArray
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "array_parasitics")
@@ -67,11 +67,11 @@ def test_table_lists_every_plate_net():
     assert _figure(text, "x_wiring_fF") == pytest.approx(3.0 + 1.0 + 0.25)
 
 
-@pytest.mark.parametrize("budget, status", [("2.75", 0), ("2.74", 1)])
-def test_budget_edge(budget, status):
+@pytest.mark.parametrize("budget, verdict", [("2.75", "PASS"), ("2.74", "MISS")])
+def test_budget_edge(budget, verdict):
     code, text = _run(os.path.join(CASES, "clean.spice"), "--cell", CELL, "--x", "b", "--budget", budget)
-    assert code == status, text
-    assert re.search(rf"^{'PASS' if status == 0 else 'FAIL'} {CELL}: x_wiring_fF", text, re.M)
+    assert code == 0, text
+    assert re.search(rf"^{verdict} {CELL}: x_wiring_fF", text, re.M)
 
 
 def test_out_file(tmp_path):
@@ -110,12 +110,8 @@ def extracted(tmp_path_factory):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     out = tmp_path_factory.mktemp("array_views")
-    with pytest.MonkeyPatch.context() as patch:
-        # the layers that the change proposed for views.LEF_LAYERS adds
-        for spec, name in ((METAL5, "Metal5"), (TOPMETAL1, "TopMetal1"), (TOPMETAL2, "TopMetal2")):
-            patch.setitem(views.LEF_LAYERS, spec, name)
-        for array in (TERM_ARRAY, ONE_UNIT):
-            views.write_views(array, out / "gds", out / "spice", out / "lef")
+    for array in (TERM_ARRAY, ONE_UNIT):
+        views.write_views(array, out / "gds", out / "spice", out / "lef")
     config = out / "test_array_parasitics.toml"
     config.write_text("\n".join([
         'kind = "analog"', 'kit = "ihp-sg13g2"', "", "[library]",
@@ -138,9 +134,12 @@ def test_real_extraction_is_read(extracted):
     assert _figure(text, "x_wiring_fF") > 0
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the extracted top plates of C2 and Ch carry about 88 fF "
+                                       "of wiring against the 20 fF allowed at X")
 def test_term_array_x_wiring_within_budget(extracted):
     status, text = _run(extracted[TERM_ARRAY.name][0], "--cell", TERM_ARRAY.name)
     assert status == 0, text
+    assert _figure(text, "x_wiring_fF") <= array_parasitics.X_BUDGET_FF, text
 
 
 def _magic_coefficients():

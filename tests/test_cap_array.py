@@ -6,17 +6,10 @@ import subprocess
 import pytest
 
 from cistermcells.library import views
-from cistermcells.library.cap_array import DUMMY, METAL5, TOPMETAL1, TOPMETAL2, CapArray, model_terms
+from cistermcells.library.cap_array import DUMMY, METAL5, TOPMETAL1, CapArray, model_terms
 
 TERM = (("c1", 32), ("cq", 16), ("c3", 16), ("c2", 49), ("ch", 49))
 TERM_ARRAY = CapArray(unit=3.6, capacitors=TERM, x_plates=("c2", "ch"))
-
-
-@pytest.fixture
-def lef_layers(monkeypatch):
-    """Metal5 and the top metals in the LEF writer, as the change proposed for views.LEF_LAYERS has them."""
-    for spec, name in ((METAL5, "Metal5"), (TOPMETAL1, "TopMetal1"), (TOPMETAL2, "TopMetal2")):
-        monkeypatch.setitem(views.LEF_LAYERS, spec, name)
 
 
 # PARAMETER CHECKS
@@ -163,7 +156,7 @@ def test_every_unit_is_its_own_instance():
 
 # VIEWS
 @pytest.fixture
-def built(tmp_path, lef_layers):
+def built(tmp_path):
     arrays = [TERM_ARRAY, CapArray(capacitors=(("a", 2), ("b", 3))), CapArray(capacitors=(("a", 4), ("b", 3)),
                                                                              x_plates=("a",))]
     return {a.name: views.write_views(a, tmp_path / "gds", tmp_path / "spice", tmp_path / "lef") for a in arrays}

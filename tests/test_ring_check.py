@@ -7,9 +7,10 @@ import pytest
 
 from cistermcells import kit
 from cistermcells.build import (BASE_CURRENT_MIRROR, INPUT_ARRAY, LOAD_STRING, OUTPUT_MIRROR, SWITCH_OUT_16,
-                                SWITCH_X)
+                                SWITCH_X, TERM_ARRAY)
 from cistermcells.checks import rings
 from cistermcells.library import HbtPair, ResistorString
+from cistermcells.library.cap_array import DUMMY, PLATE_MARGIN, TOPMETAL_WIDTH
 from cistermcells.library.geometry import PSD_OVER_ACTIV, RING_WIDTH
 from cistermcells.library.resistor_string import PAD
 from cistermcells.library.views import write_views
@@ -18,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "ring_check")
 KINDS = ["hbt", "resistor"]
 PRIMITIVES = {"hbt": INPUT_ARRAY, "resistor": LOAD_STRING, "mirror": OUTPUT_MIRROR, "pmirror": BASE_CURRENT_MIRROR,
-              "switch": SWITCH_X, "cmos": SWITCH_OUT_16}
+              "switch": SWITCH_X, "cmos": SWITCH_OUT_16, "array": TERM_ARRAY}
 MOS = ["mirror", "pmirror"]
 DEVICE_MARGIN = 0.8  # um around TRANS, enough to take the npn13G2's own ring
 
@@ -351,3 +352,72 @@ def test_switch_without_one_dummy_fails(built, kind, end, side, tmp_path):
     findings = text.splitlines()[1:]
     assert len(findings) == 1, text
     assert findings[0].endswith(f"has no device on its {side}")
+
+
+# ARRAY DUMMY RING
+def _units(layout, cell):
+    """MIM boxes of the flat array by (column, row)."""
+    boxes = [shape.dbbox() for shape in cell.shapes(layout.layer(*kit.MIM)).each()]
+    xs = sorted({round(box.center().x, 3) for box in boxes})
+    ys = sorted({round(box.center().y, 3) for box in boxes})
+    return {(xs.index(round(box.center().x, 3)), ys.index(round(box.center().y, 3))): box for box in boxes}
+
+
+def test_clean_array_passes(built):
+    passed, text = _check(built["array"])
+    assert passed, text
+    assert text.endswith("ptap ring closed around 221 cap_cmim devices, dummy ring of 56 units around 162 active "
+                         "units and 3 inner dummies on a 17 x 13 grid")
+
+
+def _remove_ring_unit(layout, cell):
+    """Delete the MIM, its Vmim and its pad of the middle unit in the bottom row, and leave its wiring."""
+    units = _units(layout, cell)
+    columns = max(c for c, _ in units) + 1
+    box = units[(columns // 2, 0)]
+    area = box.to_itype(layout.dbu)
+    for shapes, shape in list(_inside(layout, cell, area)):
+        shapes.erase(shape)
+    return box
+
+
+def test_array_without_one_ring_unit_fails(built, tmp_path):
+    layout = db.Layout()
+    layout.read(built["array"])
+    units = _units(layout, layout.top_cell())
+    assert len(units) == 17 * 13
+    gone = units[(8, 0)]
+    copy = _edited_copy(built["array"], tmp_path / "open_ring.gds", _remove_ring_unit)
+    layout = db.Layout()
+    layout.read(str(copy))
+    assert len(_units(layout, layout.top_cell())) == 17 * 13 - 1
+    passed, text = _check(copy)
+    assert not passed
+    findings = text.splitlines()[1:]
+    assert len(findings) == 1, text
+    x, y = gone.center().x, gone.center().y
+    assert findings[0].endswith(f"dummy ring has no unit at x = {x:.2f}, y = {y:.2f} um"), text
+
+
+def _dummy_to_signal(layout, cell):
+    """Cut a left-column dummy's top plate from its bottom plate, and strap it to the active unit beside it."""
+    grid = TERM_ARRAY.placement()
+    row = next(r for r in range(1, len(grid) - 1) if grid[r][1] is not DUMMY)
+    units = _units(layout, cell)
+    dummy, active = units[(0, row)], units[(1, row)]
+    vias = cell.shapes(layout.layer(*kit.TOPVIA1))
+    cut = [shape for shape in vias.each() if shape.dbbox().inside(dummy.enlarged(PLATE_MARGIN, PLATE_MARGIN))]
+    assert len(cut) == 1
+    vias.erase(cut[0])
+    y = dummy.center().y
+    cell.shapes(layout.layer(*kit.TOPMETAL1)).insert(
+        db.DBox(dummy.center().x, y - TOPMETAL_WIDTH / 2, active.center().x, y + TOPMETAL_WIDTH / 2))
+
+
+def test_array_dummy_on_signal_net_fails(built, tmp_path):
+    passed, text = _check(_edited_copy(built["array"], tmp_path / "dummy_on_signal.gds", _dummy_to_signal))
+    assert not passed
+    findings = text.splitlines()[1:]
+    assert len(findings) == 1, text
+    assert "ring unit at " in findings[0] and findings[0].endswith(
+        "is not a dummy (1 of 2 plates on the ring net)"), text

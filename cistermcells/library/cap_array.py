@@ -10,13 +10,13 @@ from .geometry import Canvas, ring_pins, tap_ring
 from .views import spice_subckt
 
 # LAYERS
-METAL5 = (67, 0)
-VIA4 = (66, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
-TOPMETAL2_LABEL = (134, 25)
+METAL5 = kit.METAL5
+VIA4 = kit.VIA4
+TOPVIA1 = kit.TOPVIA1
+TOPMETAL1 = kit.TOPMETAL1
+TOPVIA2 = kit.TOPVIA2
+TOPMETAL2 = kit.TOPMETAL2
+TOPMETAL2_LABEL = kit.TOPMETAL2_LABEL
 
 # RULES
 VIA = 0.19  # Via1 to Via4

@@ -3,7 +3,8 @@ import os
 from .. import kit
 
 LEF_LAYERS = {kit.METAL1: "Metal1", kit.METAL2: "Metal2", kit.METAL3: "Metal3",
-              kit.METAL4: "Metal4", kit.METAL5: "Metal5", kit.TOPMETAL1: "TopMetal1"}
+              kit.METAL4: "Metal4", kit.METAL5: "Metal5", kit.TOPMETAL1: "TopMetal1",
+              kit.TOPMETAL2: "TopMetal2"}
 
 
 def spice_subckt(name, ports, lines, comment):
