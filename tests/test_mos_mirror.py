@@ -139,19 +139,8 @@ def test_interdigitated_two_equal_branches_alternate():
     assert active == ["a", "b"] * 4
 
 
-CENTRED_LISTS = [
-    (("ref", 1), ("out", 2)),
-    (("ref", 2), ("out", 1)),
-    (("a", 2), ("b", 6)),
-    (("a", 6), ("b", 2)),
-    (("ref", 1), ("outa", 2), ("outb", 2)),
-    (("ref", 4), ("outa", 4), ("outb", 4)),
-    (("ref", 2), ("outa", 16), ("outb", 16)),
-    (("a", 1), ("b", 3), ("c", 5)),
-    (("a", 5), ("b", 3), ("c", 1)),
-    (("a", 3), ("b", 3), ("c", 1)),
-    (("a", 3), ("b", 3), ("c", 3)),
-    (("a", 15), ("b", 3), ("c", 15), ("d", 3), ("e", 15)),
+# the lists above but the first and the last, which have no common-centroid row
+CENTRED_LISTS = BRANCH_LISTS[1:-1] + [
     # too few places for disjoint triples, so these take the search
     (("a", 3), ("b", 3), ("c", 3), ("d", 3), ("e", 1)),
     (("a", 3), ("b", 3), ("c", 3), ("d", 3), ("e", 3), ("f", 3), ("g", 3)),
