@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+from cistermcells.build import TERM_ARRAY
 from cistermcells.checks import array_parasitics
 from cistermcells.library import views
 from cistermcells.library.cap_array import PLATE_MARGIN, CapArray
@@ -13,8 +14,6 @@ from cistermcells.library.cap_array import PLATE_MARGIN, CapArray
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "array_parasitics")
 CELL = "cap_array_u3p6_ax1_bx2"
-TERM_ARRAY = CapArray(unit=3.6, capacitors=(("c1", 32), ("cq", 16), ("c3", 16), ("c2", 49), ("ch", 49)),
-                      x_plates=("c2", "ch"))
 ONE_UNIT = CapArray(unit=3.6, capacitors=(("a", 1),))
 
 

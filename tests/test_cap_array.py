@@ -1,15 +1,12 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
+from cistermcells.build import TERM_ARRAY
 from cistermcells.library import views
 from cistermcells.library.cap_array import DUMMY, METAL5, TOPMETAL1, CapArray, model_terms
 
-TERM = (("c1", 32), ("cq", 16), ("c3", 16), ("c2", 49), ("ch", 49))
-TERM_ARRAY = CapArray(unit=3.6, capacitors=TERM, x_plates=("c2", "ch"))
+TERM = TERM_ARRAY.capacitors
 
 
 # PARAMETER CHECKS
@@ -198,11 +195,8 @@ def test_lef_pins_match_labels(built):
 
 
 # SECOND SIMULATION OF THE CAPACITANCES
-def test_capacitances_against_ngspice(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    models = os.path.join(kit, "libs.tech", "ngspice", "models")
+def test_capacitances_against_ngspice(tmp_path, ngspice):
+    models = ngspice.models
     ports = TERM_ARRAY.ports
     frequency = 1e6
 
@@ -226,10 +220,7 @@ def test_capacitances_against_ngspice(tmp_path):
         ".endc",
         ".end",
     ]))
-    shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
-                            cwd=tmp_path, env=env)
+    result = ngspice.run(deck)
     unit = TERM_ARRAY.unit_farads()
     for name, count in TERM:
         found = re.search(rf"mag\(i\(v{name}_top\)\)\s*=\s*([-+0-9.eE]+)", result.stdout)

@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -129,12 +127,8 @@ def test_every_port_is_labelled_on_metal(built):
 
 
 # SECOND SIMULATION OF THE NOMINAL RESISTANCE
-def test_string_resistance_against_ngspice(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    import os
-
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+def test_string_resistance_against_ngspice(tmp_path, ngspice):
+    models = ngspice.models
     deck = tmp_path / "string.sp"
     deck.write_text("\n".join([
         "resistance of the load string at tt, 27 C",
@@ -149,11 +143,7 @@ def test_string_resistance_against_ngspice(tmp_path):
         ".endc",
         ".end",
     ]))
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
-                            cwd=tmp_path, env=env)
+    result = ngspice.run(deck)
     found = re.search(r"-1/i\(v1\) = ([-+0-9.eE]+)", result.stdout)
     assert found, result.stdout + result.stderr
     simulated = float(found.group(1))

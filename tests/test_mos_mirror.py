@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -324,11 +321,8 @@ def test_units_stand_in_horizontal_rows(built):
 
 
 # SECOND SIMULATION: 1:2 MIRROR AT MATCHED DRAIN VOLTAGES
-def test_copy_is_twice_the_reference_in_ngspice(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    models = os.path.join(kit, "libs.tech", "ngspice", "models")
+def test_copy_is_twice_the_reference_in_ngspice(tmp_path, ngspice):
+    models = ngspice.models
     mirror = MosMirror(device="nmos", branches=(("ref", 1), ("copy", 2)), **TAIL_UNIT)
     assert mirror.ports == ["g", "s", "dref", "dcopy", "sub"]
     deck = tmp_path / "mirror.sp"
@@ -350,10 +344,7 @@ def test_copy_is_twice_the_reference_in_ngspice(tmp_path):
         ".endc",
         ".end",
     ]))
-    shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
-                            cwd=tmp_path, env=env)
+    result = ngspice.run(deck)
     drain = re.search(r"^v\(dref\) = ([-+0-9.eE]+)", result.stdout, re.M)
     copy = re.search(r"^copy = ([-+0-9.eE]+)", result.stdout, re.M)
     assert drain and copy, result.stdout + result.stderr

@@ -334,16 +334,11 @@ def dut(text, switch, level):
             f".param level={level}\n")
 
 
-def simulate(folder, netlist):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+def simulate(ngspice, folder, netlist):
     folder.mkdir()
-    shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
     shutil.copy(BENCH, folder / "switch_charge.cir")
     (folder / "dut.spice").write_text(netlist)
-    result = subprocess.run(["ngspice", "-b", "switch_charge.cir"], capture_output=True, text=True, timeout=300,
-                            cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"))
+    result = ngspice.run(folder / "switch_charge.cir", timeout=300)
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
     return held_charge(result.stdout)
 
@@ -391,13 +386,13 @@ CHARGE_CASES = [(name, level) for name, (_, levels) in CHARGED.items() for level
 
 
 @pytest.mark.parametrize("name, level", CHARGE_CASES, ids=[f"{n}-{v}" for n, v in CHARGE_CASES])
-def test_dummies_cut_the_held_charge(name, level, tmp_path, patched):
+def test_dummies_cut_the_held_charge(name, level, tmp_path, patched, ngspice):
     switch = CHARGED[name][0]
     text = switch.spice()
     charges = {
-        "with dummies": simulate(tmp_path / "with", dut(text, switch, level)),
-        "without dummies": simulate(tmp_path / "without", dut(without_dummies(text), switch, level)),
-        "dummies on the same clock": simulate(tmp_path / "same_clock",
+        "with dummies": simulate(ngspice, tmp_path / "with", dut(text, switch, level)),
+        "without dummies": simulate(ngspice, tmp_path / "without", dut(without_dummies(text), switch, level)),
+        "dummies on the same clock": simulate(ngspice, tmp_path / "same_clock",
                                               dut(patched(switch, "sys.stdout.write(switch.spice())"), switch, level)),
     }
     print(f"{switch.name} at {level} V: " + ", ".join(f"{k} {q * 1e15:+.4f} fC" for k, q in charges.items()))
