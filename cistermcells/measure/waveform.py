@@ -7,8 +7,12 @@ import numpy as np
 from . import MeasureError
 
 
-def read_wrdata(path):
-    """Vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, complex_vectors=False):
+    """Vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    wrdata writes a complex vector as a real and an imaginary column under the same name. With
+    complex_vectors, a name given twice in a row after the scale is read as one complex vector.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     try:
@@ -27,7 +31,13 @@ def read_wrdata(path):
         except ValueError:
             continue
         raise MeasureError(f"{path}: first line holds numbers, not vector names (set wr_vecnames)")
-    if len(set(names)) != len(names):
+    vectors = [(names[0], [0])]
+    i = 1
+    while i < len(names):
+        width = 2 if complex_vectors and names[i + 1:i + 2] == [names[i]] else 1
+        vectors.append((names[i], list(range(i, i + width))))
+        i += width
+    if len({name for name, _ in vectors}) != len(vectors):
         raise MeasureError(f"{path}: vector names repeat in the first line")
 
     # rows
@@ -55,7 +65,8 @@ def read_wrdata(path):
         number = lines[np.flatnonzero(kept)[np.flatnonzero(step <= 0)[0] + 1] + 1][0]
         raise MeasureError(f"{path}: {names[0]} falls at line {number}")
     table = table[kept]
-    return {name: table[:, i] for i, name in enumerate(names)}
+    return {name: table[:, columns[0]] if len(columns) == 1 else table[:, columns[0]] + 1j * table[:, columns[1]]
+            for name, columns in vectors}
 
 
 def column(data, name, path):
