@@ -162,7 +162,13 @@ def test_no_loop_gain_at_lowest_frequency(start, fails):
         assert phase_margin(SWEEP, gain)[1] < 1e4
 
 
-@pytest.mark.parametrize("top, fails", [(0.999, False), (1.0, False), (1.001, True)])
+def test_unity_exactly_at_either_end():
+    with pytest.raises(MeasureError, match="no loop gain"):
+        phase_margin([1e3, 1e4], [1.0, 0.5])
+    assert phase_margin([1e3, 1e4], [2.0, -1j]) == pytest.approx((90, 1e4), rel=1e-12)
+
+
+@pytest.mark.parametrize("top, fails", [(0.999, False), (1.001, True)])
 def test_no_crossing_inside_sweep(top, fails):
     gain = two_pole(SWEEP, 100, 1e5, 14.36e6)
     gain *= top / abs(gain[-1])
