@@ -1,10 +1,17 @@
+import os
 import re
 
 import pytest
 
+from cistermcells import kit
 from cistermcells.build import INPUT_ARRAY, LOAD_STRING
 from cistermcells.library import HbtPair, ResistorString
+from cistermcells.library.hbt_pair import PITCH
 from cistermcells.library.views import write_views
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# PTAT core of the amplifier's bias
+PTAT_PAIR = HbtPair(units=1, ratio=24, dummies=1)
 
 
 # PARAMETER CHECKS
@@ -19,6 +26,19 @@ from cistermcells.library.views import write_views
     ({"nx": 2}, "nx"),
     ({"le": 0.95}, "le"),
     ({"kit": "nokit"}, "kit"),
+    ({"ratio": 0}, "ratio"),
+    ({"ratio": -24}, "ratio"),
+    ({"ratio": 2.0}, "ratio"),
+    ({"ratio": 24.5}, "ratio"),
+    ({"ratio": "24"}, "ratio"),
+    ({"ratio": True}, "ratio"),
+    ({"ratio": None}, "ratio"),
+    # odd counts on both sides, which no row can centre
+    ({"units": 1, "ratio": 1}, "units"),
+    ({"units": 1, "ratio": 3}, "units"),
+    ({"units": 3, "ratio": 25}, "units"),
+    ({"units": 1, "ratio": 24, "replica": 2}, "replica"),
+    ({"units": 2, "ratio": 2, "replica": 2}, "replica"),
 ])
 def test_hbt_pair_refuses(kwargs, field):
     with pytest.raises(ValueError, match=rf"^{field}\b"):
@@ -44,6 +64,16 @@ def test_resistor_string_refuses(kwargs, field):
 def test_least_drawable_sizes_are_accepted():
     ResistorString(segments=1, w=0.5, l=0.5, dummies=1)
     HbtPair(units=2, replica=0, dummies=1)
+    HbtPair(units=1, ratio=2, dummies=1)
+    HbtPair(units=2, ratio=1, replica=2)
+    HbtPair(units=2, ratio=3)
+    HbtPair(units=3, ratio=2)
+
+
+def test_names_carry_the_ratio():
+    assert PTAT_PAIR.name == "hbt_pair_u1_x24_d1"
+    assert HbtPair(units=2, ratio=3, dummies=2).name == "hbt_pair_u2_x3_d2"
+    assert HbtPair(units=2, replica=2, ratio=1).name == INPUT_ARRAY.name == "hbt_pair_u2_r2_d1"
 
 
 # ROW ORDER
@@ -52,15 +82,29 @@ def _centroid(row, role):
     return sum(places) / len(places)
 
 
-@pytest.mark.parametrize("units, replica", [(2, 0), (2, 2), (4, 2), (4, 4), (6, 2)])
-def test_row_is_common_centroid(units, replica):
-    row = HbtPair(units=units, replica=replica, dummies=1).row()
-    assert row[0] == row[-1] == "d"
-    assert row.count("a") == row.count("b") == units
+@pytest.mark.parametrize("units, replica, ratio", [(2, 0, 1), (2, 2, 1), (4, 2, 1), (4, 4, 1), (6, 2, 1),
+                                                   (1, 0, 24), (1, 0, 2), (2, 0, 24), (3, 0, 2), (2, 0, 3),
+                                                   (4, 0, 5), (5, 0, 4)])
+def test_row_is_common_centroid(units, replica, ratio):
+    row = HbtPair(units=units, replica=replica, ratio=ratio, dummies=1).row()
+    assert row[0] == row[-1] == "d" and "d" not in row[1:-1]
+    assert row.count("a") == units
+    assert row.count("b") == units * ratio
     assert row.count("r") == replica
+    assert row == row[::-1]
     centre = (len(row) - 1) / 2
     for role in ("a", "b", "r")[: 3 if replica else 2]:
         assert _centroid(row, role) == pytest.approx(centre)
+
+
+def test_equal_rows_are_unchanged():
+    assert "".join(HbtPair(units=2, replica=2).row()) == "dabrrbad"
+    assert "".join(HbtPair(units=4, dummies=2).row()) == "ddababbabadd"
+
+
+def test_ptat_row_has_side_a_in_the_middle():
+    assert PTAT_PAIR.row() == ["d"] + ["b"] * 12 + ["a"] + ["b"] * 12 + ["d"]
+    assert "".join(HbtPair(units=1, ratio=2, dummies=2).row()) == "ddbabdd"
 
 
 # SCHEMATIC
@@ -72,6 +116,27 @@ def test_input_array_netlist():
     assert sum(line.startswith(f"XQ{i} sub sub sub sub") for i, line in enumerate(devices)) == 2
     assert all("Nx=1 le=0.9u we=0.07u" in line for line in devices)
     assert not re.search(r"\bm=", text)
+
+
+def test_ptat_pair_netlist():
+    text = PTAT_PAIR.spice()
+    assert f".subckt {PTAT_PAIR.name} ca ba ea cb bb eb sub\n" in text
+    devices = [line.split() for line in text.splitlines() if line.startswith("XQ")]
+    assert [d[0] for d in devices] == [f"XQ{i}" for i in range(27)]
+    nets = [" ".join(d[1:5]) for d in devices]
+    assert nets.count("ca ba ea sub") == 1 and nets[13] == "ca ba ea sub"
+    assert nets.count("cb bb eb sub") == 24
+    assert nets[0] == nets[-1] == "sub sub sub sub"
+    assert all(d[5:] == ["npn13G2", "Nx=1", "le=0.9u", "we=0.07u"] for d in devices)
+    assert not re.search(r"\bm=", text)
+
+
+@pytest.mark.parametrize("primitive", [INPUT_ARRAY])
+def test_equal_pair_views_equal_the_committed_ones(primitive, tmp_path):
+    paths = write_views(primitive, tmp_path / "gds", tmp_path / "spice", tmp_path / "lef")
+    for view in ("spice", "lef"):
+        committed = os.path.join(ROOT, "views", view, f"{primitive.name}.{view}")
+        assert open(paths[view]).read() == open(committed).read(), view
 
 
 @pytest.mark.parametrize("connection, segments", [("series", 3), ("series", 4), ("parallel", 3)])
@@ -93,7 +158,8 @@ def test_string_netlist_connects_ends(connection, segments):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("views")
-    return {p.name: write_views(p, out / "gds", out / "spice", out / "lef") for p in (INPUT_ARRAY, LOAD_STRING)}
+    return {p.name: write_views(p, out / "gds", out / "spice", out / "lef")
+            for p in (INPUT_ARRAY, LOAD_STRING, PTAT_PAIR)}
 
 
 def test_lef_matches_layout(built):
@@ -126,6 +192,44 @@ def test_every_port_is_labelled_on_metal(built):
         assert labels == set(ports)
 
 
+def _bus_sides(layout, cell):
+    """Side of each device left to right, from the Metal3 bus that its collector strap reaches."""
+    import klayout.db as db
+
+    metal3 = db.Region(cell.shapes(layout.layer(*kit.METAL3))).merged()
+    vias = db.Region(cell.shapes(layout.layer(*kit.VIA2)))
+    trans = db.Region(cell.shapes(layout.layer(*kit.TRANS))).merged()
+    devices = sorted((box.bbox() for box in trans.each()), key=lambda box: box.left)
+    pitch = round(PITCH / layout.dbu)
+    assert all(b.left - a.left == pitch for a, b in zip(devices, devices[1:]))
+    sides = ["d"] * len(devices)
+    for label in cell.shapes(layout.layer(*kit.METAL3_LABEL)).each():
+        net = label.text_string
+        if not net.startswith("c"):
+            continue
+        bus = metal3.interacting(db.Region(db.Box(label.text_pos, label.text_pos).enlarged(1, 1)))
+        for via in vias.interacting(bus).each():
+            x = via.bbox().center().x
+            place = next(i for i, box in enumerate(devices) if box.left <= x <= box.right)
+            assert sides[place] == "d"
+            sides[place] = net[1:]
+    return sides
+
+
+@pytest.mark.parametrize("primitive", [INPUT_ARRAY, PTAT_PAIR])
+def test_layout_row_is_the_common_centroid_row(built, primitive):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(built[primitive.name]["gds"]))
+    assert _bus_sides(layout, layout.cell(primitive.name)) == primitive.row()
+
+
+def test_ptat_pair_size(built):
+    lef = open(built[PTAT_PAIR.name]["lef"]).read()
+    assert "SIZE 191.1 BY 16.71 ;" in lef
+
+
 # SECOND SIMULATION OF THE NOMINAL RESISTANCE
 def test_string_resistance_against_ngspice(tmp_path, ngspice):
     models = ngspice.models
@@ -149,3 +253,43 @@ def test_string_resistance_against_ngspice(tmp_path, ngspice):
     simulated = float(found.group(1))
     assert simulated == pytest.approx(LOAD_STRING.ohms(), rel=0.02)
     assert 55e3 < simulated < 65e3
+
+
+# SECOND SIMULATION OF THE PTAT PAIR
+def _delta_vbe(pair, folder, ngspice):
+    folder.mkdir()
+    deck = folder / "pair.sp"
+    deck.write_text("\n".join([
+        "delta VBE of an unequal pair at 1 uA a side, hbt typ, 27 C",
+        f".lib {ngspice.models}/cornerHBT.lib hbt_typ",
+        ".temp 27",
+        pair.spice(),
+        "* BENCH",
+        f"X1 ca ca 0 cb cb 0 0 {pair.name}",
+        "Ia 0 ca 1u",
+        "Ib 0 cb 1u",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(ca) - v(cb)",
+        ".endc",
+        ".end",
+    ]))
+    result = ngspice.run(deck)
+    found = re.search(r"^v\(ca\) - v\(cb\) = ([-+0-9.eE]+)", result.stdout, re.M)
+    assert found, result.stdout + result.stderr
+    return float(found.group(1))
+
+
+def test_ptat_delta_vbe_against_ngspice(tmp_path, ngspice):
+    """The ratio of the two pairs' delta VBE is ln 24 / ln 2 whatever the model's ideality factor, and that
+    of a 1:22 or a 1:26 pair would be 2.5 % off or more."""
+    import math
+
+    ptat = _delta_vbe(PTAT_PAIR, tmp_path / "x24", ngspice)
+    small = _delta_vbe(HbtPair(units=1, ratio=2, dummies=1), tmp_path / "x2", ngspice)
+    ratio = ptat / small
+    print(f"delta VBE 1:24 {ptat * 1e3:.3f} mV, 1:2 {small * 1e3:.3f} mV, ratio {ratio:.4f} "
+          f"against ln 24 / ln 2 = {math.log(24) / math.log(2):.4f}")
+    assert 0.080 < ptat < 0.088
+    assert ratio == pytest.approx(math.log(24) / math.log(2), rel=0.005)

@@ -22,8 +22,8 @@ EMITTER_X = 0.6
 class HbtPair:
     """npn13G2 common-centroid pair, optional replica, end dummies and a ptap ring.
 
-    units: npn13G2 instances on each side of the pair; replica: instances of the replica
-    (0 or an even count); dummies: instances at each end of the row.
+    units: npn13G2 instances of side a; replica: instances of the replica (0 or an even count);
+    dummies: instances at each end of the row; ratio: side b holds units * ratio instances.
     """
 
     units: int = 2
@@ -32,6 +32,7 @@ class HbtPair:
     nx: int = 1
     le: float = 0.9
     we: float = 0.07
+    ratio: int = 1
     kit: str = kit.KIT
 
     def __post_init__(self):
@@ -40,10 +41,17 @@ class HbtPair:
             value = getattr(self, field)
             if not isinstance(value, int) or value < 1:
                 raise ValueError(f"{field}: must be a positive whole count, not {value!r}")
-        if self.units % 2:
-            raise ValueError(f"units: a common-centroid row needs an even count per side, not {self.units}")
+        if isinstance(self.ratio, bool) or not isinstance(self.ratio, int) or self.ratio < 1:
+            raise ValueError(f"ratio: must be a whole count of at least 1, not {self.ratio!r}")
+        # An odd count is centred only by the middle place of an odd row, so one side at most may be odd.
+        if self.units % 2 and (self.units * self.ratio) % 2:
+            raise ValueError(f"units: side a has {self.units} and side b {self.units * self.ratio} instances, "
+                             f"both odd, so no row gives them one centroid")
         if not isinstance(self.replica, int) or self.replica < 0 or self.replica % 2:
             raise ValueError(f"replica: must be zero or an even count, not {self.replica!r}")
+        if self.replica and self.ratio > 1:
+            raise ValueError(f"replica: copies one side of an equal pair, so it is drawn only at ratio 1, "
+                             f"not {self.ratio}")
         if self.nx != 1:
             raise ValueError(f"nx: only Nx = 1 instances are drawn (LVS extracts larger Nx wrongly), not {self.nx}")
         if (self.le, self.we) != (0.9, 0.07):
@@ -52,6 +60,8 @@ class HbtPair:
     # NAMING AND ORDER
     @property
     def name(self):
+        if self.ratio > 1:
+            return f"hbt_pair_u{self.units}_x{self.ratio}_d{self.dummies}"
         return f"hbt_pair_u{self.units}_r{self.replica}_d{self.dummies}"
 
     @property
@@ -64,11 +74,10 @@ class HbtPair:
 
     def row(self):
         """Device roles from left to right: 'd' for a dummy, else the side."""
-        half = []
-        for i in range(self.units):
-            half.append("a" if i % 2 == 0 else "b")
+        half = _spread(self.units // 2, self.units * self.ratio // 2)
         half += ["r"] * (self.replica // 2)
-        return ["d"] * self.dummies + half + half[::-1] + ["d"] * self.dummies
+        centre = ["a"] if self.units % 2 else []
+        return ["d"] * self.dummies + half + centre + half[::-1] + ["d"] * self.dummies
 
     # SCHEMATIC
     def spice(self):
@@ -142,3 +151,12 @@ class HbtPair:
             canvas.via("Metal1", "Metal2", x, y_to)
         else:
             canvas.via("Metal2", "Metal3", x, y_to)
+
+
+def _spread(a_count, b_count):
+    """Sides a and b of one half row, each spread evenly; a goes first where they tie, so equal
+    counts alternate from a."""
+    total = a_count + b_count
+    places = [((k + 0.5) * total / a_count, 0, "a") for k in range(a_count)]
+    places += [((k + 0.5) * total / b_count, 1, "b") for k in range(b_count)]
+    return [side for _, _, side in sorted(places)]
