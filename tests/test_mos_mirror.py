@@ -1,13 +1,20 @@
+import os
 import re
 
 import pytest
 
+from cistermcells import kit
+from cistermcells.build import MIRRORS
 from cistermcells.library.mos_mirror import MosMirror, _balanced, _triples
 from cistermcells.library.views import write_views
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # tail unit of the precise-gain amplifier: 85 uA per branch over four units
 TAIL_UNIT = {"w": 20.0, "l": 1.0}
 TAIL_UNIT_CURRENT = 85e-6 / 4
+# input pairs of the bias loops' error amplifiers
+SPLIT_PAIRS = [MosMirror(device=device, branches=(("a", 4), ("b", 4)), w=10.0, l=2.0, order="common_centroid",
+                         gates="split") for device in ("nmos", "pmos")]
 
 
 # PARAMETER CHECKS
@@ -57,6 +64,15 @@ TAIL_UNIT_CURRENT = 85e-6 / 4
     ({"dummies": 1.0}, "dummies"),
     ({"dummies": True}, "dummies"),
     ({"kit": "nokit"}, "kit"),
+    ({"gates": "Split"}, "gates"),
+    ({"gates": "separate"}, "gates"),
+    ({"gates": ""}, "gates"),
+    ({"gates": None}, "gates"),
+    ({"gates": True}, "gates"),
+    # the gate port of a branch named c would be the cascode gate's
+    ({"gates": "split", "cascode": True, "branches": (("a", 1), ("c", 1))}, "branches"),
+    # the split gate buses below the row move the ring's bottom side down, one track a branch
+    ({"gates": "split", "w": 20.0, "branches": tuple((c, 1) for c in "abdefghijk")}, "w"),
 ])
 def test_refuses(kwargs, field):
     with pytest.raises(ValueError, match=rf"^{field}\b"):
@@ -85,6 +101,10 @@ def test_least_and_greatest_sizes_are_accepted():
     MosMirror(cascode=True, w=15.8, cascode_w=15.8)
     MosMirror(cascode=True, w=0.5, cascode_w=20.0, branches=tuple((c, 1) for c in "abcdefg"))
     MosMirror(w=20.0, branches=tuple((c, 1) for c in "abcdefghijklmnopqr"))
+    MosMirror(gates="split", w=20.0, branches=tuple((c, 1) for c in "abdefghij"))
+    MosMirror(gates="split", cascode=True, branches=(("a", 1), ("b", 1)))
+    MosMirror(gates="split", branches=(("a", 1), ("c", 1)))
+    MosMirror(gates="common", cascode=True, branches=(("a", 1), ("c", 1)))
 
 
 # ROW ORDER
@@ -155,6 +175,14 @@ def test_common_centroid_centres_every_branch(branches, dummies):
         assert sum(_places(row, name)) / count == pytest.approx(centre, abs=1e-12)
 
 
+@pytest.mark.parametrize("branches", CENTRED_LISTS)
+@pytest.mark.parametrize("order", ["interdigitated", "common_centroid"])
+def test_split_gates_keep_the_order(branches, order):
+    common = MosMirror(branches=branches, order=order)
+    split = MosMirror(branches=branches, order=order, gates="split")
+    assert split.row() == common.row()
+
+
 def test_search_that_runs_out_of_steps_refuses():
     branches = (("a", 3), ("b", 3), ("c", 3), ("d", 3), ("e", 1))
     assert _triples(branches) is None
@@ -209,6 +237,34 @@ def test_dummies_are_tied_to_the_ring_net(device):
             assert d[4] == ring and ring not in d[1:4]
 
 
+@pytest.mark.parametrize("device, cascode", [("nmos", False), ("pmos", False), ("nmos", True)])
+def test_split_gates_netlist(device, cascode):
+    mirror = MosMirror(device=device, branches=(("ref", 1), ("outa", 2), ("outb", 3)), cascode=cascode,
+                       gates="split", dummies=2)
+    ring = mirror.ring_net
+    header = f".subckt {mirror.name} gref gouta goutb s dref douta doutb"
+    header += " gc mref mouta moutb" if cascode else ""
+    assert f"{header} {ring}\n" in mirror.spice()
+    devices = _devices(mirror)
+    row = mirror.row()
+    assert len(devices) == len(row) * (2 if cascode else 1)
+    for i, role in enumerate(row):
+        if role == "dummy":
+            assert devices[i][1:5] == [ring] * 4
+        else:
+            assert devices[i][1:5] == [f"m{role}" if cascode else f"d{role}", f"g{role}", "s", ring]
+        if cascode:
+            upper = devices[len(row) + i][1:5]
+            assert upper == ([ring] * 4 if role == "dummy" else [f"d{role}", "gc", f"m{role}", ring])
+
+
+def test_split_pair_ports():
+    nmos, pmos = SPLIT_PAIRS
+    assert nmos.ports == ["ga", "gb", "s", "da", "db", "sub"]
+    assert pmos.ports == ["ga", "gb", "s", "da", "db", "well"]
+    assert nmos.gate_nets == ["ga", "gb"] and MosMirror().gate_nets == ["g"]
+
+
 def test_netlist_nets_of_each_branch():
     mirror = MosMirror(branches=(("ref", 1), ("out", 2)), cascode=True, order="common_centroid")
     devices = _devices(mirror)
@@ -228,6 +284,18 @@ def test_names_carry_the_parameters():
                      cascode=True, cascode_w=1.0, cascode_l=0.75, dummies=2).name == \
         "mos_mirror_p_ref2_out2_w2p5_l0p5_cc_cw1_cl0p75_d2"
     assert re.fullmatch(r"[A-Za-z0-9_]+", MosMirror(w=1.25, l=0.55).name)
+    assert [m.name for m in SPLIT_PAIRS] == ["mos_mirror_n_a4_b4_w10_l2_cc_sg_d1", "mos_mirror_p_a4_b4_w10_l2_cc_sg_d1"]
+    assert MosMirror(branches=(("a", 2), ("b", 2)), cascode=True, gates="split", dummies=2).name == \
+        "mos_mirror_n_a2_b2_w5_l1_ic_cw5_cl1_sg_d2"
+    assert MosMirror(gates="common").name == MosMirror().name == "mos_mirror_n_ref1_out1_w5_l1_ic_d1"
+
+
+@pytest.mark.parametrize("mirror", MIRRORS, ids=lambda m: m.name)
+def test_built_mirror_views_equal_the_committed_ones(mirror, tmp_path):
+    paths = write_views(mirror, tmp_path / "gds", tmp_path / "spice", tmp_path / "lef")
+    for view in ("spice", "lef"):
+        committed = os.path.join(ROOT, "views", view, f"{mirror.name}.{view}")
+        assert open(paths[view]).read() == open(committed).read(), view
 
 
 # VIEWS
@@ -235,6 +303,10 @@ VIEW_CELLS = [
     MosMirror(device="nmos", branches=(("ref", 1), ("outa", 2), ("outb", 2)), w=2.0, l=0.5),
     MosMirror(device="pmos", branches=(("ref", 2), ("out", 4)), w=3.0, l=1.0, order="common_centroid",
               cascode=True, cascode_w=2.0, cascode_l=0.6, dummies=2),
+    *SPLIT_PAIRS,
+    MosMirror(device="nmos", branches=(("a", 2), ("b", 2)), w=4.0, l=1.0, order="common_centroid", cascode=True,
+              gates="split"),
+    MosMirror(device="pmos", branches=(("a", 3), ("b", 4), ("t", 1)), w=2.0, l=0.5, gates="split", dummies=2),
 ]
 
 
@@ -353,3 +425,44 @@ def test_copy_is_twice_the_reference_in_ngspice(tmp_path, ngspice):
           f"{float(copy.group(1)) * 1e6:.3f} uA, ratio {ratio:.4f}")
     assert 0.2 < float(drain.group(1)) < 0.6
     assert ratio == pytest.approx(2.0, rel=0.03)
+
+
+def _gate_sides(layout, cell, mirror):
+    """Gate net of each lower unit left to right, from the Metal2 bus that its gate strap reaches."""
+    import klayout.db as db
+
+    activ = db.Region(cell.shapes(layout.layer(*kit.ACTIV)))
+    channels = (db.Region(cell.shapes(layout.layer(*kit.GATPOLY))) & activ).merged()
+    lowest = min(box.bbox().bottom for box in channels.each())
+    units = sorted((box.bbox() for box in channels.each() if box.bbox().bottom == lowest), key=lambda b: b.left)
+    metal2 = db.Region(cell.shapes(layout.layer(*kit.METAL2))).merged()
+    vias = db.Region(cell.shapes(layout.layer(*kit.VIA1)))
+    nets = ["dummy"] * len(units)
+    for label in cell.shapes(layout.layer(*kit.METAL2_LABEL)).each():
+        net = label.text_string
+        if net not in mirror.gate_nets:
+            continue
+        bus = metal2.interacting(db.Region(db.Box(label.text_pos, label.text_pos).enlarged(1, 1)))
+        for via in vias.interacting(bus).each():
+            x = via.bbox().center().x
+            place = next(i for i, box in enumerate(units) if box.left <= x <= box.right)
+            assert nets[place] == "dummy"
+            nets[place] = net
+    return nets
+
+
+def test_each_gate_bus_reaches_its_branch(built):
+    import klayout.db as db
+
+    for mirror, paths in built:
+        layout = db.Layout()
+        layout.read(str(paths["gds"]))
+        expected = [role if role == "dummy" else mirror.gate_net(role) for role in mirror.row()]
+        assert _gate_sides(layout, layout.cell(mirror.name), mirror) == expected, mirror.name
+
+
+def test_split_pair_sizes(built):
+    sizes = {mirror.name: re.search(r"SIZE (\S+) BY (\S+) ;", open(paths["lef"]).read()).groups()
+             for mirror, paths in built}
+    assert sizes["mos_mirror_n_a4_b4_w10_l2_cc_sg_d1"] == ("39", "17.9")
+    assert sizes["mos_mirror_p_a4_b4_w10_l2_cc_sg_d1"] == ("39.42", "18.32")

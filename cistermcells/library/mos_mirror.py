@@ -7,6 +7,7 @@ from .views import spice_subckt
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 ORDERS = ("interdigitated", "common_centroid")
+GATES = ("common", "split")
 DUMMY = "dummy"
 MOST_UNITS = 64  # active units in one row
 
@@ -40,7 +41,8 @@ NAME = re.compile(r"[a-z]+$")  # no digits, so the count in the cell name reads 
 class MosMirror:
     """sg13_lv_nmos or sg13_lv_pmos current mirror, optionally cascoded, end dummies and a tap ring.
 
-    branches: (name, unit count) pairs; w, l: one unit in um; dummies: units at each end of every row.
+    branches: (name, unit count) pairs; w, l: one unit in um; dummies: units at each end of every row;
+    gates: one gate net for the lower row ("common"), or one per branch ("split").
     """
 
     device: str = "nmos"
@@ -52,6 +54,7 @@ class MosMirror:
     cascode_w: float = None
     cascode_l: float = None
     dummies: int = 1
+    gates: str = "common"
     kit: str = kit.KIT
 
     def __post_init__(self):
@@ -78,6 +81,11 @@ class MosMirror:
                 _size(field, value, least, most)
         if isinstance(self.dummies, bool) or not isinstance(self.dummies, int) or self.dummies < 1:
             raise ValueError(f"dummies: must be a positive whole count, not {self.dummies!r}")
+        if self.gates not in GATES:
+            raise ValueError(f"gates: must be one of {GATES}, not {self.gates!r}")
+        if self.gates == "split" and self.cascode and "c" in dict(self.branches):
+            raise ValueError("branches: with split gates a branch named 'c' would take the cascode gate's "
+                             "port gc")
         self._check_tie_distance()
         object.__setattr__(self, "_order", tuple(self._arrange()))
 
@@ -88,6 +96,8 @@ class MosMirror:
         parts += [f"w{_tag(self.w)}", f"l{_tag(self.l)}", "ic" if self.order == "interdigitated" else "cc"]
         if self.cascode:
             parts += [f"cw{_tag(self.cascode_w)}", f"cl{_tag(self.cascode_l)}"]
+        if self.gates == "split":
+            parts.append("sg")
         return "_".join(parts + [f"d{self.dummies}"])
 
     @property
@@ -95,12 +105,23 @@ class MosMirror:
         return "sub" if self.device == "nmos" else "well"
 
     @property
+    def gate_nets(self):
+        """Gate nets of the lower row, one per branch with split gates."""
+        if self.gates == "split":
+            return [f"g{b}" for b, _ in self.branches]
+        return ["g"]
+
+    @property
     def ports(self):
         names = [b for b, _ in self.branches]
-        ports = ["g", "s"] + [f"d{b}" for b in names]
+        ports = self.gate_nets + ["s"] + [f"d{b}" for b in names]
         if self.cascode:
             ports += ["gc"] + [f"m{b}" for b in names]
         return ports + [self.ring_net]
+
+    def gate_net(self, branch):
+        """Gate net of a branch's lower units."""
+        return f"g{branch}" if self.gates == "split" else "g"
 
     def row(self):
         """Unit roles from left to right: a branch name, or 'dummy' at the ends."""
@@ -139,9 +160,9 @@ class MosMirror:
             if role == DUMMY:
                 lines.append(f"XM{i} {ring} {ring} {ring} {ring} {lower}")
             elif self.cascode:
-                lines.append(f"XM{i} m{role} g s {ring} {lower}")
+                lines.append(f"XM{i} m{role} {self.gate_net(role)} s {ring} {lower}")
             else:
-                lines.append(f"XM{i} d{role} g s {ring} {lower}")
+                lines.append(f"XM{i} d{role} {self.gate_net(role)} s {ring} {lower}")
         if self.cascode:
             upper = f"{DEVICES[self.device]} w={_tag(self.cascode_w, '.')}u l={_tag(self.cascode_l, '.')}u ng=1"
             for i, role in enumerate(row):
@@ -155,7 +176,9 @@ class MosMirror:
     def levels(self):
         """Rows as (bottom, w, l, x offset of the unit), bus tracks and the ring's inner bottom and top."""
         names = [b for b, _ in self.branches]
-        tracks = {"s": SOURCE_TRACK, "g": GATE_TRACK}
+        tracks = {"s": SOURCE_TRACK}
+        for i, net in enumerate(self.gate_nets):
+            tracks[net] = GATE_TRACK - i * TRACK
         y = self.w + FIRST_TRACK
         rows = [(0.0, self.w, self.l, 0.0)]
         if self.cascode:
@@ -169,7 +192,7 @@ class MosMirror:
         for b in names:
             tracks[f"d{b}"] = y
             y += TRACK
-        return rows, tracks, (GATE_TRACK - MARGIN, y - TRACK + MARGIN)
+        return rows, tracks, (GATE_TRACK - (len(self.gate_nets) - 1) * TRACK - MARGIN, y - TRACK + MARGIN)
 
     def _check_tie_distance(self):
         # Only the ring ties the wells and the substrate, and a long row is far from its left and right
@@ -209,7 +232,7 @@ class MosMirror:
                                    bottom)
                     continue
                 if level == 0:
-                    self._strap(canvas, vias, "g", gate, bottom + GATE_PAD[0], tracks)
+                    self._strap(canvas, vias, self.gate_net(role), gate, bottom + GATE_PAD[0], tracks)
                     self._strap(canvas, vias, "s", left_strip, bottom, tracks)
                     if self.cascode:
                         top = rows[1][0]
