@@ -9,7 +9,7 @@ from cistermcells import kit
 from cistermcells.build import (BASE_CURRENT_MIRROR, INPUT_ARRAY, LOAD_STRING, OUTPUT_MIRROR, SWITCH_OUT_16,
                                 SWITCH_X, TERM_ARRAY)
 from cistermcells.checks import rings
-from cistermcells.library import HbtPair, ResistorString
+from cistermcells.library import HbtPair, MosMirror, ResistorString
 from cistermcells.library.cap_array import DUMMY, PLATE_MARGIN, TOPMETAL_WIDTH
 from cistermcells.library.geometry import PSD_OVER_ACTIV, RING_WIDTH
 from cistermcells.library.resistor_string import PAD
@@ -17,10 +17,14 @@ from cistermcells.library.views import write_views
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "ring_check")
-KINDS = ["hbt", "resistor"]
+KINDS = ["hbt", "resistor", "ptat"]
+# the 1:24 PTAT pair and the split-gate input pairs of the bias loops
+SPLIT_PAIRS = {kind: MosMirror(device=device, branches=(("a", 4), ("b", 4)), w=10.0, l=2.0, order="common_centroid",
+                               gates="split") for kind, device in (("split", "nmos"), ("psplit", "pmos"))}
 PRIMITIVES = {"hbt": INPUT_ARRAY, "resistor": LOAD_STRING, "mirror": OUTPUT_MIRROR, "pmirror": BASE_CURRENT_MIRROR,
-              "switch": SWITCH_X, "cmos": SWITCH_OUT_16, "array": TERM_ARRAY}
-MOS = ["mirror", "pmirror"]
+              "switch": SWITCH_X, "cmos": SWITCH_OUT_16, "array": TERM_ARRAY,
+              "ptat": HbtPair(units=1, ratio=24, dummies=1), **SPLIT_PAIRS}
+MOS = ["mirror", "pmirror", "split", "psplit"]
 DEVICE_MARGIN = 0.8  # um around TRANS, enough to take the npn13G2's own ring
 
 
@@ -87,6 +91,9 @@ def test_mirror_rows_are_counted(built):
     assert _check(built["mirror"])[1].endswith(
         "ptap ring closed around 28 nmos devices, dummies 1 left and 1 right in each of 2 rows")
     assert _check(built["pmirror"])[1].endswith("ntap ring closed around 8 pmos devices, dummies 1 left and 1 right")
+    assert _check(built["split"])[1].endswith("ptap ring closed around 10 nmos devices, dummies 1 left and 1 right")
+    assert _check(built["psplit"])[1].endswith("ntap ring closed around 10 pmos devices, dummies 1 left and 1 right")
+    assert _check(built["ptat"])[1].endswith("ptap ring closed around 27 npn13G2 devices, dummies 1 left and 1 right")
 
 
 def _drawn_in_parent(primitive, path):
@@ -149,7 +156,7 @@ def _copy_device_outside(layout, cell):
         shapes.insert(shape, shift)
 
 
-@pytest.mark.parametrize("kind, devices", [("hbt", "9 npn13G2"), ("resistor", "15 rppd")])
+@pytest.mark.parametrize("kind, devices", [("hbt", "9 npn13G2"), ("resistor", "15 rppd"), ("ptat", "28 npn13G2")])
 def test_device_outside_ring_fails(built, kind, devices, tmp_path):
     passed, text = _check(_edited_copy(built[kind], tmp_path / "outside.gds", _copy_device_outside))
     assert not passed
@@ -197,11 +204,29 @@ def test_missing_dummy_fails(built, kind, end, other, tmp_path):
     assert "no tap ring" not in text
 
 
-@pytest.mark.parametrize("kind, tied", [("hbt", "2 of 3"), ("resistor", "1 of 2")])
+@pytest.mark.parametrize("kind, tied", [("hbt", "2 of 3"), ("resistor", "1 of 2"), ("ptat", "2 of 3")])
 def test_partly_tied_dummy_fails(built, kind, tied, tmp_path):
     passed, text = _check(_edited_copy(built[kind], tmp_path / "loose.gds", _cut_left_dummy_below))
     assert not passed
     assert "left end device at x = " in text and f"is not a dummy ({tied} terminals on the ring net)" in text
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_ptat_row_without_end_dummy_fails(built, end, tmp_path):
+    copy = _edited_copy(built["ptat"], tmp_path / "ptat_short.gds", _remove_end_device(end))
+    layout = db.Layout()
+    layout.read(str(copy))
+    row = _row(layout, layout.top_cell())
+    assert len(row) == 26
+    centre = (row[0] if end == "left" else row[-1]).center()
+
+    passed, text = _check(copy)
+    assert not passed
+    findings = text.splitlines()[1:]
+    assert len(findings) == 1, text
+    assert findings[0].endswith(f"{end} end device at x = {centre.x * layout.dbu:.2f}, "
+                                f"y = {centre.y * layout.dbu:.2f} um is not a dummy "
+                                f"(0 of 3 terminals on the ring net)"), text
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -299,7 +324,8 @@ def _remove_unit(row, end):
 
 
 @pytest.mark.parametrize("kind, row, end", [("mirror", 1, "right"), ("mirror", 0, "left"),
-                                            ("pmirror", 0, "right")])
+                                            ("pmirror", 0, "right"), ("split", 0, "left"), ("split", 0, "right"),
+                                            ("psplit", 0, "left")])
 def test_mirror_row_without_end_dummy_fails(built, kind, row, end, tmp_path):
     copy = _edited_copy(built[kind], tmp_path / "short_row.gds", _remove_unit(row, end))
     layout = db.Layout()
