@@ -15,10 +15,12 @@ HbtPair
 -------
 
 A row of npn13G2 instances (Nx = 1, le = 0.9 um, we = 0.07 um) for sides ``a`` and ``b`` and an
-optional replica ``r``. The left half of the row alternates ``a`` and ``b`` and ends in half the
-replica; the right half is its mirror image, so all three sides share one centroid. Larger devices
-are built from more Nx = 1 instances, never from a larger Nx, because LVS extracts larger Nx
-wrongly and the kit's mismatch model gives every instance the same area sigma.
+optional replica ``r``. Side ``b`` holds ``ratio`` times as many instances as side ``a``. The left
+half of the row spreads ``a`` and ``b`` evenly (at ratio 1 they alternate) and ends in half the
+replica; the right half is its mirror image, so all three sides share one centroid. When side ``a``
+has an odd count, one of its instances takes the middle of the row, and side ``b`` must then have an
+even count. Larger devices are built from more Nx = 1 instances, never from a larger Nx, because LVS
+extracts larger Nx wrongly and the kit's mismatch model gives every instance the same area sigma.
 
 Collectors and emitters reach Metal3 buses above the row through Metal2 straps, and bases reach
 Metal3 buses below it. Each bus spans only the devices of its net, and the buses lie 1.2 um apart,
@@ -28,8 +30,10 @@ accuracy. The straps of the dummies run on to the ring instead.
 ==========  ==========================================  ==============================
 parameter   meaning                                     allowed
 ==========  ==========================================  ==============================
-units       instances on each side of the pair          even, at least 2
-replica     instances of the replica                    0 or even
+units       instances of side a                         at least 1, even unless ratio
+                                                        is even
+ratio       instances of side b per instance of side a  at least 1
+replica     instances of the replica                    0 or even, only at ratio 1
 dummies     instances at each end of the row            at least 1
 nx, le, we  npn13G2 size                                1, 0.9 um, 0.07 um only
 ==========  ==========================================  ==============================
@@ -42,6 +46,25 @@ cb, bb, eb             collector, base and emitter of side b
 cr, br, er             the replica (only when replica > 0)
 sub                    the ptap ring and every dummy
 =====================  ============================================
+
+The unequal pair is meant for the PTAT core of the amplifier's bias, where both sides carry the same
+current and side ``b`` has ``ratio`` times the emitter area. Its name carries the ratio in place of
+the replica (``hbt_pair_u1_x24_d1``). The 1:24 row has one ``a`` instance between two groups of
+twelve ``b`` instances and a dummy at each end, 27 instances in all, and is 191.1 um by 16.71 um
+(3193.3 um2). In signoff's drc, lvs, pex and lef on a scratch configuration of the new cells (run of
+2026-12-23) the row is clean, and lvs matches its 27 devices and 7 ports. It also passes the
+guard-ring and dummy check and the antenna check below.
+
+The buses of side ``b`` run along the whole 1:24 row, 170.2 um of Metal3 that is 0.3 um wide. At the
+88 mohm per square that the kit's Magic extraction file gives Metal3, that is about 50 ohm end to
+end. Fed from one end, the emitter bus adds about 17 ohm in series with side ``b`` (a third of it),
+and fed from the centre about 4 ohm. At 10 uA that shifts the pair's delta VBE (84.1 mV in ngspice
+at hbt typ and 27 C) by 0.17 mV or 0.04 mV. The block should therefore connect ``eb`` at the row's
+centre. The buses of side ``a`` are 2.2 um stubs over the middle instance, and the buses of side
+``b`` run between them and the ring, so the block reaches them from Metal4. The extraction gives
+``bb`` 20.6 fF to ``sub`` and couples ``cb`` to ``eb`` by 17.3 fF, and ``ba`` carries under 1 fF in
+all. Signoff extracts no wire resistance for this cell, even with parasitics = "rc", so the figures
+above are hand estimates.
 
 ResistorString
 --------------
@@ -70,7 +93,7 @@ the row's centre, and a branch list that can't be placed so is refused. A cascod
 second row of cascode units, each straight above its lower unit, with its own gate ``gc``, so every
 branch has its own middle net. Every row ends in dummy units whose gate, source, drain and bulk are
 tied to the ring. A ptap ring (``sub``) surrounds an NMOS mirror and an ntap ring in NWell
-(``well``) a PMOS mirror.
+(``well``) a PMOS mirror. With split gates every branch of the lower row has its own gate.
 
 Gates, sources and drains reach horizontal Metal2 buses through Metal1 straps, and each bus spans
 only the units of its net. The source bus is 2 um wide because it carries the whole current, and
@@ -90,12 +113,14 @@ cascode     a second, cascode row                           True or False
 cascode_w,  one cascode unit (default w and l)              as w and l, only with cascode
 cascode_l
 dummies     units at each end of every row                  at least 1
+gates       ``common`` or ``split`` (one gate per branch)   with cascode, no branch named ``c``
 ==========  ==============================================  =====================================
 
 =====================  ==================================================
 port                   net
 =====================  ==================================================
-g                      gates of the lower row
+g                      gates of the lower row (common gates)
+g<branch>              gate of each branch (split gates, ``ga``, ``gb``)
 s                      sources of the lower row
 d<branch>              drain of each branch (``dref``, ``douta``)
 gc                     gates of the cascode row (cascode only)
@@ -105,6 +130,23 @@ sub or well            the tap ring, every dummy and every bulk
 
 The middle nets are ports, because in the fold mirror they are the fold nodes where the HBT
 collectors land.
+
+Split gates make the row a differential pair, or a set of separately driven devices on one source,
+as in the input pairs of the bias loops' error amplifiers. The ports are then the gates in branch
+order, ``s``, the drains and the ring net, and the name carries ``sg`` before the dummy count
+(``mos_mirror_n_a4_b4_w10_l2_cc_sg_d1``). The units keep the order that they have with common gates.
+The gate buses lie below the source bus, 0.8 um apart in branch order, and the ring's bottom side
+moves down by one track for each branch past the first, which the latch-up reach above also counts.
+A cascoded mirror can have split gates, but no branch may be named ``c`` because its gate would take
+the cascode gate's port ``gc``.
+
+The input pairs have 4 + 4 units of 10 / 2 um in a common-centroid row with one dummy at each end.
+The NMOS pair (``mos_mirror_n_a4_b4_w10_l2_cc_sg_d1``) is 39 um by 17.9 um and the PMOS pair
+(``mos_mirror_p_a4_b4_w10_l2_cc_sg_d1``) 39.42 um by 18.32 um. The first branch's gate bus lies next
+to the source bus, so the extraction gives ``ga`` 6.99 fF to ``s`` and ``gb`` 2.49 fF, and ``ga``
+couples to ``gb`` by 1.85 fF. That is small beside the gate capacitance of four 10 / 2 um units, but
+the pair's two inputs are not loaded alike. Both pairs are clean in the same signoff run as the 1:24
+pair, and pass the guard-ring and dummy check and the antenna check.
 
 SwitchPair
 ----------
