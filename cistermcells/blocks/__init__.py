@@ -1,0 +1,3 @@
+from .block import Block, Instance
+
+__all__ = ["Block", "Instance"]
