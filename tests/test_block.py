@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 import pytest
 
-from cistermcells import kit
+from cistermcells import build, kit
 from cistermcells.blocks import Block, Instance
 from cistermcells.blocks import block as blocks
 from cistermcells.library import CapArray, HbtPair, MosMirror, ResistorString
@@ -376,6 +376,27 @@ def test_cells_with_the_block_metals_are_refused(metal):
         _stub_block(stub).route(kit.new_layout())
 
 
+def _alone(primitive, side):
+    instance = Instance("cell", primitive, tuple((p, p) for p in primitive.ports))
+    shelves = (("cell",), ()) if side == 0 else ((), ("cell",))
+    return Block("alone", tuple(primitive.ports), shelves, (instance,))
+
+
+@pytest.mark.parametrize("side", [0, 1])
+@pytest.mark.parametrize("primitive", [c for c in build.CELLS if not isinstance(c, CapArray)], ids=lambda c: c.name)
+def test_every_library_cell_but_the_array_can_stand_on_a_shelf(primitive, side):
+    layout = kit.new_layout()
+    routing = _alone(primitive, side).route(layout)
+    assert len(routing.accesses) == len(primitive.ports)
+    for spec in (kit.METAL4, kit.METAL5):
+        assert too_close(layout, routing.cell, spec) == 0
+
+
+def test_termination_array_is_refused():
+    with pytest.raises(ValueError, match=r"^shelves: cell \(cap_array_"):
+        _alone(build.TERM_ARRAY, 0).route(kit.new_layout())
+
+
 def test_cap_array_is_refused():
     array = CapArray(unit=3.6, capacitors=(("a", 4), ("b", 4)))
     block = Block("with_array", tuple(array.ports), (("c1",), ()),
@@ -423,6 +444,7 @@ def test_wide_nets_get_wide_tracks():
 
 # PLAN AGAINST THE RULES
 def test_plan_keeps_the_rules_with_margin():
+    assert min(blocks.DROP_WIDTH, blocks.TRACK_WIDTH, blocks.PAD_WIDTH) > blocks.METAL_WIDTH
     assert blocks.DROP_PITCH - blocks.DROP_WIDTH > blocks.METAL_SPACE
     assert blocks.DROP_WIDTH - blocks.VIA_SIZE >= 2 * blocks.VIA_ENCLOSURE
     assert blocks.TRACK_WIDTH - blocks.VIA_SIZE >= 2 * blocks.VIA_ENCLOSURE
@@ -475,3 +497,34 @@ def test_a_pin_reported_above_metal3_is_refused():
     stub = MislabelledStub("mislabelled", pins=(("a", kit.METAL1, (1.0, 1.0, 9.0, 1.5)),))
     with pytest.raises(RuntimeError, match=r"^low\.a: a pin on Metal4 lies off Metal1 to Metal3"):
         _stub_block(stub).route(kit.new_layout())
+
+
+@pytest.mark.parametrize("extra, fits", [(kit.GRID, True), (0.0, False)])
+def test_via_keeps_its_clearance_from_the_cells_own_vias(extra, fits):
+    half = blocks.VIA_SIZE / 2
+    left = 3.0 + half + blocks.CUT_CLEARANCE + extra
+    stub = Stub("near_via", pins=(_narrow("a", 3.0, metal=kit.METAL1),),
+                metal=((kit.VIA1, (left, 2.0 - half, left + blocks.VIA_SIZE, 2.0 + half)),))
+    block = _stub_block(stub)
+    if fits:
+        block.route(kit.new_layout())
+    else:
+        with pytest.raises(RuntimeError, match=r"^low\.a: no clear access place"):
+            block.route(kit.new_layout())
+
+
+@pytest.mark.parametrize("gap, rows", [(blocks.TRACK_SPACE, 1), (blocks.TRACK_SPACE - kit.GRID, 2)])
+def test_tracks_share_a_row_only_a_track_space_apart(gap, rows):
+    apart = 2 * blocks.TRACK_END + gap
+    stub = Stub("two_ends", pins=(_narrow("a", 3.0), _narrow("b", 3.0 + apart)))
+    routing = _stub_block(stub).route(kit.new_layout())
+    assert len(routing.rows) == rows
+
+
+@pytest.mark.parametrize("width, place", [(4.0, 2.0), (16.0, 8.0)])
+def test_access_place_lies_nearest_the_other_cells_of_its_net(width, place):
+    bottom = Stub("long_pin", pins=(("a", kit.METAL2, (1.0, 1.0, 9.0, 1.3)),))
+    top = Stub(f"other_{width:g}", pins=(_narrow("a", width / 2),), outline=(0.0, 0.0, width, 5.0))
+    routing = _stub_block(bottom, top).route(kit.new_layout())
+    low = next(a for a in routing.accesses if a.instance == "low")
+    assert low.x == pytest.approx(place)
