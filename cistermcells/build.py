@@ -1,6 +1,7 @@
 import argparse
 import os
 
+from .blocks.pg_amp import PG_AMP
 from .library import CapArray, HbtPair, MosMirror, ResistorString, SwitchPair
 from .library.views import write_views
 
@@ -41,7 +42,7 @@ TERM_ARRAY = CapArray(unit=3.6, capacitors=(("c1", 32), ("cq", 16), ("c3", 16), 
 
 MIRRORS = [TAIL_MIRROR, FOLD_MIRROR, OUTPUT_MIRROR, BASE_CURRENT_MIRROR]
 SWITCHES = [SWITCH_X, SWITCH_VCMI_49, SWITCH_VCMI_32, SWITCH_VCMI_16, SWITCH_OUT_32, SWITCH_OUT_16]
-CELLS = [INPUT_ARRAY, LOAD_STRING] + MIRRORS + SWITCHES + [TERM_ARRAY]
+CELLS = [INPUT_ARRAY, LOAD_STRING] + MIRRORS + SWITCHES + [TERM_ARRAY, PG_AMP]
 
 
 def main():

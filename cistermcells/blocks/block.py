@@ -123,7 +123,8 @@ class Block:
     """Library cells on two shelves either side of a routing channel.
 
     ports: block nets in port order; shelves: (bottom shelf, top shelf), each a tuple of instance names
-    from left to right; wide: nets drawn on wide tracks, such as the supplies.
+    from left to right; wide: nets drawn on wide tracks, such as the supplies; inner: nets that stay
+    inside the one cell that they reach (the middle nodes of a cascode), which are not routed.
     """
 
     name: str
@@ -131,11 +132,12 @@ class Block:
     shelves: tuple
     instances: tuple
     wide: tuple = ()
+    inner: tuple = ()
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not NAME.match(self.name):
             raise ValueError(f"name: {self.name!r} is not a cell name")
-        for field_name in ("ports", "shelves", "instances", "wide"):
+        for field_name in ("ports", "shelves", "instances", "wide", "inner"):
             value = getattr(self, field_name)
             if not isinstance(value, (tuple, list)):
                 raise ValueError(f"{field_name}: must be a tuple, not {value!r}")
@@ -184,8 +186,12 @@ class Block:
         if unused:
             raise ValueError(f"ports: no instance port is on {' '.join(unused)}")
         for net, ends in reach.items():
-            if net not in self.ports and len(ends) < 2:
+            if net not in self.ports and net not in self.inner and len(ends) < 2:
                 raise ValueError(f"nets: {net} is no block port and reaches only {ends[0]}")
+        for net in self.inner:
+            if net not in reach or len(reach[net]) != 1 or net in self.ports:
+                raise ValueError(f"inner: {net!r} must be no port and reach exactly one instance port, "
+                                 f"not {reach.get(net, [])}")
         for net in self.wide:
             if net not in reach:
                 raise ValueError(f"wide: {net!r} is no net of the block")
@@ -249,7 +255,12 @@ class Block:
             for name in self.shelves[side]:
                 instance = self.instance(name)
                 taken = []
-                for port, net in instance.nets:
+                # ports with the shortest pins choose first, since they have the fewest places
+                reach = {port: max([p[3][2] - p[3][0] for p in cell_of[name].pins if p[0] == port] or [0.0])
+                         for port, _ in instance.nets}
+                for port, net in sorted(instance.nets, key=lambda pair: reach[pair[0]]):
+                    if net in self.inner:
+                        continue
                     others = [centres[i.name] for i in self.instances
                               if i.name != name and net in i.ordered_nets()]
                     target = sum(others) / len(others) if others else None

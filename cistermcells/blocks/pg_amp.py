@@ -1,0 +1,100 @@
+from ..library import HbtPair, MosMirror, ResistorString
+from .block import Block, Instance
+
+PORTS = ("inp", "inn", "out", "vcmo", "vcmi", "vdd", "vss")
+
+# PTAT CORE
+# npn13G2 1:24 sets the bias current, VT ln 24 / R_B, about 10 uA at tt; every current of the amplifier
+# is a PMOS copy of it.
+PTAT_ARRAY = HbtPair(units=1, ratio=24, dummies=1)
+PTAT_RESISTOR = ResistorString(segments=4, w=1.0, l=7.66)
+PTAT_MIRROR = MosMirror(device="pmos", branches=(("q", 2), ("b", 2), ("tail", 4), ("bias", 1), ("ota", 1),
+                                                 ("casc", 4)), w=4.0, l=2.0, order="interdigitated")
+# start-up: the sense device holds s low once the core runs, and the start device lets go of pb
+STARTUP_RESISTOR = ResistorString(segments=20, w=0.5, l=19.0)
+STARTUP = MosMirror(device="nmos", branches=(("sense", 1), ("start", 1)), w=2.0, l=1.0,
+                    order="interdigitated", gates="split")
+
+# INPUT PAIR AND SPLIT TAIL
+INPUT_ARRAY = HbtPair(units=2, replica=2, dummies=1)
+DEGENERATION = ResistorString(segments=1, w=4.0, l=1.81)  # one half of R_E, about 135 ohm
+# Tail reference, outputs of 61 uA and the fold reference sink, all on one gate.
+TAIL = MosMirror(device="nmos", branches=(("ref", 2), ("outa", 6), ("outb", 6), ("outr", 6), ("fold", 3)),
+                 w=20.0, l=1.0, order="common_centroid")
+# The reference's drain is held at the emitters' common mode by an error amplifier, so that every tail
+# device works at the same drain voltage; the resistor keeps that node's impedance low for the loop.
+TAIL_SENSE = ResistorString(segments=2, w=1.0, l=19.08)
+TAIL_AMPLIFIER = MosMirror(device="pmos", branches=(("p", 2), ("m", 2), ("start", 1)), w=4.0, l=2.0,
+                           order="common_centroid", gates="split")
+TAIL_AMPLIFIER_LOAD = MosMirror(device="nmos", branches=(("diode", 1), ("out", 1)), w=5.0, l=1.0,
+                                order="interdigitated")
+
+# FOLD, CASCODES AND OUTPUT MIRROR
+FOLD = MosMirror(device="pmos", branches=(("ref", 3), ("outa", 14), ("outb", 14)), w=12.0, l=0.5,
+                 order="common_centroid", cascode=True, cascode_w=8.0, cascode_l=0.5)
+FOLD_BIAS = ResistorString(segments=2, w=1.0, l=10.5)  # sets the fold sources' Vsd in the reference
+FOLD_DECOUPLING = MosMirror(device="pmos", branches=(("cap", 4), ("capb", 4)), w=20.0, l=5.0,
+                            order="common_centroid")
+OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 4), ("out", 4)), w=5.0, l=0.5,
+                          order="common_centroid", cascode=True, cascode_w=15.0, cascode_l=1.0)
+CASCODE_BIAS = MosMirror(device="nmos", branches=(("casc", 1), ("cascb", 1)), w=7.5, l=2.0,
+                         order="interdigitated")
+CASCODE_RESISTOR = ResistorString(segments=2, w=1.0, l=13.9)  # the output mirror's Vds, I R about 0.15 V
+# The output cascodes' gates couple their sources' swing onto gcn, which its bias recovers slowly.
+CASCODE_DECOUPLING = MosMirror(device="nmos", branches=(("cap", 4), ("capb", 4)), w=20.0, l=5.0,
+                               order="common_centroid")
+LOAD = ResistorString(segments=16, w=1.0, l=20.7)  # R_L
+
+# BASE-CURRENT CANCELLATION
+BASE_MIRROR = MosMirror(device="pmos", branches=(("input", 1), ("x", 1), ("vamp", 1), ("diode", 4)), w=4.0,
+                        l=2.0, order="interdigitated")
+BASE_BIAS = MosMirror(device="nmos", branches=(("ref", 8), ("ota", 1)), w=2.0, l=2.0, order="common_centroid")
+BASE_PAIR = HbtPair(units=2, replica=0, dummies=1)
+
+
+def _instance(name, primitive, **nets):
+    return Instance(name, primitive, tuple(nets.items()))
+
+
+INSTANCES = (
+    # ptat core
+    _instance("ptat", PTAT_ARRAY, ca="na", ba="na", ea="vss", cb="pb", bb="na", eb="nr", sub="vss"),
+    _instance("rb", PTAT_RESISTOR, a="nr", b="vss", sub="vss"),
+    _instance("pbias", PTAT_MIRROR, g="pb", s="vdd", dq="na", db="pb", dtail="d", dbias="nbias", dota="otp",
+              dcasc="gcn", well="vdd"),
+    _instance("rsu", STARTUP_RESISTOR, a="vdd", b="su", sub="vss"),
+    _instance("startup", STARTUP, gsense="na", gstart="su", s="vss", dsense="su", dstart="pb", sub="vss"),
+    # pair, tail and tail loop
+    _instance("pair", INPUT_ARRAY, ca="fa", ba="inp", ea="ea", cb="fb", bb="inn", eb="eb", cr="vdd", br="br",
+              er="er", sub="vss"),
+    _instance("rea", DEGENERATION, a="ea", b="em", sub="vss"),
+    _instance("reb", DEGENERATION, a="em", b="eb", sub="vss"),
+    _instance("tail", TAIL, g="vtail", s="vss", dref="d", douta="ea", doutb="eb", doutr="er", dfold="pc",
+              sub="vss"),
+    _instance("rd", TAIL_SENSE, a="d", b="em", sub="vss"),
+    _instance("tamp", TAIL_AMPLIFIER, gp="d", gm="em", gstart="pb", s="otp", dp="n1", dm="vtail",
+              dstart="vtail", well="vdd"),
+    _instance("tload", TAIL_AMPLIFIER_LOAD, g="n1", s="vss", ddiode="n1", dout="vtail", sub="vss"),
+    # fold and output
+    _instance("fold", FOLD, g="dref", s="vdd", dref="dref", douta="ta", doutb="out", gc="pc", mref="mref",
+              mouta="fa", moutb="fb", well="vdd"),
+    _instance("rfc", FOLD_BIAS, a="dref", b="pc", sub="vss"),
+    _instance("pdec", FOLD_DECOUPLING, g="pc", s="vdd", dcap="vdd", dcapb="vdd", well="vdd"),
+    _instance("omirror", OUTPUT_MIRROR, g="ta", s="vss", dref="ta", dout="out", gc="gcn", mref="mnr",
+              mout="mno", sub="vss"),
+    _instance("cbias", CASCODE_BIAS, g="gcn", s="sbn", dcasc="gcn", dcascb="gcn", sub="vss"),
+    _instance("rbn", CASCODE_RESISTOR, a="sbn", b="vss", sub="vss"),
+    _instance("cdec", CASCODE_DECOUPLING, g="gcn", s="vss", dcap="vss", dcapb="vss", sub="vss"),
+    _instance("rl", LOAD, a="out", b="vcmo", sub="vss"),
+    # base-current cancellation
+    _instance("bmirror", BASE_MIRROR, g="gb", s="vdd", dinput="br", dx="inn", dvamp="inp", ddiode="gb",
+              well="vdd"),
+    _instance("bbias", BASE_BIAS, g="nbias", s="vss", dref="nbias", dota="ot", sub="vss"),
+    _instance("bpair", BASE_PAIR, ca="gb", ba="vcmi", ea="ot", cb="vdd", bb="br", eb="ot", sub="vss"),
+)
+
+SHELVES = (("ptat", "rb", "startup", "rsu", "pbias", "bbias", "bmirror", "rbn", "cbias", "cdec"),
+           ("rl", "omirror", "fold", "rfc", "pair", "rea", "reb", "tail", "rd", "tamp", "tload", "pdec", "bpair"))
+
+PG_AMP = Block(name="pg_amp", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
+               inner=("mref", "mnr", "mno"))
