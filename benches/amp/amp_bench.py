@@ -207,15 +207,52 @@ def xcurrent(folder):
     # current of the pair's side at X
     body = ["Vinp inp vcmi 0", "Vinn inn vcmi 0", "Vout out vcmo 0", DUT]
     nodeset = power_up(folder, supplies(True) + body)
-    probes = " ".join(f"@q.xdut.xpair.xq{i}.qnpn13g2[ib]" for i in (2, 5))
+    with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
+        probes = base_probes(netlist.read(), "pg_amp", "inn")
     log = run(folder, "xcurrent", deck("net current into X", supplies() + body,
-                                       ["op", f"let ib = {probes.replace(' ', ' + ')}", "let inet = -i(vinn)",
+                                       ["op", f"let ib = {' + '.join(probes)}", "let inet = -i(vinn)",
                                         "print ib inet"], nodeset))
     found = figures(log, ["ib", "inet"])
     if found["ib"] <= 0:
         raise BenchError(f"base current of {found['ib']:.4g} A at X is not positive")
     print(f"# base current at X {found['ib'] * 1e9:.4g} nA, net current into X {found['inet'] * 1e9:.4g} nA")
     print(f"x_residual_pct = {100 * found['inet'] / found['ib']:.6g}")
+
+
+def base_probes(text, top, net):
+    """ngspice probes of the base current of every npn13G2 whose base is net of subcircuit top, found
+    through the hierarchy of the schematic or in the flat extracted netlist alike."""
+    cells, current = {}, None
+    for line in text.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            current = words[1]
+            cells[current] = {"ports": words[2:], "calls": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current and words[0].startswith("x"):
+            nets = [w for w in words[1:] if "=" not in w]
+            cells[current]["calls"].append((words[0], nets[:-1], nets[-1]))
+    if top not in cells:
+        raise BenchError(f"the netlist holds no subcircuit {top}")
+
+    found = []
+
+    def walk(cell, path, names):
+        for instance, nets, model in cells[cell]["calls"]:
+            outer = [names.get(n, f"{path}.{n}") for n in nets]
+            if model == "npn13g2":
+                if len(outer) >= 2 and outer[1] == net:
+                    found.append(f"@q.xdut{path}.{instance}.qnpn13g2[ib]")
+            elif model in cells:
+                walk(model, f"{path}.{instance}", dict(zip(cells[model]["ports"], outer)))
+
+    walk(top, "", {port: port for port in cells[top]["ports"]})
+    if not found:
+        raise BenchError(f"no npn13G2 of {top} has its base on {net}")
+    return found
 
 
 def startup(folder):

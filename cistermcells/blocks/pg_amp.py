@@ -9,7 +9,7 @@ PORTS = ("inp", "inn", "out", "vcmo", "vcmi", "vdd", "vss")
 PTAT_ARRAY = HbtPair(units=1, ratio=24, dummies=1)
 PTAT_RESISTOR = ResistorString(segments=4, w=1.0, l=7.66)
 PTAT_MIRROR = MosMirror(device="pmos", branches=(("q", 2), ("b", 2), ("tail", 4), ("bias", 1), ("ota", 1),
-                                                 ("casc", 4)), w=4.0, l=2.0, order="interdigitated")
+                                                 ("casc", 4)), w=8.0, l=4.0, order="interdigitated")
 # start-up: the sense device holds s low once the core runs, and the start device lets go of pb
 STARTUP_RESISTOR = ResistorString(segments=20, w=0.5, l=19.0)
 STARTUP = MosMirror(device="nmos", branches=(("sense", 1), ("start", 1)), w=2.0, l=1.0,
@@ -17,10 +17,10 @@ STARTUP = MosMirror(device="nmos", branches=(("sense", 1), ("start", 1)), w=2.0,
 
 # INPUT PAIR AND SPLIT TAIL
 INPUT_ARRAY = HbtPair(units=2, replica=2, dummies=1)
-DEGENERATION = ResistorString(segments=1, w=4.0, l=1.81)  # one half of R_E, about 135 ohm
-# Tail reference, outputs of 61 uA and the fold reference sink, all on one gate.
-TAIL = MosMirror(device="nmos", branches=(("ref", 2), ("outa", 6), ("outb", 6), ("outr", 6), ("fold", 3)),
-                 w=20.0, l=1.0, order="common_centroid")
+DEGENERATION = ResistorString(segments=1, w=4.0, l=3.58)  # one half of R_E, about 250 ohm
+# Tail reference, outputs of 82 uA and the fold reference sink, all on one gate.
+TAIL = MosMirror(device="nmos", branches=(("ref", 2), ("outa", 8), ("outb", 8), ("outr", 8), ("fold", 4)),
+                 w=20.0, l=2.0, order="common_centroid")
 # The reference's drain is held at the emitters' common mode by an error amplifier, so that every tail
 # device works at the same drain voltage; the resistor keeps that node's impedance low for the loop.
 TAIL_SENSE = ResistorString(segments=2, w=1.0, l=19.08)
@@ -30,25 +30,25 @@ TAIL_AMPLIFIER_LOAD = MosMirror(device="nmos", branches=(("diode", 1), ("out", 1
                                 order="interdigitated")
 
 # FOLD, CASCODES AND OUTPUT MIRROR
-FOLD = MosMirror(device="pmos", branches=(("ref", 3), ("outa", 14), ("outb", 14)), w=12.0, l=0.5,
-                 order="common_centroid", cascode=True, cascode_w=8.0, cascode_l=0.5)
-FOLD_BIAS = ResistorString(segments=2, w=1.0, l=10.5)  # sets the fold sources' Vsd in the reference
+FOLD = MosMirror(device="pmos", branches=(("ref", 5), ("outa", 22), ("outb", 22)), w=8.0, l=0.5,
+                 order="common_centroid", cascode=True, cascode_w=5.0, cascode_l=0.5)
+FOLD_BIAS = ResistorString(segments=2, w=1.0, l=10.0)  # sets the fold sources' Vsd in the reference
 FOLD_DECOUPLING = MosMirror(device="pmos", branches=(("cap", 4), ("capb", 4)), w=20.0, l=5.0,
                             order="common_centroid")
-OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 4), ("out", 4)), w=5.0, l=0.5,
+OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 6), ("out", 6)), w=3.0, l=0.5,
                           order="common_centroid", cascode=True, cascode_w=15.0, cascode_l=1.0)
-CASCODE_BIAS = MosMirror(device="nmos", branches=(("casc", 1), ("cascb", 1)), w=7.5, l=2.0,
+CASCODE_BIAS = MosMirror(device="nmos", branches=(("casc", 1), ("cascb", 1)), w=16.5, l=2.0,
                          order="interdigitated")
-CASCODE_RESISTOR = ResistorString(segments=2, w=1.0, l=13.9)  # the output mirror's Vds, I R about 0.15 V
+CASCODE_RESISTOR = ResistorString(segments=2, w=1.0, l=24.0)  # the output mirror's Vds, I R about 0.25 V
 # The output cascodes' gates couple their sources' swing onto gcn, which its bias recovers slowly.
 CASCODE_DECOUPLING = MosMirror(device="nmos", branches=(("cap", 4), ("capb", 4)), w=20.0, l=5.0,
                                order="common_centroid")
-LOAD = ResistorString(segments=16, w=1.0, l=20.7)  # R_L
+LOAD = ResistorString(segments=16, w=1.0, l=20.1)  # R_L
 
 # BASE-CURRENT CANCELLATION
 BASE_MIRROR = MosMirror(device="pmos", branches=(("input", 1), ("x", 1), ("vamp", 1), ("diode", 4)), w=4.0,
                         l=2.0, order="interdigitated")
-BASE_BIAS = MosMirror(device="nmos", branches=(("ref", 8), ("ota", 1)), w=2.0, l=2.0, order="common_centroid")
+BASE_BIAS = MosMirror(device="nmos", branches=(("ref", 6), ("ota", 1)), w=2.0, l=2.0, order="common_centroid")
 BASE_PAIR = HbtPair(units=2, replica=0, dummies=1)
 
 
