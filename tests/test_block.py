@@ -139,6 +139,48 @@ def test_internal_net_on_two_ports_of_one_instance_is_accepted():
     Block("tied", ("vss",), (("r1",), ()), (tied,))
 
 
+# INNER NETS
+CASCODE = MosMirror(device="nmos", branches=(("ref", 1), ("out", 1)), w=2.0, l=1.0, cascode=True)
+
+
+def _cascode_block(inner=("middle_ref", "middle_out"), **nets):
+    pairs = {"g": "bias", "s": "vss", "dref": "bias", "dout": "out", "gc": "vcasc", "mref": "middle_ref",
+             "mout": "middle_out", "sub": "vss"}
+    pairs.update(nets)
+    sink = Instance("sink", CASCODE, tuple(pairs.items()))
+    return Block("inner_block", ("bias", "out", "vcasc", "vss"), (("sink",), ()), (sink,), inner=inner)
+
+
+@pytest.mark.parametrize("changes, net", [
+    ({"inner": ("nb",)}, "nb"),  # r1.b and r2.a
+    ({"inner": ("na",)}, "na"),  # a block port
+    ({"inner": ("ghost",)}, "ghost"),  # on no port
+])
+def test_inner_net_must_reach_exactly_one_port_and_be_no_block_port(changes, net):
+    with pytest.raises(ValueError, match=rf"^inner: '{net}' must be no port and reach exactly one instance port"):
+        _two_strings(**changes)
+
+
+def test_inner_net_on_two_ports_of_one_instance_is_refused():
+    with pytest.raises(ValueError, match=r"^inner: 'middle_ref' must be no port .*sink\.mref.*sink\.mout"):
+        _cascode_block(mout="middle_ref", inner=("middle_ref",))
+
+
+def test_unlisted_net_on_one_port_still_raises_beside_an_inner_net():
+    with pytest.raises(ValueError, match=r"^nets: middle_out is no block port and reaches only sink\.mout"):
+        _cascode_block(inner=("middle_ref",))
+
+
+def test_inner_nets_get_no_access_place_and_no_track():
+    block = _cascode_block()
+    routing = block.route(kit.new_layout())
+    assert sorted(a.port for a in routing.accesses) == sorted(set(CASCODE.ports) - {"mref", "mout"})
+    assert not {a.net for a in routing.accesses} & set(block.inner)
+    assert sorted(routing.tracks) == sorted(block.ports)
+    assert not {net for row in routing.rows for net in row} & set(block.inner)
+    assert "Xsink bias vss bias out vcasc middle_ref middle_out vss " in block.spice()
+
+
 # SCHEMATIC
 def test_spice_of_a_small_block():
     block = Block("amp_slice", ("inp", "out", "vss", "vdd"), (("r1", "r2", "q1"), ("m1",)), (
@@ -369,6 +411,24 @@ def test_the_pin_shape_nearest_the_channel_is_taken(side, reverse):
     assert own.y - dy == pytest.approx(near_y, abs=0.2)
 
 
+def test_the_shortest_pin_chooses_its_access_place_first():
+    # the long pin comes first in port order, and on its own it would take x = 3, the short pin's only place
+    stub = Stub("short_and_long", pins=(("b", kit.METAL2, (1.0, 0.85, 5.0, 1.15)), _narrow("a", 3.0, y=3.0)))
+    block = _stub_block(stub)
+    routing = block.route(kit.new_layout())
+    places = {a.port: a.x for a in routing.accesses}
+    assert places["a"] == pytest.approx(3.0)
+    assert abs(places["b"] - places["a"]) >= blocks.DROP_PITCH - 1e-6
+
+    layout = kit.new_layout()
+    instance = block.instance("low")
+    footprint = blocks._Footprint.draw(layout, instance)
+    long_first = footprint.access(instance, "b", "b", blocks.BOTTOM, 0.0, [], [], None)
+    assert long_first.x == pytest.approx(3.0)
+    with pytest.raises(RuntimeError, match=r"^low\.a: no clear access place"):
+        footprint.access(instance, "a", "a", blocks.BOTTOM, 0.0, [long_first.x], [], None)
+
+
 @pytest.mark.parametrize("metal", [kit.METAL4, kit.METAL5, kit.TOPMETAL1])
 def test_cells_with_the_block_metals_are_refused(metal):
     stub = Stub("high_pin", pins=(("a", metal, (1.0, 1.0, 9.0, 1.5)),))
@@ -383,13 +443,20 @@ def _alone(primitive, side):
 
 
 @pytest.mark.parametrize("side", [0, 1])
-@pytest.mark.parametrize("primitive", [c for c in build.CELLS if not isinstance(c, CapArray)], ids=lambda c: c.name)
+@pytest.mark.parametrize("primitive", [c for c in build.CELLS if not isinstance(c, (CapArray, Block))],
+                         ids=lambda c: c.name)
 def test_every_library_cell_but_the_array_can_stand_on_a_shelf(primitive, side):
     layout = kit.new_layout()
     routing = _alone(primitive, side).route(layout)
     assert len(routing.accesses) == len(primitive.ports)
     for spec in (kit.METAL4, kit.METAL5):
         assert too_close(layout, routing.cell, spec) == 0
+
+
+def test_a_block_is_refused_on_a_shelf():
+    (amplifier,) = [c for c in build.CELLS if isinstance(c, Block)]
+    with pytest.raises(ValueError, match=rf"^shelves: cell \({amplifier.name}\) draws (Via3|Metal4|Via4|Metal5)"):
+        _alone(amplifier, 0).route(kit.new_layout())
 
 
 def test_termination_array_is_refused():
