@@ -6,6 +6,8 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
@@ -147,15 +149,30 @@ def settle(folder):
         times[name], waves[name] = _edge(folder, name, level, sign)
     worse, _ = worse_edge(times["rising"], times["falling"])
 
-    # fold nodes against their bases from the falling step to the end of the run
-    time, values = waves["falling"]
-    during = time >= START
-    least = min(float((values["v(xdut.fa)"] - values["v(inp)"])[during].min()),
-                float((values["v(xdut.fb)"] - values["v(x)"])[during].min()))
+    least = fold_margin(*waves["falling"], START)
     print(f"# rising {times['rising'] * 1e9:.4f} ns, falling {times['falling'] * 1e9:.4f} ns")
     print(f"settle_ns = {worse * 1e9:.6g}")
     print(f"fold_margin_mv = {least * 1e3:.6g}")
     print(f"fold_below_base = {1 if least < 0 else 0}")
+
+
+FOLD_NODES = (("v(xdut.fa)", "v(inp)"), ("v(xdut.fb)", "v(x)"))  # each fold node and its HBT's base
+
+
+def fold_margin(time, values, start):
+    """Least height in volts of a fold node over its HBT's base from start to the end of the run."""
+    time = np.asarray(time, dtype=float)
+    during = time >= start
+    if not during.any():
+        raise BenchError(f"fold margin: no time point at or after {start:.4g} s")
+    vectors = {}
+    for name in (name for pair in FOLD_NODES for name in pair):
+        if name not in values:
+            raise BenchError(f"fold margin: no vector {name}")
+        vectors[name] = np.asarray(values[name], dtype=float)
+        if vectors[name].shape != time.shape or not np.isfinite(vectors[name][during]).all():
+            raise BenchError(f"fold margin: {name} does not hold one finite value per time point")
+    return min(float((vectors[fold] - vectors[base])[during].min()) for fold, base in FOLD_NODES)
 
 
 def _edge(folder, name, level, sign):
