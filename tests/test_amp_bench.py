@@ -1,0 +1,150 @@
+import importlib.util
+import os
+import re
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("amp_bench", os.path.join(ROOT, "benches", "amp", "amp_bench.py"))
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+MICROVOLT = 1e-6
+
+
+def falling_run(fa_height, fb_height, start=bench.START):
+    """Time and vectors of a falling edge whose fold nodes sit the given heights over their bases from
+    start on, and 0.2 V under them before it."""
+    time = np.linspace(0.0, bench.END, 801)
+    base = 1.0 + 0.01 * np.sin(time / 3e-9)
+    before = time < start
+    values = {"v(inp)": base.copy(), "v(x)": base + 0.002}
+    values["v(xdut.fa)"] = np.where(before, values["v(inp)"] - 0.2, values["v(inp)"] + 0.3)
+    values["v(xdut.fb)"] = np.where(before, values["v(x)"] - 0.2, values["v(x)"] + 0.3)
+    dip = np.flatnonzero(~before)[len(time) // 8]
+    values["v(xdut.fa)"][dip] = values["v(inp)"][dip] + fa_height
+    values["v(xdut.fb)"][dip + 7] = values["v(x)"][dip + 7] + fb_height
+    return time, values
+
+
+# FOLD MARGIN
+@pytest.mark.parametrize("height, below", [(MICROVOLT, False), (-MICROVOLT, True)])
+def test_fold_margin_just_past_the_base(height, below):
+    margin = bench.fold_margin(*falling_run(height, 0.1), bench.START)
+    assert margin == pytest.approx(height, abs=1e-12)
+    assert (margin < 0) == below
+
+
+@pytest.mark.parametrize("fa, fb", [(0.010, 0.020), (0.020, 0.010), (-0.004, 0.003), (0.003, -0.004)])
+def test_fold_margin_takes_the_worse_node_in_either_order(fa, fb):
+    assert bench.fold_margin(*falling_run(fa, fb), bench.START) == pytest.approx(min(fa, fb), abs=1e-12)
+
+
+def test_fold_margin_counts_from_the_start_on():
+    time, values = falling_run(0.05, 0.05)
+    assert bench.fold_margin(time, values, bench.START) == pytest.approx(0.05, abs=1e-12)
+    assert bench.fold_margin(time, values, 0.0) == pytest.approx(-0.2, abs=1e-12)
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.fa)", "v(xdut.fb)", "v(inp)", "v(x)"])
+def test_fold_margin_fails_without_a_vector(vector):
+    time, values = falling_run(0.01, 0.01)
+    del values[vector]
+    with pytest.raises(bench.BenchError, match=f"no vector {re.escape(vector)}$"):
+        bench.fold_margin(time, values, bench.START)
+
+
+def test_fold_margin_fails_on_a_garbled_vector():
+    time, values = falling_run(0.01, 0.01)
+    with pytest.raises(bench.BenchError, match=r"v\(x\) does not hold"):
+        bench.fold_margin(time, dict(values, **{"v(x)": values["v(x)"][:-1]}), bench.START)
+    nan = values["v(xdut.fb)"].copy()
+    nan[-1] = np.nan
+    with pytest.raises(bench.BenchError, match=r"v\(xdut\.fb\) does not hold"):
+        bench.fold_margin(time, dict(values, **{"v(xdut.fb)": nan}), bench.START)
+
+
+def test_fold_margin_fails_when_the_run_ends_before_the_start():
+    time, values = falling_run(0.01, 0.01)
+    with pytest.raises(bench.BenchError, match=r"no time point"):
+        bench.fold_margin(time, values, time[-1] + 1e-12)
+
+
+@pytest.mark.parametrize("fa, fb, lines", [
+    (0.0123, 0.02, ["fold_margin_mv = 12.3", "fold_below_base = 0"]),
+    (0.02, -MICROVOLT, ["fold_margin_mv = -0.001", "fold_below_base = 1"]),
+])
+def test_settle_prints_its_figures(monkeypatch, capsys, fa, fb, lines):
+    edges = {"rising": (4.5e-9, falling_run(0.5, 0.5)), "falling": (6.25e-9, falling_run(fa, fb))}
+    monkeypatch.setattr(bench, "_edge", lambda folder, name, level, sign: edges[name])
+    bench.settle("unused")
+    assert capsys.readouterr().out.splitlines() == ["# rising 4.5000 ns, falling 6.2500 ns",
+                                                    "settle_ns = 6.25"] + lines
+
+
+# FIGURES
+def test_figures_reads_the_named_values():
+    log = "noise\ngain = 1.000000e+02\n  ib =  -2.5e-08 \ninet = 3e-9\n"
+    assert bench.figures(log, ["gain", "ib"]) == {"gain": 100.0, "ib": -2.5e-08}
+
+
+@pytest.mark.parametrize("log, missing", [
+    ("gain = 1.0e2\n", "inet"),
+    ("gain = 1.0e2\ninet = nan\n", "inet"),
+    ("gain = inf\ninet = 1\n", "gain"),
+    ("gain = 1.0e2 dB\ninet = 1\n", "gain"),
+    ("gain =\ninet = 1\n", "gain"),
+    ("gain 1.0e2\ninet = 1\n", "gain"),
+    ("", "gain inet"),
+])
+def test_figures_fails_on_a_missing_or_unreadable_value(log, missing):
+    with pytest.raises(bench.BenchError, match=rf"^no value printed for {missing}$"):
+        bench.figures(log, ["gain", "inet"])
+
+
+@pytest.mark.xfail(strict=True, raises=ValueError,
+                   reason="listed miss: figures() hands a value that float() can't read straight to float(), "
+                          "so the bench dies with a ValueError traceback instead of a BenchError")
+@pytest.mark.parametrize("value", ["1.2.3", "1.0e2,0.0", "abc"])
+def test_figures_fails_on_a_garbled_value(value):
+    with pytest.raises(bench.BenchError):
+        bench.figures(f"gain = {value}\n", ["gain"])
+
+
+# COMMAND
+@pytest.fixture
+def signoff_environment(monkeypatch, tmp_path):
+    for name in SIGNOFF:
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    runs = []
+    monkeypatch.setitem(bench.BENCHES, "gain", lambda folder: runs.append(folder))
+    return runs
+
+
+def test_main_runs_the_bench_in_the_signoff_folder(signoff_environment, tmp_path):
+    assert bench.main(["gain"]) == 0
+    assert signoff_environment == [str(tmp_path / "signoff_dir")]
+
+
+@pytest.mark.parametrize("empty", [False, True])
+@pytest.mark.parametrize("name", SIGNOFF)
+def test_main_returns_2_without_a_signoff_variable(signoff_environment, monkeypatch, capsys, name, empty):
+    if empty:
+        monkeypatch.setenv(name, "")
+    else:
+        monkeypatch.delenv(name)
+    assert bench.main(["gain"]) == 2
+    assert signoff_environment == []
+    assert f"{name} is not set" in capsys.readouterr().err
+
+
+def test_main_returns_1_when_the_bench_fails(signoff_environment, monkeypatch, capsys):
+    def failing(folder):
+        raise bench.BenchError("no value printed for gain")
+
+    monkeypatch.setitem(bench.BENCHES, "gain", failing)
+    assert bench.main(["gain"]) == 1
+    assert "gain: no value printed for gain" in capsys.readouterr().err
