@@ -1,0 +1,70 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from cistermcells.blocks import pg_amp
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FAULT = os.path.join(ROOT, "tests", "faults", "amp_load_missized.patch")
+CONFIGURATION = os.path.join(ROOT, "signoff", "goc_term.toml")
+STALE = ("listed miss: the patch was written against an older pg_amp.py (its context has CASCODE_BIAS at "
+         "w=2.0, CASCODE_RESISTOR of 6 segments and LOAD at l=19.5, where the product now has w=7.5, 2 segments, "
+         "a CASCODE_DECOUPLING line and l=20.7), so patch -p1 rejects its one hunk")
+
+
+def patched_copy(tmp_path):
+    """A copy of the repository without build output, and patch's result of applying the fault to it."""
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    copy = tmp_path / "repository"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
+    applied = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", FAULT], cwd=copy,
+                             capture_output=True, text=True, timeout=60)
+    return copy, applied
+
+
+def test_fault_says_it_is_a_deliberate_test_bug():
+    first = open(FAULT).read().splitlines()[0]
+    assert first.startswith("Deliberate test bug, never to be applied to the product")
+
+
+def test_fault_is_listed_for_the_signoff():
+    text = open(CONFIGURATION).read()
+    entries = [entry for entry in text.split("[[fault]]")[1:] if 'name = "amp_load_missized"' in entry]
+    assert len(entries) == 1
+    assert re.search(r'^patch = "tests/faults/amp_load_missized\.patch"$', entries[0], re.M)
+    assert re.search(r'^fails = "spec:amp_dc_gain"$', entries[0], re.M)
+
+
+def test_fault_touches_only_the_load():
+    lines = open(FAULT).read().splitlines()
+    removed = [line for line in lines if line.startswith("-") and not line.startswith("---")]
+    added = [line for line in lines if line.startswith("+") and not line.startswith("+++")]
+    assert [line for line in lines if line.startswith("+++ ")] == ["+++ b/cistermcells/blocks/pg_amp.py"]
+    assert len(removed) == len(added) == 1
+    assert removed[0].replace("segments=16", "segments=20", 1)[1:] == added[0][1:]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=STALE)
+def test_fault_applies_to_a_copy(tmp_path):
+    copy, applied = patched_copy(tmp_path)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert (copy / "cistermcells" / "blocks" / "pg_amp.py").read_text() != open(
+        os.path.join(ROOT, "cistermcells", "blocks", "pg_amp.py")).read()
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=STALE)
+def test_fault_makes_the_load_a_quarter_longer(tmp_path):
+    copy, applied = patched_copy(tmp_path)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    code = "from cistermcells.blocks.pg_amp import LOAD\nprint(LOAD.segments, repr(LOAD.ohms()))\n"
+    result = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True, timeout=120,
+                            env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert result.returncode == 0, result.stderr
+    segments, ohms = result.stdout.split()
+    assert int(segments) == 20
+    assert float(ohms) / pg_amp.LOAD.ohms() == pytest.approx(1.25, rel=1e-12)
