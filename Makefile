@@ -51,5 +51,11 @@ doc: $(PY)
 	$(PY) -m cistermcells.design.report --out doc/generated/termination_model.rst
 	$(PY) -m cistermcells.design.behavioural build/behavioural --out doc/generated/behavioural.rst
 
+# generated tables of pg_amp: gain budget and headroom from ngspice runs at the corners, device table
+.PHONY: doc-amp
+doc-amp: $(PY)
+	$(PY) -m cistermcells.design.amp_budget --run-dir build/amp_budget --out doc/generated
+	$(PY) -m cistermcells.design.amp_devices --out doc/generated/pg_amp_devices.rst
+
 clean:
 	rm -rf build
