@@ -104,9 +104,6 @@ def test_figures_fails_on_a_missing_or_unreadable_value(log, missing):
         bench.figures(log, ["gain", "inet"])
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="listed miss: figures() hands a value that float() can't read straight to float(), "
-                          "so the bench dies with a ValueError traceback instead of a BenchError")
 @pytest.mark.parametrize("value", ["1.2.3", "1.0e2,0.0", "abc"])
 def test_figures_fails_on_a_garbled_value(value):
     with pytest.raises(bench.BenchError):

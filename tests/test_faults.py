@@ -11,11 +11,6 @@ from cistermcells.blocks import pg_amp
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FAULT = os.path.join(ROOT, "tests", "faults", "amp_load_missized.patch")
 CONFIGURATION = os.path.join(ROOT, "signoff", "goc_term.toml")
-STALE = ("listed miss: the patch was written against an older pg_amp.py (its context has CASCODE_BIAS at "
-         "w=2.0, CASCODE_RESISTOR of 6 segments and LOAD at l=19.5, where the product now has w=7.5, 2 segments, "
-         "a CASCODE_DECOUPLING line and l=20.7), so patch -p1 rejects its one hunk")
-
-
 def patched_copy(tmp_path):
     """A copy of the repository without build output, and patch's result of applying the fault to it."""
     if shutil.which("patch") is None:
@@ -49,7 +44,6 @@ def test_fault_touches_only_the_load():
     assert removed[0].replace("segments=16", "segments=20", 1)[1:] == added[0][1:]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=STALE)
 def test_fault_applies_to_a_copy(tmp_path):
     copy, applied = patched_copy(tmp_path)
     assert applied.returncode == 0, applied.stdout + applied.stderr
@@ -57,7 +51,6 @@ def test_fault_applies_to_a_copy(tmp_path):
         os.path.join(ROOT, "cistermcells", "blocks", "pg_amp.py")).read()
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=STALE)
 def test_fault_makes_the_load_a_quarter_longer(tmp_path):
     copy, applied = patched_copy(tmp_path)
     assert applied.returncode == 0, applied.stdout + applied.stderr

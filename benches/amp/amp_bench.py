@@ -111,7 +111,10 @@ def figures(log, names):
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{match.group(1)}: {match.group(2)!r} is not a number") from None
     missing = [name for name in names if name not in found or not math.isfinite(found[name])]
     if missing:
         raise BenchError(f"no value printed for {' '.join(missing)}")

@@ -93,8 +93,8 @@ INSTANCES = (
     _instance("bpair", BASE_PAIR, ca="gb", ba="vcmi", ea="ot", cb="vdd", bb="br", eb="ot", sub="vss"),
 )
 
-SHELVES = (("ptat", "rb", "startup", "rsu", "pbias", "bbias", "bmirror", "rbn", "cbias", "cdec"),
-           ("rl", "omirror", "fold", "rfc", "pair", "rea", "reb", "tail", "rd", "tamp", "tload", "pdec", "bpair"))
+SHELVES = (("ptat", "rb", "startup", "rsu", "pbias", "bbias", "bpair", "bmirror", "rbn", "cbias", "cdec"),
+           ("rl", "omirror", "fold", "rfc", "pair", "rea", "reb", "tail", "rd", "tamp", "tload", "pdec"))
 
 PG_AMP = Block(name="pg_amp", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
                inner=("mref", "mnr", "mno"))
