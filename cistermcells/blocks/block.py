@@ -196,6 +196,8 @@ class Block:
             if net not in reach:
                 raise ValueError(f"wide: {net!r} is no net of the block")
 
+    hierarchical = True  # written with its library cells as child cells
+
     def nets(self):
         """Every net of the block, ports first."""
         found = list(self.ports)

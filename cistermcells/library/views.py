@@ -74,13 +74,21 @@ def lef_macro(layout, cell, pins):
 
 
 def write_views(primitive, gds_dir, spice_dir, lef_dir):
-    """Draw one primitive as a flat cell at the origin and write its GDS, SPICE and LEF."""
+    """Draw one primitive as a cell at the origin and write its GDS, SPICE and LEF.
+
+    A primitive is written flat. A block (hierarchical = True) keeps each library cell as a flat child
+    cell of its own name, so that the ring check can find the cells in the block's GDS.
+    """
     db = kit.load_pcells()
     layout = kit.new_layout()
     cell, pins = primitive.draw(layout)
     box = cell.dbbox()
     shift = db.DTrans(-box.left, -box.bottom)
-    cell.flatten(True)
+    if getattr(primitive, "hierarchical", False):
+        for child in list(cell.each_child_cell()):
+            layout.cell(child).flatten(True)
+    else:
+        cell.flatten(True)
     cell.transform(shift)
     moved = []
     for name, use, metal, (x1, y1, x2, y2) in pins:
