@@ -129,10 +129,12 @@ def gain(folder):
              "Einn inn vcmi sf 0 -0.001", "Vinp inp vcmi dc 0 ac 1", DUT]
     nodeset = power_up(folder, supplies(True) + servo)
     log = run(folder, "gain", deck("open-loop gain at 1 kHz", supplies() + servo,
-                                   ["op", "print v(out) v(inn)", "ac lin 1 1k 1k",
-                                    "let gain = mag(v(out))/mag(v(inp)-v(inn))", "print gain"], nodeset))
-    value = figures(log, ["gain"])["gain"]
-    print(f"gain = {value:.6g}")
+                                   ["op", "print v(out) v(inn)", "let supply = -i(vdd)", "print supply",
+                                    "ac lin 1 1k 1k", "let gain = mag(v(out))/mag(v(inp)-v(inn))", "print gain"],
+                                   nodeset))
+    found = figures(log, ["gain", "supply"])
+    print(f"# supply current {found['supply'] * 1e3:.4g} mA")
+    print(f"gain = {found['gain']:.6g}")
 
 
 def network(x_node="x"):

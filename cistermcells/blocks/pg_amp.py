@@ -93,8 +93,9 @@ INSTANCES = (
     _instance("bpair", BASE_PAIR, ca="gb", ba="vcmi", ea="ot", cb="vdd", bb="br", eb="ot", sub="vss"),
 )
 
-SHELVES = (("ptat", "rb", "startup", "rsu", "pbias", "bbias", "bpair", "bmirror", "rbn", "cbias", "cdec"),
-           ("rl", "omirror", "fold", "rfc", "pair", "rea", "reb", "tail", "rd", "tamp", "tload", "pdec"))
+# The base-current mirror stands beside the pair, so that X and vamp run short.
+SHELVES = (("ptat", "rb", "startup", "pbias", "bbias", "bpair", "rbn", "cbias", "cdec", "pdec"),
+           ("rl", "omirror", "fold", "rfc", "bmirror", "pair", "rea", "reb", "tail", "rd", "tamp", "tload", "rsu"))
 
 PG_AMP = Block(name="pg_amp", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
                inner=("mref", "mnr", "mno"))
