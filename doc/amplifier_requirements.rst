@@ -3,8 +3,9 @@ Requirements on pg_amp, goc_term and their benches
 
 These rules apply to the precise-gain amplifier pg_amp, to the termination cell goc_term and
 to the benches that sign them off. They come from cases S1 to S3 of the design review
-(``doc/design_review.rst``), and each of them closes a gap that the plan left open. None of
-these parts is built yet, so every rule waits on a pending row. The figures quoted come from
+(``doc/design_review.rst``), and each of them closes a gap that the plan left open. pg_amp and
+its benches are built (``doc/pg_amp.rst``); the rules of goc_term and its benches wait on pending
+rows. The figures quoted come from
 runs S1 and S2, whose decks and commands are listed at the end.
 
 Base-current cancellation in pg_amp
@@ -125,22 +126,25 @@ Where the rules are held
 
    * - Rule
      - Part
-     - Pending row
+     - Pending row, or what holds it now
    * - Replica base held at vcmi, matched mirror Vsd, loop stability, headroom rows
      - pg_amp
-     - brief:cell:pg_amp
+     - Built (``doc/pg_amp.rst``). The loop's base and the mirror Vsd are rows of
+       ``doc/generated/pg_amp_headroom.rst``; the replica's base sits 1.2 mV under vcmi at
+       ss_cold there.
    * - Net current at X within 5 % at the corners and the crossing
-     - pg_amp bench
-     - brief:cell:pg_amp, brief:crossings:corner_crossings
+     - pg_amp bench amp_xcurrent
+     - Corners met (goal and stretch row amp_x_residual); the crossing waits for
+       brief:crossings:corner_crossings
    * - Mirror capacitance inside the X budget
      - goc_term
-     - brief:design:pog_sizing, goc_term:pex:goc_term
+     - goc_term:pex:goc_term (pg_amp's own wiring on X is 20.7 fF, ``doc/pg_amp.rst``)
    * - Signal ranges of vin, voq and out
      - goc_term
      - brief:cell:goc_term
    * - amp_settle steps of 0.1 V from each end of the range
      - amp_settle bench
-     - goc_term:spec:amp_settling
+     - Met (amp_settling); no fold node below its base is a listed miss (``doc/pg_amp.rst``)
    * - Held tones at full amplitude, H from held values
      - term_response bench
      - goc_term:spec:magnitude_error

@@ -83,12 +83,13 @@ margin, minor).
      - A replica npn13G2 at the pair's current, whose base current a PMOS mirror returns to X
        within 5 %. Units of 20 fF. A charge budget for X and N. amp_settle keeps X floating on
        Ch, and the ratio bench subtracts two runs.
-     - Partly built. ``hbt_pair_u2_r2_d1`` contains the replica beside the pair. The
-       cancellation, the offset rows, the residual bench and the corner crossings are not
-       built yet. They are held on the pending list as brief:cell:pg_amp,
-       goc_term:spec:output_offset_corners, goc_term:spec:output_offset_mc and
-       brief:crossings:corner_crossings. Case S1 shows that the planned mirror cannot work as
-       drawn at ss_cold.
+     - Cancellation built in pg_amp (``doc/pg_amp.rst``): a replica at the pair's current, a
+       PMOS mirror whose input is held at vcmi by a loop (case S1) and copies into X and vamp.
+       The residual bench amp_xcurrent (goal of -5 to 5 %, stretch row amp_x_residual) reads
+       -0.73, -0.27 and -1.57 % at tt, ss_cold and ff_hot on the extracted netlist (signoff
+       run at 37617ba). amp_settle keeps X floating on Ch. The offset rows wait for goc_term
+       (goc_term:spec:output_offset_corners, goc_term:spec:output_offset_mc), and the crossing
+       of ff with hbt wcs at 125 C for brief:crossings:corner_crossings.
    * - R2
      - The CI time for benches does not close.
      - 55 bench runs of 60 to 73 s each make 33 minutes of benches and about 68 minutes of CI
@@ -144,8 +145,11 @@ margin, minor).
        starve the fold, the HBT saturates and draws about 10 fC from X (about 0.1 V of error).
      - Costs margin
      - Each fold source carries at least twice the tail current.
-     - Not built yet (brief:cell:pg_amp, goc_term:spec:amp_settling). Case S3 sets the
-       largest step that amp_settle must apply.
+     - Each fold source carries 2.2 times its side's tail current by unit counts
+       (``tests/test_pg_amp.py``). amp_settle applies 0.1 V steps from 0.4 and 0.8 V (case
+       S3) and meets amp_settling at every corner. Its fold-node figure reads a fold node 143
+       to 174 mV below its base during the falling step, from X's own kick rather than from
+       starvation; that check is a listed miss (``doc/pg_amp.rst``).
    * - R7
      - The gain budget does not close over corners and mismatch.
      - At ss_cold the tail mirror at 0.928 of its tt current and r_e = 40 ohm give 0.954 of
@@ -154,9 +158,11 @@ margin, minor).
      - Costs margin
      - Tail mirror cascoded or referenced at the emitter voltage, r_e counted in the gain,
        PTAT ratio of 24 or more, and the binding row amp_dc_gain_mc.
-     - Not built yet. The rows are goc_term:spec:amp_dc_gain and
-       goc_term:spec:amp_dc_gain_mc, the core and mirrors are part of brief:cell:pg_amp and
-       brief:library:mos_mirror. Only the rppd load string exists.
+     - pg_amp's tail reference is held at the emitters' common mode by an error amplifier, the
+       PTAT core is 1:24, and the gain budget counts r_e (``make doc-amp``,
+       ``doc/generated/pg_amp_budget.rst``). amp_dc_gain (98.2 to 101.0) and amp_dc_gain_mc
+       (94.7 to 106.8 over 40 samples) are met on the extracted netlist (signoff run at
+       37617ba).
    * - R8
      - The planted load fault may not leave the gain window.
      - A design at A = 98 with R_L 10 % long and R_o = 20 R_L reads 107.3, inside the
@@ -164,7 +170,9 @@ margin, minor).
      - Costs margin (fault coverage)
      - Typical gain centred at 100 and R_L planted 25 % long, which moves A by a factor of at
        least 1.2 (above 108/92 = 1.174).
-     - Not built yet. Held as brief:fault:amp_load_missized.
+     - The typical gain is 101.0 at tt. The [[fault]] amp_load_missized draws R_L of 20
+       segments instead of 16; it reads 114.7 to 118.5 and fails amp_dc_gain in signoff's
+       faults check.
    * - R9
      - The phase-2 feedback factor and load were misstated.
      - The feedback factor is 0.52 to 0.58, not 0.37. With poles at 3 x 370 MHz the phase
@@ -172,8 +180,9 @@ margin, minor).
      - Costs margin
      - Feedback factor 0.55 and 0.7 pF of load at 20 fF units, at least 60 degrees of phase
        margin in the cell's own phase-2 network.
-     - Not built yet. amp_settle is held as goc_term:spec:amp_settling. The loop-gain bench is
-       part of brief:cell:pg_amp and has no pending row of its own.
+     - amp_settle runs in the cell's phase-2 network at 20 fF units and meets amp_settling
+       (4.9, 4.9 and 7.9 ns). The loop-gain bench amp_loop breaks that network at X and reads
+       78.5, 80.1 and 71.8 degrees at tt, ss_cold and ff_hot (goal of at least 60).
    * - R10
      - A 1 % test of equation (13) has no slack.
      - The first-order form gives 0.0405 % and 0.0475 % against the printed 0.0401 % and
@@ -206,8 +215,9 @@ it. The rules that follow from them are in ``doc/amplifier_requirements.rst``.
        at X, and the two-instance replica at 85 uA, at ss_cold and at tt.
      - Holds. Every size needs 374 to 538 mV of Vsg at ss_cold, against 149 mV left above the
        replica. The mirror output device adds 0.19 to 11.8 fF at X over these sizes.
-     - Not built yet. Rule in the pg_amp section of the requirements. Held under
-       brief:cell:pg_amp.
+     - Built. The mirror's input device supplies the replica's base and is not diode-connected
+       (``tests/test_pg_amp.py``); an npn13G2 pair holds the base at vcmi. The rows that S1
+       added are in the headroom table at ss_cold (``doc/generated/pg_amp_headroom.rst``).
    * - S2
      - A continuous input tone makes the output lag, which adds a magnitude error at f_g that
        can hide a real miss.

@@ -5,9 +5,10 @@ offset-compensated first-order switched-capacitor termination at 54 MHz with a p
 (A0 = 100) HBT amplifier. Each primitive is a frozen dataclass that writes its SPICE, GDS and LEF views.
 
 The primitive library has npn13G2 pairs, rppd strings, lv MOS mirrors and cascodes, MOS switch
-pairs with half-size dummies and cap_cmim unit arrays; the cells that the amplifier and the
-termination will use are built at first sizes (see `doc/library.rst`). The amplifier and the
-termination cell are not built yet. The termination's capacitor sizing, its z-domain model, a behavioural
+pairs with half-size dummies and cap_cmim unit arrays (see `doc/library.rst`). The precise-gain
+amplifier pg_amp is built from them, laid out by the block composer in `cistermcells/blocks`, and
+signed off after extraction with its own benches in `benches/amp` (see `doc/pg_amp.rst`). The
+termination cell is not built yet. The termination's capacitor sizing, its z-domain model, a behavioural
 ngspice bench of the GOC and conventional cells and the measurement code of the signoff benches
 are described in `doc/termination_design.rst`. The design review's findings and what covers each are in
 `doc/design_review.rst`, and the rules that the amplifier, the cell and their benches must meet
@@ -28,6 +29,7 @@ behavioural deck `benches/behavioural/term_cells.cir`, the mirror, capacitor and
 benches in ngspice, and a signoff run of the capacitor array on its own (about two minutes in all).
 
     make doc      # regenerates the tables in doc/generated from the model and a behavioural run
+    make doc-amp  # regenerates pg_amp's gain budget, headroom and device tables (ngspice, about 40 s)
 
 ## Tools the project needs
 
