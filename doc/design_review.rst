@@ -87,7 +87,7 @@ margin, minor).
        PMOS mirror whose input is held at vcmi by a loop (case S1) and copies into X and vamp.
        The residual bench amp_xcurrent (goal of -5 to 5 %, stretch row amp_x_residual) reads
        -0.73, -0.27 and -1.57 % at tt, ss_cold and ff_hot on the extracted netlist (signoff
-       run at 37617ba). amp_settle keeps X floating on Ch. The offset rows wait for goc_term
+       run at faf2435). amp_settle keeps X floating on Ch. The offset rows wait for goc_term
        (goc_term:spec:output_offset_corners, goc_term:spec:output_offset_mc), and the crossing
        of ff with hbt wcs at 125 C for brief:crossings:corner_crossings.
    * - R2
@@ -147,8 +147,8 @@ margin, minor).
      - Each fold source carries at least twice the tail current.
      - Each fold source carries 2.2 times its side's tail current by unit counts
        (``tests/test_pg_amp.py``). amp_settle applies 0.1 V steps from 0.4 and 0.8 V (case
-       S3) and meets amp_settling at every corner. Its fold-node figure reads a fold node 143
-       to 174 mV below its base during the falling step, from X's own kick rather than from
+       S3) and meets amp_settling at every corner. Its fold-node figure reads a fold node 138
+       to 169 mV below its base during the falling step, from X's own kick rather than from
        starvation; that check is a listed miss (``doc/pg_amp.rst``).
    * - R7
      - The gain budget does not close over corners and mismatch.
@@ -160,9 +160,9 @@ margin, minor).
        PTAT ratio of 24 or more, and the binding row amp_dc_gain_mc.
      - pg_amp's tail reference is held at the emitters' common mode by an error amplifier, the
        PTAT core is 1:24, and the gain budget counts r_e (``make doc-amp``,
-       ``doc/generated/pg_amp_budget.rst``). amp_dc_gain (98.2 to 101.0) and amp_dc_gain_mc
-       (94.7 to 106.8 over 40 samples) are met on the extracted netlist (signoff run at
-       37617ba).
+       ``doc/generated/pg_amp_budget.rst``). amp_dc_gain (97.5 to 100.3) and amp_dc_gain_mc
+       (93.6 to 107.0 over 40 samples) are met on the extracted netlist (signoff run at
+       faf2435).
    * - R8
      - The planted load fault may not leave the gain window.
      - A design at A = 98 with R_L 10 % long and R_o = 20 R_L reads 107.3, inside the
@@ -170,9 +170,9 @@ margin, minor).
      - Costs margin (fault coverage)
      - Typical gain centred at 100 and R_L planted 25 % long, which moves A by a factor of at
        least 1.2 (above 108/92 = 1.174).
-     - The typical gain is 101.0 at tt. The [[fault]] amp_load_missized draws R_L of 20
-       segments instead of 16; it reads 114.7 to 118.5 and fails amp_dc_gain in signoff's
-       faults check.
+     - The typical gain is 100.3 at tt. The [[fault]] amp_load_missized draws R_L of 20
+       segments instead of 16; it reads 114.0 to 117.7 and fails amp_dc_gain in signoff's
+       faults check (signoff run at faf2435).
    * - R9
      - The phase-2 feedback factor and load were misstated.
      - The feedback factor is 0.52 to 0.58, not 0.37. With poles at 3 x 370 MHz the phase
@@ -181,8 +181,9 @@ margin, minor).
      - Feedback factor 0.55 and 0.7 pF of load at 20 fF units, at least 60 degrees of phase
        margin in the cell's own phase-2 network.
      - amp_settle runs in the cell's phase-2 network at 20 fF units and meets amp_settling
-       (4.9, 4.9 and 7.9 ns). The loop-gain bench amp_loop breaks that network at X and reads
-       78.5, 80.1 and 71.8 degrees at tt, ss_cold and ff_hot (goal of at least 60).
+       (4.8, 5.3 and 7.9 ns). The loop-gain bench amp_loop breaks that network at X and reads
+       72.0, 73.7 and 65.4 degrees at tt, ss_cold and ff_hot (goal of at least 60, signoff run
+       at faf2435).
    * - R10
      - A 1 % test of equation (13) has no slack.
      - The first-order form gives 0.0405 % and 0.0475 % against the printed 0.0401 % and

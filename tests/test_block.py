@@ -332,7 +332,12 @@ def test_toy_views(tmp_path):
     layout = db.Layout()
     layout.read(paths["gds"])
     top = layout.top_cell()
-    assert [c.name for c in layout.each_cell()] == [TOY.name]
+    # the block keeps each library cell as one flat child cell, which the ring check reads
+    assert top.name == TOY.name
+    children = {layout.cell(index).name for index in top.each_child_cell()}
+    assert children == {i.primitive.name for i in TOY.instances}
+    assert {c.name for c in layout.each_cell()} == children | {TOY.name}
+    assert all(layout.cell(index).child_cells() == 0 for index in top.each_child_cell())
     labels = {}
     for spec in kit.LABELS.values():
         index = layout.find_layer(*spec)
