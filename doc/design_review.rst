@@ -97,9 +97,10 @@ margin, minor).
      - Blocks the design
      - A short offset bench, bench lengths set from timed runs on the first extracted
        netlist, 10 minutes of slack.
-     - In part. ``.ci/run`` prints the time of each step. The signoff benches run inside one
-       step, so no single bench is timed yet. No extracted pg_amp or goc_term exists to time
-       (goc_term:pex:pg_amp, goc_term:pex:goc_term).
+     - In part. ``.ci/run`` prints the time of each step. pg_amp's benches were timed on its
+       extracted netlist in the signoff run at faf2435: 16.9 minutes of one core in all, 11.2 of
+       them for the 40 mismatch samples (table in ``doc/pg_amp.rst``). goc_term's benches wait
+       for its extraction (goc_term:pex:goc_term).
    * - R3
      - Forty periods cannot measure the magnitude error.
      - The cell's pole is 0.758 per period. A fit over periods 20 to 40 reads 1.01 % on a cell

@@ -11,6 +11,8 @@ from cistermcells.blocks import pg_amp
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FAULT = os.path.join(ROOT, "tests", "faults", "amp_load_missized.patch")
 CONFIGURATION = os.path.join(ROOT, "signoff", "goc_term.toml")
+
+
 def patched_copy(tmp_path):
     """A copy of the repository without build output, and patch's result of applying the fault to it."""
     if shutil.which("patch") is None:

@@ -733,8 +733,9 @@ def headroom_document(sections, corner, command):
 # COMMAND
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m cistermcells.design.amp_budget",
-                                     description="Gain budget of pg_amp by hand against ngspice at the corners, "
-                                                 "and its headroom table.")
+                                     description="The plan's gain expression of pg_amp, evaluated from ngspice "
+                                                 "runs at the corners against the simulated gain, and the "
+                                                 "headroom table.")
     parser.add_argument("--run-dir", default="/tmp/amp_budget", help="run folders, one per corner")
     parser.add_argument("--out", default="doc/generated", help="folder of the generated tables")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
