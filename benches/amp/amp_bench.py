@@ -2,8 +2,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -12,6 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
+from cistermcells.design import amp_budget  # noqa: E402
+from cistermcells.design.amp_budget import BudgetError  # noqa: E402
 from cistermcells.measure import MeasureError  # noqa: E402
 from cistermcells.measure.loop import loop_gain, phase_margin  # noqa: E402
 from cistermcells.measure.settling import edge_settling, worse_edge  # noqa: E402
@@ -32,6 +32,7 @@ START = 20e-9  # of the edge
 END = START + 16e-9
 EDGE = 200e-12  # of the input steps, near the R_on C of the switches at tt
 # Band of 0.1 % of a 0.1 V step is 0.1 mV, so the solver's own error must stay well below it.
+RUN_LIMIT = 1200  # seconds for one ngspice run
 OPTIONS = "option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear"
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 DUT = "Xdut inp inn out vcmo vcmi vdd 0 pg_amp"
@@ -76,34 +77,22 @@ def power_up(folder, body, name="power_up"):
     run(folder, name, text)
     if not os.path.isfile(states):
         raise BenchError("the power-up run wrote no node voltages")
+    with open(states) as source:
+        lines = [".nodeset " + line[4:] for line in source if line.startswith(".ic ")]
+    if not lines:
+        raise BenchError(f"the power-up run {name} wrote no .ic line")
     nodeset = os.path.join(folder, f"{name}.nodeset")
-    with open(states) as source, open(nodeset, "w") as target:
-        for line in source:
-            if line.startswith(".ic "):
-                target.write(".nodeset " + line[4:])
+    with open(nodeset, "w") as target:
+        target.writelines(lines)
     return nodeset
 
 
 def run(folder, name, text):
-    # the kit's .spiceinit loads the compiled PSP and resistor models
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(kit):
-        raise BenchError(f"the kit's {kit} is missing")
-    shutil.copy(kit, os.path.join(folder, ".spiceinit"))
-    path = os.path.join(folder, f"{name}.cir")
-    with open(path, "w") as out:
-        out.write(text)
+    """One deck in folder, by the design package's runner (kit .spiceinit, log file, failure lines)."""
     try:
-        done = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder, capture_output=True,
-                              text=True, timeout=1200, env=dict(os.environ, PDK="ihp-sg13g2"))
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"{name}: ngspice did not run ({error})") from None
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as out:
-        out.write(log)
-    if done.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "simulation(s) aborted" in log:
-        raise BenchError(f"{name}: ngspice failed, see {name}.log")
-    return log
+        return amp_budget.run(folder, name, text, timeout=RUN_LIMIT)
+    except BudgetError as error:
+        raise BenchError(str(error)) from None
 
 
 def figures(log, names):
@@ -286,7 +275,8 @@ def startup(folder):
                                       [f"tran 2n {SETTLED} uic", f"meas tran vnr find v(xdut.nr) at={SETTLED}",
                                        f"meas tran vem find v(xdut.em) at={SETTLED}"]))
     found = figures(log, ["vnr", "vem"])
-    expected = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19 * math.log(24)
+    expected = (amp_budget.BOLTZMANN * (temp + amp_budget.KELVIN) / amp_budget.CHARGE
+                * math.log(amp_budget.PTAT_RATIO))
     print(f"# v(nr) {found['vnr'] * 1e3:.4g} mV against VT ln 24 = {expected * 1e3:.4g} mV, "
           f"emitters {found['vem'] * 1e3:.4g} mV")
     print(f"startup_ptat_ratio = {found['vnr'] / expected:.6g}")
