@@ -1,10 +1,11 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
+CORES ?= 2
 
 SOURCES := $(shell find cistermcells -name '*.py')
 
-.PHONY: views test check signoff parasitics commit-views doc clean
+.PHONY: views test check signoff parasitics commit-views doc crossings clean
 
 # set-up
 $(PY): requirements.txt
@@ -56,6 +57,19 @@ doc: $(PY)
 doc-amp: $(PY)
 	$(PY) -m cistermcells.design.amp_budget --run-dir build/amp_budget --out doc/generated
 	$(PY) -m cistermcells.design.amp_devices --out doc/generated/pg_amp_devices.rst
+
+# pg_amp's benches at every corner crossing and their table in doc/generated; runs outside CI and
+# takes some minutes, and a miss still writes the table but fails the target
+CROSSING_BENCHES := amp_gain amp_settle amp_xcurrent amp_loop amp_startup
+
+crossings: views
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner tt,ss_cold,ff_hot --at temp=-40,27,125 \
+		--at vdd=1.14,1.26 --samples 0 -j $(CORES) --out build/crossings/locked
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_hbt_wcs,ss_bcs,ff_wcs,sf,fs \
+		--at temp=-40,125 --at vdd=1.14,1.26 --samples 0 -j $(CORES) --out build/crossings/added
+	$(PY) -m cistermcells.design.crossings build/crossings/locked build/crossings/added \
+		--config signoff/crossings.toml --out doc/generated/pg_amp_crossings.rst \
+		--label "commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

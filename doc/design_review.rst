@@ -194,6 +194,56 @@ margin, minor).
      - ``test_equation_13_within_two_percent`` in ``tests/test_design.py`` (1.0 % and 0.9 %
        off). The exact difference from the z-domain model is 0.0396 % and 0.0464 %.
 
+Findings at later reviews
+-------------------------
+
+One reviewer each time read and ran the landed design. Each finding has its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 8 22 28
+
+   * - No.
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run in this repository
+   * - L1
+     - Base-current cancellation fails hot with low-beta HBTs, and pg_amp's settling and gain
+       follow.
+     - pg_amp extracted at ss, 1.14 V, 125 C, wcs: X residual +26.6 % (379 nA of base current,
+       101 nA net, about 12 mV at the cell's output). ff with hbt wcs at 125 C: +23.4 % and a
+       gain of 91.98. fs at 125 C: settling 9.11 ns. The settling bench finds a 0.25 mV/ns drift
+       where the residual is large.
+     - Costs the offset rows at crossings
+     - The loop that holds the replica's base had a diode load and a tail of 1.2 uA, which ran
+       out when four times the base current passed 1.2 uA, and its offset grew with the base
+       current. It now works into an active load with a series zero, so the mirror carries any
+       base current (``doc/pg_amp.rst``). The output mirror and the fold cascodes were resized
+       for settling at hot crossings.
+     - The crossings table ``doc/generated/pg_amp_crossings.rst`` (``make crossings``), the
+       stretch rows and goals amp_x_residual_hot, amp_settling_hot and amp_dc_gain_low_supply
+       in ``signoff/goc_term.toml``, and the hand figure of ``cistermcells.design.cancellation``
+       (``tests/test_cancellation.py``). Settling at ff and fs with 1.14 V at 125 C still
+       misses (``doc/pg_amp.rst``, Corner crossings).
+   * - L2
+     - R5's 75 fF threshold was computed for 5 fF units.
+     - At 20 fF units the model keeps the C2 fault above 1 % up to about 145 fF at X. The
+       landed parts put about 110 fF there (array wiring 88 fF, amplifier 21 fF), where the
+       fault is caught by only 0.11 %.
+     - Costs fault margin
+     - The plan's 20 fF budget for X stands, and the array is redrawn.
+     - Not built yet. ``test_term_array_x_wiring_within_budget`` is a listed miss; the cell's
+       layout is held by goc_term:pex:goc_term.
+   * - L3
+     - The parts do not fit the area row as drawn.
+     - pg_amp was 40,925 um2 at 56 % fill, the array 11,114 um2 against the plan's 6,000, and
+       the parts' boxes summed to about 37,000 um2 of the 50,000 um2 row.
+     - Blocks the area row
+     - Floorplan first, pg_amp recomposed and the array redrawn.
+     - Not built yet (goc_term:spec:area). The L1 repair made pg_amp 44,308 um2.
+
 Cases of the second reading
 ---------------------------
 

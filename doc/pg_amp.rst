@@ -39,9 +39,19 @@ The bias comes from one current.
   a state the loop could otherwise hold.
 - The base-current cancellation follows case S1. The replica runs at the pair's current with its
   emitter on its own tail output. The input device of a PMOS mirror (bmirror) supplies its base
-  current; it is never diode-connected. An npn13G2 pair (bpair) compares the replica's base br with
-  vcmi and steers the mirror's diode device, so the loop holds br at vcmi. The mirror's x and vamp
-  copies return the base current into inn and inp.
+  current; it is never diode-connected, and the mirror has no diode at all. Its x and vamp copies
+  return the same current into inn and inp.
+- A loop holds the replica's base br at vcmi. Its npn13G2 pair (bpair) compares br with vcmi and
+  works into an active load (bload), so the pair stays balanced whatever base current the mirror
+  must carry. At the worst crossing (ff with hbt wcs, 1.14 V, 125 C) br sits 0.09 mV from inn
+  (``python -m cistermcells.design.cancellation``). The load's output and
+  the reference side's collector meet on the mirror's gate gb. The loop has two integrating nodes
+  (gb and br), so a series zero of about 20 kohm (rz) and a PMOS capacitor to vdd (bcap) sit on
+  gb. The capacitor is a PMOS with its channel at vdd, because an NMOS capacitor from gb's level
+  to vss leaked 0.26 uA through its gate in a design run at ff with hbt wcs, 125 C and 1.26 V.
+- The loop's tail is 1/12 of a PTAT unit, about 0.4 uA at tt. Its sense side draws its base current
+  from br, which the copies then also return into X, so that share is kept under 0.5 % of the
+  replica's base current (``tests/test_pg_amp.py``).
 
 Every device of every cell is in this table, generated from the design by ``make doc-amp``:
 

@@ -156,6 +156,44 @@ def test_base_mirror_copies_go_to_x_and_vamp():
     assert {"inn", "inp"} <= set(PG_AMP.ports)
 
 
+def test_base_mirror_copies_match_its_input_and_no_unit_is_diode_connected():
+    mirror = PG_AMP.instance("bmirror")
+    assert units(mirror, "x") == units(mirror, "vamp") == units(mirror, "input")
+    gate = mirror.net("g")
+    assert all(mirror.net(f"d{branch}") != gate for branch, _ in mirror.primitive.branches)
+
+
+def test_loop_pair_steers_gb_against_its_active_load():
+    loop, load, mirror = PG_AMP.instance("bpair"), PG_AMP.instance("bload"), PG_AMP.instance("bmirror")
+    assert (loop.net("ba"), loop.net("bb")) == ("vcmi", "br")
+    assert loop.net("ea") == loop.net("eb") == PG_AMP.instance("bbias").net("dota")
+    # the sense side feeds the load's diode, whose copy meets the reference side's collector on gb
+    assert loop.net("cb") == load.net("ddiode") == load.net("g") != mirror.net("g")
+    assert loop.net("ca") == load.net("dout") == mirror.net("g")
+    assert units(load, "diode") == units(load, "out")
+
+
+def test_gb_has_no_dc_path_but_the_loop_and_a_series_zero():
+    gb = PG_AMP.instance("bmirror").net("g")
+    assert set(ports_on(gb)) == {"bmirror.g", "bpair.ca", "bload.dout", "rz.a"}
+    zero = PG_AMP.instance("rz").net("b")
+    # the capacitor's gate carries only the zero's node, and its channel sits at vdd
+    assert set(ports_on(zero)) == {"rz.b", "bcap.g"}
+    capacitor = PG_AMP.instance("bcap")
+    assert {capacitor.net(port) for port in ("s", "dcap", "dcapb", "well")} == {"vdd"}
+
+
+def test_loop_base_current_is_under_half_a_percent_of_the_replica_s():
+    # bpair's sense base sits on br, so the input device also supplies it and the copies return it to X
+    ptat_mirror, bias, tail = (PG_AMP.instance(name) for name in ("pbias", "bbias", "tail"))
+    pair, loop = PG_AMP.instance("pair"), PG_AMP.instance("bpair")
+    reference = bias.net("dref")
+    loop_tail = units(ptat_mirror, branch_on(ptat_mirror, reference)) * units(bias, "ota") / units(bias, "ref")
+    tail_unit = units(ptat_mirror, branch_on(ptat_mirror, tail.net("dref"))) / units(tail, "ref")
+    replica = tail_unit * units(tail, branch_on(tail, pair.net("er")))
+    assert (loop_tail / 2) / replica < 0.005, (loop_tail, replica)
+
+
 # LOAD
 def test_load_is_16_segments_and_the_fault_adds_a_quarter():
     load = PG_AMP.instance("rl")

@@ -226,7 +226,8 @@ def xcurrent(folder):
     found = figures(log, ["ib", "inet"])
     if found["ib"] <= 0:
         raise BenchError(f"base current of {found['ib']:.4g} A at X is not positive")
-    print(f"# base current at X {found['ib'] * 1e9:.4g} nA, net current into X {found['inet'] * 1e9:.4g} nA")
+    print(f"x_base_na = {found['ib'] * 1e9:.6g}")
+    print(f"x_net_na = {found['inet'] * 1e9:.6g}")
     print(f"x_residual_pct = {100 * found['inet'] / found['ib']:.6g}")
 
 

@@ -31,11 +31,11 @@ TAIL_AMPLIFIER_LOAD = MosMirror(device="nmos", branches=(("diode", 1), ("out", 1
 
 # FOLD, CASCODES AND OUTPUT MIRROR
 FOLD = MosMirror(device="pmos", branches=(("ref", 5), ("outa", 22), ("outb", 22)), w=8.0, l=0.5,
-                 order="common_centroid", cascode=True, cascode_w=5.0, cascode_l=0.5)
+                 order="common_centroid", cascode=True, cascode_w=8.0, cascode_l=0.5)
 FOLD_BIAS = ResistorString(segments=2, w=1.0, l=10.0)  # sets the fold sources' Vsd in the reference
 FOLD_DECOUPLING = MosMirror(device="pmos", branches=(("cap", 4), ("capb", 4)), w=20.0, l=5.0,
                             order="common_centroid")
-OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 6), ("out", 6)), w=3.0, l=0.5,
+OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 4), ("out", 4)), w=4.0, l=0.5,
                           order="common_centroid", cascode=True, cascode_w=15.0, cascode_l=1.0)
 CASCODE_BIAS = MosMirror(device="nmos", branches=(("casc", 1), ("cascb", 1)), w=16.5, l=2.0,
                          order="interdigitated")
@@ -43,12 +43,15 @@ CASCODE_RESISTOR = ResistorString(segments=2, w=1.0, l=24.0)  # the output mirro
 # The output cascodes' gates couple their sources' swing onto gcn, which its bias recovers slowly.
 CASCODE_DECOUPLING = MosMirror(device="nmos", branches=(("cap", 4), ("capb", 4)), w=20.0, l=5.0,
                                order="common_centroid")
-LOAD = ResistorString(segments=16, w=1.0, l=19.9)  # R_L
+LOAD = ResistorString(segments=16, w=1.0, l=19.65)  # R_L
 
 # BASE-CURRENT CANCELLATION
-BASE_MIRROR = MosMirror(device="pmos", branches=(("input", 1), ("x", 1), ("vamp", 1), ("diode", 4)), w=4.0,
-                        l=2.0, order="interdigitated")
-BASE_BIAS = MosMirror(device="nmos", branches=(("ref", 6), ("ota", 1)), w=2.0, l=2.0, order="common_centroid")
+BASE_MIRROR = MosMirror(device="pmos", branches=(("input", 1), ("x", 1), ("vamp", 1)), w=4.0, l=2.0,
+                        order="interdigitated")
+BASE_LOAD = MosMirror(device="pmos", branches=(("diode", 1), ("out", 1)), w=4.0, l=2.0, order="interdigitated")
+BASE_ZERO = ResistorString(segments=2, w=0.5, l=19.0)
+BASE_CAP = MosMirror(device="pmos", branches=(("cap", 2), ("capb", 2)), w=20.0, l=5.0, order="common_centroid")
+BASE_BIAS = MosMirror(device="nmos", branches=(("ref", 12), ("ota", 1)), w=2.0, l=2.0, order="common_centroid")
 BASE_PAIR = HbtPair(units=2, replica=0, dummies=1)
 
 
@@ -87,15 +90,18 @@ INSTANCES = (
     _instance("cdec", CASCODE_DECOUPLING, g="gcn", s="vss", dcap="vss", dcapb="vss", sub="vss"),
     _instance("rl", LOAD, a="out", b="vcmo", sub="vss"),
     # base-current cancellation
-    _instance("bmirror", BASE_MIRROR, g="gb", s="vdd", dinput="br", dx="inn", dvamp="inp", ddiode="gb",
-              well="vdd"),
+    _instance("bmirror", BASE_MIRROR, g="gb", s="vdd", dinput="br", dx="inn", dvamp="inp", well="vdd"),
+    _instance("bload", BASE_LOAD, g="gl", s="vdd", ddiode="gl", dout="gb", well="vdd"),
+    _instance("rz", BASE_ZERO, a="gb", b="gz", sub="vss"),
+    _instance("bcap", BASE_CAP, g="gz", s="vdd", dcap="vdd", dcapb="vdd", well="vdd"),
     _instance("bbias", BASE_BIAS, g="nbias", s="vss", dref="nbias", dota="ot", sub="vss"),
-    _instance("bpair", BASE_PAIR, ca="gb", ba="vcmi", ea="ot", cb="vdd", bb="br", eb="ot", sub="vss"),
+    _instance("bpair", BASE_PAIR, ca="gb", ba="vcmi", ea="ot", cb="gl", bb="br", eb="ot", sub="vss"),
 )
 
 # The base-current mirror stands beside the pair, so that X and vamp run short.
 SHELVES = (("ptat", "rb", "startup", "pbias", "bbias", "bpair", "rbn", "cbias", "cdec", "pdec"),
-           ("rl", "omirror", "fold", "rfc", "bmirror", "pair", "rea", "reb", "tail", "rd", "tamp", "tload", "rsu"))
+           ("rl", "omirror", "fold", "rfc", "bcap", "rz", "bload", "bmirror", "pair", "rea", "reb", "tail", "rd", "tamp",
+            "tload", "rsu"))
 
 PG_AMP = Block(name="pg_amp", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
                inner=("mref", "mnr", "mno"))
