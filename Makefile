@@ -63,9 +63,9 @@ doc-amp: $(PY)
 CROSSING_BENCHES := amp_gain amp_settle amp_xcurrent amp_loop amp_startup
 
 crossings: views
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner tt,ss_cold,ff_hot --at temp=-40,27,125 \
+	-signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner tt,ss_cold,ff_hot --at temp=-40,27,125 \
 		--at vdd=1.14,1.26 --samples 0 -j $(CORES) --out build/crossings/locked
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_hbt_wcs,ss_bcs,ff_wcs,sf,fs \
+	-signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_hbt_wcs,ss_bcs,ff_wcs,sf,fs \
 		--at temp=-40,125 --at vdd=1.14,1.26 --samples 0 -j $(CORES) --out build/crossings/added
 	$(PY) -m cistermcells.design.crossings build/crossings/locked build/crossings/added \
 		--config signoff/crossings.toml --out doc/generated/pg_amp_crossings.rst \

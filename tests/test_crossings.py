@@ -145,7 +145,7 @@ def test_label_is_named_after_the_generated_comment(runs, tmp_path):
 def test_bounds_come_from_the_signoff_configuration():
     bounds = crossings.read_bounds(CONFIG)
     assert (bounds["amp_gain.gain"].low, bounds["amp_gain.gain"].high) == (92, 108)
-    assert bounds["amp_gain.gain"].rows == ("amp_dc_gain",)
+    assert bounds["amp_gain.gain"].rows == ("amp_dc_gain", "amp_dc_gain_low_supply")
     assert (bounds["amp_settle.settle_ns"].low, bounds["amp_settle.settle_ns"].high) == (None, 8)
     assert (bounds["amp_xcurrent.x_residual_pct"].low, bounds["amp_xcurrent.x_residual_pct"].high) == (-5, 5)
     assert (bounds["amp_loop.phase_margin_deg"].low, bounds["amp_loop.phase_margin_deg"].high) == (60, None)

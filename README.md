@@ -30,6 +30,8 @@ benches in ngspice, and a signoff run of the capacitor array on its own (about t
 
     make doc      # regenerates the tables in doc/generated from the model and a behavioural run
     make doc-amp  # regenerates pg_amp's gain budget, headroom and device tables (ngspice, about 40 s)
+    make crossings CORES=6  # pg_amp's benches at the corner crossings, outside CI, and their table
+                            # in doc/generated (about 10 minutes on six cores); fails on a miss
 
 ## Tools the project needs
 
