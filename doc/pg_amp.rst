@@ -103,12 +103,13 @@ Gain budget
 
 .. include:: generated/pg_amp_budget.rst
 
-The plan's expression reads 6.4 to 9.2 % above the simulated gain at every corner, which misses
-the 5 % that the issue asks for at tt (+6.9 %) (``test_hand_gain_within_5_percent_of_simulation_at_tt`` is
-a listed miss). Three terms are missing from it. The fold PMOS takes 4 to 5 % of the signal
-current at the fold nodes, the tail outputs take about 1.3 % at the emitters, and the model's own
-gm is about 4 % lower than Ic/VT. With those terms the expression lands within 1.2 % at every
-corner (-1.18 % at tt against a test bound of 1 %, also a listed miss).
+The plan's expression reads 4.9 to 7.5 % above the simulated gain at the three corners, which
+misses the 5 % that the issue of the amplifier asked for at tt (+5.5 %)
+(``test_hand_gain_within_5_percent_of_simulation_at_tt`` is a listed miss). Three terms are
+missing from it. The fold PMOS takes 2.8 to 3.4 % of the signal current at the fold nodes, the
+tail outputs take about 1.3 % at the emitters, and the model's own gm is about 4 % lower than
+Ic/VT. With those terms the expression lands within 1.4 % at every corner (-1.29 % at tt against
+a test bound of 1 %, also a listed miss).
 
 R_o is 2.6 to 2.9 times R_L, not the plan's 30 times. About a quarter of the gain is therefore
 set by MOS output resistance, and R_L is sized for a gain of 100 with that loss included. R_o

@@ -342,13 +342,14 @@ def parse_model(text, names):
     return found
 
 
-def power_up(folder):
-    """Runs the bench from a supply ramp and writes its end state as .nodeset lines. The kit's npn13G2
-    heats itself, so a plain op often fails at ss_cold, while the ramp's end is a good guess everywhere."""
+def power_up(folder, body=None, title="power-up of pg_amp in the gain servo"):
+    """Runs the bench (the gain servo unless body is given, its supplies ramped) from a supply ramp and
+    writes its end state as .nodeset lines. The kit's npn13G2 heats itself, so a plain op often fails at
+    ss_cold, while the ramp's end is a good guess everywhere."""
     states = os.path.join(folder, "power_up.ic")
     if os.path.exists(states):
         os.remove(states)
-    run(folder, "power_up", deck("power-up of pg_amp in the gain servo", amplifier(ramp=True),
+    run(folder, "power_up", deck(title, amplifier(ramp=True) if body is None else body,
                                  [f"tran 2n {SETTLED:g} uic", "wrnodev power_up.ic"]))
     if not os.path.isfile(states):
         raise BudgetError("the power-up run wrote no node voltages")

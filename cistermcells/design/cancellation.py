@@ -85,25 +85,6 @@ def supplies(ramp=False):
     return lines
 
 
-def power_up(folder, body):
-    """Runs body from a supply ramp and writes its end state as .nodeset lines."""
-    states = os.path.join(folder, "power_up.ic")
-    if os.path.exists(states):
-        os.remove(states)
-    amp_budget.run(folder, "power_up", amp_budget.deck("power-up of pg_amp with X held", supplies(True) + body,
-                                                       [f"tran 2n {amp_budget.SETTLED:g} uic",
-                                                        "wrnodev power_up.ic"]))
-    if not os.path.isfile(states):
-        raise CancellationError("the power-up run wrote no node voltages")
-    with open(states) as stream:
-        lines = [".nodeset " + line[4:] for line in stream if line.startswith(".ic ")]
-    if not lines:
-        raise CancellationError("the power-up run's node voltages hold no .ic line")
-    with open(os.path.join(folder, "power_up.nodeset"), "w") as stream:
-        stream.writelines(lines)
-    return "power_up.nodeset"
-
-
 def simulate(corner, folder):
     """Operating point of the schematic with inp and inn at vcmi and out at vcmo, as in amp_xcurrent."""
     os.makedirs(folder, exist_ok=True)
@@ -111,7 +92,7 @@ def simulate(corner, folder):
         stream.write(amp_budget.header(corner))
     with open(os.path.join(folder, "pg_amp.spice"), "w") as stream:
         stream.write(PG_AMP.spice())
-    nodeset = power_up(folder, BODY)
+    nodeset = amp_budget.power_up(folder, supplies(True) + BODY, "power-up of pg_amp with X held")
 
     figures = probes()
     control = ["op"]
