@@ -48,9 +48,13 @@ LOAD = ResistorString(segments=16, w=1.0, l=19.65)  # R_L
 # BASE-CURRENT CANCELLATION
 BASE_MIRROR = MosMirror(device="pmos", branches=(("input", 1), ("x", 1), ("vamp", 1)), w=4.0, l=2.0,
                         order="interdigitated")
+# loop that holds br at vcmi: active load, and a series zero on gb
 BASE_LOAD = MosMirror(device="pmos", branches=(("diode", 1), ("out", 1)), w=4.0, l=2.0, order="interdigitated")
 BASE_ZERO = ResistorString(segments=2, w=0.5, l=19.0)
+# A PMOS with its channel at vdd sees only a mirror's Vsg; an NMOS to vss leaked up to 0.26 uA through its gate
+# when hot, which unbalanced the loop.
 BASE_CAP = MosMirror(device="pmos", branches=(("cap", 2), ("capb", 2)), w=20.0, l=5.0, order="common_centroid")
+# The sense side's base current comes from br and goes back into X, so the loop's tail is kept small.
 BASE_BIAS = MosMirror(device="nmos", branches=(("ref", 12), ("ota", 1)), w=2.0, l=2.0, order="common_centroid")
 BASE_PAIR = HbtPair(units=2, replica=0, dummies=1)
 
