@@ -1,9 +1,12 @@
 import argparse
 import os
 
+from .blocks import goc_term
+from .blocks.conv_term import CONV_TERM
+from .blocks.goc_term import GOC_TERM
 from .blocks.pg_amp import PG_AMP
-from .library import CapArray, HbtPair, MosMirror, ResistorString, SwitchPair
-from .library.views import write_views
+from .library import HbtPair, MosMirror, ResistorString
+from .library.views import write_schematic, write_views
 
 # CELLS
 # Input array of the precise-gain amplifier: 85 uA per side over two Nx = 1 instances, and a replica
@@ -24,25 +27,15 @@ OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 6), ("out", 6)), w=15
 BASE_CURRENT_MIRROR = MosMirror(device="pmos", branches=(("input", 2), ("x", 2), ("vamp", 2)), w=4.0,
                                 l=2.0, order="common_centroid", dummies=1)
 
-# Switches of the X/N domain (vcmi, 1.0 to 1.05 V), PMOS with R_on times the capacitor served near
-# 0.1 ns at tt. The X switch (C2 to X in phase 1) is of least useful width, for its charge on X.
-SWITCH_X = SwitchPair(kind="pmos", w=4.0)
-SWITCH_VCMI_49 = SwitchPair(kind="pmos", w=27.0, fingers=3)  # C2 and Ch plates
-SWITCH_VCMI_32 = SwitchPair(kind="pmos", w=18.0, fingers=2)  # C1 plate
-SWITCH_VCMI_16 = SwitchPair(kind="pmos", w=9.0)  # Cq and C3 plates
-# Switches of the output domain (0.4 to 0.8 V), CMOS with R_on times the capacitor served near
-# 0.17 ns at tt; at ss_cold it is 1.3 ns.
-SWITCH_OUT_32 = SwitchPair(kind="cmos", wn=16.0, wp=32.0, fingers=4)  # C1 plate
-SWITCH_OUT_16 = SwitchPair(kind="cmos", wn=8.0, wp=16.0, fingers=2)  # Cq and C3 plates
-
-# Capacitor array of the termination, about 20 fF a unit (architecture, capacitor sizing); the top
-# plates of C2 and Ch face X and N.
-TERM_ARRAY = CapArray(unit=3.6, capacitors=(("c1", 32), ("cq", 16), ("c3", 16), ("c2", 49), ("ch", 49)),
-                      x_plates=("c2", "ch"))
+# Switches and capacitor array of the terminations, as goc_term draws them.
+SWITCHES = [goc_term.SWITCH_X, goc_term.SWITCH_VCMI_49, goc_term.SWITCH_VCMI_32, goc_term.SWITCH_VCMI_16,
+            goc_term.SWITCH_OUT_32, goc_term.SWITCH_OUT_16]
+TERM_ARRAY = goc_term.ARRAY
 
 MIRRORS = [TAIL_MIRROR, FOLD_MIRROR, OUTPUT_MIRROR, BASE_CURRENT_MIRROR]
-SWITCHES = [SWITCH_X, SWITCH_VCMI_49, SWITCH_VCMI_32, SWITCH_VCMI_16, SWITCH_OUT_32, SWITCH_OUT_16]
 CELLS = [INPUT_ARRAY, LOAD_STRING] + MIRRORS + SWITCHES + [TERM_ARRAY, PG_AMP]
+# The composer can't place pg_amp on a shelf yet, so the terminations have a schematic and no layout.
+SCHEMATIC_ONLY = [GOC_TERM, CONV_TERM]
 
 
 def main():
@@ -53,6 +46,8 @@ def main():
         paths = write_views(primitive, os.path.join(args.out, "gds"), os.path.join(args.out, "spice"),
                             os.path.join(args.out, "lef"))
         print(f"{primitive.name}: {paths['gds']} {paths['spice']} {paths['lef']}")
+    for block in SCHEMATIC_ONLY:
+        print(f"{block.name}: {write_schematic(block, os.path.join(args.out, 'spice'))}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from cistermcells import kit
-from cistermcells.build import (BASE_CURRENT_MIRROR, INPUT_ARRAY, LOAD_STRING, OUTPUT_MIRROR, SWITCH_OUT_16,
-                                SWITCH_X, TERM_ARRAY)
+from cistermcells.blocks.goc_term import SWITCH_OUT_16, SWITCH_X
+from cistermcells.build import BASE_CURRENT_MIRROR, INPUT_ARRAY, LOAD_STRING, OUTPUT_MIRROR, TERM_ARRAY
 from cistermcells.checks import rings
 from cistermcells.library import HbtPair, MosMirror, ResistorString
 from cistermcells.library.cap_array import DUMMY, PLATE_MARGIN, TOPMETAL_WIDTH

@@ -7,8 +7,8 @@ import sys
 
 import pytest
 
-from cistermcells.build import (SWITCH_OUT_16, SWITCH_OUT_32, SWITCH_VCMI_16, SWITCH_VCMI_32, SWITCH_VCMI_49,
-                                SWITCH_X)
+from cistermcells.blocks.goc_term import (SWITCH_OUT_16, SWITCH_OUT_32, SWITCH_VCMI_16, SWITCH_VCMI_32,
+                                         SWITCH_VCMI_49, SWITCH_X)
 from cistermcells.checks import rings
 from cistermcells.library.switch_pair import SwitchPair
 from cistermcells.library.views import write_views

@@ -212,18 +212,30 @@ class Block:
 
     # SCHEMATIC
     def spice(self):
-        parts, seen = [f"* {COMMENT}"], set()
+        parts = [f"* {COMMENT}"] + [text for text in self.definitions().values()]
+        return "\n".join(parts) + "\n"
+
+    def definitions(self):
+        """Subcircuit text of every cell below the block and of the block itself, by name, children first.
+
+        A block on a shelf brings its own children, and a cell that two children share is written once.
+        """
+        found = {}
         for instance in self.instances:
             primitive = instance.primitive
-            if primitive.name not in seen:
-                seen.add(primitive.name)
-                parts.append(primitive.spice().rstrip("\n"))
+            if primitive.name in found:
+                continue
+            if isinstance(primitive, Block):
+                for name, text in primitive.definitions().items():
+                    found.setdefault(name, text)
+            else:
+                found[primitive.name] = primitive.spice().rstrip("\n")
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for instance in self.instances:
             lines.append(f"X{instance.name} {' '.join(instance.ordered_nets())} {instance.primitive.name}")
         lines.append(f".ends {self.name}")
-        parts.append("\n".join(lines))
-        return "\n".join(parts) + "\n"
+        found[self.name] = "\n".join(lines)
+        return found
 
     # LAYOUT
     def draw(self, layout):

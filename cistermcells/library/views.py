@@ -108,3 +108,12 @@ def write_views(primitive, gds_dir, spice_dir, lef_dir):
     with open(paths["lef"], "w") as out:
         out.write(lef_macro(layout, cell, moved))
     return paths
+
+
+def write_schematic(primitive, spice_dir):
+    """SPICE view alone, for a cell that has no layout yet."""
+    os.makedirs(spice_dir, exist_ok=True)
+    path = os.path.join(spice_dir, f"{primitive.name}.spice")
+    with open(path, "w") as out:
+        out.write(primitive.spice())
+    return path
