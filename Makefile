@@ -5,7 +5,7 @@ CORES ?= 2
 
 SOURCES := $(shell find cistermcells -name '*.py')
 
-.PHONY: views test check signoff parasitics commit-views doc crossings clean
+.PHONY: views test check signoff parasitics commit-views doc crossings term-schematic clean
 
 # set-up
 $(PY): requirements.txt
@@ -50,6 +50,7 @@ commit-views: views
 # generated tables of the termination's design note
 doc: $(PY)
 	$(PY) -m cistermcells.design.report --out doc/generated/termination_model.rst
+	$(PY) -m cistermcells.design.term_report cells --out doc/generated/goc_term_cells.rst
 	$(PY) -m cistermcells.design.behavioural build/behavioural --out doc/generated/behavioural.rst
 
 # generated tables of pg_amp: gain budget and headroom from ngspice runs at the corners, device table
@@ -70,6 +71,32 @@ crossings: views
 	$(PY) -m cistermcells.design.crossings build/crossings/locked build/crossings/added \
 		--config signoff/crossings.toml --out doc/generated/pg_amp_crossings.rst \
 		--label "commit $$(git rev-parse --short HEAD)"
+
+# The termination rows on the schematic, which signoff holds to a cell only once it has a layout: each
+# termination bench at the three corners, term_offset over the 40 mismatch samples, the charge bench, and
+# term_response with the C2 fault patched into a copy of the sources; then the tables of doc/goc_term.rst.
+# Runs outside CI and takes about 15 minutes on eight cores; a bench that fails leaves its table unwritten.
+TERM_BENCHES := term_response term_offset term_offset_ratio
+TERM := build/term
+
+term-schematic: views
+	rm -rf $(TERM) && mkdir -p $(TERM)
+	signoff sim signoff/goc_term.toml $(TERM_BENCHES) --schematic --corner tt,ss_cold,ff_hot --samples 0 \
+		-j $(CORES) --out $(TERM)/corners
+	signoff sim signoff/goc_term.toml term_offset --schematic --samples 40 -j $(CORES) --out $(TERM)/samples
+	signoff sim signoff/goc_term.toml term_charge --schematic --corner tt,ss_cold,ff_hot --samples 0 \
+		-j $(CORES) --out $(TERM)/charge
+	mkdir -p $(TERM)/copy
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(TERM)/copy
+	cd $(TERM)/copy && patch -p1 --forward --batch -i tests/faults/integrating_cap_short.patch
+	cd $(TERM)/copy && $(abspath $(PY)) -m cistermcells.build --out build > /dev/null
+	cd $(TERM)/copy && signoff sim signoff/goc_term.toml term_response --schematic --corner tt,ss_cold,ff_hot \
+		--samples 0 -j $(CORES) --out $(abspath $(TERM))/fault
+	$(PY) -m cistermcells.design.term_report figures --corners $(TERM)/corners/spec --samples $(TERM)/samples/spec \
+		--charge $(TERM)/charge/spec --fault $(TERM)/fault/spec --label "commit $$(git rev-parse --short HEAD)" \
+		--out doc/generated/goc_term_figures.rst
+	$(PY) -m cistermcells.design.term_checks --spec $(TERM)/corners/spec --amp build/signoff/goc_term/spec \
+		--label "commit $$(git rev-parse --short HEAD)" --out doc/generated/goc_term_checks.rst
 
 clean:
 	rm -rf build

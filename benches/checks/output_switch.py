@@ -200,9 +200,25 @@ def run(job):
     return (time.time() - start) / 60
 
 
-def run_all(jobs):
+def run_all(jobs, target):
+    """Runs the jobs and notes the minutes of each in target/minutes.txt."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return dict(zip(jobs, pool.map(run, jobs)))
+        minutes = dict(zip(jobs, pool.map(run, jobs)))
+    with open(os.path.join(target, "minutes.txt"), "a") as stream:
+        for (folder, deck), spent in minutes.items():
+            stream.write(f"{os.path.join(folder, deck)} {spent:.3f}\n")
+    return minutes
+
+
+def noted_minutes(target):
+    minutes = {}
+    path = os.path.join(target, "minutes.txt")
+    if os.path.isfile(path):
+        with open(path) as stream:
+            for line in stream:
+                name, spent = line.split()
+                minutes[os.path.split(name)] = float(spent)
+    return minutes
 
 
 # FIGURES
@@ -261,7 +277,7 @@ def switch_figures(folder):
     figures = {}
     with open(os.path.join(folder, "switch.log")) as stream:
         for line in stream:
-            words = line.split()
+            words = line.strip().strip('"').split()
             if len(words) >= 3 and words[0] in ("closed", "open", "ron") and words[1] == "=":
                 figures[words[0]] = [float(word) for word in words[2:]]
     return figures
@@ -314,6 +330,8 @@ def main():
     # so every run is given that of the unchanged cell as nodesets. s3o is open there in every variant.
     folder = os.path.join(target, "op")
     if not args.report_only:
+        if os.path.isfile(os.path.join(target, "minutes.txt")):
+            os.remove(os.path.join(target, "minutes.txt"))
         write(folder, "op.sp", operating_point_deck(run_sp), spiceinit, cells)
         run((folder, "op.sp"))
     guesses = nodesets(os.path.join(folder, "op.raw"))
@@ -331,7 +349,8 @@ def main():
               variant_cells(cells, switch, charge_node))
         if switch is not None and charge_node is None:
             write(folder, "switch.sp", switch_deck(run_sp, switch))
-    minutes = run_all(jobs) if not args.report_only else {}
+    if not args.report_only:
+        run_all(jobs, target)
     figures = {name: tone_figures(os.path.join(target, folder_name(name)), periods) for name, _, _ in runs}
 
     # phase 2 held in the periods of the largest rise and fall
@@ -358,7 +377,9 @@ def main():
         if not args.report_only:
             write(folder, "run.sp", with_control(run_sp, full_control(run_sp), guesses), spiceinit,
                   variant_cells(cells, switch))
-    minutes.update(run_all(jobs) if not args.report_only else {})
+    if not args.report_only:
+        run_all(jobs, target)
+    minutes = noted_minutes(target)
 
     # REPORT
     print(f"SETTLING OF OUT AT THE READ INSTANT ({periods} periods, read {(PERIOD - SAMPLE) * 1e9:g} ns before "
@@ -366,16 +387,17 @@ def main():
     print(f"fit: a + b exp(-t/tau) over the last {TAIL * 1e9:g} ns, error b; held: read minus out after phase 2 "
           f"is held {HELD * 1e9:g} ns longer")
     print(f"{'s3o':7s} {'period':>6s} {'move mV':>8s} {'tau ns':>7s} {'fit rms uV':>10s} {'fit mV':>8s} "
-          f"{'fit %':>7s} {'held mV':>8s} {'held %':>7s} {'drift uV':>8s}")
+          f"{'fit %':>7s} {'held mV':>8s} {'held %':>7s} {'drift uV':>8s} {'held run min':>12s}")
     for name in sizes:
         f = figures[name]
         for k in chosen:
             _, b, tau, rms = f["fits"][k]
             read, settled, drift = held_figures(os.path.join(target, folder_name(name), f"held{k}"), k)
             move = f["moves"][k]
+            spent = minutes.get((os.path.join(target, folder_name(name), f"held{k}"), "run.sp"), float("nan"))
             print(f"{name:7s} {k:6d} {move * 1e3:8.3f} {tau * 1e9:7.3f} {rms * 1e6:10.2f} {b * 1e3:8.4f} "
                   f"{100 * b / move:7.3f} {(read - settled) * 1e3:8.4f} {100 * (read - settled) / move:7.3f} "
-                  f"{drift * 1e6:8.2f}")
+                  f"{drift * 1e6:8.2f} {spent:12.2f}")
 
     print()
     print(f"CHARGE AS s3o OPENS over {CHARGE_WINDOW[0] * 1e9:.3f} to {CHARGE_WINDOW[1] * 1e9:.3f} ns of each period, "

@@ -26,8 +26,10 @@ Ebuffer vin 0 track 0 1
 * CELL AND NEXT-STAGE LOAD
 Cnext out 0 100f
 xdut vin vcmo out vcmi vcmo vamp p1 p1n p1e p1en p2 p2n p2e p2en vdd vss goc_term
-* X and N float on capacitors; the run starts with them at vcmi and out where the dc input will hold it
-.ic v(xdut.x)=1.0 v(xdut.n)=1.0 v(out)={0.6-2*vdc}
+* X and N float on capacitors. The run starts with N at vcmi and X where a gain of 100 puts out at the level
+* that the dc input will hold it, so that a dc run starts settled. Holding out there as well made the
+* operating point fail at ss_cold with out at 0.8 V.
+.ic v(xdut.x)={1.0+0.02*vdc} v(xdut.n)=1.0
 
 .control
 set num_threads=1

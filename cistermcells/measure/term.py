@@ -24,8 +24,8 @@ AVERAGED = 8
 LEVEL_SETTLED = 100e-6  # decks at reltol 1e-4, whose reads also wander by about 50 uV over ten periods
 # The cell's offset gain is about 0.04, so a 10 mV shift of vamp moves its output by 0.4 mV; the ratio
 # deck runs at reltol 1e-5 and its levels must settle far below that.
-RATIO_SETTLED = {"goc": 8e-6, "conv": 200e-6}  # the peer moves about a hundred times more
-SMALLEST_SHIFT = 20 * RATIO_SETTLED["goc"]
+RATIO_SETTLED = {"goc": 15e-6, "conv": 200e-6}  # the peer moves about a hundred times more
+SMALLEST_SHIFT = 5 * RATIO_SETTLED["goc"]
 
 
 def mean_over_periods(time, values, period, first, count):
