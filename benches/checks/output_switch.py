@@ -105,7 +105,8 @@ def held_clocks(run_sp, period):
             name, node, ground, wave = line.split(None, 3)
             low, high, delay, rise, fall, width, repeat = wave[len("pulse("):-1].split()
             inner = [word.strip("{}") for word in (low, high, delay)]
-            lines.append(f"{name} {node} {node}_hold pulse({low} {high} {delay} {rise} {fall} {width} {repeat} {period})")
+            lines.append(f"{name} {node} {node}_hold "
+                         f"pulse({low} {high} {delay} {rise} {fall} {width} {repeat} {period})")
             lines.append(f"{name}_hold {node}_hold {ground} pulse(0 {{({inner[1]})-({inner[0]})}} "
                          f"{{({inner[2]})+{period}*tclk}} {rise} {fall} 1 2)")
         else:
