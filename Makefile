@@ -75,22 +75,23 @@ crossings: views
 # The termination rows on the schematic, which signoff holds to a cell only once it has a layout: each
 # termination bench at the three corners, term_offset over the 40 mismatch samples, the charge bench, and
 # term_response with the C2 fault patched into a copy of the sources; then the tables of doc/goc_term.rst.
-# Runs outside CI and takes about 15 minutes on eight cores; a bench that fails leaves its table unwritten.
+# Runs outside CI and takes about 25 minutes on eight cores. signoff sim exits non-zero when a row misses,
+# so the runs go on past it; a run that gave no figure leaves the tables unwritten and fails the target.
 TERM_BENCHES := term_response term_offset term_offset_ratio
 TERM := build/term
 
 term-schematic: views
 	rm -rf $(TERM) && mkdir -p $(TERM)
-	signoff sim signoff/goc_term.toml $(TERM_BENCHES) --schematic --corner tt,ss_cold,ff_hot --samples 0 \
+	-signoff sim signoff/goc_term.toml $(TERM_BENCHES) --schematic --corner tt,ss_cold,ff_hot --samples 0 \
 		-j $(CORES) --out $(TERM)/corners
-	signoff sim signoff/goc_term.toml term_offset --schematic --samples 40 -j $(CORES) --out $(TERM)/samples
-	signoff sim signoff/goc_term.toml term_charge --schematic --corner tt,ss_cold,ff_hot --samples 0 \
+	-signoff sim signoff/goc_term.toml term_offset --schematic --samples 40 -j $(CORES) --out $(TERM)/samples
+	-signoff sim signoff/goc_term.toml term_charge --schematic --corner tt,ss_cold,ff_hot --samples 0 \
 		-j $(CORES) --out $(TERM)/charge
 	mkdir -p $(TERM)/copy
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(TERM)/copy
 	cd $(TERM)/copy && patch -p1 --forward --batch -i tests/faults/integrating_cap_short.patch
 	cd $(TERM)/copy && $(abspath $(PY)) -m cistermcells.build --out build > /dev/null
-	cd $(TERM)/copy && signoff sim signoff/goc_term.toml term_response --schematic --corner tt,ss_cold,ff_hot \
+	-cd $(TERM)/copy && signoff sim signoff/goc_term.toml term_response --schematic --corner tt,ss_cold,ff_hot \
 		--samples 0 -j $(CORES) --out $(abspath $(TERM))/fault
 	$(PY) -m cistermcells.design.term_report figures --corners $(TERM)/corners/spec --samples $(TERM)/samples/spec \
 		--charge $(TERM)/charge/spec --fault $(TERM)/fault/spec --label "commit $$(git rev-parse --short HEAD)" \

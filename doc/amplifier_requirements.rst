@@ -141,13 +141,13 @@ Where the rules are held
      - goc_term:pex:goc_term (pg_amp's own wiring on X is 20.7 fF, ``doc/pg_amp.rst``)
    * - Signal ranges of vin, voq and out
      - goc_term
-     - brief:cell:goc_term
+     - Held by term_response's input levels (``doc/goc_term.rst``)
    * - amp_settle steps of 0.1 V from each end of the range
      - amp_settle bench
      - Met (amp_settling); no fold node below its base is a listed miss (``doc/pg_amp.rst``)
    * - Held tones at full amplitude, H from held values
      - term_response bench
-     - goc_term:spec:magnitude_error
+     - term_response on goc_term's schematic (``doc/goc_term.rst``); goc_term:spec:magnitude_error
 
 Runs
 ----

@@ -87,8 +87,8 @@ margin, minor).
        PMOS mirror whose input is held at vcmi by a loop (case S1) and copies into X and vamp.
        The residual bench amp_xcurrent (goal of -5 to 5 %, stretch row amp_x_residual) reads
        -0.73, -0.27 and -1.57 % at tt, ss_cold and ff_hot on the extracted netlist (signoff
-       run at faf2435). amp_settle keeps X floating on Ch. The offset rows wait for goc_term
-       (goc_term:spec:output_offset_corners, goc_term:spec:output_offset_mc), and the crossing
+       run at faf2435). amp_settle keeps X floating on Ch. The offset rows are met on goc_term's
+       schematic and stay pending until its layout (``doc/goc_term.rst``), and the crossing
        of ff with hbt wcs at 125 C for brief:crossings:corner_crossings.
    * - R2
      - The CI time for benches does not close.
@@ -99,8 +99,9 @@ margin, minor).
        netlist, 10 minutes of slack.
      - In part. ``.ci/run`` prints the time of each step. pg_amp's benches were timed on its
        extracted netlist in the signoff run at faf2435: 16.9 minutes of one core in all, 11.2 of
-       them for the 40 mismatch samples (table in ``doc/pg_amp.rst``). goc_term's benches wait
-       for its extraction (goc_term:pex:goc_term).
+       them for the 40 mismatch samples (table in ``doc/pg_amp.rst``). goc_term's benches were
+       timed on its schematic (``doc/goc_term.rst``) and project past the budget once they run in
+       CI, so the next issue shortens them by count on the extracted netlist.
    * - R3
      - Forty periods cannot measure the magnitude error.
      - The cell's pole is 0.758 per period. A fit over periods 20 to 40 reads 1.01 % on a cell
@@ -110,8 +111,9 @@ margin, minor).
      - Measurement built and checked on the behavioural bench. ``cistermcells.measure.response``
        fits 64 end-of-phase-2 samples after 36 discarded periods, and on
        ``benches/behavioural/term_cells.cir`` it agrees with the z-domain model within 0.001 %
-       (``tests/test_behavioural.py``, limit 0.02 %). The row itself waits for goc_term
-       (goc_term:spec:magnitude_error).
+       (``tests/test_behavioural.py``, limit 0.02 %). term_response runs it on goc_term's schematic
+       (``doc/goc_term.rst``, ``make term-schematic``). The row stays pending until the layout
+       (goc_term:spec:magnitude_error), and misses at ss_cold on the schematic.
    * - R4
      - The dc point of term_response reads the output offset.
      - A 30 mV dc input with 5 mV of output offset gives 8.3 % error at dc on a good cell.
@@ -119,8 +121,9 @@ margin, minor).
      - The dc gain is taken from two settled runs at +Vdc and -Vdc.
      - Measurement built. In the behavioural runs with vamp at vcmi and 10 mV above, the dc
        gain from the +50 mV and -50 mV runs is the same to 1e-6 in both cells
-       (``test_dc_gain_ignores_the_amplifier_offset``). The row itself waits for goc_term
-       (goc_term:spec:magnitude_error).
+       (``test_dc_gain_ignores_the_amplifier_offset``). term_response takes its dc point from two
+       settled runs at vcmo + 0.1 V and - 0.1 V on goc_term's schematic (``doc/goc_term.rst``).
+       The row stays pending until the layout (goc_term:spec:magnitude_error).
    * - R5
      - The capacitance at X is left out of the POG sizing.
      - With 5 fF units, 80 fF at X costs 0.98 % on a clean cell and hides the C2 fault
@@ -132,8 +135,9 @@ margin, minor).
        magnitude error over A = 92 to 108 for the nominal sizing and for C2 one unit short
        (tables in ``doc/termination_design.rst``). It reproduces this failing case (0.975 % and
        0.530 % at 5 fF units) and gives 0.33 % and 1.19 % at 20 fF units and 80 fF. Reading
-       C_X and C_N from the extraction waits for goc_term:pex:goc_term, and the fault for
-       brief:fault:integrating_cap_short. Run S1 gives the share of one mirror output device
+       C_X and C_N from the extraction waits for goc_term:pex:goc_term. The fault is the
+       [[fault]] integrating_cap_short; on the schematic it reads about 0.8 % at tt and ff_hot and is
+       not caught there (goc_term:faults:integrating_cap_short, ``doc/goc_term.rst``). Run S1 gives the share of one mirror output device
        (0.19 to 11.8 fF). The array's share is read by the parasitics report
        (``python -m cistermcells.checks.array_parasitics``, ``make parasitics``) from
        signoff's extraction. In the signoff run of 2026-12-23 the top plates of C2 and Ch carry
@@ -192,7 +196,9 @@ margin, minor).
      - Minor
      - The test compares within 2 %.
      - ``test_equation_13_within_two_percent`` in ``tests/test_design.py`` (1.0 % and 0.9 %
-       off). The exact difference from the z-domain model is 0.0396 % and 0.0464 %.
+       off). The exact difference from the z-domain model is 0.0396 % and 0.0464 %. The cell's
+       own error on the schematic is about -0.7 % at tt (``doc/goc_term.rst``), far above this
+       difference.
 
 Findings at later reviews
 -------------------------
@@ -281,14 +287,15 @@ it. The rules that follow from them are in ``doc/amplifier_requirements.rst``.
      - Rule in the bench section of the requirements. The behavioural bench
        ``benches/behavioural/term_cells.cir`` and the response measurement use held tones, and
        the held readings of run S2 agree with the z-domain model to their two printed decimals. The row
-       itself waits for goc_term (goc_term:spec:magnitude_error).
+       itself is measured by term_response with held tones on goc_term's schematic
+       (``doc/goc_term.rst``) and stays pending until the layout (goc_term:spec:magnitude_error).
    * - S3
      - No signal range is set, and an input driven over the switch range clips the output.
      - Calculation only.
      - Holds. A 0.2 V input excursion asks for 0.2 to 1.0 V at the output against the
        amplifier's 0.35 to 0.85 V.
-     - Not built yet. Ranges set in the requirements. Held under brief:cell:goc_term and
-       goc_term:spec:amp_settling.
+     - Built. term_response drives vin within vcmo +- 0.1 V (four 25 mV tones, dc points at +- 0.1 V),
+       so out stays within 0.4 to 0.8 V (``doc/goc_term.rst``).
 
 Runs
 ~~~~

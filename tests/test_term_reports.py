@@ -159,3 +159,8 @@ def test_printed_missing_figure_fails(tmp_path):
 def test_printed_without_a_log_fails(tmp_path):
     with pytest.raises(ReportError, match="no post.log"):
         term_report.printed(str(tmp_path), ("offset_mv",))
+
+
+def test_committed_cell_tables_are_fresh():
+    path = os.path.join(os.path.dirname(CASES), "..", "..", "doc", "generated", "goc_term_cells.rst")
+    assert open(path).read() == term_report.cells_document() + "\n"

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -29,12 +30,12 @@ HELD = 30e-9  # phase 2 held on this long past its normal end
 EXTRA_CHARGE = 50e-15
 WORKERS = 3
 
-# CLOCK EDGES WITHIN A PERIOD
+# CLOCK EDGES WITHIN A PERIOD (benches/term/clocks.inc)
 P1E_OPENS = PERIOD / 2 - 0.45e-9
-P2_CLOSES = PERIOD / 2 + 0.2e-9
-P2_OPENS = PERIOD - 0.2e-9
-P1_CLOSES = PERIOD + 0.2e-9
-CHARGE_WINDOW = (P2_OPENS - 0.05e-9, P1_CLOSES - 0.05e-9)
+P2E_CLOSES = PERIOD / 2 + 0.2e-9  # the first switch of phase 2
+P2_OPENS = PERIOD - 0.2e-9  # s3o
+P1E_CLOSES = PERIOD + 0.2e-9  # the first switch of phase 1
+CHARGE_WINDOW = (P2_OPENS - 0.05e-9, P1E_CLOSES - 0.05e-9)
 
 VECTORS = "v(vin) v(out) v(xdut.c3o) i(v.xdut.vprobe_c3o) i(v.xdut.vprobe_out)"
 CLOCKS = ("Vp1 ", "Vp1n ", "Vp1e ", "Vp1en ", "Vp2 ", "Vp2n ", "Vp2e ", "Vp2en ")
@@ -63,15 +64,15 @@ wrdata tones.txt {vectors}
 def full_control(run_sp):
     """The deck's own control section with the stop times of its runs written out in full."""
     control = run_sp.split(".control", 1)[1].split(".endc", 1)[0]
-    lines, periods = [], None
+    lines, stop = [], None
     for line in control.strip("\n").splitlines():
-        words = line.split()
-        if words[:3] == ["let", "stop", "="]:
-            periods = float(words[3].split("*")[0])
+        length = re.fullmatch(r"let stop = (\d+)\*period(?: \+ ([\d.]+)n)?", line.strip())
+        if length:
+            stop = int(length.group(1)) * PERIOD + float(length.group(2) or 0) * 1e-9
             continue
         if line.strip() == "tran $&step $&stop 0 $&step":
             step = PERIOD / 100
-            line = f"tran {step:.17g} {periods * PERIOD:.17g} 0 {step:.17g}"
+            line = f"tran {step:.17g} {stop:.17g} 0 {step:.17g}"
         elif line.strip() == "set num_threads=1":
             continue
         lines.append(line)
@@ -82,8 +83,13 @@ def operating_point_deck(run_sp):
     return with_control(run_sp, "option method=gear reltol=1e-4\ntran 1p 1p 0 1p\nset filetype=ascii\nwrite op.raw\n")
 
 
-def nodesets(path):
-    """.nodeset lines of every named node at the first point of an ascii raw file, less those under .ic."""
+def held_nodes(run_sp):
+    return {name.lower() for line in run_sp.splitlines() if line.lower().startswith(".ic ")
+            for name in re.findall(r"v\([^)]*\)", line, flags=re.IGNORECASE)}
+
+
+def nodesets(path, held):
+    """.nodeset lines of every named node at the first point of an ascii raw file, less those held."""
     with open(path) as stream:
         lines = stream.read().splitlines()
     count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
@@ -91,7 +97,6 @@ def nodesets(path):
     names = [line.split()[1] for line in lines[first:first + count]]
     start = lines.index("Values:") + 1
     values = " ".join(lines[start:start + count]).split()[1:count + 1]
-    held = ("v(out)", "v(xdut.x)", "v(xdut.n)")
     return [f".nodeset {name}={value}" for name, value in zip(names, values)
             if name.startswith("v(") and "#" not in name and name not in held]
 
@@ -252,7 +257,7 @@ def tone_figures(folder, periods):
     t, out, c3o = data["time"], data["v(out)"], data["v(xdut.c3o)"]
     starts = np.arange(periods) * PERIOD
     reads = np.interp(starts + SAMPLE, t, out)
-    moves = reads - np.interp(starts + P2_CLOSES - 0.05e-9, t, out)
+    moves = reads - np.interp(starts + P2E_CLOSES - 0.05e-9, t, out)
     fits = [tail_fit(t, out, start + SAMPLE) for start in starts]
 
     # the switch gives charge to a node where the current through its probe is negative
@@ -327,15 +332,15 @@ def main():
     sizes = [label for label, _ in SIZES] + ["ideal"]
 
     # operating point
-    # Unaided, the transient's operating point at ss_cold fails for some sizes of s3o (4/8 and 16/32 here),
-    # so every run is given that of the unchanged cell as nodesets. s3o is open there in every variant.
+    # Unaided, the transient's operating point at ss_cold failed for some sizes of s3o (4/8 and 16/32), so
+    # every run is given that of the unchanged cell as nodesets. s3o is open there in every variant.
     folder = os.path.join(target, "op")
     if not args.report_only:
         if os.path.isfile(os.path.join(target, "minutes.txt")):
             os.remove(os.path.join(target, "minutes.txt"))
         write(folder, "op.sp", operating_point_deck(run_sp), spiceinit, cells)
         run((folder, "op.sp"))
-    guesses = nodesets(os.path.join(folder, "op.raw"))
+    guesses = nodesets(os.path.join(folder, "op.raw"), held_nodes(run_sp))
 
     # tone runs and the switch alone
     jobs = []

@@ -26,10 +26,11 @@ Ebuffer vin 0 track 0 1
 * CELL AND NEXT-STAGE LOAD
 Cnext out 0 100f
 xdut vin vcmo out vcmi vcmo vamp p1 p1n p1e p1en p2 p2n p2e p2en vdd vss goc_term
-* X and N float on capacitors. The run starts with N at vcmi and X where a gain of 100 puts out at the level
-* that the dc input will hold it, so that a dc run starts settled. Holding out there as well made the
-* operating point fail at ss_cold with out at 0.8 V.
-.ic v(xdut.x)={1.0+0.02*vdc} v(xdut.n)=1.0
+* X and N float on capacitors; the run starts with them at vcmi. A dc run starts with out near vcmo and
+* needs 45 periods to settle. Holding out at its dc level by .ic made the operating point fail at ss_cold
+* with out at 0.8 V, and holding X away from vcmi left the amplifier's slow loops drifting by 0.1 mV a
+* period.
+.ic v(xdut.x)=1.0 v(xdut.n)=1.0
 
 .control
 set num_threads=1
@@ -49,7 +50,7 @@ wrdata tones.txt v(vin) v(out) i(vdd)
 alterparam amplitude = 0
 alterparam vdc = 0.1
 reset
-let stop = 30*period + 1n
+let stop = 45*period + 1n
 tran $&step $&stop 0 $&step
 wrdata dc_plus.txt v(vin) v(out) i(vdd)
 alterparam vdc = -0.1

@@ -1,0 +1,339 @@
+Terminations goc_term and conv_term
+===================================
+
+goc_term is the gain- and offset-compensated LDI termination of Radev and Ivanov (their Fig. 1b),
+sized by the precise-gain equations for A0 = 100 and built only from our own library cells:
+one CapArray, PMOS and CMOS SwitchPairs and the amplifier pg_amp. conv_term is the conventional
+cell of their Fig. 1a with the same amplifier, switch families and unit, and serves only the
+offset ratio. Both are frozen ``Block`` dataclasses (``cistermcells/blocks/goc_term.py`` and
+``conv_term.py``), and ``cistermcells.build`` writes their SPICE views
+(``views/spice/goc_term.spice`` and ``conv_term.spice``). Neither is laid out yet, because the
+block composer does not place a block (pg_amp) on a shelf. Their layout is the next issue and is
+held by the drc, lvs, pex, lef and area rows of ``signoff/pending``.
+
+Every figure below was measured on the schematic by ``make term-schematic`` at the commit that
+the generated tables name, unless the text names another run.
+
+Circuits
+--------
+
+.. list-table:: Ports of both cells
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - Port
+     - Direction
+     - Description
+   * - vin, voq
+     - in
+     - input and feedback signals, around vcmo
+   * - out
+     - out
+     - cell output, valid at the end of phase 2
+   * - vcmi, vcmo
+     - in
+     - references of the X/N domain (1.0 V) and of the output domain (0.6 V)
+   * - vamp
+     - in
+     - the amplifier's + input, tied to vcmi in use and moved by a bench to apply an offset
+   * - p1, p1n, p1e, p1en, p2, p2n, p2e, p2en
+     - in
+     - clocks and their complements, 0 to vdd
+   * - vdd, vss
+     - supply
+     - 1.2 V +-5 %
+
+The capacitor counts are computed in code from the POG equations and rounded to units of Cq/16
+(20.016 fF at cap_typ). goc_term takes C1 32, Cq 16, C3 16, C2 49 and Ch 49 units from equation (8),
+and conv_term takes C1 32, Cq 16, C3 15 and C2 50 units from equation (3). conv_term's C3 lies
+2.5 % under its POG value, which leaves it 1.6 to 2.2 % of magnitude error from quantization
+alone (``doc/termination_design.rst``). It has no magnitude row. Top plates face X and N, C2's
+bottom plate is out, and Ch's top plate is X in both phases.
+
+The X/N domain (plates at vcmi) uses PMOS pairs on the early phases and the output domain uses
+CMOS pairs on the main phases. Every well of a PMOS is tied to vdd and every NMOS substrate to
+vss. The tables below are generated from the blocks by ``make doc``
+(``python -m cistermcells.design.term_report cells``).
+
+.. include:: generated/goc_term_cells.rst
+
+Three changes to the plan's switch table
+----------------------------------------
+
+The first transistor-level runs of the plan's table, with every X/N switch on its early phase and
+the early phases rising with their main phases, read an output offset of +17 mV at tt and a flat
+-0.6 % magnitude error. Three changes followed. Each keeps the charge analysis of the switch table,
+so the z-domain model is unchanged but for the reset of C_N.
+
+- **N is reset to vcmi in phase 1** (switch snr, PMOS 9 um on p1e). In the plan N floats alone
+  through phase 1 and keeps the charge that the opening of the five N switches left on its own
+  capacitance (about 200 fF of junctions and dummy channels). N fell 28 mV at every opening, and
+  that charge came back into N's island every period. In a 30-period zero-input run at tt the
+  offset fell from +17.0 mV to +2.2 mV with the reset (scratch runs of the diagnosis, not kept).
+- **Ch's reset switch (shr) opens on the main phase p1**, after the X switch s2x has opened on p1e.
+  Ch then keeps the error of phase 1 with its other plate still on vcmi, and shr's own charge lands
+  on Ch's bottom plate, which joins N. With both changes the same run read +0.7 mV.
+- **The early phases lead their main phases at both edges by 0.25 ns.** The plates that face X and
+  N join N before the bottom plates move at the start of phase 2, so the switches on N never close
+  across a voltage set by the signal. This change did not move the magnitude error at tt (below),
+  but it keeps the channel charge at closing independent of vin and out.
+
+The C_N reset makes the model's C_N a capacitor that phase 1 takes to vcmi. At 160 fF it moves the
+error by 0.03 % at f_g against a free C_N, which is inside the margins of
+``doc/generated/termination_model.rst``.
+
+Clocking
+--------
+
+The clocks are ideal sources in the bench (``benches/term/clocks.inc``), 0 to vdd with 50 ps edges,
+at 54 MHz (T = 18.519 ns). A run starts inside phase 1, so that at the operating point every plate
+but X and N sits on a reference.
+
+.. list-table:: Edges within one period, where each edge starts
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Clock
+     - Rises at
+     - Falls at
+     - Note
+   * - p1e
+     - T + 0.20 ns
+     - T/2 - 0.45 ns
+     - X, N and the plates that face them
+   * - p1
+     - T + 0.45 ns
+     - T/2 - 0.20 ns
+     - output domain and shr
+   * - p2e
+     - T/2 + 0.20 ns
+     - T - 0.45 ns
+     - 0.35 ns after p1 ends its fall
+   * - p2
+     - T/2 + 0.45 ns
+     - T - 0.20 ns
+     - 0.35 ns before p1e starts its rise
+   * - read instant
+     - 
+     - T - 0.50 ns
+     - end of phase 2, 0.05 ns before p2e falls
+
+Phase 2 leaves 8.31 ns from p2's rise to the read instant. The complements are the inverted
+pulses with the same edges.
+
+Benches
+-------
+
+All three are plain ngspice decks in ``benches/term`` listed in ``signoff/goc_term.toml``, with a
+post-processing command (``python3 -m cistermcells.measure.term``) that reads their wrdata files
+(``numdgt`` 12). Each holds the cell with a 100 fF next-stage load. X and N start at vcmi by
+``.ic``, because they float on capacitors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Bench
+     - Run
+     - Figures
+   * - term_response
+     - Four held tones of 25 mV (1.0, 2.35, 4.2 and 6.105 MHz, more than fs/64 apart) tracked in phase 1
+       and held through phase 2, 100 periods, 36 discarded and 64 fitted. Two dc runs of 30 periods
+       with vin at vcmo + 0.1 V and - 0.1 V, each started with X where a gain of 100 puts out at its
+       dc level. reltol 1e-4, step T/100.
+     - mag_err_pct over dc, the four tones (the 4.2 MHz tone lies between f_p and f_g), phase_err_deg
+       at f_p, idd_ma as the mean of -i(vdd) over the 64 fitted periods
+   * - term_offset
+     - Zero input, 30 periods from the reference levels, reltol 1e-4, step T/50
+     - offset_mv, the mean of the last 8 reads against vcmo
+   * - term_offset_ratio
+     - Both cells at zero input in one run. vamp steps 10 mV above vcmi a quarter period into the 31st
+       period and the run ends after 66. reltol 1e-5, step T/50.
+     - offset_ratio, the shift of conv_term's output over goc_term's, each the difference of two
+       settled levels
+   * - term_charge
+     - A copy of the cell's schematic with 0 V probes in series with the island side of each switch,
+       zero input, 30 periods, reltol 1e-5, step T/200 (``benches/term/term_charge.py``)
+     - charge per cycle on X and N, DC current out of X, and their output shift
+
+A level is the mean of the last 8 reads, and has settled when it agrees with the mean of the 8
+reads before it, within 100 uV at reltol 1e-4 and 15 uV for the GOC cell in the ratio run. The
+simulator's own noise from period to period was 17 uV rms at reltol 1e-4 and 4 uV at 1e-5 in
+zero-input runs at tt (scratch runs of four settings, 49 to 91 s each), and the reads wander by
+about 50 uV over ten periods at 1e-4. The offsets from the four settings agreed within 0.02 mV.
+Each run is at least 1.25 times the cell's own settling (the pole of 0.758 per period needs 14
+periods to settle a 0.5 mV start to the 100 uV test), and the tone fit keeps the rules of
+``cistermcells/measure``.
+
+Rows on the schematic
+---------------------
+
+signoff holds a row to the schematic (its ROW/schematic item) only for a cell whose layout is
+``""``, and for such a cell it also drops the drc, lvs, pex and lef items, whose pending rows it then
+asks to remove. Those rows must stay until the layout lands, so the cells keep their layout paths,
+the termination rows fail as not measured, and their pending rows carry a reason starting with
+'tool:'. ``make term-schematic`` stands in. It runs the benches with ``signoff sim --schematic``,
+which judges each row against the specification, and writes the tables below.
+
+.. include:: generated/goc_term_figures.rst
+
+.. list-table:: Rows against the specification, on the schematic
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Row
+     - Limit
+     - Status
+   * - magnitude_error
+     - at most 1 %
+     - Met at tt and ff_hot. Missed at ss_cold (listed miss below).
+   * - output_offset_corners
+     - -5 to 5 mV
+     - Met at every corner.
+   * - output_offset_mc
+     - mean -+ 3 sigma within -5 to 5 mV
+     - Met (table above).
+   * - supply_current
+     - at most 2 mA
+     - Met at every corner.
+   * - phase_error_fp (stretch)
+     - -0.1 to 0.1 deg
+     - See the table. The stretch row gates nothing.
+   * - offset_ratio_conventional (stretch)
+     - at least 50
+     - Met at every corner, with the least margin at ss_cold.
+
+Fault integrating_cap_short
+---------------------------
+
+``tests/faults/integrating_cap_short.patch`` draws C2 one unit short (48 units, Ch kept at 49). It is
+a [[fault]] of ``signoff/goc_term.toml`` that must fail magnitude_error. signoff runs a fault on the
+row's own item, which fails without the fault while goc_term has no layout, so it reports that the
+fault can catch nothing and the fault has a 'tool:' pending row. ``make term-schematic`` runs
+term_response on a patched copy of the sources instead (table above). The model puts the fault at
++1.41 to +1.70 % at f_g. On the schematic the clean cell's error at f_g is about -0.7 %, so the fault
+reads about +0.8 % at tt and ff_hot and is not caught there. At ss_cold it fails the row, but so does
+the clean cell. This is a listed miss.
+
+Output switch (item 3 of the issue)
+-----------------------------------
+
+The plan gave the CMOS switch from C3 to out (s3o, wn 8 / wp 16 um) an R_on C of 1.33 ns at
+ss_cold against the amplifier's 1.16 ns. We measured R_on of the output-domain pairs at 0.6 V (op
+runs of the switch alone, 1 mV across it): 3.84 kohm for wn 8 / wp 16 and 1.92 kohm for wn 16 / wp 32
+at ss_cold, and 534 and 267 ohm at tt. At ss_cold both devices sit near threshold in the middle of
+the output range (NMOS Vgs 0.54 V with its body at vss, PMOS Vsg 0.6 V with its well at vdd).
+
+The settling of out at the end of phase 2 was read at ss_cold from 30-period tone runs, with single
+switches replaced by ideal ones in copies of the netlist (scratch runs):
+
+.. list-table:: Remaining error of out at the read instant, ss_cold, largest phase-2 moves
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Variant
+     - Tail, per ns
+     - Remaining, % of the move
+   * - as drawn
+     - 0.58 to 0.65
+     - 2 to 4
+   * - s3o ideal (100 ohm)
+     - 0.59
+     - 2.3 to 3.8
+   * - s3o three times wider (wn 24 / wp 48 um)
+     - 0.59
+     - similar, c3o - out 0.3 mV at the read
+   * - every output-domain switch three times wider
+     - 0.58
+     - 2 to 4
+   * - input switches s1i and sqi ideal
+     - 0.23 to 0.42
+     - 0.02 to 0.25
+   * - every output-domain switch ideal at 100 ohm
+     - 0.37
+     - 0.09 to 0.17
+   * - every output-domain switch ideal at 300, 600 and 1200 ohm
+     - 0.42, 0.47, 0.56
+     - 0.3, 0.7 to 0.9, 2.2 to 3.2
+
+The output switch does not set the settling at ss_cold. The input switches do, together with it,
+and they would need about 300 ohm at 0.6 V, thirteen times wider than now, which the area row
+cannot hold. Three times wider output-domain switches also raised the magnitude error at tt from
+0.72 to 1.0 % (100-period run). s3o therefore stays at wn 8 / wp 16 um. It opens 0.3 ns after the
+read instant, so its charge never reaches the reading of its own period.
+
+Charge and current at X
+-----------------------
+
+term_charge integrates each probe current over the opening edge (0.1 ns before to 1.5 ns after) in
+the last period and checks it against the period before. The table of figures above gives, per
+corner, the charge that s2x leaves on X for phase 2, that s2n leaves on C2's plate (which joins X in
+phase 1), the sum on N's island, the DC current out of X, and their output shifts by the plan's
+sensitivities (10, 3 and 3 mV/fC, 0.12 mV/nA), each counted with the sign of its charge.
+
+- The X switch leaves 0.001 to 0.007 fC on X for phase 2, inside the plan's 0.1 fC. A run at
+  reltol 1e-6 and a step of T/1000 read -0.0002 fC, so this figure is below what the solver resolves.
+  By hand, s2x's channel holds about 4.9 fC (W L Cox of 9.1 fF with Cox 17.5 fF/um2 from TOXO, and
+  0.54 V over threshold from an op run), so its dummies cancel all but a small fraction.
+- s2n (27 um) leaves 1.3 to 2.6 fC on C2's plate, about 10 % of its channel charge, because N has
+  almost no capacitance of its own when the five N switches open together. This misses the
+  0.1 fC budget by thirteen to twenty-six times, and is a listed miss.
+- The N island collects -1.1 to -2.7 fC, mostly from shr.
+- The two large terms nearly cancel, and the signed sum is within a millivolt of term_offset.
+  The plan's sensitivities are magnitudes. The z-domain model gives -7.2 mV/fC for charge on X in
+  phase 2 and -3.1 mV/fC on N (a small capacitor whose far plate steps between the phases), so the
+  signs of the table's shifts are a convention, not the output's polarity. The agreement of the
+  sum with term_offset is therefore a comparison of sizes only.
+- The DC current out of X reads -0.9 to -3.2 nA. The current that leaves X through the amplifier
+  and the current that returns through s2x differ by up to 1.1 nA in a settled run, and three
+  solver settings at tt gave -1.47, -1.15 and -0.68 nA, so this figure is good to about a factor of
+  two. Its shift is 0.1 to 0.4 mV.
+
+Second calculations
+-------------------
+
+``python -m cistermcells.design.term_checks`` compares the figures at tt with calculations that do
+not use the benches: the z-domain model at the gain that amp_gain measures at the same corner, for
+the response at f_p; equation (16) at that gain for the GOC cell's output shift per volt of vamp;
+both cells' models for the offset ratio; and pg_amp's own supply current from amp_gain for idd.
+``tests/test_term_reports.py`` holds each comparison just either side of its tolerance and shows that
+a factor of two or a response of the wrong sense fails.
+
+.. include:: generated/goc_term_checks.rst
+
+The GOC cell moves about 1.6 times as much as equation (16) says, and the offset ratio is
+correspondingly about 64 against the model's 103. Equation (16) takes the offset as a voltage at
+the amplifier's input only, while moving vamp also moves X and N, and the switches' charge changes
+with the level. These two comparisons are held within a factor of 1.8 either way.
+
+Bench times and the CI budget
+-----------------------------
+
+The minutes of each run are in the table of figures above (eight runs at once on an eight-core
+machine). CI does not run the termination benches yet, because signoff measures their rows only
+on the extracted cell. Once goc_term is laid out, a CI run on 2 cores will add term_response (3
+runs), term_offset (3 and 40 samples), term_offset_ratio (3) and the fault's term_response (3).
+From the table, that is about 100 minutes of one core, 50 on two, on top of the present 16 minutes
+(signoff 10.5 and tests 5), against the 60-minute budget. The next issue must shorten them by count.
+The choices already measured are: term_offset at reltol 1e-3 runs twice as fast but reads 0.25 mV
+low at tt; a step of T/25 saves nothing, because reltol sets the step; KLU saves nothing.
+
+Listed misses
+-------------
+
+- magnitude_error at ss_cold: 3.54 % against 1 %. The output-domain input switches leave phase 2
+  unsettled at 1.14 V and -40 C. Attempts: three times wider output-domain switches (no gain at
+  ss_cold, 1.0 % at tt); s3o alone three times wider (no gain); the PMOS wells of those switches on
+  vcmo (op run only, R_on at 0.6 V falls from 3.84 to 1.26 kohm, far from the 300 ohm needed).
+- The fault integrating_cap_short is not caught at tt and ff_hot (about 0.8 %). The clean cell's
+  error is about -0.7 % from dc to f_g at tt. Runs with groups of switches made ideal put about
+  0.3 % of it on the C2 and Ch switches (s2n, shn, shr), about 0.1 % on the output-domain switches
+  and about 0.3 % on the amplifier, which reads the same gain (102.6) in both phases. A larger X
+  switch made it worse (0.78 % at w 9 um, 0.91 % at w 18 um). The amplifier's share matches the
+  change of the base current at X with the output (about 2 nA for 0.1 V of out, by hand), which the
+  replica does not cancel.
+- Charge left by s2n on C2's plate: 1.3 to 2.6 fC against the plan's 0.1 fC.
+- phase_error_fp (stretch) reads outside -0.1 to 0.1 deg at some corners (table above).
+- The GOC cell's offset gain is 1.6 times equation (16).
+- Bench times projected past the CI budget once the rows run in CI (above).
+- The corner crossings of the cells are not run (brief:crossings:corner_crossings).

@@ -8,7 +8,8 @@ The primitive library has npn13G2 pairs, rppd strings, lv MOS mirrors and cascod
 pairs with half-size dummies and cap_cmim unit arrays (see `doc/library.rst`). The precise-gain
 amplifier pg_amp is built from them, laid out by the block composer in `cistermcells/blocks`, and
 signed off after extraction with its own benches in `benches/amp` (see `doc/pg_amp.rst`). The
-termination cell is not built yet. The termination's capacitor sizing, its z-domain model, a behavioural
+terminations goc_term and conv_term are built as schematics from the same cells, with their benches
+in `benches/term` (see `doc/goc_term.rst`); their layout is not drawn yet. The termination's capacitor sizing, its z-domain model, a behavioural
 ngspice bench of the GOC and conventional cells and the measurement code of the signoff benches
 are described in `doc/termination_design.rst`. The design review's findings and what covers each are in
 `doc/design_review.rst`, and the rules that the amplifier, the cell and their benches must meet
@@ -32,6 +33,10 @@ benches in ngspice, and a signoff run of the capacitor array on its own (about t
     make doc-amp  # regenerates pg_amp's gain budget, headroom and device tables (ngspice, about 40 s)
     make crossings CORES=6  # pg_amp's benches at the corner crossings, outside CI, and their table
                             # in doc/generated (about 10 minutes on six cores); fails on a miss
+    make term-schematic CORES=8  # the termination benches on the schematic at the corners, over 40
+                                 # samples, the charge bench and the C2 fault, outside CI, and the
+                                 # tables of doc/goc_term.rst (about 25 minutes on eight cores;
+                                 # the second calculations need a signoff run's amp_gain first)
 
 ## Tools the project needs
 
