@@ -437,7 +437,7 @@ def main():
 
     if full:
         print()
-        print("WHOLE DECK (100 periods of tones, 36 discarded and 64 fitted, and the two dc runs of 40 periods)")
+        print("WHOLE DECK (the tone run, 36 periods discarded and 64 fitted, and the two dc runs)")
         print("|H|/|H_id| - 1 in % at dc (last 8 reads of each dc run) and at the tones, phase error at 2.35 MHz,")
         print("and the change of each dc level over its last 16 reads (last 8 against the 8 before) in uV")
         print(f"{'s3o':7s} {'dc':>8s} " + " ".join(f"{f / 1e6:>8.3g}" for f in TONES) +
