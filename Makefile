@@ -74,7 +74,8 @@ crossings: views
 
 # The termination rows on the schematic, which signoff holds to a cell only once it has a layout: each
 # termination bench at the three corners, term_offset over the 40 mismatch samples, the charge bench, and
-# term_response with the C2 fault patched into a copy of the sources; then the tables of doc/goc_term.rst.
+# term_response with the C2 fault patched into a copy of the sources, and amp_gain at tt on the extracted
+# pg_amp for the second calculations; then the tables of doc/goc_term.rst.
 # Runs outside CI and takes about 25 minutes on eight cores. signoff sim exits non-zero when a row misses,
 # so the runs go on past it; a run that gave no figure leaves the tables unwritten and fails the target.
 TERM_BENCHES := term_response term_offset term_offset_ratio
@@ -96,7 +97,8 @@ term-schematic: views
 	$(PY) -m cistermcells.design.term_report figures --corners $(TERM)/corners/spec --samples $(TERM)/samples/spec \
 		--charge $(TERM)/charge/spec --fault $(TERM)/fault/spec --label "commit $$(git rev-parse --short HEAD)" \
 		--out doc/generated/goc_term_figures.rst
-	$(PY) -m cistermcells.design.term_checks --spec $(TERM)/corners/spec --amp build/signoff/goc_term/spec \
+	-signoff sim signoff/goc_term.toml amp_gain --corner tt --samples 0 --out $(TERM)/amp
+	$(PY) -m cistermcells.design.term_checks --spec $(TERM)/corners/spec --amp $(TERM)/amp/spec \
 		--label "commit $$(git rev-parse --short HEAD)" --out doc/generated/goc_term_checks.rst
 
 clean:

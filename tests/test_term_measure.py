@@ -1,6 +1,7 @@
 import cmath
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -38,32 +39,30 @@ def held(time, value):
     return value(np.maximum(start, 0.0))
 
 
-def tone_folder(folder, gain=GAIN, dc_gain=None, current=None, periods=100):
-    """tones.txt, dc_plus.txt and dc_minus.txt of a cell whose response is gain times the ideal one."""
+def tone_folder(folder, gain=GAIN, dc_gain=None, current=None, periods=190, dc_step=0.1):
+    """response.txt of a cell whose response is gain times the ideal one: 100 periods of tones, then the
+    input at vcmo + dc_step and vcmo - dc_step for 45 periods each."""
     time = grid(periods)
+    tones_end = term.TONE_PERIODS * PERIOD
+    plus_end = (term.TONE_PERIODS + term.DC_PERIODS) * PERIOD
+    dc = abs(gain * ideal_ldi(0.0)) if dc_gain is None else dc_gain
 
     def vin_value(t):
-        return 0.6 + sum(AMPLITUDE * np.cos(2 * np.pi * f * t + k) for k, f in enumerate(term.TONES))
+        tones = 0.6 + sum(AMPLITUDE * np.cos(2 * np.pi * f * t + k) for k, f in enumerate(term.TONES))
+        return np.where(t < tones_end, tones, np.where(t < plus_end, 0.6 + dc_step, 0.6 - dc_step))
 
     def out_value(t):
         total = 0.6 + 0.003
         for k, f in enumerate(term.TONES):
             h = gain * ideal_ldi(f)
             total = total + AMPLITUDE * abs(h) * np.cos(2 * np.pi * f * t + k + cmath.phase(h))
-        return total
+        return np.where(t < tones_end, total, np.where(t < plus_end, 0.603 - dc * dc_step, 0.603 + dc * dc_step))
 
     # the output responds to the held input of its own period
     vin = held(time, vin_value)
     out = held(time, out_value)
     supply = np.full_like(time, -0.8e-3) if current is None else current(time)
-    write_wrdata(folder / "tones.txt", {"time": time, "v(vin)": vin, "v(out)": out, "i(vdd)": supply})
-
-    dc = abs(gain * ideal_ldi(0.0)) if dc_gain is None else dc_gain
-    short = grid(40)
-    for name, level in (("dc_plus.txt", 0.1), ("dc_minus.txt", -0.1)):
-        write_wrdata(folder / name, {"time": short, "v(vin)": np.full_like(short, 0.6 + level),
-                                     "v(out)": np.full_like(short, 0.603 - dc * level),
-                                     "i(vdd)": np.full_like(short, -0.8e-3)})
+    write_wrdata(folder / "response.txt", {"time": time, "v(vin)": vin, "v(out)": out, "i(vdd)": supply})
     return folder
 
 
@@ -136,20 +135,25 @@ def test_response_supply_current_is_taken_over_the_fitted_periods(tmp_path):
     assert idd == pytest.approx(0.5, rel=1e-3)
 
 
-def test_response_short_run_fails(tmp_path):
-    with pytest.raises(MeasureError, match="run ends"):
-        term.response(str(tone_folder(tmp_path, periods=99)))
+@pytest.mark.parametrize("periods, reason", [(99, "run ends"), (189, "must hold 190")])
+def test_response_short_run_fails(tmp_path, periods, reason):
+    with pytest.raises(MeasureError, match=reason):
+        term.response(str(tone_folder(tmp_path, periods=periods)))
 
 
-@pytest.mark.parametrize("missing", ["tones.txt", "dc_plus.txt", "dc_minus.txt"])
-def test_response_missing_file_fails(tmp_path, missing):
-    os.remove(tone_folder(tmp_path) / missing)
+def test_response_dc_levels_too_close_fail(tmp_path):
+    with pytest.raises(MeasureError, match="lie closer than"):
+        term.response(str(tone_folder(tmp_path, dc_step=0.4e-3)))
+
+
+def test_response_missing_file_fails(tmp_path):
+    os.remove(tone_folder(tmp_path) / "response.txt")
     with pytest.raises(MeasureError, match="no such file"):
         term.response(str(tmp_path))
 
 
 def test_response_garbled_file_fails(tmp_path):
-    path = tone_folder(tmp_path) / "tones.txt"
+    path = tone_folder(tmp_path) / "response.txt"
     lines = path.read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -285,3 +289,13 @@ def test_cli_failure_exits_non_zero(tmp_path):
     result = run("ratio", folder=tmp_path)
     assert result.returncode == 1
     assert "no such file" in result.stderr
+
+
+def test_response_deck_holds_the_segments_that_the_measure_reads():
+    deck = open(os.path.join(ROOT, "benches", "term", "term_response.cir")).read()
+    tones, dc = term.TONE_PERIODS, term.DC_PERIODS
+    assert f"time < {{{tones}*tclk}}" in deck
+    assert f"time < {{{tones + dc}*tclk}}" in deck
+    assert f"let stop = {tones + 2 * dc}*period + 1n" in deck
+    written = [float(word) for word in re.findall(r"sin\(2\*pi\*([0-9.e]+)\*time\)", deck)]
+    assert written == list(term.TONES)

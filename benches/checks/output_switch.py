@@ -13,7 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, ROOT)
 from cistermcells.library import SwitchPair  # noqa: E402
 from cistermcells.measure.response import point_error, tone_response  # noqa: E402
-from cistermcells.measure.term import DISCARDED, FITTED, PERIOD, SAMPLE, TONES, VCMO  # noqa: E402
+from cistermcells.measure.term import (DC_PERIODS, DISCARDED, FITTED, PERIOD, SAMPLE, TONE_PERIODS,  # noqa: E402
+                                      TONES, VCMO)
 from cistermcells.measure.waveform import read_wrdata  # noqa: E402
 
 SIZES = (
@@ -201,7 +202,9 @@ def run(job):
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, PDK="ihp-sg13g2"))
-    if result.returncode or (deck == "run.sp" and not os.path.isfile(os.path.join(folder, "tones.txt"))):
+    # the study's runs write tones.txt and the whole deck's run writes response.txt
+    written = any(os.path.isfile(os.path.join(folder, name)) for name in ("tones.txt", "response.txt"))
+    if result.returncode or (deck == "run.sp" and not written):
         raise SystemExit(f"{folder}/{deck}: ngspice failed, see {log}")
     return (time.time() - start) / 60
 
@@ -291,18 +294,18 @@ def switch_figures(folder):
 
 def whole_deck_figures(folder):
     """Errors of |H| at dc and the tones in percent, the phase error at 2.35 MHz in degrees, and how far
-    each dc level still moved between its last two groups of 8 reads, in uV."""
-    data = read_wrdata(os.path.join(folder, "tones.txt"))
+    each dc level still moved between its last two groups of 8 reads, in uV, from the deck's one run."""
+    data = read_wrdata(os.path.join(folder, "response.txt"))
     measured = tone_response(data["time"], data["v(vin)"], data["v(out)"], TONES, PERIOD, SAMPLE, DISCARDED,
                              FITTED)
+    t = data["time"]
+    instants = np.arange(int((t[-1] - SAMPLE) / PERIOD + 1e-6) + 1) * PERIOD + SAMPLE
+    reads = {vector: np.interp(instants, t, data[vector]) for vector in ("v(vin)", "v(out)")}
     levels, drifts = [], []
-    for name in ("dc_plus.txt", "dc_minus.txt"):
-        data = read_wrdata(os.path.join(folder, name))
-        t = data["time"]
-        instants = np.arange(int((t[-1] - SAMPLE) / PERIOD + 1e-6) + 1) * PERIOD + SAMPLE
-        reads = {vector: np.interp(instants, t, data[vector]) for vector in ("v(vin)", "v(out)")}
-        levels.append({vector: values[-8:].mean() for vector, values in reads.items()})
-        drifts.append((reads["v(out)"][-8:].mean() - reads["v(out)"][-16:-8].mean()) * 1e6)
+    for first in (TONE_PERIODS, TONE_PERIODS + DC_PERIODS):
+        segment = {vector: values[first:first + DC_PERIODS] for vector, values in reads.items()}
+        levels.append({vector: values[-8:].mean() for vector, values in segment.items()})
+        drifts.append((segment["v(out)"][-8:].mean() - segment["v(out)"][-16:-8].mean()) * 1e6)
     gain = (levels[0]["v(out)"] - levels[1]["v(out)"]) / (levels[0]["v(vin)"] - levels[1]["v(vin)"])
     points = [(0.0, gain)] + list(zip(TONES, measured))
     magnitudes = [point_error(frequency, value)[0] for frequency, value in points]

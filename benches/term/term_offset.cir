@@ -23,7 +23,7 @@ set numdgt=12
 option method=gear reltol=1e-4
 let period = 1/54e6
 let step = period/50
-let stop = 30*period + 1n
+let stop = 45*period + 1n
 tran $&step $&stop 0 $&step
 wrdata offset.txt v(out)
 .endc

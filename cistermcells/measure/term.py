@@ -16,6 +16,9 @@ TONES = (1.0e6, 2.35e6, 4.2e6, 6.105e6)
 PHASE_AT = 2.35e6  # f_p
 DISCARDED = 36
 FITTED = 64
+# term_response holds the tones for 100 periods, then vcmo + 0.1 V and vcmo - 0.1 V for 45 periods each
+TONE_PERIODS = 100
+DC_PERIODS = 45
 VCMO = 0.6
 # A level is the mean of the last AVERAGED reads, and has settled when it differs from the mean of the
 # AVERAGED reads before them by at most the bench's tolerance. The simulator's own noise from period to
@@ -73,22 +76,27 @@ def _ends(path, name, data=None):
 
 # FIGURES
 def response(folder):
-    """Points of the response, worst magnitude and phase errors, and the mean supply current in mA."""
-    path = os.path.join(folder, "tones.txt")
+    """Points of the response, worst magnitude and phase errors, and the mean supply current in mA, from
+    the one run of term_response: tones, then the two dc levels."""
+    path = os.path.join(folder, "response.txt")
     data = read_wrdata(path)
     time = column(data, "time", path)
     with about(path):
+        if DISCARDED + FITTED > TONE_PERIODS:
+            raise MeasureError(f"{DISCARDED + FITTED} periods of tones to read, the run holds {TONE_PERIODS}")
         measured = tone_response(time, column(data, "v(vin)", path), column(data, "v(out)", path), TONES,
                                  PERIOD, SAMPLE, DISCARDED, FITTED)
         # ngspice's source current flows into the positive node, so the current that vdd gives is -i
         idd = -mean_over_periods(time, column(data, "i(vdd)", path), PERIOD, DISCARDED, FITTED)
 
-    levels = []
-    for name in ("dc_plus.txt", "dc_minus.txt"):
-        path = os.path.join(folder, name)
-        data = read_wrdata(path)
-        with about(path):
-            levels.append([settled_level(_ends(path, vector, data), LEVEL_SETTLED) for vector in ("v(vin)", "v(out)")])
+        reads = {vector: _ends(path, vector, data) for vector in ("v(vin)", "v(out)")}
+        end = TONE_PERIODS + 2 * DC_PERIODS
+        if reads["v(out)"].size < end:
+            raise MeasureError(f"{reads['v(out)'].size} reads, the run must hold {end} periods")
+        levels = []
+        for first in (TONE_PERIODS, TONE_PERIODS + DC_PERIODS):
+            levels.append([settled_level(reads[vector][first:first + DC_PERIODS], LEVEL_SETTLED)
+                           for vector in ("v(vin)", "v(out)")])
     step = levels[0][0] - levels[1][0]
     if abs(step) < SMALLEST_DC_STEP:
         raise MeasureError(f"dc input levels {levels[0][0]:.6g} V and {levels[1][0]:.6g} V lie closer than "

@@ -35,8 +35,7 @@ benches in ngspice, and a signoff run of the capacitor array on its own (about t
                             # in doc/generated (about 10 minutes on six cores); fails on a miss
     make term-schematic CORES=8  # the termination benches on the schematic at the corners, over 40
                                  # samples, the charge bench and the C2 fault, outside CI, and the
-                                 # tables of doc/goc_term.rst (about 25 minutes on eight cores;
-                                 # the second calculations need a signoff run's amp_gain first)
+                                 # tables of doc/goc_term.rst (about 30 minutes on eight cores)
 
 ## Tools the project needs
 
