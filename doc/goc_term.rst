@@ -137,14 +137,13 @@ post-processing command (``python3 -m cistermcells.measure.term``) that reads th
      - Run
      - Figures
    * - term_response
-     - Four held tones of 25 mV (1.0, 2.35, 4.2 and 6.105 MHz, more than fs/64 apart) tracked in phase 1
-       and held through phase 2, 100 periods, 36 discarded and 64 fitted. Two dc runs of 30 periods
-       with vin at vcmo + 0.1 V and - 0.1 V, each started with X where a gain of 100 puts out at its
-       dc level. reltol 1e-4, step T/100.
+     - One run of 190 periods: four held tones of 25 mV (1.0, 2.35, 4.2 and 6.105 MHz, more than fs/64
+       apart) tracked in phase 1 and held through phase 2 for 100 periods, 36 discarded and 64 fitted,
+       then vin at vcmo + 0.1 V for 45 periods and at vcmo - 0.1 V for 45. reltol 1e-4, step T/100.
      - mag_err_pct over dc, the four tones (the 4.2 MHz tone lies between f_p and f_g), phase_err_deg
        at f_p, idd_ma as the mean of -i(vdd) over the 64 fitted periods
    * - term_offset
-     - Zero input, 30 periods from the reference levels, reltol 1e-4, step T/50
+     - Zero input, 45 periods from the reference levels, reltol 1e-4, step T/50
      - offset_mv, the mean of the last 8 reads against vcmo
    * - term_offset_ratio
      - Both cells at zero input in one run. vamp steps 10 mV above vcmi a quarter period into the 31st
@@ -161,9 +160,14 @@ reads before it, within 100 uV at reltol 1e-4 and 15 uV for the GOC cell in the 
 simulator's own noise from period to period was 17 uV rms at reltol 1e-4 and 4 uV at 1e-5 in
 zero-input runs at tt (scratch runs of four settings, 49 to 91 s each), and the reads wander by
 about 50 uV over ten periods at 1e-4. The offsets from the four settings agreed within 0.02 mV.
-Each run is at least 1.25 times the cell's own settling (the pole of 0.758 per period needs 14
-periods to settle a 0.5 mV start to the 100 uV test), and the tone fit keeps the rules of
-``cistermcells/measure``.
+
+The lengths come from runs that missed. The dc point first came from two runs after the tone run,
+each started by a new operating point, and that operating point failed at ss_cold with C2 one unit
+short, so the three parts now share one run and one operating point. term_offset first ran 30
+periods, and one of 40 mismatch samples had not settled (109 uV between the two groups of 8 reads),
+because a mismatch sample starts up to 5 mV from its level and part of the approach is slow (about
+0.9 per period near the end). 45 periods leave more than 1.25 times the 30 that the slowest sample
+needed.
 
 Rows on the schematic
 ---------------------
@@ -256,11 +260,68 @@ switches replaced by ideal ones in copies of the netlist (scratch runs):
      - 0.42, 0.47, 0.56
      - 0.3, 0.7 to 0.9, 2.2 to 3.2
 
-The output switch does not set the settling at ss_cold. The input switches do, together with it,
-and they would need about 300 ohm at 0.6 V, thirteen times wider than now, which the area row
-cannot hold. Three times wider output-domain switches also raised the magnitude error at tt from
-0.72 to 1.0 % (100-period run). s3o therefore stays at wn 8 / wp 16 um. It opens 0.3 ns after the
-read instant, so its charge never reaches the reading of its own period.
+``benches/checks/output_switch.py`` runs s3o in four sizes and as an ideal switch on a copy of a
+signoff run folder of term_response at ss_cold (30-period tone runs, a run with phase 2 held 30 ns
+longer for the final value, probe sources on s3o's terminals, and the whole deck). The figures below
+came from ``python3 benches/checks/output_switch.py FOLDER TARGET --full 4/8 8/16 16/32 32/64 ideal``
+on a run at fca1201, whose deck then ran its dc points as separate runs; the script now reads the
+deck's one run.
+
+.. list-table:: s3o at ss_cold (periods 22 and 27, the largest rise and fall)
+   :header-rows: 1
+   :widths: 12 16 12 16 16 14 14
+
+   * - wn / wp, um
+     - R_on at 0.6 V
+     - Tail tau, ns
+     - Error at the read, rise and fall
+     - C on out, closed / open
+     - Charge onto out at opening
+     - Worst \|H\| error
+   * - 4 / 8
+     - 7.68 kohm
+     - 2.19
+     - -0.55 and -0.55 mV
+     - 43 / 21 fF
+     - +0.116 fC
+     - 2.28 %
+   * - 8 / 16
+     - 3.84 kohm
+     - 2.47 / 1.70
+     - -0.72 and +0.37 mV
+     - 86 / 43 fF
+     - +0.201 fC
+     - 3.86 %
+   * - 16 / 32
+     - 1.92 kohm
+     - 2.82 / 2.05
+     - -0.91 and +0.72 mV
+     - 171 / 85 fF
+     - +0.350 fC
+     - 4.64 %
+   * - 32 / 64
+     - 0.96 kohm
+     - 3.02 / 2.20
+     - -1.11 and +1.09 mV
+     - 343 / 171 fF
+     - +0.574 fC
+     - 5.65 %
+   * - ideal
+     - 0
+     - 2.70 / 1.88
+     - -0.86 and +0.59 mV
+     - 0
+     - +0.045 fC
+     - 4.41 %
+
+The output switch does not set the settling at ss_cold: the tail stays with an ideal switch, and a
+wider switch only adds load on out (6 % of the 1.4 pF of phase 2 at 8 / 16 um) and charge. The input
+switches do, and they would need about 300 ohm at 0.6 V, thirteen times wider than now, which the
+area row cannot hold. Extra charge pushed onto out at s3o's opening moves the next read by about
+2 uV/fC, so its own charge never reaches a reading. 4 / 8 um reads a lower error at ss_cold because
+C3 is left about 3 mV short at the read, which offsets the amplifier's shortfall at this one corner,
+and it still misses the row; at tt it read 0.67 % against 0.73 %. s3o therefore stays at
+wn 8 / wp 16 um, the size of the other C3 and Cq switches.
 
 Charge and current at X
 -----------------------

@@ -11,6 +11,7 @@ import pytest
 from cistermcells.measure import MeasureError
 from cistermcells.measure import term
 from cistermcells.measure.response import ideal_ldi
+from test_measure import write_wrdata  # noqa: F401
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = term.PERIOD
@@ -18,12 +19,6 @@ AMPLITUDE = 0.025
 GAIN = 1.004 * cmath.exp(1j * math.radians(0.05))
 
 
-def write_wrdata(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
 
 
 def grid(periods, points=20):

@@ -15,7 +15,7 @@ if ROOT not in sys.path:
 from cistermcells.design import amp_budget  # noqa: E402
 from cistermcells.design.amp_budget import BudgetError  # noqa: E402
 from cistermcells.measure import MeasureError  # noqa: E402
-from cistermcells.measure.term import mean_over_periods  # noqa: E402
+from cistermcells.measure.term import integral, mean_over_periods  # noqa: E402
 from cistermcells.measure.waveform import column, read_wrdata  # noqa: E402
 
 CELL = "goc_term"
@@ -230,22 +230,11 @@ def clock_edges(text):
 # MEASUREMENT
 
 def window_charge(time, current, start, end):
-    """Charge that current carries from start to end, by the trapezoid rule over the run's points."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.size < 2 or time.shape != current.shape:
-        raise BenchError(f"{time.size} time points against {current.size} current values")
-    if not np.isfinite(current).all():
-        raise BenchError("the current holds NaN or inf")
-    if not start < end:
-        raise BenchError(f"window from {start:.6g} s to {end:.6g} s is empty")
-    if start < time[0] or end > time[-1]:
-        raise BenchError(f"window from {start:.6g} s to {end:.6g} s lies outside the run "
-                         f"({time[0]:.6g} s to {time[-1]:.6g} s)")
-    inside = (time > start) & (time < end)
-    t = np.concatenate(([start], time[inside], [end]))
-    i = np.concatenate((np.interp([start], time, current), current[inside], np.interp([end], time, current)))
-    return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
+    """Charge that current carries from start to end."""
+    try:
+        return integral(time, current, start, end)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def check_settled(last, previous, label="", fraction=SETTLED_FRACTION, floor=SETTLED_FLOOR):

@@ -31,26 +31,35 @@ RATIO_SETTLED = {"goc": 15e-6, "conv": 200e-6}  # the peer moves about a hundred
 SMALLEST_SHIFT = 5 * RATIO_SETTLED["goc"]
 
 
-def mean_over_periods(time, values, period, first, count):
-    """Mean of values over count whole periods from period number first, by the trapezoid rule."""
+def integral(time, values, start, end):
+    """Integral of values from start to end by the trapezoid rule over the run's points."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.size < 2 or time.shape != values.shape:
         raise MeasureError(f"{time.size} time points against {values.size} values, need at least 2 of each")
     if not np.isfinite(values).all():
         raise MeasureError("values hold NaN or inf")
+    if not start < end:
+        raise MeasureError(f"window from {start:.6g} s to {end:.6g} s is empty")
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(f"window from {start:.6g} s to {end:.6g} s lies outside the run "
+                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate((np.interp([start], time, values), values[inside], np.interp([end], time, values)))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def mean_over_periods(time, values, period, first, count):
+    """Mean of values over count whole periods from period number first."""
+    time = np.asarray(time, dtype=float)
     if not period > 0 or first < 0 or count < 1:
         raise MeasureError(f"no window for period {period}, first period {first} and count {count}")
     start, end = first * period, (first + count) * period
     # the simulator's own sum of periods may end a hair before the product
-    if start < time[0] or end > time[-1] + 1e-6 * period:
-        raise MeasureError(f"window {start:.6g} s to {end:.6g} s lies outside the run "
-                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
-    end = min(end, time[-1])
-    inside = (time > start) & (time < end)
-    t = np.concatenate(([start], time[inside], [end]))
-    v = np.concatenate((np.interp([start], time, values), values[inside], np.interp([end], time, values)))
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start))
+    if time.size and time[-1] < end <= time[-1] + 1e-6 * period:
+        end = time[-1]
+    return integral(time, values, start, end) / (end - start)
 
 
 def settled_level(reads, tolerance, count=AVERAGED):
