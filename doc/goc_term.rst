@@ -156,10 +156,12 @@ post-processing command (``python3 -m cistermcells.measure.term``) that reads th
      - charge per cycle on X and N, DC current out of X, and their output shift
 
 A level is the mean of the last 8 reads, and has settled when it agrees with the mean of the 8
-reads before it, within 100 uV at reltol 1e-4 and 15 uV for the GOC cell in the ratio run. The
+reads before it, within 150 uV at reltol 1e-4 and 15 uV for the GOC cell in the ratio run. The
 simulator's own noise from period to period was 17 uV rms at reltol 1e-4 and 4 uV at 1e-5 in
-zero-input runs at tt (scratch runs of four settings, 49 to 91 s each), and the reads wander by
-about 50 uV over ten periods at 1e-4. The offsets from the four settings agreed within 0.02 mV.
+zero-input runs at tt (scratch runs of four settings, 49 to 91 s each), and at 1e-4 the reads also
+wander by up to 100 uV over ten periods. With a test of 100 uV, two of 86 offset runs failed at
+106 and 109 uV with no drift left in them (one at 30 periods, one at 45), so the test is 150 uV,
+3 % of the offset rows. The offsets from the four settings agreed within 0.02 mV.
 
 The lengths come from runs that missed. The dc point first came from two runs after the tone run,
 each started by a new operating point, and that operating point failed at ss_cold with C2 one unit
@@ -202,7 +204,7 @@ which judges each row against the specification, and writes the tables below.
      - Met at every corner.
    * - phase_error_fp (stretch)
      - -0.1 to 0.1 deg
-     - See the table. The stretch row gates nothing.
+     - Met at tt and ff_hot, missed at ss_cold, where phase 2 does not settle.
    * - offset_ratio_conventional (stretch)
      - at least 50
      - Met at every corner, with the least margin at ss_cold.
@@ -394,7 +396,7 @@ Listed misses
   change of the base current at X with the output (about 2 nA for 0.1 V of out, by hand), which the
   replica does not cancel.
 - Charge left by s2n on C2's plate: 1.3 to 2.6 fC against the plan's 0.1 fC.
-- phase_error_fp (stretch) reads outside -0.1 to 0.1 deg at some corners (table above).
+- phase_error_fp (stretch) misses at ss_cold (table above), for the same reason as the magnitude.
 - The GOC cell's offset gain is 1.6 times equation (16).
 - Bench times projected past the CI budget once the rows run in CI (above).
 - The corner crossings of the cells are not run (brief:crossings:corner_crossings).

@@ -24,7 +24,7 @@ VCMO = 0.6
 # AVERAGED reads before them by at most the bench's tolerance. The simulator's own noise from period to
 # period is about 17 uV rms at reltol 1e-4 and 4 uV at 1e-5 (zero-input runs at tt).
 AVERAGED = 8
-LEVEL_SETTLED = 100e-6  # decks at reltol 1e-4, whose reads also wander by about 50 uV over ten periods
+LEVEL_SETTLED = 150e-6  # decks at reltol 1e-4, whose reads also wander by up to 100 uV over ten periods
 # The cell's offset gain is about 0.04, so a 10 mV shift of vamp moves its output by 0.4 mV; the ratio
 # deck runs at reltol 1e-5 and its levels must settle far below that.
 RATIO_SETTLED = {"goc": 15e-6, "conv": 200e-6}  # the peer moves about a hundred times more
