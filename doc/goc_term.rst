@@ -372,14 +372,24 @@ with the level. These two comparisons are held within a factor of 1.8 either way
 Bench times and the CI budget
 -----------------------------
 
-The minutes of each run are in the table of figures above (eight runs at once on an eight-core
-machine). CI does not run the termination benches yet, because signoff measures their rows only
-on the extracted cell. Once goc_term is laid out, a CI run on 2 cores will add term_response (3
-runs), term_offset (3 and 40 samples), term_offset_ratio (3) and the fault's term_response (3).
-From the table, that is about 100 minutes of one core, 50 on two, on top of the present 16 minutes
-(signoff 10.5 and tests 5), against the 60-minute budget. The next issue must shorten them by count.
-The choices already measured are: term_offset at reltol 1e-3 runs twice as fast but reads 0.25 mV
-low at tt; a step of T/25 saves nothing, because reltol sets the step; KLU saves nothing.
+The minutes of each run are in the table of figures above. They were taken with eight runs at once
+on an eight-core machine, so each is close to one core's time. CI does not run the termination
+benches yet, because signoff measures their rows only on the extracted cell, and its run of
+``.ci/run`` on a fresh clone took 435 s here (install 6, build 1, tests 175, signoff 253).
+
+Once goc_term is laid out, signoff will run in CI term_response at three corners (about 6.8 minutes
+each), term_offset at three corners and over 40 samples (about 1.4 minutes each), term_offset_ratio
+at three corners (about 8.2 minutes each) and the fault's term_response at three corners. That is
+about 130 minutes of one core, or 65 minutes on two, on top of about 15 minutes for the rest of CI
+on two cores, against the 60-minute budget. The 40 samples of term_offset take 56 of those 130
+minutes. The next issue shortens the benches by count on the extracted netlist. The costs measured
+so far are:
+
+- term_offset at reltol 1e-3 instead of 1e-4 runs in half the time and reads 0.25 mV low at tt.
+- A step of T/25 instead of T/50, or ngspice's KLU solver, saves nothing, because reltol sets the step.
+- term_offset at 30 periods instead of 45 left one of 40 mismatch samples unsettled, and the level at
+  24 periods differs from the one at 30 by up to 66 uV (29 uV rms) over 46 runs, with 10 of them
+  unsettled at 24.
 
 Listed misses
 -------------

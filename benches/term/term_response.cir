@@ -25,8 +25,9 @@ Ebuffer vin 0 track 0 1
 * CELL AND NEXT-STAGE LOAD
 Cnext out 0 100f
 xdut vin vcmo out vcmi vcmo vamp p1 p1n p1e p1en p2 p2n p2e p2en vdd vss goc_term
-* X and N float on capacitors; the run starts with them and out at their references
-.ic v(xdut.x)=1.0 v(xdut.n)=1.0 v(out)=0.6
+* X and N float on capacitors, and the run starts with them at vcmi. Holding out at vcmo as well made the
+* operating point fail at ss_cold with C2 one unit short.
+.ic v(xdut.x)=1.0 v(xdut.n)=1.0
 
 .control
 set num_threads=1
