@@ -163,9 +163,10 @@ wander by up to 100 uV over ten periods. With a test of 100 uV, two of 86 offset
 106 and 109 uV with no drift left in them (one at 30 periods, one at 45), so the test is 150 uV,
 3 % of the offset rows. The offsets from the four settings agreed within 0.02 mV.
 
-The lengths come from runs that missed. The dc point first came from two runs after the tone run,
-each started by a new operating point, and that operating point failed at ss_cold with C2 one unit
-short, so the three parts now share one run and one operating point. term_offset first ran 30
+The lengths and starts come from runs that missed. The dc point first came from two runs after the
+tone run, each started by a new operating point, and at ss_cold that operating point failed, so the
+three parts now share one run and one operating point. That operating point in turn failed at
+ss_cold with C2 one unit short while out was held at vcmo, so it now holds only X and N. term_offset first ran 30
 periods, and one of 40 mismatch samples had not settled (109 uV between the two groups of 8 reads),
 because a mismatch sample starts up to 5 mV from its level and part of the approach is slow (about
 0.9 per period near the end). 45 periods leave more than 1.25 times the 30 that the slowest sample
@@ -198,13 +199,14 @@ which judges each row against the specification, and writes the tables below.
      - Met at every corner.
    * - output_offset_mc
      - mean -+ 3 sigma within -5 to 5 mV
-     - Met (table above).
+     - Missed: +0.30 mV +- 3 x 1.71 mV reaches +5.43 mV (listed miss below).
    * - supply_current
      - at most 2 mA
      - Met at every corner.
    * - phase_error_fp (stretch)
      - -0.1 to 0.1 deg
-     - Met at tt and ff_hot, missed at ss_cold, where phase 2 does not settle.
+     - Met at tt (-0.08 deg), missed at ss_cold (-0.63 deg, where phase 2 does not settle) and just
+       missed at ff_hot (-0.11 deg).
    * - offset_ratio_conventional (stretch)
      - at least 50
      - Met at every corner, with the least margin at ss_cold.
@@ -218,7 +220,7 @@ row's own item, which fails without the fault while goc_term has no layout, so i
 fault can catch nothing and the fault has a 'tool:' pending row. ``make term-schematic`` runs
 term_response on a patched copy of the sources instead (table above). The model puts the fault at
 +1.41 to +1.70 % at f_g. On the schematic the clean cell's error at f_g is about -0.7 %, so the fault
-reads about +0.8 % at tt and ff_hot and is not caught there. At ss_cold it fails the row, but so does
+reads 0.81 % at tt and 0.76 % at ff_hot and is not caught there. At ss_cold it fails the row, but so does
 the clean cell. This is a listed miss.
 
 Output switch (item 3 of the issue)
@@ -342,7 +344,8 @@ sensitivities (10, 3 and 3 mV/fC, 0.12 mV/nA), each counted with the sign of its
   almost no capacitance of its own when the five N switches open together. This misses the
   0.1 fC budget by thirteen to twenty-six times, and is a listed miss.
 - The N island collects -1.1 to -2.7 fC, mostly from shr.
-- The two large terms nearly cancel, and the signed sum is within a millivolt of term_offset.
+- The two large terms nearly cancel. Their signed sum with the smaller terms reads +0.61, +0.87 and
+  +0.02 mV at tt, ss_cold and ff_hot against term_offset's +0.76, +0.28 and +1.35 mV.
   The plan's sensitivities are magnitudes. The z-domain model gives -7.2 mV/fC for charge on X in
   phase 2 and -3.1 mV/fC on N (a small capacitor whose far plate steps between the phases), so the
   signs of the table's shifts are a convention, not the output's polarity. The agreement of the
@@ -364,16 +367,19 @@ a factor of two or a response of the wrong sense fails.
 
 .. include:: generated/goc_term_checks.rst
 
-The GOC cell moves about 1.6 times as much as equation (16) says, and the offset ratio is
-correspondingly about 64 against the model's 103. Equation (16) takes the offset as a voltage at
+The GOC cell moves 1.78 times as much as equation (16) says at tt, and the offset ratio is
+correspondingly 64.6 against the model's 103.7. Equation (16) takes the offset as a voltage at
 the amplifier's input only, while moving vamp also moves X and N, and the switches' charge changes
-with the level. These two comparisons are held within a factor of 1.8 either way.
+with the level. These two comparisons are held within a factor of 1.8 either way, and the first
+of them lies just inside it.
 
 Bench times and the CI budget
 -----------------------------
 
-The minutes of each run are in the table of figures above. They were taken with eight runs at once
-on an eight-core machine, so each is close to one core's time. CI does not run the termination
+The minutes of each run are in the table of figures above. They were taken with eight to eleven
+runs at once on an eight-core machine, so each is one core's time or somewhat more. term_response
+took 6.6 to 7.0 minutes at the corners in an earlier run with eight at once, against 9.7 to 10.7 in
+the table. CI does not run the termination
 benches yet, because signoff measures their rows only on the extracted cell, and its run of
 ``.ci/run`` on a fresh clone took 435 s here (install 6, build 1, tests 175, signoff 253).
 
@@ -406,7 +412,13 @@ Listed misses
   change of the base current at X with the output (about 2 nA for 0.1 V of out, by hand), which the
   replica does not cancel.
 - Charge left by s2n on C2's plate: 1.3 to 2.6 fC against the plan's 0.1 fC.
-- phase_error_fp (stretch) misses at ss_cold (table above), for the same reason as the magnitude.
-- The GOC cell's offset gain is 1.6 times equation (16).
+- output_offset_mc: the 40 samples at tt give +0.30 mV mean and 1.71 mV sigma, so mean + 3 sigma
+  is +5.43 mV against 5 mV. The samples spread from -4.79 to +4.18 mV while the corners read under
+  1.4 mV, so mismatch of the switches' charge, most of it from the 27 um switches on C2 and Ch that
+  leave 1 to 3 fC each, is the likely cause. No attempt was made in this issue.
+- phase_error_fp (stretch) misses at ss_cold (-0.63 deg, for the same reason as the magnitude) and
+  at ff_hot (-0.11 deg).
+- The GOC cell's offset gain is 1.78 times equation (16), just inside the factor of 1.8 that its
+  second calculation allows.
 - Bench times projected past the CI budget once the rows run in CI (above).
 - The corner crossings of the cells are not run (brief:crossings:corner_crossings).

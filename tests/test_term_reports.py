@@ -74,7 +74,7 @@ def test_consistent_runs_hold(tmp_path):
     assert [c.holds for c in comparisons] == [True] * 5
 
 
-@pytest.mark.parametrize("scales, missed", [({"response_scale": 2.0}, "|H| at f_p"),
+@pytest.mark.parametrize("scales, missed", [({"response_scale": 2.0}, "magnitude of H at f_p"),
                                             ({"response_scale": -1.0}, "phase of H at f_p"),
                                             ({"shift_scale": 2.0}, "GOC output shift per volt of vamp"),
                                             ({"shift_scale": 0.5}, "GOC output shift per volt of vamp"),

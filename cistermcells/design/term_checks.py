@@ -102,7 +102,7 @@ def compare(response_folder, ratio_folder, amp_folder):
     model = goc.response(term.PHASE_AT)
     offset_gain = shifts["goc"] / step
     return [
-        Comparison("|H| at f_p", abs(measured), abs(model), RESPONSE_TOLERANCE, "",
+        Comparison("magnitude of H at f_p", abs(measured), abs(model), RESPONSE_TOLERANCE, "",
                    f"z-domain model at A = {gain:.4g}"),
         Comparison("phase of H at f_p", math.degrees(cmath.phase(measured)), math.degrees(cmath.phase(model)),
                    PHASE_TOLERANCE, "deg", f"z-domain model at A = {gain:.4g}"),

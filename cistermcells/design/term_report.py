@@ -141,7 +141,8 @@ def figures_document(corners, samples, charge, fault, label):
     values = [printed(os.path.join(folder, name), ("offset_mv",))["offset_mv"] for name in names]
     mean = sum(values) / len(values)
     sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
-    lines += ["output_offset_mc over the mismatch samples at tt", "^" * 47, ""]
+    title = "output_offset_mc over the mismatch samples at tt"
+    lines += [title, "^" * len(title), ""]
     lines += table(["samples", "mean, mV", "sigma, mV", "mean - 3 sigma, mV", "mean + 3 sigma, mV", "least, mV",
                     "greatest, mV"],
                    [(len(values), f"{mean:+.3f}", f"{sigma:.3f}", f"{mean - 3 * sigma:+.3f}", f"{mean + 3 * sigma:+.3f}",
