@@ -409,7 +409,7 @@ Listed misses
   0.3 % of it on the C2 and Ch switches (s2n, shn, shr), about 0.1 % on the output-domain switches
   and about 0.3 % on the amplifier, which reads the same gain (102.6) in both phases. A larger X
   switch made it worse (0.78 % at w 9 um, 0.91 % at w 18 um). The amplifier's share matches the
-  change of the base current at X with the output (about 2 nA for 0.1 V of out, by hand), which the
+  change of the base current at X with the output (about 2 nA for 0.1 V of out, from the pair's gm and beta), which the
   replica does not cancel.
 - Charge left by s2n on C2's plate: 1.3 to 2.6 fC against the plan's 0.1 fC.
 - output_offset_mc: the 40 samples at tt give +0.30 mV mean and 1.71 mV sigma, so mean + 3 sigma

@@ -37,7 +37,7 @@ def test_rewrite_adds_probes_and_renames_the_probed_nets():
     assert lines[-1] == ".ends goc_term_probed"
     assert "Xs2x c2n_s2x x_s2x p1e p1en vdd switch_pair_p_w4_l0p13" in lines
     assert "Xs2n c2n_s2n n p2e p2en vdd switch_pair_p_w4_l0p13" in lines
-    assert "Xsnr n_snr vcmi p1e p1en vdd switch_pair_p_w4_l0p13 m=1" in lines
+    assert "Xsnr n_snr vcmi p1e p1en vdd switch_pair_p_w4_l0p13" in lines
     assert "Xamp vamp x_amp out vcmo vcmi vdd vss pg_amp" in lines
     assert lines[lines.index("* PROBES") + 1:-1] == ["vq_s2x_c2n c2n_s2x c2n 0", "vq_s2x_x x_s2x x 0",
                                                      "vq_s2n_c2n c2n_s2n c2n 0", "vq_snr_n n_snr n 0",

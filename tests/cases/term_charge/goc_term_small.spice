@@ -11,7 +11,7 @@ Xs2x c2n x p1e p1en vdd switch_pair_p_w4_l0p13
 Xs2n c2n n p2e p2en vdd
 + switch_pair_p_w4_l0p13
 Xshn chn n p2e p2en vdd switch_pair_p_w4_l0p13
-Xsnr n vcmi p1e p1en vdd switch_pair_p_w4_l0p13 m=1
+Xsnr n vcmi p1e p1en vdd switch_pair_p_w4_l0p13
 Rleak n vcmi 1e12
 .ends goc_term
 .subckt pg_amp inp inn out vcmo vcmi vdd vss
