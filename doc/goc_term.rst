@@ -400,7 +400,7 @@ so far are:
 Listed misses
 -------------
 
-- magnitude_error at ss_cold: 3.54 % against 1 %. The output-domain input switches leave phase 2
+- magnitude_error at ss_cold: 3.86 % against 1 % (3.54 % with the C2 fault). The output-domain input switches leave phase 2
   unsettled at 1.14 V and -40 C. Attempts: three times wider output-domain switches (no gain at
   ss_cold, 1.0 % at tt); s3o alone three times wider (no gain); the PMOS wells of those switches on
   vcmo (op run only, R_on at 0.6 V falls from 3.84 to 1.26 kohm, far from the 300 ohm needed).
