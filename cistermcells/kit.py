@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = "ihp-sg13g2"
 DBU = 0.001  # um per database unit
@@ -72,7 +74,19 @@ def load_pcells():
         if path not in sys.path:
             sys.path.append(path)
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    if "sg13g2_pycell_lib" not in sys.modules:
+        # The kit's library writes its preprocessed pnpMPA module to the one path
+        # tempfile.gettempdir()/pnpMPA_code_pre.py and removes it after loading, so two
+        # builds at once (signoff builds its faults side by side) can remove each other's
+        # file.  The import gets a directory of this process's own.
+        shared, private = tempfile.tempdir, tempfile.mkdtemp(prefix="cistermcells-pcells-")
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
+            shutil.rmtree(private, ignore_errors=True)
 
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuntimeError("the kit's SG13_dev PCell library did not load")

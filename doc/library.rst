@@ -7,6 +7,13 @@ schematic subcircuit, ``draw()`` places the kit's SG13_dev PCells through klayou
 them, and ``cistermcells.library.views.write_views`` writes the flat GDS (bounding box at the
 origin), the SPICE netlist and the LEF abstract of one cell. A cell's name carries its parameters.
 
+The kit's PCell library writes a preprocessed copy of its pnpMPA code to one fixed file in the
+temporary directory and removes it once loaded, so two builds started together can remove each
+other's copy; the fresh-clone CI of 2026-12-23 on commit 061ac33 failed so, in signoff's two fault
+builds. ``kit.load_pcells`` therefore imports the library with a temporary directory of its own
+process, and tests/test_kit.py starts eight loads at once (without that directory, five runs of
+that test out of five failed).
+
 Every port is labelled on its metal with datatype 25 in the top cell. Every device row ends in
 dummies whose terminals are all tied to a closed ptap ring (Activ, pSD, one row of contacts and
 Metal1, 0.5 um wide), which is the ``sub`` port.
