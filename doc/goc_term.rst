@@ -380,8 +380,10 @@ The minutes of each run are in the table of figures above. They were taken with 
 runs at once on an eight-core machine, so each is one core's time or somewhat more. term_response
 took 6.6 to 7.0 minutes at the corners in an earlier run with eight at once, against 9.7 to 10.7 in
 the table. CI does not run the termination
-benches yet, because signoff measures their rows only on the extracted cell, and its run of
-``.ci/run`` on a fresh clone took 435 s here (install 6, build 1, tests 175, signoff 253).
+benches yet, because signoff measures their rows only on the extracted cell. ``.ci/run`` on a
+fresh clone of commit da2ee61 took 398 s here with the eight cores (install 6, build 1, tests 171,
+signoff 220, parasitics 0); the one on 061ac33 before it failed in signoff's fault builds on the
+kit's shared temporary file (doc/library.rst).
 
 Once goc_term is laid out, signoff will run in CI term_response at three corners (about 6.8 minutes
 each), term_offset at three corners and over 40 samples (about 1.4 minutes each), term_offset_ratio
