@@ -47,7 +47,7 @@ The capacitor counts are computed in code from the POG equations and rounded to 
 (20.016 fF at cap_typ). goc_term takes C1 32, Cq 16, C3 16, C2 49 and Ch 49 units from equation (8),
 and conv_term takes C1 32, Cq 16, C3 15 and C2 50 units from equation (3). conv_term's C3 lies
 2.5 % under its POG value, which leaves it 1.6 to 2.2 % of magnitude error from quantization
-alone (``doc/termination_design.rst``). It has no magnitude row. Top plates face X and N, C2's
+alone (Termination cell: sizing, z-domain model and behavioural benches). It has no magnitude row. Top plates face X and N, C2's
 bottom plate is out, and Ch's top plate is X in both phases.
 
 The X/N domain (plates at vcmi) uses PMOS pairs on the early phases and the output domain uses
@@ -383,7 +383,7 @@ the table. CI does not run the termination
 benches yet, because signoff measures their rows only on the extracted cell. ``.ci/run`` on a
 fresh clone of commit da2ee61 took 398 s here with the eight cores (install 6, build 1, tests 171,
 signoff 220, parasitics 0); the one on 061ac33 before it failed in signoff's fault builds on the
-kit's shared temporary file (doc/library.rst).
+kit's shared temporary file (Primitive library).
 
 Once goc_term is laid out, signoff will run in CI term_response at three corners (about 6.8 minutes
 each), term_offset at three corners and over 40 samples (about 1.4 minutes each), term_offset_ratio
