@@ -370,8 +370,10 @@ a factor of two or a response of the wrong sense fails.
 The GOC cell moves 1.78 times as much as equation (16) says at tt, and the offset ratio is
 correspondingly 64.6 against the model's 103.7. Equation (16) takes the offset as a voltage at
 the amplifier's input only, while moving vamp also moves X and N, and the switches' charge changes
-with the level. These two comparisons are held within a factor of 1.8 either way, and the first
-of them lies just inside it.
+with the level. Both comparisons are held to 25 %, and both miss it; they are listed misses, and
+``tests/test_term_reports.py`` keeps them as two expected failures with these figures. An earlier
+commit of this issue widened the two tolerances to a factor of 1.8 after the figures were seen; that
+was a loosened bound, and the 25 % set before the runs is back.
 
 Bench times and the CI budget
 -----------------------------
@@ -420,7 +422,9 @@ Listed misses
   leave 1 to 3 fC each, is the likely cause. No attempt was made in this issue.
 - phase_error_fp (stretch) misses at ss_cold (-0.63 deg, for the same reason as the magnitude) and
   at ff_hot (-0.11 deg).
-- The GOC cell's offset gain is 1.78 times equation (16), just inside the factor of 1.8 that its
-  second calculation allows.
+- The GOC cell's offset gain is 1.78 times equation (16), and the offset ratio 0.624 times the
+  models' 103.7, against the 25 % that their second calculations allow (two expected failures in
+  ``tests/test_term_reports.py``). No model of the switches' charge against the level of X and N
+  was tried.
 - Bench times projected past the CI budget once the rows run in CI (above).
 - The corner crossings of the cells are not run (brief:crossings:corner_crossings).

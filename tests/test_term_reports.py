@@ -22,10 +22,24 @@ def test_relative_comparison_just_either_side(measured, holds):
     assert Comparison("f", measured, 1.0, 0.02, "", "").holds is holds
 
 
-@pytest.mark.parametrize("measured, holds", [(1.79, True), (1.81, False), (1 / 1.79, True), (1 / 1.81, False),
-                                             (-1.0, False)])
-def test_factor_comparison_either_way(measured, holds):
-    assert Comparison("f", measured, 1.0, 1.8, "factor", "").holds is holds
+@pytest.mark.parametrize("measured, holds", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
+def test_offset_comparisons_within_a_quarter(measured, holds):
+    for limit in (term_checks.OFFSET_GAIN_TOLERANCE, term_checks.RATIO_TOLERANCE):
+        assert Comparison("f", measured, 1.0, limit, "", "").holds is holds
+
+
+# the figures of doc/generated/goc_term_checks.rst at tt (make term-schematic at 7333b73)
+@pytest.mark.xfail(strict=True, reason="listed miss: the GOC cell's output shifts 0.0693 per volt of vamp at tt, "
+                   "1.78 times equation (16)'s 0.0389, which takes the offset at the amplifier's input only and "
+                   "leaves out the switches' charge as vamp moves X and N")
+def test_goc_offset_gain_within_a_quarter_of_equation_16_at_tt():
+    assert Comparison("f", 0.0693005, 0.038897, term_checks.OFFSET_GAIN_TOLERANCE, "", "").holds
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the offset ratio is 64.6 at tt against the z-domain "
+                   "models' 103.7 (x 0.624), from the same cause as the GOC cell's offset gain")
+def test_offset_ratio_within_a_quarter_of_the_model_at_tt():
+    assert Comparison("f", 64.6362, 103.658, term_checks.RATIO_TOLERANCE, "", "").holds
 
 
 @pytest.mark.parametrize("measured, holds", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])

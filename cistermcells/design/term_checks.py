@@ -18,10 +18,8 @@ from .sizing import Capacitors
 # tight enough that a factor of two, a swapped sign or a swapped pair of edges fails.
 RESPONSE_TOLERANCE = 0.02  # of |H| at f_p
 PHASE_TOLERANCE = 1.0  # degrees at f_p
-# Equation (16) and the model leave out how the switches' charge moves with the level that vamp sets, which
-# adds about half again to the GOC cell's shift at tt; these two are held within a factor, either way.
-OFFSET_GAIN_FACTOR = 1.8
-RATIO_FACTOR = 1.8
+OFFSET_GAIN_TOLERANCE = 0.25  # of the GOC cell's output shift per volt of vamp
+RATIO_TOLERANCE = 0.25
 CURRENT_TOLERANCE = 0.05  # of pg_amp's own supply current
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 SUPPLY = re.compile(r"^#\s*supply current\s+(\S+)\s+mA\s*$")
@@ -49,9 +47,6 @@ class Comparison:
 
     @property
     def holds(self):
-        if self.unit == "factor":
-            ratio = self.measured / self.second
-            return math.isfinite(ratio) and 1 / self.limit <= ratio <= self.limit
         return math.isfinite(self.gap) and abs(self.gap) <= self.limit
 
 
@@ -107,9 +102,9 @@ def compare(response_folder, ratio_folder, amp_folder):
         Comparison("phase of H at f_p", math.degrees(cmath.phase(measured)), math.degrees(cmath.phase(model)),
                    PHASE_TOLERANCE, "deg", f"z-domain model at A = {gain:.4g}"),
         Comparison("GOC output shift per volt of vamp", offset_gain, paper.goc_offset_gain(values, gain),
-                   OFFSET_GAIN_FACTOR, "factor", f"equation (16) at A = {gain:.4g}"),
+                   OFFSET_GAIN_TOLERANCE, "", f"equation (16) at A = {gain:.4g}"),
         Comparison("offset ratio", shifts["conv"] / shifts["goc"], conv.offset_gain() / goc.offset_gain(),
-                   RATIO_FACTOR, "factor", f"z-domain models of both cells at A = {gain:.4g}"),
+                   RATIO_TOLERANCE, "", f"z-domain models of both cells at A = {gain:.4g}"),
         Comparison("idd", idd, supply, CURRENT_TOLERANCE, "mA", "pg_amp's own supply current in amp_gain"),
     ]
 
@@ -120,8 +115,6 @@ def document(comparisons, corner, label):
     for c in comparisons:
         if c.unit == "deg":
             gap, allowed = f"{c.gap:+.3f} deg", f"{c.limit:g} deg"
-        elif c.unit == "factor":
-            gap, allowed = f"x {c.measured / c.second:.3f}", f"x {1 / c.limit:.3g} to x {c.limit:g}"
         else:
             gap, allowed = f"{100 * c.gap:+.3f} %", f"{100 * c.limit:g} %"
         rows.append((c.figure, f"{c.measured:.6g}", f"{c.second:.6g}", gap, allowed, c.method,
