@@ -1,8 +1,11 @@
 import argparse
+import cmath
+import json
 import math
+import os
 import sys
 
-from . import paper, sizing, zmodel
+from . import paper, parasitics, sizing, zmodel
 from .sizing import STANDARD, Capacitors
 
 GAINS = tuple(range(92, 109))
@@ -29,16 +32,16 @@ def frequency_grid(points=61):
     return [top * k / (points - 1) for k in range(points)]
 
 
-def worst_error(units, gain, cx_ff, cn_ff, unit_ff, frequencies):
+def worst_error(units, gain, cx_ff, cn_ff, unit_ff, frequencies, couplings=()):
     """Largest |(|H|/|H_id| - 1)| over the frequencies, with the frequency where it falls."""
-    cell = zmodel.goc_cell(units, gain, cx_ff / unit_ff, cn_ff / unit_ff)
+    cell = zmodel.goc_cell(units, gain, cx_ff / unit_ff, cn_ff / unit_ff, couplings)
     return max((abs(cell.magnitude_error(f)), f) for f in frequencies)
 
 
-def margins(units, cx_ff, cn_ff, unit_ff=UNIT_FF, frequencies=None):
+def margins(units, cx_ff, cn_ff, unit_ff=UNIT_FF, frequencies=None, couplings=()):
     """Worst error over the gain window for a sizing, and the least of the per-gain worsts."""
     frequencies = frequency_grid() if frequencies is None else frequencies
-    worsts = [worst_error(units, gain, cx_ff, cn_ff, unit_ff, frequencies)[0] for gain in GAINS]
+    worsts = [worst_error(units, gain, cx_ff, cn_ff, unit_ff, frequencies, couplings)[0] for gain in GAINS]
     return max(worsts), min(worsts)
 
 
@@ -137,7 +140,134 @@ def offset_table():
     return "\n".join(table(["cell", "values", "A", "model", "equation (15) or (16)"], rows))
 
 
-def report(cx_values, cn_values):
+# EXTRACTED PARASITICS
+COUPLING_GAINS = (92, 100, 108)
+
+
+def _phase_at_fp(cell):
+    f = sizing.phase_frequency()
+    return math.degrees(cmath.phase(cell.response(f) / paper.ideal(STANDARD, cmath.exp(2j * math.pi * f / sizing.CLOCK))))
+
+
+def coupling_figures(units, gain, entries, frequencies=None):
+    """Signed worst error with the entries and its frequency, the largest signed shift of the error
+    that they add, and the phase at f_p that they add in degrees."""
+    frequencies = frequency_grid() if frequencies is None else frequencies
+    clean = zmodel.goc_cell(units, gain)
+    loaded = zmodel.goc_cell(units, gain, couplings=entries)
+    worst = max(frequencies, key=lambda f: abs(loaded.magnitude_error(f)))
+    shift = max((loaded.magnitude_error(f) - clean.magnitude_error(f) for f in frequencies), key=abs)
+    return loaded.magnitude_error(worst), worst, shift, _phase_at_fp(loaded) - _phase_at_fp(clean)
+
+
+def _couplings(inputs):
+    return {tuple(key.split("~")): value for key, value in inputs["couplings"].items()}
+
+
+def plate_table():
+    rows = [(plate, net, *parasitics.plate_phases()[plate]) for plate, net in parasitics.plate_nets().items()]
+    return table(["plate", "goc_term net", "phase 1", "phase 2"], rows)
+
+
+def coupling_table(inputs):
+    couplings = _couplings(inputs)
+    phases = parasitics.plate_phases()
+    units = sizing.quantize(sizing.pog_goc(STANDARD, NOMINAL_GAIN))
+    rows = []
+    for group, _ in parasitics.GROUPS:
+        chosen = parasitics.grouped(couplings, group)
+        entries = parasitics.couplings_entries(chosen, phases, inputs["unit_ff"])
+        for gain in COUPLING_GAINS:
+            worst, where, shift, phase = coupling_figures(units, gain, entries)
+            rows.append((group, f"{sum(chosen.values()):.2f}", gain, f"{100 * worst:+.4f} at {where / 1e6:.3f}",
+                         f"{100 * shift:+.4f}", f"{phase:+.5f}"))
+    return table(["coupling", "fF", "A", "error with it, % at MHz", "error it adds, %", "phase it adds at f_p, deg"],
+                 rows)
+
+
+def pair_table(inputs, least=0.0005):
+    """Each coupling on its own at A = 100, where it moves the error by least or more."""
+    couplings = _couplings(inputs)
+    phases = parasitics.plate_phases()
+    units = sizing.quantize(sizing.pog_goc(STANDARD, NOMINAL_GAIN))
+    rows = []
+    for pair, value in couplings.items():
+        entries = parasitics.couplings_entries({pair: value}, phases, inputs["unit_ff"])
+        _, _, shift, phase = coupling_figures(units, NOMINAL_GAIN, entries)
+        if abs(shift) >= least:
+            first, second = zip(phases[pair[0]], phases[pair[1]])
+            rows.append((abs(shift), (f"{pair[0]} to {pair[1]}", f"{value:.2f}", " and ".join(first),
+                                      " and ".join(second), f"{100 * shift:+.4f}", f"{phase:+.5f}")))
+    rows = [row for _, row in sorted(rows, key=lambda item: -item[0])]
+    return table(["plates", "fF", "phase 1", "phase 2", "error it adds, %", "phase it adds at f_p, deg"], rows)
+
+
+def piece_table(inputs):
+    rows = [(name, source, f"{value:.2f}") for name, source, value in inputs["pieces"]]
+    rows.append(("sum of the pieces read", "", f"{sum(value for _, _, value in inputs['pieces']):.2f}"))
+    return table(["piece of C_X", "read from", "fF"], rows)
+
+
+def extraction_margin_table(inputs):
+    """Margin rows at the C_X of the pieces: lumped, and with the array's couplings by plate."""
+    units = sizing.quantize(sizing.pog_goc(STANDARD, NOMINAL_GAIN))
+    unit_ff = inputs["unit_ff"]
+    couplings = _couplings(inputs)
+    phases = parasitics.plate_phases()
+    cx = sum(value for _, _, value in inputs["pieces"])
+    devices = sum(value for name, _, value in inputs["pieces"] if not name.startswith("array"))
+    without = {pair: value for pair, value in couplings.items()
+               if pair not in parasitics.grouped(couplings, "bottom to bottom")}
+    cases = [
+        ("C_X of the pieces, lumped", cx, inputs["cn"], ()),
+        ("devices as C_X, every coupling of the array by plate", devices, inputs["cn"],
+         parasitics.couplings_entries(couplings, phases, unit_ff)),
+        ("the same without the bottom to bottom couplings", devices, inputs["cn"],
+         parasitics.couplings_entries(without, phases, unit_ff)),
+    ]
+    rows = []
+    for label, cx_ff, cn_ff, entries in cases:
+        nominal, _ = margins(units, cx_ff, cn_ff, unit_ff, couplings=entries)
+        fault_most, fault_least = margins(short_c2(units), cx_ff, cn_ff, unit_ff, couplings=entries)
+        rows.append((label, f"{cx_ff:.2f}", f"{cn_ff:.2f}", f"{100 * nominal:.3f}", f"{100 * fault_least:.3f}",
+                     f"{100 * fault_most:.3f}"))
+    return table(["case", "C_X fF", "C_N fF", "nominal worst %", "C2 short, least %", "C2 short, worst %"], rows)
+
+
+def extracted_cell_table(inputs):
+    """Margin rows at C_X and C_N of goc_term's own extraction."""
+    cell = inputs["goc_term"]
+    units = sizing.quantize(sizing.pog_goc(STANDARD, NOMINAL_GAIN))
+    unit_ff = inputs["unit_ff"]
+    entries = parasitics.couplings_entries(
+        {tuple(key.split("~")): value for key, value in cell["switched"].items()}, parasitics.phase_nets(), unit_ff)
+    cases = [("lumped", cell["cx"], cell["cn"], ()),
+             ("devices as C_X and C_N, the wiring by net", cell["cx_devices"], cell["cn_devices"], entries)]
+    rows = []
+    for label, cx_ff, cn_ff, chosen in cases:
+        nominal, _ = margins(units, cx_ff, cn_ff, unit_ff, couplings=chosen)
+        fault_most, fault_least = margins(short_c2(units), cx_ff, cn_ff, unit_ff, couplings=chosen)
+        rows.append((label, f"{cx_ff:.2f}", f"{cn_ff:.2f}", f"{100 * nominal:.3f}", f"{100 * fault_least:.3f}",
+                     f"{100 * fault_most:.3f}"))
+    return table(["case", "C_X fF", "C_N fF", "nominal worst %", "C2 short, least %", "C2 short, worst %"], rows)
+
+
+def extraction_sections(inputs):
+    sections = [
+        f".. Extraction inputs, {inputs['label']}: {json.dumps(inputs, sort_keys=True)}\n",
+        "Plates of the array in each phase\n^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(plate_table()),
+        "Couplings of the array\n^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(coupling_table(inputs)),
+        "Single couplings at A = 100\n^^^^^^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(pair_table(inputs)),
+        "C_X piece by piece\n^^^^^^^^^^^^^^^^^^\n", "\n".join(piece_table(inputs)),
+        "Margins at the pieces\n^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(extraction_margin_table(inputs)),
+    ]
+    if inputs.get("goc_term"):
+        sections += ["Margins at goc_term's extraction\n^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\n",
+                     "\n".join(extracted_cell_table(inputs))]
+    return "\n".join(sections)
+
+
+def report(cx_values, cn_values, inputs=None):
     sections = [
         ".. Generated by python -m cistermcells.design.report; do not edit by hand.\n",
         "Paper values\n^^^^^^^^^^^^\n", paper_table(),
@@ -148,7 +278,69 @@ def report(cx_values, cn_values):
         measured_points_table(),
         "Output offset per volt of amplifier offset\n^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\n", offset_table(),
     ]
+    if inputs is not None:
+        sections.append(extraction_sections(inputs))
     return "\n".join(sections)
+
+
+def gather(folder=None, run_folder=None, array=None, given=(), extracted=None, label="", corner="tt"):
+    """Inputs of the extraction sections: couplings of the array, pieces of C_X and C_N, and goc_term's
+    own extraction when it is given."""
+    if folder and not array:
+        array = parasitics.array_netlist(folder)
+    couplings = parasitics.array_couplings(array) if array else {}
+    couplings.update(dict(given))
+    plates = set(parasitics.plate_nets())
+    for a, b in couplings:
+        if not {a, b} <= plates:
+            raise parasitics.ExtractionError(f"coupling {a} to {b}: not two plates of {sorted(plates)}")
+    inputs = {"label": label, "unit_ff": parasitics.UNIT_FF, "corner": corner,
+              "couplings": {f"{a}~{b}": round(value, 5) for (a, b), value in sorted(couplings.items())},
+              "pieces": [], "n_pieces": [], "cn": 0.0, "goc_term": None}
+    if folder is None:
+        if extracted:
+            raise parasitics.ExtractionError("goc_term's extraction needs the pieces' folder (--pieces)")
+        return inputs
+
+    run_folder = run_folder or os.path.join("build", "pieces")
+    os.makedirs(run_folder, exist_ok=True)
+    at = f"{corner}, {parasitics.FREQUENCY / 1e6:g} MHz"
+    holding = sum(value for (a, b), value in couplings.items() if "ch_top" in (a, b) and "ch_bot" not in (a, b))
+    pieces = [["array wiring, Ch top plate", "array extraction, ch_top to sub and to the other plates", holding]]
+    devices_x = []
+    for name, cell, side, value, wiring in parasitics.device_pieces(folder, run_folder, "x", corner):
+        pieces.append([f"{name}, side {side}, open", f"ac run of the extracted {cell} at {at}, with its "
+                       f"{wiring:.2f} fF of wiring", value])
+        devices_x.append(value - wiring)
+    amp, amp_wiring, amp_out = parasitics.amplifier_piece(folder, run_folder, corner)
+    pieces.append(["amplifier input", f"ac run of the extracted pg_amp at {at}, out held, with its {amp_wiring:.2f} "
+                   f"fF of wiring on inn ({amp_out:.2f} fF to out)", amp])
+    devices_x.append(amp - amp_wiring)
+    n_pieces, devices_n = [], []
+    for name, cell, side, value, wiring in parasitics.device_pieces(folder, run_folder, "n", corner):
+        state = "closed" if side == "ab" else "open"
+        n_pieces.append([f"{name}, side {side}, {state}", f"ac run of the extracted {cell} at {at}, with its "
+                         f"{wiring:.2f} fF of wiring", value])
+        devices_n.append(value - wiring)
+    inputs.update(pieces=[[a, b, round(c, 4)] for a, b, c in pieces],
+                  n_pieces=[[a, b, round(c, 4)] for a, b, c in n_pieces],
+                  cn=round(sum(value for _, _, value in n_pieces), 4))
+    if extracted:
+        wiring = parasitics.goc_term_wiring(extracted)
+        inputs["goc_term"] = {
+            "path": extracted, "cx": round(wiring["cx"] + sum(devices_x), 4),
+            "cn": round(wiring["cn"] + sum(devices_n), 4), "cx_wiring": round(wiring["cx"], 4),
+            "cn_wiring": round(wiring["cn"], 4), "cx_devices": round(sum(devices_x), 4),
+            "cn_devices": round(sum(devices_n), 4), "taken_fixed": wiring["taken_fixed"],
+            "switched": {f"{a}~{b}": round(value, 5) for (a, b), value in sorted(wiring["switched"].items())}}
+    return inputs
+
+
+def _coupling(text):
+    try:
+        return parasitics.coupling_text(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error))
 
 
 def _values(text):
@@ -165,15 +357,33 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m cistermcells.design.report")
     parser.add_argument("--cx", type=_values, default=[0.0, 20.0, 40.0, 60.0, 80.0], help="C_X values, fF")
     parser.add_argument("--cn", type=_values, default=[0.0, 40.0], help="C_N values, fF")
+    parser.add_argument("--pieces", metavar="FOLDER", help="signoff's netlists: C_X and C_N piece by piece from "
+                        "the array's, the switches' and pg_amp's extractions, by ngspice runs")
+    parser.add_argument("--extracted", metavar="NETLIST", help="goc_term's flat extracted netlist; needs --pieces")
+    parser.add_argument("--array", metavar="NETLIST", help="the array's extracted netlist, for the couplings")
+    parser.add_argument("--coupling", type=_coupling, action="append", default=[], metavar="PLATE:PLATE=FF",
+                        help="a coupling of the array, over the netlist's value; repeatable")
+    parser.add_argument("--run-dir", default=os.path.join("build", "pieces"), help="folder of the ngspice runs")
+    parser.add_argument("--corner", default="tt", choices=sorted(parasitics.amp_budget.CORNERS))
+    parser.add_argument("--label", default="", help="run that made the inputs, printed with them")
     parser.add_argument("--out", help="file to write, default standard output")
     options = parser.parse_args(arguments)
-    text = report(options.cx, options.cn)
+    inputs = None
+    if options.pieces or options.extracted or options.array or options.coupling:
+        try:
+            inputs = gather(options.pieces, options.run_dir, options.array, options.coupling, options.extracted,
+                            options.label, options.corner)
+        except parasitics.ExtractionError as error:
+            print(f"{parser.prog}: {error}", file=sys.stderr)
+            return 1
+    text = report(options.cx, options.cn, inputs)
     if options.out:
         with open(options.out, "w") as stream:
             stream.write(text)
     else:
         sys.stdout.write(text)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

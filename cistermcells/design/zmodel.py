@@ -12,6 +12,7 @@ from .sizing import CLOCK, STANDARD
 # both phases, so the level drops out of every charge balance.
 REFERENCES = ("vcmi", "vcmo", "vss")
 INPUTS = ("vin", "voq", "vamp")
+NETS = REFERENCES + INPUTS + ("x", "n", "out")
 
 # SWITCH TABLES
 # capacitor: ((plate a, plate b) in phase 1, (plate a, plate b) in phase 2)
@@ -22,7 +23,8 @@ GOC_TABLE = {
     "c2": (("x", "out"), ("n", "out")),
     "ch": (("x", "vcmi"), ("x", "n")),
     "cx": (("x", "vss"), ("x", "vss")),
-    "cn": (("n", "vss"), ("n", "vss")),
+    # goc_term ties N to vcmi in phase 1 (switch snr), which empties C_N every period
+    "cn": (("vcmi", "vss"), ("n", "vss")),
 }
 
 CONVENTIONAL_TABLE = {
@@ -74,11 +76,22 @@ class Cell:
         return abs(self.transfer(z)) / abs(paper.ideal(standard, z)) - 1
 
 
-def goc_cell(capacitors, gain, cx=0.0, cn=0.0):
+def goc_cell(capacitors, gain, cx=0.0, cn=0.0, couplings=()):
+    """couplings: (name, (net, net) in phase 1, (net, net) in phase 2, value), a capacitor each."""
     c = capacitors
     holding = c.c2 if c.ch is None else c.ch
     values = {"c1": c.c1, "cq": c.cq, "c3": c.c3, "c2": c.c2, "ch": holding, "cx": cx, "cn": cn}
-    return Cell(GOC_TABLE, values, gain)
+    table = dict(GOC_TABLE)
+    for name, first, second, value in couplings:
+        if name in table:
+            raise ValueError(f"couplings: {name} is already in the switch table")
+        for pair in (first, second):
+            unknown = [net for net in pair if net not in NETS]
+            if len(pair) != 2 or unknown:
+                raise ValueError(f"couplings: {name} joins {pair}, not two nets of {sorted(NETS)}")
+        table[name] = (tuple(first), tuple(second))
+        values[name] = value
+    return Cell(table, values, gain)
 
 
 def conventional_cell(capacitors, gain, cx=0.0):
