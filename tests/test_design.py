@@ -1,6 +1,8 @@
 import cmath
+import json
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -172,6 +174,8 @@ def test_holding_capacitor_apart_from_c2_adds_a_zero():
     assert _first_order_misfit(zmodel.goc_cell(longer, 100)) > 1e-5
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss of the note's claim: since goc_term ties N to vcmi in phase "
+                                       "1 (snr), C_N of 2 units moves the error at f_g by 0.028 to 0.033 %")
 @pytest.mark.parametrize("gain", [92.0, 108.0])
 def test_capacitance_at_x_acts_as_lost_gain_and_n_barely_moves_it(gain):
     units = sizing.quantize(GOC)
@@ -182,6 +186,16 @@ def test_capacitance_at_x_acts_as_lost_gain_and_n_barely_moves_it(gain):
     assert loaded < clean - 1e-3
     assert lower_gain < clean
     assert abs(at_n - clean) < 1e-5
+
+
+@pytest.mark.parametrize("gain", [92.0, 108.0])
+def test_capacitance_at_x_acts_as_lost_gain(gain):
+    units = sizing.quantize(GOC)
+    clean = zmodel.goc_cell(units, gain).magnitude_error(6.105e6)
+    loaded = zmodel.goc_cell(units, gain, cx=4.0).magnitude_error(6.105e6)
+    lower_gain = zmodel.goc_cell(units, gain * 0.9).magnitude_error(6.105e6)
+    assert loaded < clean - 1e-3
+    assert lower_gain < clean
 
 
 def test_conventional_cell_with_the_offset_ratio_of_the_paper():
@@ -234,9 +248,14 @@ def test_margins_pick_the_same_worst_and_least_in_either_order(monkeypatch):
 
 
 def test_committed_report_is_current():
+    # the extraction sections are made again from the inputs that the committed copy records
     with open(os.path.join(ROOT, "doc", "generated", "termination_model.rst")) as stream:
         committed = stream.read()
-    assert committed == report.report([0.0, 20.0, 40.0, 60.0, 80.0], [0.0, 40.0])
+    recorded = re.search(r"^\.\. Extraction inputs, (commit [0-9a-f]{7,}[^:]*): (\{.*\})$", committed, re.M)
+    assert recorded, "the committed report records no extraction inputs with the commit that made them"
+    inputs = json.loads(recorded.group(2))
+    assert inputs["label"] == recorded.group(1)
+    assert committed == report.report([0.0, 20.0, 40.0, 60.0, 80.0], [0.0, 40.0], inputs)
 
 
 @pytest.mark.parametrize("option", ["--cx=20,x", "--cx=-5", "--cn=nan", "--cx="])

@@ -45,6 +45,8 @@ s2b c2a n p2 0 switch
 ch x chb {ch_units*unit}
 sha chb vcmi p1 0 switch
 shb chb n p2 0 switch
+* N reset
+snr n vcmi p1 0 switch
 * parasitics
 cx x 0 {cx}
 cn n 0 {cn}

@@ -5,7 +5,6 @@ import re
 
 from ..blocks import goc_term
 from ..checks import array_parasitics
-from . import amp_budget
 
 UNIT_FF = 20.016    # one cap_cmim unit of goc_term's array
 PHASE_CLOCKS = {"p1": 0, "p1e": 0, "p2": 1, "p2e": 1}
@@ -247,14 +246,21 @@ def _figure(log, name):
 
 
 def _run(folder, name, text):
+    from . import amp_budget
+
     try:
         return amp_budget.run(folder, name, text)
     except amp_budget.BudgetError as error:
         raise ExtractionError(str(error)) from None
 
 
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
 def _corner_header(folder, corner):
     os.makedirs(folder, exist_ok=True)
+    from . import amp_budget
+
     path = os.path.join(os.path.abspath(folder), f"header_{corner}.inc")
     try:
         text = amp_budget.header(amp_budget.CORNERS[corner])

@@ -202,10 +202,10 @@ def pair_table(inputs, least=0.0005):
     return table(["plates", "fF", "phase 1", "phase 2", "error it adds, %", "phase it adds at f_p, deg"], rows)
 
 
-def piece_table(inputs):
-    rows = [(name, source, f"{value:.2f}") for name, source, value in inputs["pieces"]]
-    rows.append(("sum of the pieces read", "", f"{sum(value for _, _, value in inputs['pieces']):.2f}"))
-    return table(["piece of C_X", "read from", "fF"], rows)
+def piece_table(inputs, key="pieces", node="C_X"):
+    rows = [(name, source, f"{value:.2f}") for name, source, value in inputs[key]]
+    rows.append(("sum of the pieces read", "", f"{sum(value for _, _, value in inputs[key]):.2f}"))
+    return table([f"piece of {node}", "read from", "fF"], rows)
 
 
 def extraction_margin_table(inputs):
@@ -234,10 +234,17 @@ def extraction_margin_table(inputs):
     return table(["case", "C_X fF", "C_N fF", "nominal worst %", "C2 short, least %", "C2 short, worst %"], rows)
 
 
+def cell_margins(cx_ff, cn_ff, unit_ff, entries=()):
+    """(clean cell's worst, C2 fault's least, C2 fault's worst) over the gain window."""
+    units = sizing.quantize(sizing.pog_goc(STANDARD, NOMINAL_GAIN))
+    nominal, _ = margins(units, cx_ff, cn_ff, unit_ff, couplings=entries)
+    fault_most, fault_least = margins(short_c2(units), cx_ff, cn_ff, unit_ff, couplings=entries)
+    return nominal, fault_least, fault_most
+
+
 def extracted_cell_table(inputs):
     """Margin rows at C_X and C_N of goc_term's own extraction."""
     cell = inputs["goc_term"]
-    units = sizing.quantize(sizing.pog_goc(STANDARD, NOMINAL_GAIN))
     unit_ff = inputs["unit_ff"]
     entries = parasitics.couplings_entries(
         {tuple(key.split("~")): value for key, value in cell["switched"].items()}, parasitics.phase_nets(), unit_ff)
@@ -245,11 +252,13 @@ def extracted_cell_table(inputs):
              ("devices as C_X and C_N, the wiring by net", cell["cx_devices"], cell["cn_devices"], entries)]
     rows = []
     for label, cx_ff, cn_ff, chosen in cases:
-        nominal, _ = margins(units, cx_ff, cn_ff, unit_ff, couplings=chosen)
-        fault_most, fault_least = margins(short_c2(units), cx_ff, cn_ff, unit_ff, couplings=chosen)
+        nominal, fault_least, fault_most = cell_margins(cx_ff, cn_ff, unit_ff, chosen)
         rows.append((label, f"{cx_ff:.2f}", f"{cn_ff:.2f}", f"{100 * nominal:.3f}", f"{100 * fault_least:.3f}",
                      f"{100 * fault_most:.3f}"))
-    return table(["case", "C_X fF", "C_N fF", "nominal worst %", "C2 short, least %", "C2 short, worst %"], rows)
+    head = [f"Read from {cell['path']}: {cell['cx_wiring']:.2f} fF of wiring on X and {cell['cn_wiring']:.2f} fF "
+            f"on N, with {cell['cx_devices']:.2f} and {cell['cn_devices']:.2f} fF of devices from the pieces' runs.", ""]
+    return head + table(["case", "C_X fF", "C_N fF", "nominal worst %", "C2 short, least %", "C2 short, worst %"],
+                        rows)
 
 
 def extraction_sections(inputs):
@@ -258,9 +267,12 @@ def extraction_sections(inputs):
         "Plates of the array in each phase\n^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(plate_table()),
         "Couplings of the array\n^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(coupling_table(inputs)),
         "Single couplings at A = 100\n^^^^^^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(pair_table(inputs)),
-        "C_X piece by piece\n^^^^^^^^^^^^^^^^^^\n", "\n".join(piece_table(inputs)),
-        "Margins at the pieces\n^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(extraction_margin_table(inputs)),
     ]
+    if inputs["pieces"]:
+        sections += [
+            "C_X piece by piece\n^^^^^^^^^^^^^^^^^^\n", "\n".join(piece_table(inputs)),
+            "Switches on N in phase 2\n^^^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(piece_table(inputs, "n_pieces", "C_N")),
+            "Margins at the pieces\n^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(extraction_margin_table(inputs))]
     if inputs.get("goc_term"):
         sections += ["Margins at goc_term's extraction\n^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\n",
                      "\n".join(extracted_cell_table(inputs))]
@@ -286,6 +298,7 @@ def report(cx_values, cn_values, inputs=None):
 def gather(folder=None, run_folder=None, array=None, given=(), extracted=None, label="", corner="tt"):
     """Inputs of the extraction sections: couplings of the array, pieces of C_X and C_N, and goc_term's
     own extraction when it is given."""
+    extraction = parasitics.goc_term_wiring(extracted) if extracted else None
     if folder and not array:
         array = parasitics.array_netlist(folder)
     couplings = parasitics.array_couplings(array) if array else {}
@@ -308,25 +321,25 @@ def gather(folder=None, run_folder=None, array=None, given=(), extracted=None, l
     holding = sum(value for (a, b), value in couplings.items() if "ch_top" in (a, b) and "ch_bot" not in (a, b))
     pieces = [["array wiring, Ch top plate", "array extraction, ch_top to sub and to the other plates", holding]]
     devices_x = []
-    for name, cell, side, value, wiring in parasitics.device_pieces(folder, run_folder, "x", corner):
+    for name, cell, side, value, own in parasitics.device_pieces(folder, run_folder, "x", corner):
         pieces.append([f"{name}, side {side}, open", f"ac run of the extracted {cell} at {at}, with its "
-                       f"{wiring:.2f} fF of wiring", value])
-        devices_x.append(value - wiring)
+                       f"{own:.2f} fF of wiring", value])
+        devices_x.append(value - own)
     amp, amp_wiring, amp_out = parasitics.amplifier_piece(folder, run_folder, corner)
     pieces.append(["amplifier input", f"ac run of the extracted pg_amp at {at}, out held, with its {amp_wiring:.2f} "
                    f"fF of wiring on inn ({amp_out:.2f} fF to out)", amp])
     devices_x.append(amp - amp_wiring)
     n_pieces, devices_n = [], []
-    for name, cell, side, value, wiring in parasitics.device_pieces(folder, run_folder, "n", corner):
+    for name, cell, side, value, own in parasitics.device_pieces(folder, run_folder, "n", corner):
         state = "closed" if side == "ab" else "open"
         n_pieces.append([f"{name}, side {side}, {state}", f"ac run of the extracted {cell} at {at}, with its "
-                         f"{wiring:.2f} fF of wiring", value])
-        devices_n.append(value - wiring)
+                         f"{own:.2f} fF of wiring", value])
+        devices_n.append(value - own)
     inputs.update(pieces=[[a, b, round(c, 4)] for a, b, c in pieces],
                   n_pieces=[[a, b, round(c, 4)] for a, b, c in n_pieces],
                   cn=round(sum(value for _, _, value in n_pieces), 4))
-    if extracted:
-        wiring = parasitics.goc_term_wiring(extracted)
+    if extraction:
+        wiring = extraction
         inputs["goc_term"] = {
             "path": extracted, "cx": round(wiring["cx"] + sum(devices_x), 4),
             "cn": round(wiring["cn"] + sum(devices_n), 4), "cx_wiring": round(wiring["cx"], 4),
@@ -364,7 +377,7 @@ def main(arguments=None):
     parser.add_argument("--coupling", type=_coupling, action="append", default=[], metavar="PLATE:PLATE=FF",
                         help="a coupling of the array, over the netlist's value; repeatable")
     parser.add_argument("--run-dir", default=os.path.join("build", "pieces"), help="folder of the ngspice runs")
-    parser.add_argument("--corner", default="tt", choices=sorted(parasitics.amp_budget.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=parasitics.CORNERS)
     parser.add_argument("--label", default="", help="run that made the inputs, printed with them")
     parser.add_argument("--out", help="file to write, default standard output")
     options = parser.parse_args(arguments)
