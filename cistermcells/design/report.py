@@ -219,6 +219,7 @@ def extraction_margin_table(inputs):
     without = {pair: value for pair, value in couplings.items()
                if pair not in parasitics.grouped(couplings, "bottom to bottom")}
     cases = [
+        ("C_X of the pieces, C_N left out", cx, 0.0, ()),
         ("C_X of the pieces, lumped", cx, inputs["cn"], ()),
         ("devices as C_X, every coupling of the array by plate", devices, inputs["cn"],
          parasitics.couplings_entries(couplings, phases, unit_ff)),
