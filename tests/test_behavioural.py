@@ -43,13 +43,18 @@ def test_deck_holds_the_quantized_sizing_and_the_planned_runs(folder):
         else:
             assert goc_units == goc.values()
             assert conventional_units == conventional.values()[:4]
-    assert gains == {"tones_a92": (92, 92), "tones_a108": (108, 108), "tones_parasitic": (100, 100)}
+        if run == "tones_coupled":
+            assert values["c.xgoc.ckt"] == pytest.approx(15.22e-15) and values["c.xgoc.ckb"] == pytest.approx(24.5e-15)
+        else:
+            assert values["c.xgoc.ckt"] == 0 and values["c.xgoc.ckb"] == 0
+    assert gains == {"tones_a92": (92, 92), "tones_a108": (108, 108), "tones_parasitic": (100, 100),
+                     "tones_coupled": (100, 100)}
 
 
 # RESPONSE
 def test_sampled_response_agrees_with_the_model(folder):
     points = behavioural.tone_points(folder)
-    assert len(points) == 3 * 2 * 3
+    assert len(points) == 4 * 2 * 3
     for point in points:
         assert point.gap < 1e-4, point
 

@@ -7,6 +7,7 @@ Behavioural GOC and conventional terminations: ideal switches and gain-A amplifi
 .param c1_units = 32 c2_units = 49 c3_units = 16 cq_units = 16 ch_units = 49
 .param k1_units = 32 k2_units = 50 k3_units = 15 kq_units = 16
 .param cx = 0 cn = 0
+.param k_top = 0 k_bottom = 0
 .param vamp_shift = 0
 .param vdc = 0 amplitude = 30m
 .param f1 = 1.0e6 f2 = 2.35e6 f3 = 6.105e6
@@ -50,6 +51,9 @@ snr n vcmi p1 0 switch
 * parasitics
 cx x 0 {cx}
 cn n 0 {cn}
+* couplings of the array's plates
+ckt c2a x {k_top}
+ckb c3b chb {k_bottom}
 * bench-only amplifier
 eamp out vcmo vamp x {gain}
 .ends
@@ -105,7 +109,8 @@ let step = period/400
 set elements = ( @e.xgoc.eamp[gain] @c.xgoc.c1[capacitance] @c.xgoc.cq[capacitance] @c.xgoc.c3[capacitance]
 + @c.xgoc.c2[capacitance] @c.xgoc.ch[capacitance] @c.xgoc.cx[capacitance] @c.xgoc.cn[capacitance]
 + @e.xconv.eamp[gain] @c.xconv.c1[capacitance] @c.xconv.cq[capacitance] @c.xconv.c3[capacitance]
-+ @c.xconv.c2[capacitance] @c.xconv.cx[capacitance] @vamp[dc] )
++ @c.xconv.c2[capacitance] @c.xconv.cx[capacitance] @vamp[dc] @c.xgoc.ckt[capacitance]
++ @c.xgoc.ckb[capacitance] )
 
 * TONES AT THE TWO GAIN EXTREMES
 alterparam gain = 92
@@ -133,6 +138,16 @@ alterparam c2_units = 49
 alterparam k2_units = 50
 alterparam cx = 0
 alterparam cn = 0
+
+* C2 TOP TO CH TOP AND C3 BOTTOM TO CH BOTTOM, AS EXTRACTED FROM THE ARRAY
+alterparam k_top = 15.22f
+alterparam k_bottom = 24.5f
+reset
+tran $&step $&stop 0 $&step
+wrdata tones_coupled.txt v(vin_held) v(out_goc) v(out_conv)
+print $elements > tones_coupled.values
+alterparam k_top = 0
+alterparam k_bottom = 0
 
 * DC POINT, VAMP AT VCMI AND 10 MV ABOVE
 alterparam amplitude = 0

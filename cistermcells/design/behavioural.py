@@ -10,7 +10,7 @@ from ..measure import MeasureError
 from ..measure import offset as offset_measure
 from ..measure import response as response_measure
 from ..measure.waveform import column, read_wrdata, sample, whole_run_instants
-from . import paper, zmodel
+from . import paper, parasitics, zmodel
 from .report import table
 from .sizing import CLOCK, Capacitors
 
@@ -20,7 +20,7 @@ DECK = os.path.join(ROOT, "benches", "behavioural", "term_cells.cir")
 PERIOD = 1 / CLOCK
 PHASE2_END = PERIOD - 0.16e-9    # p2 opens 0.15 ns before the period ends
 TONES = (1.0e6, 2.35e6, 6.105e6)
-TONE_RUNS = ("tones_a92", "tones_a108", "tones_parasitic")
+TONE_RUNS = ("tones_a92", "tones_a108", "tones_parasitic", "tones_coupled")
 DC_RUNS = (("dc_plus", "dc_minus"), ("dc_plus_shifted", "dc_minus_shifted"))
 OFFSET_RUNS = ("offset", "offset_shifted")
 CELLS = {"goc": "v(out_goc)", "conv": "v(out_conv)"}
@@ -89,9 +89,11 @@ def model_cells(values, path):
         unit = values["c.xgoc.cq"] / 16
         goc = Capacitors(*(values[f"c.xgoc.{name}"] / unit for name in ("c1", "c2", "c3", "cq", "ch")))
         conv = Capacitors(*(values[f"c.xconv.{name}"] / unit for name in ("c1", "c2", "c3", "cq")))
+        couplings = {("c2_top", "ch_top"): values["c.xgoc.ckt"] * 1e15, ("c3_bot", "ch_bot"): values["c.xgoc.ckb"] * 1e15}
+        entries = parasitics.couplings_entries(couplings, parasitics.plate_phases(), unit * 1e15)
         return {
             "goc": zmodel.goc_cell(goc, values["e.xgoc.eamp"], values["c.xgoc.cx"] / unit,
-                                   values["c.xgoc.cn"] / unit),
+                                   values["c.xgoc.cn"] / unit, entries),
             "conv": zmodel.conventional_cell(conv, values["e.xconv.eamp"], values["c.xconv.cx"] / unit),
         }
     except KeyError as missing:
