@@ -265,6 +265,7 @@ def extracted_cell_table(inputs):
 def extraction_sections(inputs):
     sections = [
         f".. Extraction inputs, {inputs['label']}: {json.dumps(inputs, sort_keys=True)}\n",
+        f"The tables of the extraction were made at {inputs['label'] or 'a run that gave no label'}.\n",
         "Plates of the array in each phase\n^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(plate_table()),
         "Couplings of the array\n^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(coupling_table(inputs)),
         "Single couplings at A = 100\n^^^^^^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(pair_table(inputs)),
