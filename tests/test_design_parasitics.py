@@ -1,11 +1,14 @@
 import itertools
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
+from cistermcells.blocks import goc_term
 from cistermcells.design import parasitics, report, sizing, zmodel
 from cistermcells.design.sizing import STANDARD
 
@@ -162,3 +165,38 @@ def test_command_fails_without_the_array_netlist(tmp_path):
 def test_extraction_without_the_pieces_fails():
     status, text, error = _run("--extracted", os.path.join(CASES, "within.spice"))
     assert status == 1 and text == "" and "--pieces" in error
+
+
+# REAL EXTRACTIONS
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    cells = sorted({goc_term.ARRAY.name, "pg_amp"} |
+                   {instance.primitive.name for net in ("x", "n") for instance, _ in parasitics.switches_on(net)})
+    for cell in cells:
+        if not os.path.isfile(os.path.join(ROOT, "build", "gds", f"{cell}.gds")):
+            pytest.fail(f"build/gds/{cell}.gds is missing; make views first")
+    config = tmp_path_factory.mktemp("pieces") / "test_design_parasitics.toml"
+    config.write_text("\n".join([
+        'kind = "analog"', 'kit = "ihp-sg13g2"', "", "[library]", f"cells = {json.dumps(cells)}",
+        f'layout = "{ROOT}/build/gds/{{cell}}.gds"', f'schematic = "{ROOT}/build/spice/{{cell}}.spice"', ""]))
+    result = subprocess.run(["signoff", "run", str(config), "--only", "lvs,pex"], capture_output=True, text=True,
+                            cwd=ROOT, timeout=1800)
+    assert "PASS  pex" in result.stdout, result.stdout + result.stderr
+    return os.path.join(ROOT, "build", "signoff", "test_design_parasitics", "netlists")
+
+
+def test_committed_extraction_figures_are_those_of_the_present_layouts(netlists, tmp_path):
+    with open(os.path.join(ROOT, "doc", "generated", "termination_model.rst")) as stream:
+        recorded = re.search(r"^\.\. Extraction inputs, [^:]*: (\{.*\})$", stream.read(), re.M)
+    assert recorded, "the committed report records no extraction inputs"
+    committed = json.loads(recorded.group(1))
+    fresh = report.gather(netlists, str(tmp_path), corner=committed["corner"])
+    assert fresh["couplings"].keys() == committed["couplings"].keys()
+    for key, value in committed["couplings"].items():
+        assert fresh["couplings"][key] == pytest.approx(value, rel=1e-3, abs=1e-3), key
+    for kind in ("pieces", "n_pieces"):
+        assert [piece[0] for piece in fresh[kind]] == [piece[0] for piece in committed[kind]]
+        for new, old in zip(fresh[kind], committed[kind]):
+            assert new[2] == pytest.approx(old[2], rel=0.01), new[0]
