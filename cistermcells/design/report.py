@@ -216,14 +216,15 @@ def extraction_margin_table(inputs):
     phases = parasitics.plate_phases()
     cx = sum(value for _, _, value in inputs["pieces"])
     devices = sum(value for name, _, value in inputs["pieces"] if not name.startswith("array"))
+    devices_n = sum(value for name, _, value in inputs["n_pieces"] if not name.startswith("array"))
     without = {pair: value for pair, value in couplings.items()
                if pair not in parasitics.grouped(couplings, "bottom to bottom")}
     cases = [
         ("C_X of the pieces, C_N left out", cx, 0.0, ()),
         ("C_X of the pieces, lumped", cx, inputs["cn"], ()),
-        ("devices as C_X, every coupling of the array by plate", devices, inputs["cn"],
+        ("devices as C_X and C_N, every coupling of the array by plate", devices, devices_n,
          parasitics.couplings_entries(couplings, phases, unit_ff)),
-        ("the same without the bottom to bottom couplings", devices, inputs["cn"],
+        ("the same without the bottom to bottom couplings", devices, devices_n,
          parasitics.couplings_entries(without, phases, unit_ff)),
     ]
     rows = []
@@ -273,7 +274,7 @@ def extraction_sections(inputs):
     if inputs["pieces"]:
         sections += [
             "C_X piece by piece\n^^^^^^^^^^^^^^^^^^\n", "\n".join(piece_table(inputs)),
-            "Switches on N in phase 2\n^^^^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(piece_table(inputs, "n_pieces", "C_N")),
+            "C_N piece by piece\n^^^^^^^^^^^^^^^^^^\n", "\n".join(piece_table(inputs, "n_pieces", "C_N")),
             "Margins at the pieces\n^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(extraction_margin_table(inputs))]
     if inputs.get("goc_term"):
         sections += ["Margins at goc_term's extraction\n^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\n",
@@ -331,7 +332,11 @@ def gather(folder=None, run_folder=None, array=None, given=(), extracted=None, l
     pieces.append(["amplifier input", f"ac run of the extracted pg_amp at {at}, out held, with its {amp_wiring:.2f} "
                    f"fF of wiring on inn ({amp_out:.2f} fF to out)", amp])
     devices_x.append(amp - amp_wiring)
-    n_pieces, devices_n = [], []
+    reset = [plate for plate, phases in parasitics.plate_phases().items() if phases == ("vcmi", "n")]
+    n_array = sum(value for (a, b), value in couplings.items() if "sub" in (a, b) and {a, b} & set(reset))
+    n_pieces = [["array wiring, plates on N in phase 2 to sub", f"array extraction, {' '.join(reset)} to sub",
+                 n_array]]
+    devices_n = []
     for name, cell, side, value, own in parasitics.device_pieces(folder, run_folder, "n", corner):
         state = "closed" if side == "ab" else "open"
         n_pieces.append([f"{name}, side {side}, {state}", f"ac run of the extracted {cell} at {at}, with its "
