@@ -78,6 +78,11 @@ def test_c3_bottom_to_ch_bottom_acts_as_c3_at_dc():
     assert model == pytest.approx(UNITS.c3 / (UNITS.c3 + k) - 1, rel=1e-4)
 
 
+def test_switches_that_join_x_and_n_fail():
+    with pytest.raises(parasitics.ExtractionError, match="X and N"):
+        parasitics._label({"x", "n", "c2n"})
+
+
 @pytest.mark.parametrize("pair", [("c1_top", "cq_top"), ("c3_top", "cq_top"), ("c1_top", "ch_bot")])
 def test_plates_on_one_net_in_both_phases_add_nothing(pair):
     entries = parasitics.couplings_entries({pair: 50.0}, parasitics.plate_phases())
@@ -128,7 +133,7 @@ def test_extraction_reads_x_and_n_and_takes_the_amplifier_nets_as_fixed():
     assert wiring["taken_fixed"] == ["amp_c1"]
     assert wiring["switched"][("vss", "x")] == pytest.approx(130.0)
     assert wiring["switched"][("c2n", "x")] == pytest.approx(4.0)
-    assert wiring["switched"][("c3o", "chn")] == pytest.approx(1.0)
+    assert wiring["switched"][("c3n", "chn")] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("case, caught", [("within.spice", True), ("past_margin.spice", False)])
@@ -192,7 +197,20 @@ def test_committed_extraction_figures_are_those_of_the_present_layouts(netlists,
         recorded = re.search(r"^\.\. Extraction inputs, [^:]*: (\{.*\})$", stream.read(), re.M)
     assert recorded, "the committed report records no extraction inputs"
     committed = json.loads(recorded.group(1))
-    fresh = report.gather(netlists, str(tmp_path), corner=committed["corner"])
+    # one run of the pieces serves the committed figures and goc_term's extraction mode
+    fresh = report.gather(netlists, str(tmp_path), extracted=os.path.join(CASES, "within.spice"),
+                          corner=committed["corner"])
+    cell = fresh["goc_term"]
+    devices = sum(value for _, _, value in fresh["pieces"][1:])
+    assert cell["cx_wiring"] == pytest.approx(134.0) and cell["cn_wiring"] == pytest.approx(42.5)
+    assert 0 < cell["cx_devices"] < devices
+    assert cell["cx"] == pytest.approx(134.0 + cell["cx_devices"])
+    text = report.extraction_sections(fresh)
+    rows = [line for line in text.split("Margins at goc_term's extraction")[1].splitlines()
+            if line.startswith(("lumped", "devices as C_X"))]
+    assert len(rows) == 2
+    nominal, fault_least, _ = report.cell_margins(cell["cx"], cell["cn"], U)
+    assert rows[0].split()[-3:-1] == [f"{100 * nominal:.3f}", f"{100 * fault_least:.3f}"]
     assert fresh["couplings"].keys() == committed["couplings"].keys()
     for key, value in committed["couplings"].items():
         assert fresh["couplings"][key] == pytest.approx(value, rel=1e-3, abs=1e-3), key

@@ -1,4 +1,3 @@
-import glob
 import math
 import os
 import re
@@ -11,8 +10,6 @@ PHASE_CLOCKS = {"p1": 0, "p1e": 0, "p2": 1, "p2e": 1}
 # levels that stay fixed through a phase, so that a capacitor to them adds only an offset
 FIXED = ("vdd", "vss", "vcmi", "vcmo", "vamp") + tuple(clock for clock in goc_term.PORTS if clock.startswith("p"))
 MODEL_LEVEL = {"vcmi": "vcmi", "vcmo": "vcmo", "vamp": "vamp", "vin": "vin", "voq": "voq", "out": "out"}
-AMP = "amp"
-SUFFIX = array_parasitics.SUFFIX
 
 
 class ExtractionError(Exception):
@@ -46,6 +43,8 @@ def _label(group):
         return driven[0]
     if fixed:
         return "vss"
+    if {"x", "n"} <= group:
+        raise ExtractionError("switches join X and N")
     for net in ("x", "n"):
         if net in group:
             return net
@@ -210,7 +209,9 @@ def goc_term_wiring(path, cell="goc_term"):
     if missing:
         raise ExtractionError(f"{path}: net(s) missing: {', '.join(missing)}")
     cx, _ = node_capacitance(capacitors, "x")
-    cn, _ = node_capacitance(capacitors, "n")
+    # N's share is every net that is on N in phase 2 and on vcmi in phase 1, as the array's plates are
+    reset = {net for net, phases in phases.items() if phases == ("vcmi", "n")}
+    cn = sum(value for (a, b), value in capacitors.items() if (a in reset) != (b in reset))
     switched, taken_fixed = {}, set()
     for (a, b), value in capacitors.items():
         if not ({a, b} & set(inner) or {a, b} & {"out"}):
@@ -367,9 +368,8 @@ def grouped(couplings, group):
 
 
 def array_netlist(folder):
-    paths = sorted(glob.glob(os.path.join(folder, "cap_array_*.spice")))
     wanted = os.path.join(folder, f"{goc_term.ARRAY.name}.spice")
-    if wanted not in paths:
+    if not os.path.isfile(wanted):
         raise ExtractionError(f"no extracted netlist {wanted}; run signoff first")
     return wanted
 

@@ -1,6 +1,6 @@
 * goc_term, a hand-written flat extraction for the tests
 .subckt goc_term vin voq out vcmi vcmo vamp p1 p1n p1e p1en p2 p2n p2e p2en vdd vss
-Xcaps_0 ch_top_dummy x chn vss cap_cmim w=3.6u l=3.6u
+Xcaps_0 x chn cap_cmim w=3.6u l=3.6u
 X1 c1n p1en vcmi vdd sg13_lv_pmos w=18u l=0.13u
 X2 c1v p1 vcmo vss sg13_lv_nmos w=16u l=0.13u
 X3 cqn p2en n vdd sg13_lv_pmos w=9u l=0.13u
@@ -15,6 +15,6 @@ C2 c2n x 5f
 C3 n vss 40f
 C4 n
 + vcmi 2.5f
-C5 c3o chn 1.0f
+C5 c3n chn 1.0f
 C6 x vss
 .ends goc_term
