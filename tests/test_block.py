@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import sys
@@ -458,10 +459,23 @@ def test_every_library_cell_but_the_array_can_stand_on_a_shelf(primitive, side):
         assert too_close(layout, routing.cell, spec) == 0
 
 
-def test_a_block_is_refused_on_a_shelf():
+def test_a_block_with_bottom_exits_stands_only_on_the_top_shelf():
     (amplifier,) = [c for c in build.CELLS if isinstance(c, Block)]
-    with pytest.raises(ValueError, match=rf"^shelves: cell \({amplifier.name}\) draws (Via3|Metal4|Via4|Metal5)"):
+    with pytest.raises(ValueError, match=rf"^shelves: cell \({amplifier.name}\) draws the block's own metals and "
+                                         rf"has no Metal4 pin for inp inn"):
         _alone(amplifier, 0).route(kit.new_layout())
+    layout = kit.new_layout()
+    routing = _alone(amplifier, 1).route(layout)
+    assert len(routing.accesses) == len(amplifier.ports)
+    assert all(access.level == 4 for access in routing.accesses)
+
+
+def test_a_block_without_exits_is_refused_on_a_shelf():
+    (amplifier,) = [c for c in build.CELLS if isinstance(c, Block)]
+    closed = dataclasses.replace(amplifier, exits=None)
+    with pytest.raises(ValueError, match=rf"^shelves: cell \({amplifier.name}\) draws (Via3|Metal4|Via4|Metal5).* "
+                                         rf"no Metal4 pin on the top or bottom side"):
+        _alone(closed, 1).route(kit.new_layout())
 
 
 def test_termination_array_is_refused():
@@ -600,3 +614,103 @@ def test_access_place_lies_nearest_the_other_cells_of_its_net(width, place):
     routing = _stub_block(bottom, top).route(kit.new_layout())
     low = next(a for a in routing.accesses if a.instance == "low")
     assert low.x == pytest.approx(place)
+
+
+# STACKS, MACROS, EXITS AND TRACK ORDER
+def _stacked(order=()):
+    """Two strings stacked on the bottom shelf beside a third, and a mirror on top."""
+    instances = (_string("r1", a="na", b="nb"), _string("r2", a="nb", b="nc"), _string("r3", a="nc", b="na"),
+                 Instance("m1", MIRROR, (("g", "na"), ("s", "vdd"), ("dref", "na"), ("dout", "nc"), ("well", "vdd"))))
+    return Block("stacked", ("na", "nb", "nc", "vdd", "vss"), ((("r1", "r2"), "r3"), ("m1",)), instances,
+                 order=order)
+
+
+def test_a_stack_places_its_cells_outward_from_the_channel():
+    layout = kit.new_layout()
+    routing = _stacked().route(layout)
+    (dx1, dy1), (dx2, dy2) = routing.offsets["r1"], routing.offsets["r2"]
+    string = layout.cell(layout.cell_by_name(STRING.name)).dbbox()
+    assert dx1 == dx2
+    assert dy1 + string.top == pytest.approx(0.0, abs=kit.GRID)
+    assert dy1 - dy2 == pytest.approx(string.height() + blocks.CELL_GAP, abs=kit.GRID)
+    # the place beside the stack starts past the stack's width
+    assert routing.offsets["r3"][0] - dx1 == pytest.approx(string.width() + blocks.CELL_GAP, abs=kit.GRID)
+
+
+def test_drops_of_a_stack_keep_a_pitch_and_never_overlap():
+    layout = kit.new_layout()
+    routing = _stacked().route(layout)
+    places = sorted(a.x for a in routing.accesses if a.instance in ("r1", "r2"))
+    assert all(b - a >= blocks.DROP_PITCH - 1e-6 for a, b in zip(places, places[1:]))
+    assert too_close(layout, routing.cell, kit.METAL4) == 0
+    nets, pieces = islands(layout, routing)
+    assert all(len(found) == 1 for found in nets.values()), nets
+    assert all(len(found) == 1 for found in pieces.values()), pieces
+
+
+def test_a_stack_must_hold_names():
+    with pytest.raises(ValueError, match=r"^shelves: a stack must be a tuple of instance names"):
+        dataclasses.replace(_stacked(), shelves=(((),), ("m1",)))
+
+
+def test_order_puts_groups_of_tracks_in_turn_from_the_top():
+    for order in ((("vdd",), ("nc",)), (("nc",), ("vdd",))):
+        routing = _stacked(order=order).route(kit.new_layout())
+        upper, lower = order[0][0], order[1][0]
+        assert routing.tracks[upper][2] > routing.tracks[lower][2]
+
+
+def test_order_that_crosses_the_drops_raises():
+    with pytest.raises(RuntimeError, match=r"^stacked: the drops of nets"):
+        _stacked(order=(("nc",), ("na",))).route(kit.new_layout())
+
+
+def test_order_refuses_an_unknown_net_and_a_net_twice():
+    with pytest.raises(ValueError, match=r"^order: \('nz',\) is not a tuple of nets"):
+        _stacked(order=(("nz",),))
+    with pytest.raises(ValueError, match=r"^order: more than one group holds na"):
+        _stacked(order=(("na",), ("na", "nb")))
+
+
+def test_exits_reach_the_side_of_the_box_on_metal4():
+    for side in ("bottom", "top"):
+        layout = kit.new_layout()
+        block = dataclasses.replace(_stacked(), exits=side)
+        cell, pins = block.draw(layout)
+        box = cell.dbbox()
+        exits = [p for p in pins if p[2] == kit.METAL4]
+        assert sorted(p[0] for p in exits) == sorted(block.ports)
+        for _, _, _, (x1, y1, x2, y2) in exits:
+            if side == "bottom":
+                assert y1 == pytest.approx(box.bottom, abs=kit.GRID)
+            else:
+                assert y2 == pytest.approx(box.top, abs=kit.GRID)
+            assert x2 - x1 >= blocks.DROP_WIDTH - 1e-6
+        layout = kit.new_layout()
+        routing = block.route(layout)
+        assert too_close(layout, routing.cell, kit.METAL4) == 0
+
+
+def test_exits_refuse_a_side_that_is_none_of_the_two():
+    with pytest.raises(ValueError, match=r"^exits: must be one of bottom, top or None"):
+        dataclasses.replace(_stacked(), exits="left")
+
+
+def test_a_block_with_exits_stands_on_the_top_shelf_of_another():
+    inner = dataclasses.replace(_stacked(), exits="bottom")
+    outer = Block("outer", ("na", "nb", "nc", "vdd", "vss"), (("r9",), ("inner",)),
+                  (_string("r9", a="na", b="nc"), Instance("inner", inner, tuple((p, p) for p in inner.ports))))
+    layout = kit.new_layout()
+    routing = outer.route(layout)
+    assert {a.net for a in routing.accesses if a.instance == "inner"} == set(inner.ports)
+    assert too_close(layout, routing.cell, kit.METAL4) == 0
+    assert outer.blocks() == ["stacked"]
+
+
+def test_a_macro_stands_alone_in_its_place():
+    inner = dataclasses.replace(_stacked(), exits="bottom")
+    outer = Block("outer", ("na", "nb", "nc", "vdd", "vss"), ((), (("inner", "r9"),)),
+                  (_string("r9", a="na", b="nc"), Instance("inner", inner, tuple((p, p) for p in inner.ports))))
+    with pytest.raises(ValueError, match=r"^shelves: inner \(stacked\) draws the block's own metals, so it stands "
+                                         r"alone"):
+        outer.route(kit.new_layout())

@@ -36,6 +36,7 @@ CUT_CLEARANCE = 0.3  # from a via to the cell's own vias on that layer
 CELL_GAP = 3.0  # between neighbouring cells of a shelf
 CHANNEL_MARGIN = 1.0  # from a shelf's edge to the nearest track
 SEARCH_STEP = 0.05  # between the access places tried along a pin
+EXIT_LENGTH = 0.6  # of the Metal4 pin at the end of an exit
 INSET = VIA_SIZE / 2 + VIA_ENDCAP  # from a via's centre to the edge of a pin that encloses it alone
 
 # LAYERS
@@ -47,6 +48,7 @@ RESERVED = {"Via3": kit.VIA3, "Metal4": kit.METAL4, "Via4": kit.VIA4, "Metal5": 
             "TopMetal2": kit.TOPMETAL2}
 LAYER_NAMES = {spec: name for name, spec in kit.METALS.items()}
 BOTTOM, TOP = 0, 1
+SIDES = {"bottom": BOTTOM, "top": TOP}
 
 
 @dataclass(frozen=True)
@@ -122,9 +124,13 @@ class Routing:
 class Block:
     """Library cells on two shelves either side of a routing channel.
 
-    ports: block nets in port order; shelves: (bottom shelf, top shelf), each a tuple of instance names
-    from left to right; wide: nets drawn on wide tracks, such as the supplies; inner: nets that stay
-    inside the one cell that they reach (the middle nodes of a cascode), which are not routed.
+    ports: block nets in port order; shelves: (bottom shelf, top shelf), each a tuple of places from left
+    to right, a place being an instance name or a stack of them (a tuple, nearest the channel first);
+    wide: nets drawn on wide tracks, such as the supplies; inner: nets that stay inside the one cell that
+    they reach (the middle nodes of a cascode), which are not routed; exits: "bottom" or "top", the side of
+    the box where every port also leaves on Metal4, so that the block can stand on another block's shelf;
+    order: groups of nets whose tracks lie in that order from the top of the channel down, such as the clocks
+    above the supplies above the nodes that the supplies shield from them.
     """
 
     name: str
@@ -133,11 +139,13 @@ class Block:
     instances: tuple
     wide: tuple = ()
     inner: tuple = ()
+    exits: str = None
+    order: tuple = ()
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not NAME.match(self.name):
             raise ValueError(f"name: {self.name!r} is not a cell name")
-        for field_name in ("ports", "shelves", "instances", "wide", "inner"):
+        for field_name in ("ports", "shelves", "instances", "wide", "inner", "order"):
             value = getattr(self, field_name)
             if not isinstance(value, (tuple, list)):
                 raise ValueError(f"{field_name}: must be a tuple, not {value!r}")
@@ -160,7 +168,13 @@ class Block:
         if len(self.shelves) != 2 or not all(isinstance(s, (tuple, list)) for s in self.shelves):
             raise ValueError(f"shelves: must be two tuples of instance names (bottom, top), not {self.shelves!r}")
         object.__setattr__(self, "shelves", tuple(tuple(s) for s in self.shelves))
-        placed = [name for shelf in self.shelves for name in shelf]
+        for place in (p for shelf in self.shelves for p in shelf):
+            if isinstance(place, (tuple, list)):
+                if not place or not all(isinstance(name, str) for name in place):
+                    raise ValueError(f"shelves: a stack must be a tuple of instance names, not {place!r}")
+            elif not isinstance(place, str):
+                raise ValueError(f"shelves: {place!r} is neither an instance name nor a stack of them")
+        placed = [name for stack in self.stacks() for name in stack]
         for name in placed:
             if name not in names:
                 raise ValueError(f"shelves: {name!r} is not an instance of the block")
@@ -195,8 +209,30 @@ class Block:
         for net in self.wide:
             if net not in reach:
                 raise ValueError(f"wide: {net!r} is no net of the block")
+        for group in self.order:
+            if not isinstance(group, (tuple, list)) or not all(net in reach for net in group):
+                raise ValueError(f"order: {group!r} is not a tuple of nets of the block")
+        ordered = [net for group in self.order for net in group]
+        twice = sorted({net for net in ordered if ordered.count(net) > 1})
+        if twice:
+            raise ValueError(f"order: more than one group holds {' '.join(twice)}")
+        if self.exits is not None and self.exits not in SIDES:
+            raise ValueError(f"exits: must be one of {', '.join(SIDES)} or None, not {self.exits!r}")
 
     hierarchical = True  # written with its library cells as child cells
+
+    def stacks(self, side=None):
+        """Places of one shelf, or of both, each as a tuple of instance names, nearest the channel first."""
+        shelves = self.shelves if side is None else (self.shelves[side],)
+        return [tuple(place) if isinstance(place, (tuple, list)) else (place,) for shelf in shelves for place in shelf]
+
+    def blocks(self):
+        """Names of the blocks anywhere below this one."""
+        found = []
+        for instance in self.instances:
+            if isinstance(instance.primitive, Block) and instance.primitive.name not in found:
+                found += [instance.primitive.name] + [n for n in instance.primitive.blocks() if n not in found]
+        return found
 
     def nets(self):
         """Every net of the block, ports first."""
@@ -250,33 +286,53 @@ class Block:
             if key not in footprints:
                 footprints[key] = _Footprint.draw(layout, instance)
         cell_of = {i.name: footprints[i.primitive.name] for i in self.instances}
+        for side in (BOTTOM, TOP):
+            for stack in self.stacks(side):
+                for name in stack:
+                    footprint = cell_of[name]
+                    if not footprint.macro:
+                        continue
+                    if len(stack) > 1:
+                        raise ValueError(f"shelves: {name} ({footprint.cell.name}) draws the block's own metals, so "
+                                         f"it stands alone in its place, not in a stack")
+                    reached = {pin[0] for pin in footprint.edge_pins(side)}
+                    missing = [port for port, net in self.instance(name).nets if net not in self.inner
+                               and port not in reached]
+                    if missing:
+                        raise ValueError(f"shelves: {name} ({footprint.cell.name}) draws the block's own metals and "
+                                         f"has no Metal4 pin for {' '.join(missing)} on the side of its box that "
+                                         f"faces the channel")
         block_cell = layout.create_cell(self.name)
 
-        # x places of the shelves
+        # x places of the shelves; a stack takes the width of its widest cell
         dx = {}
-        for names in self.shelves:
+        for side in (BOTTOM, TOP):
             cursor = 0.0
-            for name in names:
-                box = cell_of[name].box
-                dx[name] = snap(cursor - box.left)
-                cursor = snap(cursor + box.width() + CELL_GAP)
+            for stack in self.stacks(side):
+                for name in stack:
+                    dx[name] = snap(cursor - cell_of[name].box.left)
+                cursor = snap(cursor + max(cell_of[name].box.width() for name in stack) + CELL_GAP)
         centres = {name: dx[name] + cell_of[name].box.center().x for name in dx}
 
-        # access places, bottom shelf first so that the top shelf can keep clear of its drops
+        # access places, bottom shelf first so that the top shelf can keep clear of its drops; the drops of a
+        # stack all pass the cells nearer the channel, so they keep a pitch within the whole stack
         accesses = []
         for side in (BOTTOM, TOP):
             facing = [a for a in accesses if a.shelf == BOTTOM]
-            for name in self.shelves[side]:
-                instance = self.instance(name)
-                taken = []
+            for stack in self.stacks(side):
                 # ports with the shortest pins choose first, since they have the fewest places
-                reach = {port: max([p[3][2] - p[3][0] for p in cell_of[name].pins if p[0] == port] or [0.0])
-                         for port, _ in instance.nets}
-                for port, net in sorted(instance.nets, key=lambda pair: reach[pair[0]]):
+                ports = []
+                for name in stack:
+                    instance = self.instance(name)
+                    for port, net in instance.nets:
+                        reach = max([p[3][2] - p[3][0] for p in cell_of[name].pins if p[0] == port] or [0.0])
+                        ports.append((reach, len(ports), instance, port, net))
+                taken = []
+                for _, _, instance, port, net in sorted(ports, key=lambda entry: entry[:2]):
+                    name = instance.name
                     if net in self.inner:
                         continue
-                    others = [centres[i.name] for i in self.instances
-                              if i.name != name and net in i.ordered_nets()]
+                    others = [centres[i.name] for i in self.instances if i.name != name and net in i.ordered_nets()]
                     target = sum(others) / len(others) if others else None
                     access = cell_of[name].access(instance, port, net, side, dx[name], taken, facing, target)
                     taken.append(access.x)
@@ -289,7 +345,12 @@ class Block:
             spans[access.net] = (min(low, access.x), max(high, access.x))
         spans = {net: (snap(low - TRACK_END), snap(high + TRACK_END)) for net, (low, high) in spans.items()}
         widths = {net: WIDE_TRACK_WIDTH if net in self.wide else TRACK_WIDTH for net in spans}
-        rows = self._pack(spans, self._constraints(accesses))
+        above = self._constraints(accesses)
+        for k, group in enumerate(self.order):
+            for net in group:
+                if net in above:
+                    above[net] |= {higher for earlier in self.order[:k] for higher in earlier if higher in spans}
+        rows = self._pack(spans, above)
         track_y, height = {}, CHANNEL_MARGIN
         for row in reversed(rows):
             tallest = max(widths[net] for net in row)
@@ -299,20 +360,28 @@ class Block:
         height = snap(height - TRACK_SPACE + CHANNEL_MARGIN)
         tracks = {net: (spans[net][0], spans[net][1], track_y[net], widths[net]) for net in spans}
 
-        # placement
+        # placement, each stack outward from the channel
         db = kit.load_pcells()
         offsets = {}
-        for side, names in enumerate(self.shelves):
-            for name in names:
-                box = cell_of[name].box
-                dy = snap(-box.top) if side == BOTTOM else snap(height - box.bottom)
-                offsets[name] = (dx[name], dy)
-                block_cell.insert(db.DCellInstArray(cell_of[name].cell.cell_index(), db.DTrans(dx[name], dy)))
+        for side in (BOTTOM, TOP):
+            for stack in self.stacks(side):
+                edge = 0.0 if side == BOTTOM else height
+                for name in stack:
+                    box = cell_of[name].box
+                    if side == BOTTOM:
+                        dy = snap(edge - box.top)
+                        edge = snap(edge - box.height() - CELL_GAP)
+                    else:
+                        dy = snap(edge - box.bottom)
+                        edge = snap(edge + box.height() + CELL_GAP)
+                    offsets[name] = (dx[name], dy)
+                    block_cell.insert(db.DCellInstArray(cell_of[name].cell.cell_index(), db.DTrans(dx[name], dy)))
         for access in accesses:
             access.y = snap(access.y + offsets[access.instance][1])
 
         # routing
         canvas = Canvas(layout, block_cell)
+        joins = []
         for access in accesses:
             track_y = tracks[access.net][2]
             partners = [a for a in accesses if access.shelf == TOP and a.shelf == BOTTOM and a.net == access.net
@@ -324,6 +393,7 @@ class Block:
                 xs = [access.x] + [a.x for a in partners]
                 reach = DROP_WIDTH / 2
                 canvas.box(kit.METAL4, min(xs) - reach, track_y - reach, max(xs) + reach, track_y + reach)
+                joins.append((access.net, (min(xs) - reach, track_y - reach, max(xs) + reach, track_y + reach)))
         for net, (x1, x2, y, width) in tracks.items():
             canvas.box(kit.METAL5, x1, y - width / 2, x2, y + width / 2)
 
@@ -333,7 +403,45 @@ class Block:
             x1, x2, y, width = tracks[net]
             canvas.label("Metal5", net, x1 + TRACK_END / 2, y)
             pins.append((net, self._use(net, cell_of), kit.METAL5, (x1, y - width / 2, x2, y + width / 2)))
+        if self.exits is not None:
+            pins += self._exits(canvas, accesses, tracks, joins, offsets, cell_of)
         return Routing(block_cell, pins, offsets, accesses, tracks, rows, (0.0, height))
+
+    def _exits(self, canvas, accesses, tracks, joins, offsets, cell_of):
+        """A Metal4 riser for each port from its track to the box's side, ending in a pin on that side."""
+        side = SIDES[self.exits]
+        boxes = [cell_of[name].box.moved(*offsets[name]) for name in offsets]
+        edge = min(b.bottom for b in boxes) if side == BOTTOM else max(b.top for b in boxes)
+        edge = min(edge, 0.0) if side == BOTTOM else max(edge, max(t[2] + t[3] / 2 for t in tracks.values()))
+        reach = DROP_WIDTH / 2
+        walls = [(a.net, (a.x - reach, min(a.y, tracks[a.net][2]) - reach, a.x + reach,
+                          max(a.y, tracks[a.net][2]) + reach)) for a in accesses] + joins
+        pins = []
+        for net in self.ports:
+            x1, x2, y, width = tracks[net]
+            half = width / 2
+            low, high = (edge, y + half) if side == BOTTOM else (y - half, edge)
+            first = math.ceil((x1 + half) / SEARCH_STEP - EPSILON)
+            last = math.floor((x2 - half) / SEARCH_STEP + EPSILON)
+            middle = (x1 + x2) / 2
+            places = sorted((snap(k * SEARCH_STEP) for k in range(first, last + 1)), key=lambda x: (abs(x - middle), x))
+            for x in places:
+                riser = (x - half, low, x + half, high)
+                # a riser may run on in line with a drop of its own net, but never beside one
+                if all(_apart(riser, wall, TRACK_SPACE) or (wall_net == net and abs(wall[0] - riser[0]) < EPSILON
+                                                            and abs(wall[2] - riser[2]) < EPSILON)
+                       for wall_net, wall in walls):
+                    break
+            else:
+                raise RuntimeError(f"{self.name}: no clear place for the exit of {net} along its track "
+                                   f"({x1:.2f} to {x2:.2f} um); drops of other nets cover it")
+            walls.append((net, riser))
+            canvas.box(kit.METAL4, *riser)
+            _via_row(canvas, x, y, width)
+            pin = (x - half, edge, x + half, edge + EXIT_LENGTH) if side == BOTTOM else \
+                (x - half, edge - EXIT_LENGTH, x + half, edge)
+            pins.append((net, self._use(net, cell_of), kit.METAL4, pin))
+        return pins
 
     def _use(self, net, cell_of):
         """LEF use of a port: POWER or GROUND when a library pin on it says so."""
@@ -387,17 +495,15 @@ class _Footprint:
         self.pins = pins
         self.box = cell.dbbox()
         self.regions = {}
+        self.macro = False
 
     @classmethod
     def draw(cls, layout, instance):
         primitive = instance.primitive
         cell, pins = primitive.draw(layout)
         db = kit.load_pcells()
-        for name, spec in RESERVED.items():
-            index = layout.find_layer(*spec)
-            if index is not None and not db.RecursiveShapeIterator(layout, cell, index).at_end():
-                raise ValueError(f"shelves: {instance.name} ({primitive.name}) draws {name}, which the block "
-                                 f"keeps for its own routing, so it can't stand on a shelf")
+        drawn = [name for name, spec in RESERVED.items() if layout.find_layer(*spec) is not None
+                 and not db.RecursiveShapeIterator(layout, cell, layout.find_layer(*spec)).at_end()]
 
         # The block labels only its own ports; a library cell's labels would name its inner nets in the
         # flattened block, several of them alike.
@@ -407,7 +513,20 @@ class _Footprint:
                 continue
             for inner in [cell.cell_index()] + list(cell.called_cells()):
                 layout.cell(inner).shapes(index).clear()
-        return cls(layout, cell, pins)
+        footprint = cls(layout, cell, pins)
+        footprint.macro = bool(drawn)
+        if drawn and not footprint.edge_pins(BOTTOM) and not footprint.edge_pins(TOP):
+            raise ValueError(f"shelves: {instance.name} ({primitive.name}) draws {drawn[0]}, which the block "
+                             f"keeps for its own routing, and has no Metal4 pin on the top or bottom side of its "
+                             f"box, so it can't stand on a shelf")
+        return footprint
+
+    def edge_pins(self, side):
+        """Pins on Metal4 that touch the side of the box facing the channel, by which a macro is reached."""
+        edge = self.box.top if side == BOTTOM else self.box.bottom
+        return [pin for pin in self.pins if pin[2] == kit.METAL4
+                and abs((pin[3][3] if side == BOTTOM else pin[3][1]) - edge) < EPSILON
+                and pin[3][2] - pin[3][0] >= DROP_WIDTH - EPSILON]
 
     def region(self, spec):
         if spec not in self.regions:
@@ -432,6 +551,8 @@ class _Footprint:
         shapes = [pin for pin in self.pins if pin[0] == port]
         if not shapes:
             raise RuntimeError(f"{instance.name}.{port}: {instance.primitive.name} gives no pin shape for it")
+        if self.macro:
+            return self._edge_access(instance, port, net, side, dx, taken, facing, target)
         if side == BOTTOM:
             order = sorted(shapes, key=lambda p: (self.box.top - p[3][3], -(p[3][2] - p[3][0])))
         else:
@@ -460,6 +581,25 @@ class _Footprint:
         raise RuntimeError(f"{instance.name}.{port}: no clear access place on its {len(shapes)} pin shape(s) "
                            f"({tried} places tried); every one is within reach of other metal of "
                            f"{instance.primitive.name} or of another access place of the cell")
+
+    def _edge_access(self, instance, port, net, side, dx, taken, facing, target):
+        """The access place of a macro's port: a drop that starts on its Metal4 pin at the box's side."""
+        shapes = [pin for pin in self.edge_pins(side) if pin[0] == port]
+        if not shapes:
+            raise RuntimeError(f"{instance.name}.{port}: {instance.primitive.name} draws the block's own metals and "
+                               f"gives no Metal4 pin for it on the side of its box that faces the channel")
+        y = snap(self.box.top if side == BOTTOM else self.box.bottom)
+        places = []
+        for _, _, _, (x1, _, x2, _) in shapes:
+            first = math.ceil((x1 + DROP_WIDTH / 2 + dx) / SEARCH_STEP - EPSILON)
+            last = math.floor((x2 - DROP_WIDTH / 2 + dx) / SEARCH_STEP + EPSILON)
+            places += [snap(k * SEARCH_STEP) for k in range(first, last + 1)]
+        centre = target if target is not None else sum(places) / len(places)
+        for x in sorted(places, key=lambda x: (_crowds(x, net, facing), abs(x - centre), x)):
+            if all(abs(x - t) >= DROP_PITCH - EPSILON for t in taken):
+                return Access(instance.name, port, net, side, 4, x, y, False)
+        raise RuntimeError(f"{instance.name}.{port}: no clear access place on its {len(shapes)} Metal4 pin(s) at the "
+                           f"side of {instance.primitive.name}; every one is within a drop pitch of another")
 
     def _stack_is_clear(self, x, y, level, shape, pin_pad):
         pad = (x - PAD_WIDTH / 2, y - PAD_LENGTH / 2, x + PAD_WIDTH / 2, y + PAD_LENGTH / 2)
@@ -508,3 +648,19 @@ def _draw_access(canvas, access, track_y, via=True):
     canvas.box(kit.METAL4, x - reach, min(y, track_y) - reach, x + reach, max(y, track_y) + reach)
     if via:
         canvas.box(kit.VIA4, x - half, track_y - half, x + half, track_y + half)
+
+
+def _apart(a, b, space):
+    """Whether two rectangles (x1, y1, x2, y2) keep at least space between them."""
+    return (a[0] >= b[2] + space - EPSILON or b[0] >= a[2] + space - EPSILON
+            or a[1] >= b[3] + space - EPSILON or b[1] >= a[3] + space - EPSILON)
+
+
+def _via_row(canvas, x, y, width):
+    """Via4 across a riser of the given width, on its track."""
+    pitch = VIA_SIZE + VIA_SPACE
+    count = max(1, int((width - 2 * VIA_ENDCAP - VIA_SIZE) / pitch + EPSILON) + 1)
+    half = VIA_SIZE / 2
+    for k in range(count):
+        cx = x + (k - (count - 1) / 2) * pitch
+        canvas.box(kit.VIA4, cx - half, y - half, cx + half, y + half)

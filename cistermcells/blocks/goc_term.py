@@ -73,7 +73,16 @@ INSTANCES = (
     vcmi_switch("snr", SWITCH_VCMI_16, "n", "vcmi", "p1"),
 )
 
-# The composer does not place a block on a shelf yet, so these shelves serve the schematic only.
-SHELVES = (("caps",) + tuple(i.name for i in INSTANCES[2:]), ("amp",))
+# FLOORPLAN
+# The array stands between the output-domain switches on its left and the X/N-domain switches on its right,
+# with the X switch beside the array's X plates and below the amplifier's X exit. Switches stack outward
+# from the channel, the amplifier stands alone on the top shelf, and the clocks run at the top of the channel,
+# shielded from X and N by the references and supplies.
+SHELVES = ((("s1i", "s1v"), ("sqi", "sqv", "s3v", "s3o"), "caps", "s2x", ("s2n", "snr"), ("shn", "sqn"),
+            ("shr", "sqr"), ("s1n", "s3n"), ("s1r", "s3r")),
+           ("amp",))
+CLOCKS = ("p1", "p1n", "p1e", "p1en", "p2", "p2n", "p2e", "p2en")
+ORDER = (CLOCKS, ("vdd", "vss", "vcmo", "vcmi"), ("x", "n"))
 
-GOC_TERM = Block(name="goc_term", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"))
+GOC_TERM = Block(name="goc_term", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
+                 order=ORDER)

@@ -107,5 +107,6 @@ SHELVES = (("ptat", "rb", "startup", "pbias", "bbias", "bpair", "rbn", "cbias", 
            ("rl", "omirror", "fold", "rfc", "bcap", "rz", "bload", "bmirror", "pair", "rea", "reb", "tail", "rd", "tamp",
             "tload", "rsu"))
 
+# The ports also leave at the bottom of the box, where the terminations' channel runs.
 PG_AMP = Block(name="pg_amp", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
-               inner=("mref", "mnr", "mno"))
+               inner=("mref", "mnr", "mno"), exits="bottom")

@@ -77,7 +77,8 @@ def write_views(primitive, gds_dir, spice_dir, lef_dir):
     """Draw one primitive as a cell at the origin and write its GDS, SPICE and LEF.
 
     A primitive is written flat. A block (hierarchical = True) keeps each library cell as a flat child
-    cell of its own name, so that the ring check can find the cells in the block's GDS.
+    cell of its own name, so that the ring check can find the cells in the block's GDS, and each block
+    below it as a child cell of the same kind.
     """
     db = kit.load_pcells()
     layout = kit.new_layout()
@@ -85,8 +86,7 @@ def write_views(primitive, gds_dir, spice_dir, lef_dir):
     box = cell.dbbox()
     shift = db.DTrans(-box.left, -box.bottom)
     if getattr(primitive, "hierarchical", False):
-        for child in list(cell.each_child_cell()):
-            layout.cell(child).flatten(True)
+        _flatten_library_cells(layout, cell, set(primitive.blocks()))
     else:
         cell.flatten(True)
     cell.transform(shift)
@@ -108,6 +108,15 @@ def write_views(primitive, gds_dir, spice_dir, lef_dir):
     with open(paths["lef"], "w") as out:
         out.write(lef_macro(layout, cell, moved))
     return paths
+
+
+def _flatten_library_cells(layout, cell, blocks):
+    for child in list(cell.each_child_cell()):
+        child_cell = layout.cell(child)
+        if child_cell.name in blocks:
+            _flatten_library_cells(layout, child_cell, blocks)
+        else:
+            child_cell.flatten(True)
 
 
 def write_schematic(primitive, spice_dir):
