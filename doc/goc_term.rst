@@ -6,13 +6,83 @@ sized by the precise-gain equations for A0 = 100 and built only from our own lib
 one CapArray, PMOS and CMOS SwitchPairs and the amplifier pg_amp. conv_term is the conventional
 cell of their Fig. 1a with the same amplifier, switch families and unit, and serves only the
 offset ratio. Both are frozen ``Block`` dataclasses (``cistermcells/blocks/goc_term.py`` and
-``conv_term.py``), and ``cistermcells.build`` writes their SPICE views
-(``views/spice/goc_term.spice`` and ``conv_term.spice``). Neither is laid out yet, because the
-block composer does not place a block (pg_amp) on a shelf. Their layout is the next issue and is
-held by the drc, lvs, pex, lef and area rows of ``signoff/pending``.
+``conv_term.py``), and ``cistermcells.build`` writes their views.
 
 Every figure below was measured on the schematic by ``make term-schematic`` at the commit that
 the generated tables name, unless the text names another run.
+
+Floorplan
+---------
+
+The area row holds goc_term's bounding box, amplifier included, to 50,000 um2. The boxes below
+were read from the GDS that ``cistermcells.build`` wrote at commit 597e5b7, before any of the
+changes of this section.
+
+.. list-table:: Parts of goc_term before the floorplan
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Box, um
+     - Area, um2
+   * - pg_amp (27 library cells, 24,627 um2 of cell boxes)
+     - 627.42 x 70.62
+     - 44,308
+   * - capacitor array (162 units and the dummy ring)
+     - 100.60 x 110.48
+     - 11,114
+   * - 19 switches, each cell's own box
+     - 8.05 to 49.66 wide, 11.9 to 16.9 tall
+     - 5,548
+   * - sum of the parts
+     -
+     - 60,970
+
+The parts alone exceed the row by 22 % before any wiring, so every part changes.
+
+- **Two shelves.** goc_term is a block of the composer. The amplifier stands alone on the top
+  shelf and the array and the switches on the bottom shelf, with the channel between them. The
+  composer stacks cells in one place of a shelf, nearest the channel first, so the switches stand
+  in columns as tall as the array. A block reaches another block's channel through exits, Metal4
+  risers from its tracks to one side of its box, so pg_amp leaves every port at its bottom edge.
+- **Bottom shelf, left to right.** The output-domain CMOS switches in two stacks (s1i, s1v, sqi
+  and sqv, 49.7 um wide, then s3o and s3v), the array, the X switch s2x beside the array's X
+  plates, and the X/N-domain PMOS switches (s2n, shn, shr and snr in one stack, s1n, s1r and s3n
+  in another, then sqn, sqr and s3r alone). A PMOS switch of 9 um has room for its own drops
+  only, so it stands alone or outermost in a stack. The bottom plates' switches thus sit left of
+  the array and the top plates' right of it, beside the plates they serve.
+- **Channel.** The tracks lie in three groups from the top down: the eight clocks, then vdd,
+  vss, vcmo and vcmi, then X and N, so the references and supplies run between the clocks and the
+  floating nodes. X runs from the array's X plates to s2x and up to pg_amp's X exit, which stands
+  above them.
+- **Fill.** The switch columns and the spaces of 3 um between places give a bottom shelf about
+  246 um wide at the array's height. With the array at the plan's 0.006 mm2 (about 77 um tall)
+  and a channel of about 15 um, pg_amp must fit about 246 x 110 um (27,000 um2), where its cells
+  now fill 24,627 um2. Its smaller decoupling devices, a folded PTAT array and stacked shelves
+  make that room.
+
+.. list-table:: Area budget of goc_term
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Budget
+     - Drawn
+   * - box width (the bottom shelf)
+     - 246 um
+     - see Layout
+   * - pg_amp
+     - 246 x 110 um
+     - see Layout
+   * - channel
+     - 15 um
+     - see Layout
+   * - bottom shelf (the array's height)
+     - 77 um
+     - see Layout
+   * - goc_term
+     - 246 x 202 um = 49,700 um2
+     - see Layout
 
 Circuits
 --------

@@ -78,8 +78,9 @@ INSTANCES = (
 # with the X switch beside the array's X plates and below the amplifier's X exit. Switches stack outward
 # from the channel, the amplifier stands alone on the top shelf, and the clocks run at the top of the channel,
 # shielded from X and N by the references and supplies.
-SHELVES = ((("s1i", "s1v"), ("sqi", "sqv", "s3v", "s3o"), "caps", "s2x", ("s2n", "snr"), ("shn", "sqn"),
-            ("shr", "sqr"), ("s1n", "s3n"), ("s1r", "s3r")),
+# A switch of 9 um or less has room for its own drops only, so it stands alone or outermost in a stack.
+SHELVES = ((("s1i", "s1v", "sqi", "sqv"), ("s3o", "s3v"), "caps", "s2x", ("s2n", "shn", "shr", "snr"),
+            ("s1n", "s1r", "s3n"), "sqn", "sqr", "s3r"),
            ("amp",))
 CLOCKS = ("p1", "p1n", "p1e", "p1en", "p2", "p2n", "p2e", "p2en")
 ORDER = (CLOCKS, ("vdd", "vss", "vcmo", "vcmi"), ("x", "n"))
