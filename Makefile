@@ -5,7 +5,7 @@ CORES ?= 2
 
 SOURCES := $(shell find cistermcells -name '*.py')
 
-.PHONY: views test check signoff parasitics commit-views doc crossings term-schematic clean
+.PHONY: views test check signoff parasitics pictures commit-views doc crossings term-schematic clean
 
 # set-up
 $(PY): requirements.txt
@@ -41,6 +41,12 @@ parasitics: $(PY)
 		$(PY) -m cistermcells.checks.array_parasitics build/signoff/goc_term/netlists/$$cell.spice \
 			--cell $$cell --x "$$x" --out build/parasitics/$$cell.txt || exit 1; \
 	done < build/parasitics/arrays.txt
+
+# pictures of the termination layouts and the amplifier for doc/goc_term.rst, rendered from the built GDS
+PICTURES := goc_term conv_term pg_amp
+
+pictures: views
+	$(PY) -m cistermcells.pictures $(foreach cell,$(PICTURES),build/gds/$(cell).gds) --out doc/pictures
 
 # refresh the committed small views after a change to a cell
 commit-views: views
