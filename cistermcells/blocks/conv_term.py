@@ -1,7 +1,7 @@
 from ..design.sizing import STANDARD, pog_conventional, quantize
 from ..library import CapArray
 from .block import Block, Instance
-from .goc_term import (GAIN, PORTS, SWITCH_OUT_16, SWITCH_OUT_32, SWITCH_OUTPUT, SWITCH_VCMI_16, SWITCH_VCMI_32,
+from .goc_term import (CLOCKS, GAIN, PORTS, SWITCH_OUT_16, SWITCH_OUT_32, SWITCH_OUTPUT, SWITCH_VCMI_16, SWITCH_VCMI_32,
                        UNIT, output_switch, vcmi_switch)
 from .pg_amp import PG_AMP
 
@@ -34,7 +34,10 @@ INSTANCES = (
     output_switch("s3o", SWITCH_OUTPUT, "c3o", "out", "p2"),
 )
 
-# The composer does not place a block on a shelf yet, so these shelves serve the schematic only.
-SHELVES = (("caps",) + tuple(i.name for i in INSTANCES[2:]), ("amp",))
+# the floorplan of goc_term, with the X switches of the input branches beside the array's X plate
+SHELVES = ((("s1i", "s1v", "sqi", "sqv"), ("s3o", "s3v"), "caps", ("s1x", "s1r", "sqx"), "s3x", "sqr", "s3r"),
+           ("amp",))
+ORDER = (CLOCKS, ("vdd", "vss", "vcmo", "vcmi"), ("x", "c1n", "cqn", "c3n"))
 
-CONV_TERM = Block(name="conv_term", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"))
+CONV_TERM = Block(name="conv_term", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
+                  order=ORDER)
