@@ -10,8 +10,9 @@ from cistermcells.library.hbt_pair import PITCH
 from cistermcells.library.views import write_views
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-# PTAT core of the amplifier's bias
+# PTAT core of the amplifier's bias, in one row and folded into five
 PTAT_PAIR = HbtPair(units=1, ratio=24, dummies=1)
+FOLDED_PTAT = HbtPair(units=1, ratio=24, dummies=1, rows=5)
 
 
 # PARAMETER CHECKS
@@ -39,6 +40,12 @@ PTAT_PAIR = HbtPair(units=1, ratio=24, dummies=1)
     ({"units": 3, "ratio": 25}, "units"),
     ({"units": 1, "ratio": 24, "replica": 2}, "replica"),
     ({"units": 2, "ratio": 2, "replica": 2}, "replica"),
+    ({"rows": 0}, "rows"),
+    ({"rows": 2.0}, "rows"),
+    ({"rows": True}, "rows"),
+    # 25 active instances in 3 rows, and 4 in 3
+    ({"units": 1, "ratio": 24, "rows": 3}, "rows"),
+    ({"units": 2, "rows": 3}, "rows"),
 ])
 def test_hbt_pair_refuses(kwargs, field):
     with pytest.raises(ValueError, match=rf"^{field}\b"):
@@ -74,6 +81,9 @@ def test_names_carry_the_ratio():
     assert PTAT_PAIR.name == "hbt_pair_u1_x24_d1"
     assert HbtPair(units=2, ratio=3, dummies=2).name == "hbt_pair_u2_x3_d2"
     assert HbtPair(units=2, replica=2, ratio=1).name == INPUT_ARRAY.name == "hbt_pair_u2_r2_d1"
+    assert FOLDED_PTAT.name == "hbt_pair_u1_x24_d1_rows5"
+    assert HbtPair(units=2, replica=2, rows=2).name == "hbt_pair_u2_r2_d1_rows2"
+    assert HbtPair(units=2, replica=2, rows=1).name == "hbt_pair_u2_r2_d1"
 
 
 # ROW ORDER
@@ -105,6 +115,34 @@ def test_equal_rows_are_unchanged():
 def test_ptat_row_has_side_a_in_the_middle():
     assert PTAT_PAIR.row() == ["d"] + ["b"] * 12 + ["a"] + ["b"] * 12 + ["d"]
     assert "".join(HbtPair(units=1, ratio=2, dummies=2).row()) == "ddbabdd"
+
+
+def _grid_centroid(grid, role):
+    places = [(k, i) for k, line in enumerate(grid) for i, r in enumerate(line) if r == role]
+    return (sum(k for k, _ in places) / len(places), sum(i for _, i in places) / len(places))
+
+
+@pytest.mark.parametrize("units, replica, ratio, rows", [(1, 0, 24, 5), (1, 0, 24, 25), (2, 2, 1, 2), (2, 2, 1, 3),
+                                                         (4, 0, 5, 4), (5, 0, 4, 5), (2, 0, 3, 4), (1, 0, 2, 3)])
+def test_folded_grid_is_common_centroid(units, replica, ratio, rows):
+    pair = HbtPair(units=units, replica=replica, ratio=ratio, dummies=1, rows=rows)
+    grid = pair.grid()
+    assert len(grid) == rows and len({len(line) for line in grid}) == 1
+    assert all(line[0] == line[-1] == "d" and "d" not in line[1:-1] for line in grid)
+    assert pair.row() == [role for line in grid for role in line]
+    # half a turn about the centre maps the array onto itself
+    assert [line[::-1] for line in grid[::-1]] == grid
+    centre = ((rows - 1) / 2, (len(grid[0]) - 1) / 2)
+    for role, count in (("a", units), ("b", units * ratio), ("r", replica)):
+        assert sum(line.count(role) for line in grid) == count
+        if count:
+            assert _grid_centroid(grid, role) == pytest.approx(centre)
+
+
+def test_folded_ptat_is_five_by_five_with_side_a_in_the_middle():
+    grid = FOLDED_PTAT.grid()
+    assert ["".join(line) for line in grid] == ["dbbbbbd"] * 2 + ["dbbabbd"] + ["dbbbbbd"] * 2
+    assert HbtPair(units=1, ratio=24, rows=1).grid() == [PTAT_PAIR.row()]
 
 
 # SCHEMATIC
@@ -159,7 +197,7 @@ def test_string_netlist_connects_ends(connection, segments):
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("views")
     return {p.name: write_views(p, out / "gds", out / "spice", out / "lef")
-            for p in (INPUT_ARRAY, LOAD_STRING, PTAT_PAIR)}
+            for p in (INPUT_ARRAY, LOAD_STRING, PTAT_PAIR, FOLDED_PTAT)}
 
 
 def test_lef_matches_layout(built):
@@ -225,9 +263,55 @@ def test_layout_row_is_the_common_centroid_row(built, primitive):
     assert _bus_sides(layout, layout.cell(primitive.name)) == primitive.row()
 
 
+def _grid_sides(layout, cell):
+    """Side of each device, rows bottom to top and each left to right, from the net that its collector
+    strap reaches through the buses and links."""
+    import klayout.db as db
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name, spec in (("m2", kit.METAL2), ("v2", kit.VIA2), ("m3", kit.METAL3)):
+        layers[name] = l2n.make_layer(layout.layer(*spec), name)
+    labels = l2n.make_text_layer(layout.layer(*kit.METAL3_LABEL), "m3_labels")
+    l2n.connect(layers["m2"])
+    l2n.connect(layers["m3"])
+    l2n.connect(layers["m2"], layers["v2"])
+    l2n.connect(layers["v2"], layers["m3"])
+    l2n.connect(layers["m3"], labels)
+    l2n.extract_netlist()
+
+    trans = db.Region(cell.begin_shapes_rec(layout.layer(*kit.TRANS))).merged()
+    boxes = [box.bbox() for box in trans.each()]
+    lines = {}
+    for box in boxes:
+        lines.setdefault(box.center().y, []).append(box)
+    sides = []
+    for y in sorted(lines):
+        line = []
+        for box in sorted(lines[y], key=lambda b: b.left):
+            centre = box.center()
+            # on the collector strap, past the via of the collector
+            probe = db.Point(centre.x + round(-0.6 / layout.dbu), box.top + round(0.5 / layout.dbu))
+            net = l2n.probe_net(layers["m2"], probe)
+            name = net.expanded_name() if net is not None else ""
+            line.append(name[1:] if name.startswith("c") else "d")
+        sides.append(line)
+    return sides
+
+
+def test_folded_layout_is_the_common_centroid_grid(built):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(built[FOLDED_PTAT.name]["gds"]))
+    assert _grid_sides(layout, layout.cell(FOLDED_PTAT.name)) == FOLDED_PTAT.grid()
+
+
 def test_ptat_pair_size(built):
     lef = open(built[PTAT_PAIR.name]["lef"]).read()
     assert "SIZE 191.1 BY 16.71 ;" in lef
+    lef = open(built[FOLDED_PTAT.name]["lef"]).read()
+    assert "SIZE 55.9 BY 59.55 ;" in lef
 
 
 # SECOND SIMULATION OF THE NOMINAL RESISTANCE

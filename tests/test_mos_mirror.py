@@ -5,7 +5,7 @@ import pytest
 
 from cistermcells import kit
 from cistermcells.build import MIRRORS
-from cistermcells.library.mos_mirror import MosMirror, _balanced, _triples
+from cistermcells.library.mos_mirror import DUMMY, SIDE, STRIP, MosMirror, _balanced, _triples
 from cistermcells.library.views import write_views
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -58,6 +58,14 @@ SPLIT_PAIRS = [MosMirror(device=device, branches=(("a", 4), ("b", 4)), w=10.0, l
     # Activ out of the ring's reach (LU.a, LU.b), just past the limit
     ({"cascode": True, "w": 15.81, "cascode_w": 15.8}, "w"),
     ({"cascode": True, "w": 0.5, "cascode_w": 20.0, "branches": tuple((c, 1) for c in "abcdefgh")}, "cascode_w"),
+    ({"rows": 0}, "rows"),
+    ({"rows": 1.0}, "rows"),
+    ({"rows": True}, "rows"),
+    # 2 units in 3 rows, 5 in 2
+    ({"rows": 3}, "rows"),
+    ({"branches": (("ref", 1), ("out", 4)), "rows": 2}, "rows"),
+    # a common-centroid row of three odd branches is no mirror image
+    ({"branches": (("a", 1), ("b", 3), ("c", 5)), "order": "common_centroid", "rows": 3}, "rows"),
     ({"w": 20.0, "branches": tuple((c, 1) for c in "abcdefghijklmnopqrs")}, "w"),
     ({"dummies": 0}, "dummies"),
     ({"dummies": -1}, "dummies"),
@@ -288,6 +296,43 @@ def test_names_carry_the_parameters():
     assert MosMirror(branches=(("a", 2), ("b", 2)), cascode=True, gates="split", dummies=2).name == \
         "mos_mirror_n_a2_b2_w5_l1_ic_cw5_cl1_sg_d2"
     assert MosMirror(gates="common").name == MosMirror().name == "mos_mirror_n_ref1_out1_w5_l1_ic_d1"
+    assert MosMirror(rows=1).name == MosMirror().name
+    assert MosMirror(branches=(("ref", 2), ("out", 2)), order="common_centroid", rows=2).name == \
+        "mos_mirror_n_ref2_out2_w5_l1_cc_d1_rows2"
+
+
+# FOLDED ROWS
+FOLDED = [
+    MosMirror(device="nmos", branches=(("ref", 2), ("outa", 8), ("outb", 8), ("outr", 8), ("fold", 4)), w=20.0, l=2.0,
+              order="common_centroid", rows=2),
+    MosMirror(device="pmos", branches=(("ref", 2), ("outa", 4), ("outb", 4)), w=4.0, l=0.5, order="common_centroid",
+              cascode=True, cascode_w=3.0, cascode_l=0.6, rows=2),
+    MosMirror(device="pmos", branches=(("a", 3), ("b", 4), ("t", 2)), w=2.0, l=0.5, gates="split", rows=3, dummies=2),
+]
+
+
+@pytest.mark.parametrize("mirror", FOLDED, ids=lambda m: m.name)
+def test_folded_rows_keep_every_centroid(mirror):
+    grid = mirror.grid()
+    assert len(grid) == mirror.rows and len({len(line) for line in grid}) == 1
+    ends = [DUMMY] * mirror.dummies
+    assert all(line[:mirror.dummies] == line[-mirror.dummies:] == ends for line in grid)
+    assert mirror.row() == [role for line in grid for role in line]
+    counts = dict(mirror.branches)
+    for name, count in counts.items():
+        assert sum(line.count(name) for line in grid) == count
+    if mirror.order == "common_centroid":
+        assert [line[::-1] for line in grid[::-1]] == grid
+        centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+        for name in counts:
+            places = [(k, i) for k, line in enumerate(grid) for i, role in enumerate(line) if role == name]
+            assert (sum(k for k, _ in places) / len(places), sum(i for _, i in places) / len(places)) == \
+                pytest.approx(centre)
+
+
+def test_one_row_grid_is_the_row():
+    mirror = MosMirror(branches=(("ref", 2), ("out", 4)), order="common_centroid")
+    assert mirror.grid() == [mirror.row()]
 
 
 @pytest.mark.parametrize("mirror", MIRRORS, ids=lambda m: m.name)
@@ -307,6 +352,7 @@ VIEW_CELLS = [
     MosMirror(device="nmos", branches=(("a", 2), ("b", 2)), w=4.0, l=1.0, order="common_centroid", cascode=True,
               gates="split"),
     MosMirror(device="pmos", branches=(("a", 3), ("b", 4), ("t", 1)), w=2.0, l=0.5, gates="split", dummies=2),
+    *FOLDED,
 ]
 
 
@@ -382,14 +428,15 @@ def test_units_stand_in_horizontal_rows(built):
         rows = {}
         for gate in gates.each():
             rows.setdefault(gate.bbox().bottom, []).append(gate.bbox())
-        assert len(rows) == (2 if mirror.cascode else 1)
+        assert len(rows) == (2 if mirror.cascode else 1) * mirror.rows
         for boxes in rows.values():
-            assert len(boxes) == len(mirror.row())
+            assert len(boxes) == len(mirror.grid()[0])
         if mirror.cascode:
             # every cascode unit stands straight above its lower unit
-            lower, upper = (sorted(rows[y], key=lambda b: b.left) for y in sorted(rows))
-            for a, b in zip(lower, upper):
-                assert a.right == b.right
+            levels = [sorted(rows[y], key=lambda b: b.left) for y in sorted(rows)]
+            for lower, upper in zip(levels[0::2], levels[1::2]):
+                for a, b in zip(lower, upper):
+                    assert a.right == b.right
 
 
 # SECOND SIMULATION: 1:2 MIRROR AT MATCHED DRAIN VOLTAGES
@@ -457,8 +504,56 @@ def test_each_gate_bus_reaches_its_branch(built):
     for mirror, paths in built:
         layout = db.Layout()
         layout.read(str(paths["gds"]))
-        expected = [role if role == "dummy" else mirror.gate_net(role) for role in mirror.row()]
+        expected = [role if role == "dummy" else mirror.gate_net(role) for role in mirror.grid()[0]]
         assert _gate_sides(layout, layout.cell(mirror.name), mirror) == expected, mirror.name
+
+
+def _drain_nets(layout, cell, mirror):
+    """Branch of every unit, rows bottom to top and each left to right, from the net of the strap above its
+    drain (the upper unit's with a cascode), through the buses and the links between the rows."""
+    import klayout.db as db
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    names = ("m1", "v1", "m2", "v2", "m3")
+    layers = [l2n.make_layer(layout.layer(*spec), name)
+              for name, spec in zip(names, (kit.METAL1, kit.VIA1, kit.METAL2, kit.VIA2, kit.METAL3))]
+    labels = l2n.make_text_layer(layout.layer(*kit.METAL2_LABEL), "m2_labels")
+    for layer in layers:
+        l2n.connect(layer)
+    for lower, upper in zip(layers, layers[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(layers[2], labels)
+    l2n.extract_netlist()
+
+    activ = db.Region(cell.shapes(layout.layer(*kit.ACTIV)))
+    channels = (db.Region(cell.begin_shapes_rec(layout.layer(*kit.GATPOLY))) & activ).merged()
+    lines = {}
+    for box in (c.bbox() for c in channels.each()):
+        lines.setdefault(box.bottom, []).append(box)
+    levels = sorted(lines)[1::2] if mirror.cascode else sorted(lines)
+    grid = []
+    for bottom in levels:
+        line = []
+        for gate in sorted(lines[bottom], key=lambda b: b.left):
+            l = (gate.right - gate.left) * layout.dbu
+            # the drain strap rises from the right strip, or from the left one in a cascode row
+            side = sum(STRIP) / 2 - SIDE if mirror.cascode else l + SIDE - sum(STRIP) / 2
+            x = gate.left + round(side / layout.dbu)
+            net = l2n.probe_net(layers[0], db.Point(x, gate.top + round(0.3 / layout.dbu)))
+            name = net.expanded_name() if net is not None else ""
+            line.append(name[1:] if name.startswith("d") else DUMMY)
+        grid.append(line)
+    return grid
+
+
+@pytest.mark.parametrize("mirror", FOLDED, ids=lambda m: m.name)
+def test_folded_layout_is_the_grid(built, mirror):
+    import klayout.db as db
+
+    paths = dict((m.name, p) for m, p in built)[mirror.name]
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    assert _drain_nets(layout, layout.cell(mirror.name), mirror) == mirror.grid()
 
 
 def test_split_pair_sizes(built):

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 
 from .. import kit
-from .geometry import CONT_SIZE, Canvas, ring_pins, tap_ring
+from .geometry import CONT_SIZE, CONT_SPACE, PSD_OVER_ACTIV, RING_WIDTH, Canvas, ring_pins, tap_ring
 from .views import spice_subckt
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -33,6 +33,9 @@ GATE_TRACK = -3.0
 ROW_GAP = 1.0  # from the cascode gate bus up to the cascode row
 MARGIN = 0.7  # from the outer buses to the ring
 TIE_REACH = 19.5  # from any Activ to the ring, inside the 20 um of LU.a and LU.b
+LINK_PITCH = 0.8  # Metal3 links outside the ring that join a net's buses of every row
+LINK_WIDTH = 0.4
+STRIP_GAP = 0.3  # from a tap strip's Activ to the ring's, past Act.b, so that the ring stays one closed tap
 
 NAME = re.compile(r"[a-z]+$")  # no digits, so the count in the cell name reads clearly
 
@@ -42,7 +45,8 @@ class MosMirror:
     """sg13_lv_nmos or sg13_lv_pmos current mirror, optionally cascoded, end dummies and a tap ring.
 
     branches: (name, unit count) pairs; w, l: one unit in um; dummies: units at each end of every row;
-    gates: one gate net for the lower row ("common"), or one per branch ("split").
+    gates: one gate net for the lower row ("common"), or one per branch ("split"); rows: rows of equal
+    length that the units are folded into, each with its own buses and tap ring.
     """
 
     device: str = "nmos"
@@ -55,6 +59,7 @@ class MosMirror:
     cascode_l: float = None
     dummies: int = 1
     gates: str = "common"
+    rows: int = 1
     kit: str = kit.KIT
 
     def __post_init__(self):
@@ -88,6 +93,15 @@ class MosMirror:
                              "port gc")
         self._check_tie_distance()
         object.__setattr__(self, "_order", tuple(self._arrange()))
+        if isinstance(self.rows, bool) or not isinstance(self.rows, int) or self.rows < 1:
+            raise ValueError(f"rows: must be a positive whole count, not {self.rows!r}")
+        if len(self._order) % self.rows:
+            raise ValueError(f"rows: {len(self._order)} units don't fill {self.rows} rows of equal length")
+        # Folding a mirror-image row in reading order turns it into an array that half a turn maps onto
+        # itself; any other common-centroid row would lose its centroids.
+        if self.rows > 1 and self.order == "common_centroid" and self._order != self._order[::-1]:
+            raise ValueError(f"rows: the common-centroid row of {self.branches} is not a mirror image, so "
+                             f"folding it would move the centroids")
 
     # NAMING AND ORDER
     @property
@@ -98,7 +112,10 @@ class MosMirror:
             parts += [f"cw{_tag(self.cascode_w)}", f"cl{_tag(self.cascode_l)}"]
         if self.gates == "split":
             parts.append("sg")
-        return "_".join(parts + [f"d{self.dummies}"])
+        parts.append(f"d{self.dummies}")
+        if self.rows > 1:
+            parts.append(f"rows{self.rows}")
+        return "_".join(parts)
 
     @property
     def ring_net(self):
@@ -123,9 +140,16 @@ class MosMirror:
         """Gate net of a branch's lower units."""
         return f"g{branch}" if self.gates == "split" else "g"
 
+    def grid(self):
+        """Unit roles of each row, bottom row first, each left to right: a branch name, or 'dummy' at the
+        ends."""
+        length = len(self._order) // self.rows
+        ends = [DUMMY] * self.dummies
+        return [ends + list(self._order[k * length:(k + 1) * length]) + ends for k in range(self.rows)]
+
     def row(self):
-        """Unit roles from left to right: a branch name, or 'dummy' at the ends."""
-        return [DUMMY] * self.dummies + list(self._order) + [DUMMY] * self.dummies
+        """Unit roles in the order of the schematic's lower instances, the rows of grid() one after another."""
+        return [role for line in self.grid() for role in line]
 
     def _arrange(self):
         counts = dict(self.branches)
@@ -207,60 +231,88 @@ class MosMirror:
     def draw(self, layout):
         cell = layout.create_cell(self.name)
         canvas = Canvas(layout, cell)
-        row = self.row()
+        grid = self.grid()
         l_upper = self.cascode_l if self.cascode else self.l
         pitch = max(self.l, l_upper) + 2 * SIDE + UNIT_GAP
-        rows, tracks, (low, high) = self.levels()
+        levels, level_tracks, (low, high) = self.levels()
         left = min(0.0, self.l - l_upper) - CLEARANCE
-        right = (len(row) - 1) * pitch + self.l + 2 * SIDE + CLEARANCE
-        ring = tap_ring(canvas, left, low, right, high, well=self.device == "pmos")
+        right = (len(grid[0]) - 1) * pitch + self.l + 2 * SIDE + CLEARANCE
+        # Rows of units stand one above the other in one ring, with a tap strip between them that keeps
+        # every unit within reach of a tap.
+        stack = high - low + RING_WIDTH
+        ring = tap_ring(canvas, left, low, right, high + (self.rows - 1) * stack, well=self.device == "pmos")
+        for k in range(1, self.rows):
+            self._tap_strip(canvas, left, right, low + k * stack - RING_WIDTH)
 
-        # units
-        vias = {net: [] for net in tracks}
-        for level, (bottom, w, l, offset) in enumerate(rows):
-            params = {"w": f"{_tag(w, '.')}u", "l": f"{_tag(l, '.')}u", "ng": 1}
-            for i, role in enumerate(row):
-                x = i * pitch + offset
-                canvas.place(self.device, params, x, bottom)
-                gate = x + SIDE + l / 2
-                left_strip = x + sum(STRIP) / 2
-                right_strip = x + l + 2 * SIDE - sum(STRIP) / 2
-                self._gate_contact(canvas, gate, bottom, l)
-                if role == DUMMY:
-                    for strip in (left_strip, right_strip):
-                        canvas.box(kit.METAL1, strip - STRAP / 2, bottom + GATE_PAD[0], strip + STRAP / 2,
-                                   bottom)
-                    continue
-                if level == 0:
-                    self._strap(canvas, vias, self.gate_net(role), gate, bottom + GATE_PAD[0], tracks)
-                    self._strap(canvas, vias, "s", left_strip, bottom, tracks)
-                    if self.cascode:
-                        top = rows[1][0]
-                        canvas.box(kit.METAL1, right_strip - STRAP / 2, bottom + w, right_strip + STRAP / 2, top)
-                        self._via(canvas, vias, f"m{role}", right_strip, tracks)
+        pins, labelled, ends = [], set(), {}
+        for k, row in enumerate(grid):
+            dy = k * stack
+            rows = [(bottom + dy, w, l, offset) for bottom, w, l, offset in levels]
+            tracks = {net: y + dy for net, y in level_tracks.items()}
+
+            # units
+            vias = {net: [] for net in tracks}
+            for level, (bottom, w, l, offset) in enumerate(rows):
+                params = {"w": f"{_tag(w, '.')}u", "l": f"{_tag(l, '.')}u", "ng": 1}
+                for i, role in enumerate(row):
+                    x = i * pitch + offset
+                    canvas.place(self.device, params, x, bottom)
+                    gate = x + SIDE + l / 2
+                    left_strip = x + sum(STRIP) / 2
+                    right_strip = x + l + 2 * SIDE - sum(STRIP) / 2
+                    self._gate_contact(canvas, gate, bottom, l)
+                    if role == DUMMY:
+                        for strip in (left_strip, right_strip):
+                            canvas.box(kit.METAL1, strip - STRAP / 2, bottom + GATE_PAD[0], strip + STRAP / 2,
+                                       bottom)
+                        continue
+                    if level == 0:
+                        self._strap(canvas, vias, self.gate_net(role), gate, bottom + GATE_PAD[0], tracks)
+                        self._strap(canvas, vias, "s", left_strip, bottom, tracks)
+                        if self.cascode:
+                            top = rows[1][0]
+                            canvas.box(kit.METAL1, right_strip - STRAP / 2, bottom + w, right_strip + STRAP / 2,
+                                       top)
+                            self._via(canvas, vias, f"m{role}", right_strip, tracks)
+                        else:
+                            self._strap(canvas, vias, f"d{role}", right_strip, bottom + w, tracks)
                     else:
-                        self._strap(canvas, vias, f"d{role}", right_strip, bottom + w, tracks)
-                else:
-                    self._strap(canvas, vias, "gc", gate, bottom + GATE_PAD[0], tracks)
-                    self._strap(canvas, vias, f"d{role}", left_strip, bottom + w, tracks)
+                        self._strap(canvas, vias, "gc", gate, bottom + GATE_PAD[0], tracks)
+                        self._strap(canvas, vias, f"d{role}", left_strip, bottom + w, tracks)
 
-            # dummies tied to the ring by a Metal1 bar at the gate contacts
-            first = self.dummies * pitch + offset
-            last = (self.dummies + len(self._order) - 1) * pitch + offset
-            y1, y2 = bottom + GATE_PAD[0], bottom + GATE_PAD[1]
-            canvas.box(kit.METAL1, left, y1, first - pitch + l + 2 * SIDE - STRIP[0], y2)
-            canvas.box(kit.METAL1, last + pitch + STRIP[0], y1, right, y2)
+                # dummies tied to the ring by a Metal1 bar at the gate contacts
+                first = self.dummies * pitch + offset
+                last = (len(row) - self.dummies - 1) * pitch + offset
+                y1, y2 = bottom + GATE_PAD[0], bottom + GATE_PAD[1]
+                canvas.box(kit.METAL1, left, y1, first - pitch + l + 2 * SIDE - STRIP[0], y2)
+                canvas.box(kit.METAL1, last + pitch + STRIP[0], y1, right, y2)
 
-        # buses over the units of their net
-        pins = []
-        for net in self.ports[:-1]:
-            places = vias[net]
-            x1, x2 = min(places) - 0.3, max(places) + 0.3
-            y = tracks[net]
-            half = (SOURCE_BUS_WIDTH if net == "s" else BUS_WIDTH) / 2
-            canvas.box(kit.METAL2, x1, y - half, x2, y + half)
-            canvas.label("Metal2", net, x1 + 0.2, y)
-            pins.append((net, "SIGNAL", kit.METAL2, (x1, y - half, x2, y + half)))
+            # buses over the units of their net
+            for net in self.ports[:-1]:
+                places = vias[net]
+                if not places and self.rows > 1:
+                    continue  # a branch without a unit in this row
+                x1, x2 = min(places) - 0.3, max(places) + 0.3
+                y = tracks[net]
+                half = (SOURCE_BUS_WIDTH if net == "s" else BUS_WIDTH) / 2
+                if self.rows > 1:
+                    link = self._link_x(net, left, right)
+                    x1, x2 = min(x1, link - LINK_WIDTH / 2), max(x2, link + LINK_WIDTH / 2)
+                    for cut in ([y - half + 0.35, y, y + half - 0.35] if net == "s" else [y]):
+                        canvas.via("Metal2", "Metal3", link, cut, pad=LINK_WIDTH)
+                    low_y, high_y = ends.get(net, (y, y))
+                    ends[net] = (min(low_y, y), max(high_y, y))
+                canvas.box(kit.METAL2, x1, y - half, x2, y + half)
+                if net not in labelled:
+                    canvas.label("Metal2", net, x1 + 0.2, y)
+                    labelled.add(net)
+                pins.append((net, "SIGNAL", kit.METAL2, (x1, y - half, x2, y + half)))
+
+        # links beside the rings
+        for net, (y1, y2) in ends.items():
+            link = self._link_x(net, left, right)
+            reach = SOURCE_BUS_WIDTH / 2 if net == "s" else LINK_WIDTH / 2
+            canvas.box(kit.METAL3, link - LINK_WIDTH / 2, y1 - reach, link + LINK_WIDTH / 2, y2 + reach)
 
         canvas.label("Metal1", self.ring_net, ring[0] + 0.25, (ring[1] + ring[3]) / 2)
         if self.device == "nmos":
@@ -268,6 +320,28 @@ class MosMirror:
         else:
             pins += ring_pins(ring, net="well", use="POWER")
         return cell, pins
+
+    def _tap_strip(self, canvas, left, right, y):
+        """A tap across the ring from y up, its Activ short of the ring's sides and its Metal1 joined to them."""
+        x1, x2, y2 = left + STRIP_GAP, right - STRIP_GAP, y + RING_WIDTH
+        canvas.box(kit.ACTIV, x1, y, x2, y2)
+        canvas.box(kit.METAL1, left, y, right, y2)
+        if self.device == "nmos":
+            canvas.box(kit.PSD, left, y - PSD_OVER_ACTIV, right, y2 + PSD_OVER_ACTIV)
+        pitch = CONT_SIZE + CONT_SPACE + 0.02
+        count = int((x2 - x1 - 0.2 - CONT_SIZE) / pitch) + 1
+        step = (x2 - x1 - 0.2 - CONT_SIZE) / max(count - 1, 1)
+        half, centre = CONT_SIZE / 2, y + RING_WIDTH / 2
+        for i in range(count):
+            cx = x1 + 0.1 + half + i * step
+            canvas.box(kit.CONT, cx - half, centre - half, cx + half, centre + half)
+
+    def _link_x(self, net, left, right):
+        """x of a net's link: the nets take turns left and right of the rings, nearest first."""
+        nets = self.ports[:-1]
+        rank = nets.index(net)
+        place = RING_WIDTH + LINK_PITCH / 2 + (rank // 2) * LINK_PITCH
+        return left - place if rank % 2 == 0 else right + place
 
     @staticmethod
     def _gate_contact(canvas, x, bottom, l):
