@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 
 from .. import kit
-from .geometry import Canvas, ring_pins, tap_ring
+from .geometry import CONT_SIZE, CONT_SPACE, RING_WIDTH, Canvas, ring_pins, snap, tap_ring
 from .views import spice_subckt
 
 # LAYERS
@@ -39,17 +39,21 @@ LARGEST_UNIT = 25.0
 MOST_UNITS = 1000  # keeps the placement search to seconds
 BOTTOM_PITCH = 0.6  # least pitch of the Metal4 buses under a row of plates
 BOTTOM_WIDTH = 0.3
-TOP_PITCH = 0.75  # Metal5 buses in a channel
-TOP_WIDTH = 0.3
-LANDING = TOPVIA + 2 * TOPVIA_METAL5
-SHIELD_WIDTH = 0.28
-SHIELD_SPACE = 0.22  # from the shield to the landing pads of the highest channel bus
-SPINE_WIDTH = 0.3
-BOTTOM_SPINE_PITCH = 0.6  # Metal3, left of the array
-TOP_SPINE_PITCH = 0.8  # Metal4, right of the array
-SPINE_CLEARANCE = 0.6
+LANDING = TOPVIA + 2 * TOPVIA_METAL5  # Metal5 under a TopVia1 in a channel
+LANE_PITCH = 0.6  # Metal3 lanes under a column, and Metal4 collectors over the tap ring
+LANE_WIDTH = 0.3
+LANE_SPACE = 0.3  # between the outer lanes of neighbouring columns, past LANE_PITCH
+LANE_END = 0.15  # metal past the centre of the last via
+TRACK_PITCH = 0.51  # Metal4 tracks of the channel capacitors' top plates in a channel
+VIA_ENCLOSURE = 0.05
+SPINE_GAP = 0.6  # from the frame to the first top-plate spine on its left
+COLLECTOR_GAP = 0.5  # from the tap ring's outer edge to the first collector
+PIN_WIDTH = 0.8
+PIN_HEIGHT = 1.3  # also takes the stack from TopMetal2 of an X-facing plate
+PIN_SPACE = 0.6
+PIN_GAP = 0.4  # Metal4 from the highest collector to the pins
+STACK_ENCLOSURE = 0.5  # TopMetal1 round the TopVia2 of a pin's stack
 RING_CLEARANCE = 1.0
-DUMMY_DROP = 0.32  # TopMetal1 of a dummy's tie past the bottom edge of its plate
 NAME = re.compile(r"^[a-z][a-z0-9]*$")
 DUMMY = None
 
@@ -168,8 +172,12 @@ class CapArray:
 
     @property
     def channel_names(self):
-        """Capacitors whose top plates reach Metal5 buses in the channel under their row."""
+        """Capacitors whose top plates drop to landings in the channels and reach Metal3 lanes."""
         return [name for name in self.names if name not in self.x_plates]
+
+    def _reach(self):
+        """How far a top plate's TopMetal1 drop reaches past the edge of its plate, to cover its TopVia1."""
+        return self._plate_space() + LANDING / 2 + TOPVIA / 2 + TOPVIA_TOPMETAL
 
     def pitch(self):
         """(x, y) pitch of the unit grid in um."""
@@ -177,26 +185,19 @@ class CapArray:
         pad = self.unit - 2 * _pad_inset(self.unit)
         space = self._plate_space()
         x = max(plate + space, pad + TOPMETAL_SPACE)
-        slots = len(self.channel_names)
-        channel = max(space, TOPMETAL_SPACE + DUMMY_DROP - PLATE_MARGIN - _pad_inset(self.unit))
-        if slots:
-            clearance = space + SHIELD_WIDTH + SHIELD_SPACE
-            channel = max(channel, self._lowest_top_bus() + (slots - 1) * TOP_PITCH + LANDING / 2 + clearance)
-        y = max(plate + channel, TOPMETAL2_WIDTH + TOPMETAL2_SPACE)
-        return _ceil(x), _ceil(y)
-
-    def _lowest_top_bus(self):
-        """Height of the lowest channel bus over the plate below, so that a TopMetal1 drop ending
-        under its via stays TM1.b away from the pad of the unit below."""
-        inset = PLATE_MARGIN + _pad_inset(self.unit)
-        return TOPMETAL_SPACE + TOPVIA / 2 + TOPVIA_TOPMETAL - inset
+        # a landing beside the plate, its drop TM1.b short of the pad across the channel, and a Metal4
+        # track in the channel for each channel capacitor under the landing's Metal5
+        tracks = max(len(self.channel_names) - 1, 0) * TRACK_PITCH + VIA + 2 * VIA_ENCLOSURE
+        channel = max(2 * space + LANDING, 2 * space + tracks,
+                      TOPMETAL_SPACE + self._reach() - PLATE_MARGIN - _pad_inset(self.unit))
+        return _ceil(x), _ceil(plate + channel)
 
     def grid(self):
         """(rows, columns) of the active area, both odd, the ring of dummies not counted."""
         return _plan(self.capacitors, self.x_plates, self.pitch())[0]
 
     def row_classes(self):
-        """Which x_plates capacitor may use each row of the active area, bottom first (None: neither)."""
+        """Which x_plates capacitor owns each row of the active area, bottom first (None: the others)."""
         (rows, _), classes, _ = _plan(self.capacitors, self.x_plates, self.pitch())
         return [classes[abs(dy)] for dy in range(-(rows // 2), rows // 2 + 1)]
 
@@ -269,188 +270,474 @@ class CapArray:
 
     # LAYOUT
     def draw(self, layout):
-        cell = layout.create_cell(self.name)
-        canvas = Canvas(layout, cell)
-        grid = self.placement()
-        rows, columns = len(grid), len(grid[0])
-        px, py = self.pitch()
-        u = self.unit
-        margin = PLATE_MARGIN
-        inset = _pad_inset(u)
-        names = self.names
-        channel = self.channel_names
+        return _Drawing(self, layout).draw()
+
+
+class _Drawing:
+    """One drawing of a CapArray: units, plate wiring, lanes to the pins on the top edge, and the tap ring."""
+
+    def __init__(self, array, layout):
+        self.array = array
+        self.cell = layout.create_cell(array.name)
+        self.canvas = Canvas(layout, self.cell)
+        self.grid = array.placement()
+        self.rows, self.columns = len(self.grid), len(self.grid[0])
+        self.px, self.py = array.pitch()
+        self.u = array.unit
+        self.inset = _pad_inset(array.unit)
+        self.space = array._plate_space()
+        self.special = set(array.x_plates)
+        self.channel = array.channel_names
+        self.lane_slots = int((self.px - LANE_WIDTH - LANE_SPACE) / LANE_PITCH + 1e-9) + 1
+
+    # geometry of one unit
+    def plate(self, c, r):
+        x, y = c * self.px, r * self.py
+        m = PLATE_MARGIN
+        return x - m, y - m, x + self.u + m, y + self.u + m
+
+    def cx(self, c):
+        return c * self.px + self.u / 2
+
+    def cy(self, r):
+        return r * self.py + self.u / 2
+
+    def lane_x(self, c, slot):
+        return self.cx(c) + (slot - (self.lane_slots - 1) / 2) * LANE_PITCH
+
+    def landing_y(self, r, up):
+        if up:
+            return self.plate(0, r)[3] + self.space + LANDING / 2
+        return self.plate(0, r)[1] - self.space - LANDING / 2
+
+    def who(self, c, r):
+        return self.grid[r][c]
+
+    def is_x(self, c, r):
+        return self.who(c, r) in self.special
+
+    def inner(self, c, r):
+        return 0 < c < self.columns - 1 and 0 < r < self.rows - 1
+
+    def draw(self):
+        canvas, u = self.canvas, self.u
         size = f"{_tag(u, '.')}u"
+        for r in range(self.rows):
+            for c in range(self.columns):
+                canvas.place("cmim", {"w": size, "l": size}, c * self.px, r * self.py)
 
-        def plate(c, r):
-            x, y = c * px, r * py
-            return x - margin, y - margin, x + u + margin, y + u + margin
+        # dummy frame: the ring's bottom plates joined on Metal5 all round
+        left, bottom = self.plate(0, 0)[:2]
+        right, top = self.plate(self.columns - 1, self.rows - 1)[2:]
+        for r in (0, self.rows - 1):
+            y1, y2 = self.plate(0, r)[1], self.plate(0, r)[3]
+            canvas.box(METAL5, left, y1, right, y2)
+        for c in (0, self.columns - 1):
+            x1, x2 = self.plate(c, 0)[0], self.plate(c, 0)[2]
+            canvas.box(METAL5, x1, bottom, x2, top)
+        self.frame = (left, bottom, right, top)
 
-        def centre_x(c):
-            return c * px + u / 2
+        self.pins_x = self._place_pins()
+        self.directions = self._directions()
+        self._dummy_ties()
+        self._channel_tops()
+        self._x_tops()
+        self._bottoms()
+        ring = self._tap_ring()
+        pins = self._pins(ring)
+        return self.cell, pins
 
-        # units
-        for r in range(rows):
-            for c in range(columns):
-                canvas.place("cmim", {"w": size, "l": size}, c * px, r * py)
+    # PINS ALONG THE TOP EDGE
+    def _place_pins(self):
+        """x of every port's pin and, for the ports with lanes, the (column, slot) of the lane.
 
-        # dummy frame: the ring rows and the left column share one Metal5 piece
-        for r in (0, rows - 1):
-            x1, y1, _, y2 = plate(0, r)
-            x2 = plate(columns - 1, r)[2]
-            canvas.box(METAL5, x1, y1, x2, y2)
-        x1, y1, x2, _ = plate(0, 0)
-        canvas.box(METAL5, x1, y1, x2, plate(0, rows - 1)[3])
+        The X-facing top plates take the right end, each over the column of a unit of its own; the other
+        ports are spread over the rest in port order, bottom plates beside their top plates.
+        """
+        array = self.array
+        taken = set()
+        placed = {}
 
-        # right column: dummy top plates joined by one TopMetal1 strap
-        cx = centre_x(columns - 1)
-        canvas.box(TOPMETAL1, cx - TOPMETAL_WIDTH / 2, inset, cx + TOPMETAL_WIDTH / 2,
-                   (rows - 1) * py + u - inset)
+        def fits(x):
+            return all(abs(x - other) >= PIN_WIDTH + PIN_SPACE - 1e-9 for other in placed.values())
 
-        # every dummy's top plate to its own bottom plate, beside the MIM
-        for r in range(rows):
-            for c in range(columns):
-                if grid[r][c] is not DUMMY:
+        def clear(x):
+            # the TopMetal2 of an X-facing pin keeps TM2.b from the other one
+            return all(abs(x - other) >= TOPMETAL2_WIDTH + TOPMETAL2_SPACE - 1e-9
+                       for port, other in placed.items() if port in x_ports)
+
+        x_ports = [f"{name}_top" for name in array.x_plates]
+        self.x_pin = {}
+        for name in reversed(array.x_plates):
+            for c in range(self.columns - 2, 0, -1):
+                units = [r for r in range(1, self.rows - 1) if self.who(c, r) == name]
+                x = self.cx(c)
+                if units and fits(x) and clear(x):
+                    placed[f"{name}_top"] = x
+                    self.x_pin[name] = (c, max(units))
+                    break
+            else:
+                raise RuntimeError(f"{array.name}: no column takes the pin of {name}_top")
+
+        order = []
+        for name in array.names:
+            if name not in self.special:
+                order += [f"{name}_bot", f"{name}_top"]
+        order.append("sub")
+        order += [f"{name}_bot" for name in array.names if name in self.special]
+        limit = min(placed.values()) - (TOPMETAL2_WIDTH / 2 + PIN_SPACE) if placed else self.frame[2]
+        start = self.cx(0)
+        self.single = {}
+        for i, port in enumerate(order):
+            target = start + (limit - start) * i / max(len(order) - 1, 1)
+            options = []
+            for c in range(self.columns):
+                for slot in range(self.lane_slots):
+                    x = self.lane_x(c, slot)
+                    if (c, slot) in taken or x > limit + 1e-9 or not fits(x):
+                        continue
+                    done = [v for k, v in placed.items() if k in order]
+                    if done and x <= max(done):
+                        continue
+                    options.append((abs(x - target), x, c, slot))
+            if not options:
+                raise RuntimeError(f"{array.name}: no place on the top edge for the pin of {port}")
+            _, x, c, slot = min(options)
+            taken.add((c, slot))
+            placed[port] = x
+            self.single[port] = (c, slot)
+        return placed
+
+    # CHANNEL USE
+    def _directions(self):
+        """Whether each unit that reaches into a channel does so upwards (True) or downwards.
+
+        In a column, a unit that reaches up and the unit above it that reaches down would meet in one
+        channel, so every run of such units reaches down below some row and up above it; the row is
+        chosen so that the fewest reach towards an X-facing plate. The ring rows reach outwards.
+        """
+        forced = {}
+        directions = {}
+        for c in range(self.columns):
+            run = []
+            for r in range(self.rows + 1):
+                user = r < self.rows and ((c, r) in forced or not self.is_x(c, r))
+                if user:
+                    run.append(r)
                     continue
-                x, y = centre_x(c), r * py
-                via_bottom = y - margin + TOPVIA_METAL5
-                canvas.box(TOPVIA1, x - TOPVIA / 2, via_bottom, x + TOPVIA / 2, via_bottom + TOPVIA)
-                canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, via_bottom - TOPVIA_TOPMETAL,
-                           x + TOPMETAL_WIDTH / 2, y + u / 2)
+                if run:
+                    directions.update(self._split(c, run, forced))
+                run = []
+        return directions
 
-        # bottom plates to Metal4 buses under their row, spread over the plate's height
-        bottom_rows = {}
-        for r in range(1, rows - 1):
-            present = [n for n in names if n in grid[r]] + (["sub"] if DUMMY in grid[r][1:-1] else [])
+    def _split(self, c, run, forced):
+        def faces_x(r, up):
+            other = r + 1 if up else r - 1
+            return 0 <= other < self.rows and self.is_x(c, other) and (c, other) not in forced
+
+        best = None
+        for k in range(len(run) + 1):
+            choice = {r: i >= k for i, r in enumerate(run)}
+            if choice.get(0) is True or choice.get(self.rows - 1) is False:
+                continue
+            if any(choice[r] is not want for (fc, r), want in forced.items() if fc == c and r in choice):
+                continue
+            cost = sum(faces_x(r, up) for r, up in choice.items())
+            # mirrored columns take mirrored choices, so a tie goes down on the left and up on the right
+            lean = sum(1 for up in choice.values() if up == (c < self.columns // 2))
+            key = (cost, lean, k)
+            if best is None or key < best[0]:
+                best = (key, choice)
+        if best is None:
+            raise RuntimeError(f"{self.array.name}: column {c} has no order of channel drops")
+        return {(c, r): up for r, up in best[1].items()}
+
+    def _drop(self, c, r, up):
+        """TopMetal1 from the pad's centre over its TopVia1 on a Metal5 landing in the channel; the landing's y."""
+        canvas = self.canvas
+        y = self.landing_y(r, up)
+        x = self.cx(c)
+        end = y + (1 if up else -1) * (TOPVIA / 2 + TOPVIA_TOPMETAL)
+        canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, self.cy(r), x + TOPMETAL_WIDTH / 2, end)
+        _square(canvas, TOPVIA1, x, y, TOPVIA)
+        _square(canvas, METAL5, x, y, LANDING)
+        return y
+
+    def _dummy_ties(self):
+        """Every dummy's top plate to its own bottom plate, beside the MIM towards its channel."""
+        canvas, m = self.canvas, PLATE_MARGIN
+        for r in range(self.rows):
+            for c in range(self.columns):
+                if self.who(c, r) is not DUMMY:
+                    continue
+                up = self.directions[(c, r)]
+                x, y1, _, y2 = self.plate(c, r)
+                x = self.cx(c)
+                if up:
+                    via = y2 - TOPVIA_METAL5 - TOPVIA
+                    canvas.box(TOPVIA1, x - TOPVIA / 2, via, x + TOPVIA / 2, via + TOPVIA)
+                    canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, self.cy(r), x + TOPMETAL_WIDTH / 2,
+                               via + TOPVIA + TOPVIA_TOPMETAL)
+                else:
+                    via = y1 + TOPVIA_METAL5
+                    canvas.box(TOPVIA1, x - TOPVIA / 2, via, x + TOPVIA / 2, via + TOPVIA)
+                    canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, via - TOPVIA_TOPMETAL, x + TOPMETAL_WIDTH / 2,
+                               self.cy(r))
+
+    def _lane(self, x, y1, y2):
+        self.canvas.box(kit.METAL3, x - LANE_WIDTH / 2, min(y1, y2) - LANE_END, x + LANE_WIDTH / 2,
+                        max(y1, y2) + LANE_END)
+
+    def _jog(self, x1, x2, y):
+        """Metal4 from a Via4 at x1 to a Via3 at x2, both at y."""
+        canvas = self.canvas
+        _square(canvas, VIA4, x1, y, VIA)
+        _square(canvas, kit.VIA3, x2, y, VIA)
+        canvas.box(kit.METAL4, min(x1, x2) - LANE_END, y - LANE_WIDTH / 2, max(x1, x2) + LANE_END,
+                   y + LANE_WIDTH / 2)
+
+    # TOP PLATES BEHIND THE CHANNELS
+    def _channel_tops(self):
+        """Each channel capacitor's units drop to landings; Metal5 under each landing reaches down to the
+        capacitor's own Metal4 track in that channel, and the tracks run left to a Metal3 spine."""
+        canvas = self.canvas
+        frame_left = self.frame[0]
+        self.top_spine = {name: _ceil(frame_left - SPINE_GAP - LANE_WIDTH / 2 - i * LANE_PITCH)
+                          for i, name in enumerate(self.channel)}
+        self.tracks = {name: [] for name in self.channel}
+        runs = {}
+        for r in range(1, self.rows - 1):
+            for c in range(1, self.columns - 1):
+                name = self.who(c, r)
+                if name not in self.channel:
+                    continue
+                up = self.directions[(c, r)]
+                # channel k lies between rows k - 1 and k
+                k = r + 1 if up else r
+                low = self.plate(0, k - 1)[3] + self.space
+                y_track = _ceil(low + VIA / 2 + VIA_ENCLOSURE + self.channel.index(name) * TRACK_PITCH)
+                y = self._drop(c, r, up)
+                x = self.cx(c)
+                canvas.box(METAL5, x - LANDING / 2, min(y, y_track - VIA / 2 - VIA_ENCLOSURE), x + LANDING / 2,
+                           max(y, y_track + VIA / 2 + VIA_ENCLOSURE))
+                _square(canvas, VIA4, x, y_track, VIA)
+                runs.setdefault((name, y_track), []).append(x)
+        for (name, y), xs in runs.items():
+            spine = self.top_spine[name]
+            canvas.box(kit.METAL4, spine - LANE_END, y - LANE_WIDTH / 2, max(xs) + LANE_END, y + LANE_WIDTH / 2)
+            _square(canvas, kit.VIA3, spine, y, VIA)
+            self.tracks[name].append(y)
+
+    # X-FACING TOP PLATES
+    def _x_tops(self):
+        """TopMetal1 along each row's run of units and across channels to the same capacitor's row beside
+        it; TopMetal2 jumpers between the pieces that remain apart."""
+        canvas = self.canvas
+        half = TOPMETAL_WIDTH / 2
+        self.x_lanes = {}
+        # the TopMetal2 from each pin's unit to the top edge, before any jumper
+        used = {}
+        top_edge = self.frame[3] + RING_CLEARANCE + RING_WIDTH + 10 * self.py
+        for name, (c, r) in self.x_pin.items():
+            used.setdefault(c, []).append((self.cy(r) - TOPMETAL2_WIDTH / 2, top_edge))
+        for name in self.array.x_plates:
+            cells = {(c, r) for r in range(1, self.rows - 1) for c in range(1, self.columns - 1)
+                     if self.who(c, r) == name}
+            parent = {p: p for p in cells}
+
+            def find(p):
+                while parent[p] != p:
+                    parent[p] = parent[parent[p]]
+                    p = parent[p]
+                return p
+
+            def join(a, b):
+                parent[find(a)] = find(b)
+
+            # runs along the rows
+            for (c, r) in sorted(cells):
+                if (c + 1, r) in cells:
+                    canvas.box(TOPMETAL1, self.cx(c), self.cy(r) - half, self.cx(c + 1), self.cy(r) + half)
+                    join((c, r), (c + 1, r))
+            # one bridge between the runs of neighbouring rows, nearest the middle column
+            middle = self.columns // 2
+            for r in range(1, self.rows - 2):
+                shared = sorted((abs(c - middle), c) for c in range(self.columns) if (c, r) in cells
+                                and (c, r + 1) in cells)
+                done = set()
+                for _, c in shared:
+                    key = (find((c, r)), find((c, r + 1)))
+                    if key[0] == key[1] or key in done:
+                        continue
+                    canvas.box(TOPMETAL1, self.cx(c) - half, self.cy(r), self.cx(c) + half, self.cy(r + 1))
+                    join((c, r), (c, r + 1))
+                    done.add(key)
+            # jumpers, cheapest first, over the rows between
+            options = []
+            for c in range(1, self.columns - 1):
+                column = sorted(r for (cc, r) in cells if cc == c)
+                for a, b in zip(column, column[1:]):
+                    if b == a + 1:
+                        continue
+                    between = range(a + 1, b)
+                    cost = (b - a) + sum(2 for rr in between if not self.is_x(c, rr))
+                    options.append((cost, abs(c - middle), c, a, b))
+            for _, _, c, a, b in sorted(options):
+                if find((c, a)) == find((c, b)):
+                    continue
+                y1, y2 = self.cy(a) - TOPMETAL2_WIDTH / 2, self.cy(b) + TOPMETAL2_WIDTH / 2
+                if any(y1 < o2 + TOPMETAL2_SPACE and o1 < y2 + TOPMETAL2_SPACE for o1, o2 in used.get(c, [])):
+                    continue
+                used.setdefault(c, []).append((y1, y2))
+                for rr in (a, b):
+                    _square(canvas, TOPVIA2, self.cx(c), self.cy(rr), TOPVIA2_SIZE)
+                canvas.box(TOPMETAL2, self.cx(c) - TOPMETAL2_WIDTH / 2, y1, self.cx(c) + TOPMETAL2_WIDTH / 2, y2)
+                join((c, a), (c, b))
+            if len({find(p) for p in cells}) > 1:
+                raise RuntimeError(f"{self.array.name}: the top plates of {name} do not join up")
+
+            # to the pin: TopMetal2 from the topmost unit of the pin's column
+            c, r = self.x_pin[name]
+            _square(canvas, TOPVIA2, self.cx(c), self.cy(r), TOPVIA2_SIZE)
+            self.x_lanes[name] = (self.cx(c), self.cy(r))
+
+    # BOTTOM PLATES
+    def _bottoms(self):
+        """Metal4 buses under each row, spread over the plate's height, and a Metal3 spine for each capacitor
+        in the column of its pin."""
+        canvas = self.canvas
+        names = self.array.names
+        margin = PLATE_MARGIN
+        u, py = self.u, self.py
+        spine = {name: self.lane_x(*self.single[f"{name}_bot"]) for name in names}
+        self.spines = {name: [] for name in names}
+        for r in range(1, self.rows - 1):
+            inner = self.grid[r][1:-1]
+            present = [n for n in names if n in inner] + (["sub"] if DUMMY in inner else [])
             low = r * py - margin + PLATE_SPACE + BOTTOM_WIDTH / 2
             high = r * py + u + margin - PLATE_SPACE - BOTTOM_WIDTH / 2
             step = (high - low) / (len(present) - 1) if len(present) > 1 else 0
-            start = low if len(present) > 1 else (low + high) / 2
-            bottom_rows[r] = {net: _ceil(start + i * step) for i, net in enumerate(present)}
-
-        def top_y(r, name):
-            return (r - 1) * py + u + margin + self._lowest_top_bus() + channel.index(name) * TOP_PITCH
-
-        # spines
-        frame_left = plate(0, 0)[0]
-        frame_right = plate(columns - 1, 0)[2]
-        bottom_spine = {net: frame_left - SPINE_CLEARANCE - SPINE_WIDTH / 2 - i * BOTTOM_SPINE_PITCH
-                        for i, net in enumerate(names)}
-        top_spine = {name: frame_right + SPINE_CLEARANCE + SPINE_WIDTH / 2 + i * TOP_SPINE_PITCH
-                     for i, name in enumerate(channel)}
-        left_edge = min(bottom_spine.values()) - SPINE_WIDTH / 2
-        right_edge = max(top_spine.values()) + SPINE_WIDTH / 2 if top_spine else frame_right
-        x_spine = {}
-        for i, name in enumerate(self.x_plates):
-            if i == 0:
-                x_spine[name] = left_edge - SPINE_CLEARANCE - TOPMETAL2_WIDTH / 2
-            else:
-                x_spine[name] = right_edge + SPINE_CLEARANCE + TOPMETAL2_WIDTH / 2
-
-        bottom_ends = {}
-        for r in range(1, rows - 1):
-            for c in range(1, columns - 1):
-                who = grid[r][c]
-                net = "sub" if who is DUMMY else who
-                y = bottom_rows[r][net]
-                for dx in (-0.3, 0.3):
-                    _square(canvas, VIA4, centre_x(c) + dx, y, VIA)
-                ends = bottom_ends.setdefault((r, net), [centre_x(c)] * 2)
-                ends[0], ends[1] = min(ends[0], centre_x(c)), max(ends[1], centre_x(c))
-        for (r, net), (left, right) in bottom_ends.items():
-            y = bottom_rows[r][net]
-            if net == "sub":
-                start = centre_x(0) - 0.45
-                for dx in (-0.3, 0.3):
-                    _square(canvas, VIA4, centre_x(0) + dx, y, VIA)
-            else:
-                start = bottom_spine[net] - SPINE_WIDTH / 2
-                _square(canvas, kit.VIA3, bottom_spine[net], y, VIA)
-            canvas.box(kit.METAL4, start, y - BOTTOM_WIDTH / 2, right + 0.45, y + BOTTOM_WIDTH / 2)
-
-        # a shield on sub between every channel's buses and the plates above them. Without it the highest
-        # bus couples to its own capacitor's plates in the row above, which adds about 0.15 fF to each of
-        # that capacitor's units and moves the ratios.
-        if channel:
-            for r in range(1, rows - 1):
-                y1 = plate(0, r)[1] - self._plate_space() - SHIELD_WIDTH
-                canvas.box(METAL5, frame_left, y1, frame_right, y1 + SHIELD_WIDTH)
-
-        # top plates: TopMetal1 drops to Metal5 buses in the channel under their row, or TopMetal2
-        top_ends = {}
-        x_ends = {}
-        for r in range(1, rows - 1):
-            for c in range(1, columns - 1):
-                who = grid[r][c]
-                if who is DUMMY:
+            begin = low if len(present) > 1 else (low + high) / 2
+            for i, net in enumerate(present):
+                y = _ceil(begin + i * step)
+                xs = [self.cx(c) for c in range(1, self.columns - 1)
+                      if (self.who(c, r) is DUMMY and net == "sub") or self.who(c, r) == net]
+                for x in xs:
+                    for dx in (-0.3, 0.3):
+                        _square(canvas, VIA4, x + dx, y, VIA)
+                if net == "sub":
+                    # to the frame in the left column
+                    for dx in (-0.3, 0.3):
+                        _square(canvas, VIA4, self.cx(0) + dx, y, VIA)
+                    canvas.box(kit.METAL4, self.cx(0) - 0.45, y - BOTTOM_WIDTH / 2, max(xs) + 0.45,
+                               y + BOTTOM_WIDTH / 2)
                     continue
-                x = centre_x(c)
-                if who in self.x_plates:
-                    _square(canvas, TOPVIA2, x, r * py + u / 2, TOPVIA2_SIZE)
-                    # the same TopMetal1 over the plate's edge as a channel unit's drop, so that every unit
-                    # carries about the same wiring in parallel
-                    canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, r * py - margin - DUMMY_DROP,
-                               x + TOPMETAL_WIDTH / 2, r * py + u / 2)
-                    x_ends.setdefault((r, who), []).append(x)
-                    continue
-                y = top_y(r, who)
-                _square(canvas, TOPVIA1, x, y, TOPVIA)
-                _square(canvas, METAL5, x, y, LANDING)
-                canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, y - TOPVIA / 2 - TOPVIA_TOPMETAL,
-                           x + TOPMETAL_WIDTH / 2, r * py + u / 2)
-                top_ends.setdefault((r, who), []).append(x)
-        for (r, name), places in top_ends.items():
-            y = top_y(r, name)
-            spine = top_spine[name]
-            canvas.box(METAL5, min(places), y - TOP_WIDTH / 2, spine + SPINE_WIDTH / 2, y + TOP_WIDTH / 2)
-            _square(canvas, VIA4, spine, y, VIA)
-        for (r, name), places in x_ends.items():
-            y = r * py + u / 2
-            spine = x_spine[name]
-            far = max(places) + TOPMETAL2_WIDTH / 2 if spine < places[0] else min(places) - TOPMETAL2_WIDTH / 2
-            canvas.box(TOPMETAL2, spine, y - TOPMETAL2_WIDTH / 2, far, y + TOPMETAL2_WIDTH / 2)
+                x = spine[net]
+                _square(canvas, kit.VIA3, x, y, VIA)
+                canvas.box(kit.METAL4, min(min(xs) - 0.45, x - LANE_END), y - BOTTOM_WIDTH / 2,
+                           max(max(xs) + 0.45, x + LANE_END), y + BOTTOM_WIDTH / 2)
+                self.spines[net].append((x, y))
 
-        # spine bodies and ports
+    # TAP RING, COLLECTORS AND PINS
+    def _tap_ring(self):
+        canvas = self.canvas
+        left, bottom, right, top = self.frame
+        if self.channel:
+            left = min(self.top_spine.values()) - LANE_WIDTH / 2
+        x1, y1, x2, y2 = left - RING_CLEARANCE, bottom - RING_CLEARANCE, right + RING_CLEARANCE, top + RING_CLEARANCE
+        # tap_ring spaces its contacts evenly, so a side is lengthened until every contact falls on the grid
+        while not _contacts_on_grid(x1 - RING_WIDTH + 0.1, x2 - x1 + 2 * RING_WIDTH - 0.2):
+            x1 -= kit.GRID
+        while not _contacts_on_grid(y1 + 0.2, y2 - y1 - 0.4):
+            y2 += kit.GRID
+        ring = tap_ring(canvas, x1, y1, x2, y2)
+        # tied to the frame along the bottom row, away from the lanes
+        y_ring = ring[1] + 0.25
+        for c in sorted({1, self.columns // 2, self.columns - 2}):
+            x = self.cx(c)
+            canvas.box(METAL5, x - 0.3, y_ring - 0.2, x + 0.3, bottom + 0.2)
+            _stack(canvas, x, y_ring)
+        return ring
+
+    def _pins(self, ring):
+        canvas = self.canvas
+        y_ring = ring[3]
+        collector = {name: _ceil(y_ring + COLLECTOR_GAP + i * LANE_PITCH) for i, name in enumerate(self.channel)}
+        highest = max(collector.values()) + LANE_WIDTH / 2 if self.channel else y_ring
+        pin_bottom = _ceil(highest + PIN_GAP)
+        pin_top = pin_bottom + PIN_HEIGHT
+        pin_y = pin_top - PIN_HEIGHT / 2
         pins = []
-        for name in names:
-            top, bottom = self.plates(name)
-            ys = [bottom_rows[r][name] for (r, net) in bottom_ends if net == name]
-            x = bottom_spine[name]
-            box = (x - SPINE_WIDTH / 2, min(ys) - 0.3, x + SPINE_WIDTH / 2, max(ys) + 0.3)
-            canvas.box(kit.METAL3, *box)
-            canvas.label("Metal3", bottom, x, box[1] + 0.15)
-            pins.append((bottom, "SIGNAL", kit.METAL3, box))
 
-            if name in self.x_plates:
-                ys = [r * py + u / 2 for (r, who) in x_ends if who == name]
-                x = x_spine[name]
-                half = TOPMETAL2_WIDTH / 2
-                box = (x - half, min(ys) - half, x + half, max(ys) + half)
-                canvas.box(TOPMETAL2, *box)
-                trans = canvas.db.DTrans(round(x / kit.GRID) * kit.GRID, round((box[1] + half) / kit.GRID) * kit.GRID)
-                cell.shapes(canvas.layer(TOPMETAL2_LABEL)).insert(canvas.db.DText(top, trans))
-                pins.append((top, "SIGNAL", TOPMETAL2, box))
-                continue
-            ys = [top_y(r, name) for (r, who) in top_ends if who == name]
-            x = top_spine[name]
-            box = (x - SPINE_WIDTH / 2, min(ys) - 0.3, x + SPINE_WIDTH / 2, max(ys) + 0.3)
+        def pin(port, x, use="SIGNAL"):
+            box = (_snap(x - PIN_WIDTH / 2), pin_bottom, _snap(x + PIN_WIDTH / 2), pin_top)
             canvas.box(kit.METAL4, *box)
-            canvas.label("Metal4", top, x, box[1] + 0.15)
-            pins.append((top, "SIGNAL", kit.METAL4, box))
+            canvas.label("Metal4", port, x, pin_y)
+            pins.append((port, use, kit.METAL4, box))
 
-        # tap ring, tied to the frame at the top and bottom rows
-        lefts = [left_edge] + [x - TOPMETAL2_WIDTH / 2 for x in x_spine.values()]
-        rights = [right_edge] + [x + TOPMETAL2_WIDTH / 2 for x in x_spine.values()]
-        inner = (min(lefts) - RING_CLEARANCE, plate(0, 0)[1] - RING_CLEARANCE,
-                 max(rights) + RING_CLEARANCE, plate(0, rows - 1)[3] + RING_CLEARANCE)
-        ring = tap_ring(canvas, *inner)
-        for y_ring, y_frame in ((ring[1] + 0.25, plate(0, 0)[1]), (ring[3] - 0.25, plate(0, rows - 1)[3])):
-            for c in sorted({1, columns // 2, columns - 2}):
-                x = centre_x(c)
-                canvas.box(METAL5, x - 0.3, min(y_ring, y_frame) - 0.2, x + 0.3, max(y_ring, y_frame) + 0.2)
-                _stack(canvas, x, y_ring)
-        canvas.label("Metal1", "sub", ring[0] + 0.25, (ring[1] + ring[3]) / 2)
+        # channel capacitors: spines left of the frame, collectors over the tap ring
+        for name in self.channel:
+            y = collector[name]
+            x_spine = self.top_spine[name]
+            x_pin = self.pins_x[f"{name}_top"]
+            self._lane(x_spine, min(self.tracks[name]), y)
+            _square(canvas, kit.VIA3, x_spine, y, VIA)
+            _square(canvas, kit.VIA3, x_pin, y, VIA)
+            canvas.box(kit.METAL4, min(x_spine, x_pin) - LANE_END, y - LANE_WIDTH / 2, max(x_spine, x_pin) + LANE_END,
+                       y + LANE_WIDTH / 2)
+            self._lane(x_pin, y, pin_y)
+            _square(canvas, kit.VIA3, x_pin, pin_y, VIA)
+            pin(f"{name}_top", x_pin)
+
+        # X-facing plates: TopMetal2 up to a stack down to the pin
+        for name, (x, y) in self.x_lanes.items():
+            via2 = pin_top - TOPMETAL2_WIDTH / 2
+            canvas.box(TOPMETAL2, x - TOPMETAL2_WIDTH / 2, y - TOPMETAL2_WIDTH / 2, x + TOPMETAL2_WIDTH / 2, pin_top)
+            _square(canvas, TOPVIA2, x, via2, TOPVIA2_SIZE)
+            half = TOPVIA2_SIZE / 2 + STACK_ENCLOSURE
+            canvas.box(TOPMETAL1, x - half, via2 - half, x + half, pin_y + TOPVIA / 2 + TOPVIA_TOPMETAL)
+            _square(canvas, TOPVIA1, x, pin_y, TOPVIA)
+            _square(canvas, METAL5, x, pin_y, LANDING)
+            _square(canvas, VIA4, x, pin_y, VIA)
+            pin(f"{name}_top", x)
+
+        # bottom plates: the spines in the array rise to their pins
+        for name in self.array.names:
+            port = f"{name}_bot"
+            x = self.pins_x[port]
+            ys = [y for _, y in self.spines[name]]
+            self._lane(x, min(ys), pin_y)
+            _square(canvas, kit.VIA3, x, pin_y, VIA)
+            pin(port, x)
+
+        # substrate: up from the tap ring
+        x = self.pins_x["sub"]
+        y = ring[3] - RING_WIDTH / 2
+        canvas.via("Metal1", "Metal2", x, y)
+        canvas.via("Metal2", "Metal3", x, y)
+        self._lane(x, y, pin_y)
+        _square(canvas, kit.VIA3, x, pin_y, VIA)
+        pin("sub", x, "GROUND")
         pins += ring_pins(ring)
-        return cell, pins
+        order = {port: i for i, port in enumerate(self.array.ports)}
+        return sorted(pins, key=lambda p: (order[p[0]], p[3][0]))
+
+
+def _snap(value):
+    return round(value / kit.GRID) * kit.GRID
+
+
+def _contacts_on_grid(start, length):
+    """Whether the contacts that tap_ring spreads along a side of this length all keep their size."""
+    pitch = CONT_SIZE + CONT_SPACE + 0.02
+    count = int((length - CONT_SIZE) / pitch) + 1
+    step = (length - CONT_SIZE) / max(count - 1, 1)
+    half = CONT_SIZE / 2
+    for i in range(count):
+        centre = start + half + i * step
+        if abs(snap(centre + half) - snap(centre - half) - CONT_SIZE) > 1e-9:
+            return False
+    return True
 
 
 def _ceil(value):
@@ -509,9 +796,29 @@ def _number(text):
 
 
 # PLACEMENT
+# Estimated wiring on the X-facing plates, fF, for choosing among row colourings: per unit of boundary
+# between an X-facing row and another row or the ring, per row end, per um of TopMetal2 or lane, and per
+# unit of another capacitor that a jumper or lane passes over.
+BOUNDARY_FF = 0.18
+SIDE_FF = 0.15
+ROW_END_FF = 0.15
+JUMPER_FF = 0.5
+WIRE_FF_PER_UM = 0.07
+CROSSING_FF = 0.15
+AREA_SLACK = 1.15  # grids up to this much larger than the smallest are weighed by their wiring
+AREA_FF_PER_UM2 = 0.002  # the worth of area against wiring on X
+SPREAD_LIMIT = 0.08  # row colourings that keep every spread this near 1 come first
+COLOURINGS_TRIED = 60  # per grid, best estimate first
+
+
 @functools.lru_cache(maxsize=64)
 def _plan(capacitors, x_plates, pitch):
-    """((rows, columns), row classes by |dy|, cells) of the smallest grid that takes the list."""
+    """((rows, columns), row classes by |dy|, cells) of the grid and colouring that take the list.
+
+    Without x_plates the smallest grid wins. With them, each x_plates capacitor has rows of its own, and
+    among the grids up to AREA_SLACK larger than the smallest that takes the list, the one with the
+    least estimated wiring on those plates wins.
+    """
     px, py = pitch
     total = sum(count for _, count in capacitors)
     candidates = []
@@ -521,42 +828,148 @@ def _plan(capacitors, x_plates, pitch):
                 continue
             width, height = (columns + 2) * px, (rows + 2) * py
             candidates.append((round(width * height, 3), abs(math.log(width / height)), rows, columns))
-    for _, _, rows, columns in sorted(candidates):
-        for classes in _row_classes(capacitors, x_plates, rows, columns):
+    best, smallest = None, None
+    for area, _, rows, columns in sorted(candidates):
+        if smallest is not None and (not x_plates or area > smallest * AREA_SLACK):
+            break
+        for tried, classes in enumerate(_row_classes(capacitors, x_plates, rows, columns, pitch)):
+            if tried >= COLOURINGS_TRIED:
+                break
             cells = _assign(capacitors, rows, columns, pitch, classes)
-            if cells is not None:
-                return (rows, columns), classes, cells
-    raise ValueError(f"capacitors: no grid takes {capacitors!r}")
+            if cells is None:
+                continue
+            if smallest is None:
+                smallest = area
+            worst = max(abs(value - 1) for value in _spreads(capacitors, cells, pitch).values())
+            key = (worst > SPREAD_LIMIT, _cost(x_plates, rows, columns, pitch, classes, cells, area))
+            if os.environ.get("EXP_PICK") and x_plates:
+                pick = tuple(None if v == "N" else v for v in os.environ["EXP_PICK"].split(","))
+                key = (key[0], 0 if (classes == pick and f"{rows}x{columns}" == os.environ["EXP_GRID"]) else 1, key[1])
+            if best is None or key < best[0]:
+                best = (key, ((rows, columns), classes, cells))
+            if worst <= SPREAD_LIMIT:
+                break
+    if best is None:
+        raise ValueError(f"capacitors: no grid takes {capacitors!r}")
+    return best[1]
 
 
-def _row_classes(capacitors, x_plates, rows, columns):
-    """Symmetric row colourings by |dy|: the x_plates capacitor each row may hold, best first.
+def _spreads(capacitors, cells, pitch):
+    """Each capacitor's RMS distance from the centre over that of every active unit."""
+    px, py = pitch
 
-    The fewest rows go to x_plates capacitors, because their TopMetal2 runs the length of every row
-    they hold; among those, the colouring with the fewest neighbouring rows of one kind comes first.
+    def rms(names):
+        squares = [(dx * px) ** 2 + (dy * py) ** 2 for (dx, dy), who in cells.items() if who in names]
+        return math.sqrt(sum(squares) / len(squares))
+
+    whole = rms({name for name, _ in capacitors})
+    return {name: (rms({name}) / whole if whole else 1.0) for name, _ in capacitors}
+
+
+def _cost(x_plates, rows, columns, pitch, classes, cells, area):
+    """Estimated wiring on the X-facing plates, fF, plus the area at AREA_FF_PER_UM2."""
+    if not x_plates:
+        return area * AREA_FF_PER_UM2
+    px, py = pitch
+    half_c, half_r = columns // 2, rows // 2
+    estimate = area * AREA_FF_PER_UM2
+    for (dx, dy), who in cells.items():
+        if who not in x_plates:
+            continue
+        for (ex, ey), weight in (((1, 0), SIDE_FF), ((-1, 0), SIDE_FF), ((0, 1), BOUNDARY_FF), ((0, -1), BOUNDARY_FF)):
+            if cells.get((dx + ex, dy + ey)) not in x_plates:
+                estimate += weight
+    for name in x_plates:
+        ys = sorted({dy for (dx, dy), who in cells.items() if who == name})
+        for y in ys:
+            xs = sorted(dx for (dx, dy), who in cells.items() if who == name and dy == y)
+            estimate += sum(JUMPER_FF for a, b in zip(xs, xs[1:]) if b - a > 1)
+        for a, b in zip(ys, ys[1:]):
+            if b - a > 1:
+                crossed = sum(1 for dy in range(a + 1, b) if classes[abs(dy)] is None)
+                estimate += (b - a) * py * WIRE_FF_PER_UM + crossed * CROSSING_FF
+        crossed = sum(1 for dy in range(max(ys) + 1, half_r + 1) if classes[abs(dy)] is None)
+        estimate += (half_r + 1 - max(ys)) * py * WIRE_FF_PER_UM + crossed * CROSSING_FF
+    return round(estimate, 6)
+
+
+def _wiring_estimate(x_plates, rows, columns, pitch, classes):
+    """Rough wiring on the X-facing plates of one colouring, fF."""
+    if not x_plates:
+        return 0.0
+    px, py = pitch
+    half = rows // 2
+    kinds = [classes[abs(dy)] for dy in range(-half, half + 1)]
+    bounded = [None] + kinds + [None]
+    boundaries = sum(1 for a, b in zip(bounded, bounded[1:]) if (a is None) != (b is None))
+    estimate = boundaries * columns * BOUNDARY_FF + 2 * sum(k is not None for k in kinds) * ROW_END_FF
+    for name in x_plates:
+        ys = [dy for dy in range(-half, half + 1) if classes[abs(dy)] == name]
+        for a, b in zip(ys, ys[1:]):
+            if b - a > 1:
+                crossed = sum(1 for dy in range(a + 1, b) if classes[abs(dy)] is None)
+                estimate += (b - a) * py * WIRE_FF_PER_UM + crossed * CROSSING_FF
+        crossed = sum(1 for dy in range(max(ys) + 1, half + 1) if classes[abs(dy)] is None)
+        estimate += (half + 1 - max(ys)) * py * WIRE_FF_PER_UM + crossed * CROSSING_FF
+    return round(estimate, 6)
+
+
+def _row_classes(capacitors, x_plates, rows, columns, pitch):
+    """Symmetric row colourings by |dy|: the x_plates capacitor that owns each row, or None for the rows
+    of the others; the colourings whose rows keep every spread near 1 first, then by estimated wiring.
     """
     half = rows // 2
     if not x_plates:
         yield tuple([None] * (half + 1))
         return
     counts = dict(capacitors)
+    others = sum(count for name, count in capacitors if name not in x_plates)
     options = list(x_plates) + [None]
     if len(options) ** (half + 1) <= 20000:
         candidates = itertools.product(options, repeat=half + 1)
     else:
         candidates = _spread_colourings(counts, x_plates, half, columns)
+    px, py = pitch
+
+    def across(count, rows_held):
+        # units fill their rows from the middle outward
+        width = min(columns, max(1, -(-count // max(rows_held, 1))))
+        xs = sorted(range(-(columns // 2), columns // 2 + 1), key=abs)[:width]
+        return sum(dx * dx for dx in xs) / len(xs) * px * px
+
+    def square(dys, count):
+        return across(count, len(dys)) + sum(d * d for d in dys) / len(dys) * py * py
+
+    every = list(range(-half, half + 1))
+    whole = square(every, sum(counts.values()))
     scored = []
-    for colouring in candidates:
-        capacity = {name: 0 for name in x_plates}
-        for dy in range(-half, half + 1):
-            if colouring[abs(dy)] is not None:
-                capacity[colouring[abs(dy)]] += columns
-        if any(capacity[name] < counts[name] for name in x_plates):
+    for colouring in set(candidates):
+        owned = {key: [dy for dy in every if colouring[abs(dy)] == key] for key in options}
+        if others and not owned[None]:
             continue
-        used = sum(1 for dy in range(-half, half + 1) if colouring[abs(dy)] is not None)
-        same = sum(1 for dy in range(-half, half) if colouring[abs(dy)] == colouring[abs(dy + 1)])
-        scored.append((used, same, colouring))
-    for _, _, colouring in sorted(scored, key=lambda item: item[:2]):
+        if len(owned[None]) * columns < others:
+            continue
+        fits = True
+        for name in x_plates:
+            ys = owned[name]
+            capacity = len(ys) * columns
+            if counts[name] % 2 and 0 not in ys:
+                # a zero-sum triple of the capacitor's own rows, its mirror left to dummies
+                if not any(a + b + c == 0 for a in ys for b in ys for c in ys):
+                    fits = False
+                    break
+                capacity -= 3
+            if capacity < counts[name]:
+                fits = False
+                break
+        if not fits:
+            continue
+        held = {key: (counts[key] if key is not None else others) for key in options}
+        worst = max(abs(math.sqrt(square(owned[key], held[key]) / whole) - 1) for key in options
+                    if owned[key] and held[key])
+        scored.append((worst > SPREAD_LIMIT, _wiring_estimate(x_plates, rows, columns, pitch, colouring),
+                       worst, colouring))
+    for *_, colouring in sorted(scored, key=lambda item: (item[0], item[1], item[2], str(item[3]))):
         yield colouring
 
 
@@ -587,14 +1000,15 @@ def _spread_colourings(counts, x_plates, half, columns):
 def _assign(capacitors, rows, columns, pitch, classes):
     """Cell (dx, dy) about the centre of every active unit, or None when the list does not fit.
 
-    classes[|dy|] names the only x_plates capacitor allowed in that row; the others may go anywhere.
+    classes[|dy|] names the x_plates capacitor that owns that row; None rows take the others.
     """
     px, py = pitch
     half_c, half_r = columns // 2, rows // 2
     special = {name for name in classes if name is not None}
 
     def allowed(name, p):
-        return name not in special or classes[abs(p[1])] == name
+        owner = classes[abs(p[1])]
+        return owner == name if name in special else owner is None
 
     def inside(p):
         return abs(p[0]) <= half_c and abs(p[1]) <= half_r
@@ -612,17 +1026,17 @@ def _assign(capacitors, rows, columns, pitch, classes):
         cells[(0, 0)] = capacitors[centre][0]
 
     # zero-sum triples for the other odd capacitors, a triple and its mirror at a time; a mirror that no
-    # capacitor takes is left to dummies, so that one is sought among the outermost pairs
+    # capacitor takes is left to dummies, so that one is sought among the outermost pairs. The mirror of
+    # an x_plates capacitor's triple lies in its own rows, so it never has a partner.
     rest = [capacitors[i][0] for i in odd if i != centre]
     while rest:
         first = rest.pop(0)
-        partner = next((n for n in rest if n not in special or first not in special), None)
+        partner = None if first in special else next((n for n in rest if n not in special), None)
         if partner is not None:
             rest.remove(partner)
-        owner = first if first in special else partner
 
         def fits(p):
-            return owner is None or allowed(owner, p)
+            return allowed(first, p)
 
         found = _triple(free, inside, distance, fits, outermost=partner is None)
         if found is None:
@@ -647,18 +1061,7 @@ def _assign(capacitors, rows, columns, pitch, classes):
     for step in range(total):
         waiting = [n for n in need if given[n] < need[n]]
         name = max(waiting, key=lambda n: (need[n] * (step + 1) / total - given[n], need[n], -order[n]))
-        # an unrestricted capacitor leaves enough free pairs in every x_plates row
-        spare = {}
-        for n in special:
-            spare[n] = sum(1 for p in free if allowed(n, p)) - (need[n] - given[n])
-        choice = None
-        for p in free:
-            if not allowed(name, p):
-                continue
-            if name not in special and any(allowed(n, p) and spare[n] <= 0 for n in special):
-                continue
-            choice = p
-            break
+        choice = next((p for p in free if allowed(name, p)), None)
         if choice is None:
             return None
         free.remove(choice)
