@@ -44,8 +44,9 @@ LANE_PITCH = 0.6  # Metal3 lanes under a column, and Metal4 collectors over the 
 LANE_WIDTH = 0.3
 LANE_SPACE = 0.3  # between the outer lanes of neighbouring columns, past LANE_PITCH
 LANE_END = 0.15  # metal past the centre of the last via
-TRACK_PITCH = 0.51  # Metal4 tracks of the channel capacitors' top plates in a channel
-VIA_ENCLOSURE = 0.05
+TRACK_PITCH = 0.51  # Metal2 tracks of the channel capacitors' top plates in a channel
+TRACK_MARGIN = 0.35  # from a plate's edge to the nearest track
+PAD_HEIGHT = 0.5  # Metal3 between a jog and its track, past M3.d
 SPINE_GAP = 0.6  # from the frame to the first top-plate spine on its left
 COLLECTOR_GAP = 0.5  # from the tap ring's outer edge to the first collector
 PIN_WIDTH = 0.8
@@ -185,10 +186,10 @@ class CapArray:
         pad = self.unit - 2 * _pad_inset(self.unit)
         space = self._plate_space()
         x = max(plate + space, pad + TOPMETAL_SPACE)
-        # a landing beside the plate, its drop TM1.b short of the pad across the channel, and a Metal4
-        # track in the channel for each channel capacitor under the landing's Metal5
-        tracks = max(len(self.channel_names) - 1, 0) * TRACK_PITCH + VIA + 2 * VIA_ENCLOSURE
-        channel = max(2 * space + LANDING, 2 * space + tracks,
+        # a landing beside the plate, its drop TM1.b short of the pad across the channel, and a Metal2
+        # track in the channel for each channel capacitor
+        tracks = max(len(self.channel_names) - 1, 0) * TRACK_PITCH + 2 * TRACK_MARGIN
+        channel = max(2 * space + LANDING, tracks,
                       TOPMETAL_SPACE + self._reach() - PLATE_MARGIN - _pad_inset(self.unit))
         return _ceil(x), _ceil(plate + channel)
 
@@ -289,6 +290,9 @@ class _Drawing:
         self.special = set(array.x_plates)
         self.channel = array.channel_names
         self.lane_slots = int((self.px - LANE_WIDTH - LANE_SPACE) / LANE_PITCH + 1e-9) + 1
+        # the centre of a column keeps clear for the Metal4 jog and Metal3 pad of each landing
+        self.lanes = [slot for slot in range(self.lane_slots)
+                      if abs(slot - (self.lane_slots - 1) / 2) * LANE_PITCH > LANE_PITCH - 1e-9]
 
     # geometry of one unit
     def plate(self, c, r):
@@ -392,7 +396,7 @@ class _Drawing:
             target = start + (limit - start) * i / max(len(order) - 1, 1)
             options = []
             for c in range(self.columns):
-                for slot in range(self.lane_slots):
+                for slot in self.lanes:
                     x = self.lane_x(c, slot)
                     if (c, slot) in taken or x > limit + 1e-9 or not fits(x):
                         continue
@@ -498,8 +502,8 @@ class _Drawing:
 
     # TOP PLATES BEHIND THE CHANNELS
     def _channel_tops(self):
-        """Each channel capacitor's units drop to landings; Metal5 under each landing reaches down to the
-        capacitor's own Metal4 track in that channel, and the tracks run left to a Metal3 spine."""
+        """Each channel capacitor's units drop to landings; a Metal4 jog from each landing reaches the
+        capacitor's own Metal2 track in that channel, and the tracks run left to a Metal3 spine."""
         canvas = self.canvas
         frame_left = self.frame[0]
         self.top_spine = {name: _ceil(frame_left - SPINE_GAP - LANE_WIDTH / 2 - i * LANE_PITCH)
@@ -514,18 +518,21 @@ class _Drawing:
                 up = self.directions[(c, r)]
                 # channel k lies between rows k - 1 and k
                 k = r + 1 if up else r
-                low = self.plate(0, k - 1)[3] + self.space
-                y_track = _ceil(low + VIA / 2 + VIA_ENCLOSURE + self.channel.index(name) * TRACK_PITCH)
+                y_track = _ceil(self.plate(0, k - 1)[3] + TRACK_MARGIN + self.channel.index(name) * TRACK_PITCH)
                 y = self._drop(c, r, up)
                 x = self.cx(c)
-                canvas.box(METAL5, x - LANDING / 2, min(y, y_track - VIA / 2 - VIA_ENCLOSURE), x + LANDING / 2,
-                           max(y, y_track + VIA / 2 + VIA_ENCLOSURE))
-                _square(canvas, VIA4, x, y_track, VIA)
+                _square(canvas, VIA4, x, y, VIA)
+                canvas.box(kit.METAL4, x - LANE_WIDTH / 2, min(y, y_track) - LANE_END, x + LANE_WIDTH / 2,
+                           max(y, y_track) + LANE_END)
+                _square(canvas, kit.VIA3, x, y_track, VIA)
+                canvas.box(kit.METAL3, x - LANE_WIDTH / 2, y_track - PAD_HEIGHT / 2, x + LANE_WIDTH / 2,
+                           y_track + PAD_HEIGHT / 2)
+                _square(canvas, kit.VIA2, x, y_track, VIA)
                 runs.setdefault((name, y_track), []).append(x)
         for (name, y), xs in runs.items():
             spine = self.top_spine[name]
-            canvas.box(kit.METAL4, spine - LANE_END, y - LANE_WIDTH / 2, max(xs) + LANE_END, y + LANE_WIDTH / 2)
-            _square(canvas, kit.VIA3, spine, y, VIA)
+            canvas.box(kit.METAL2, spine - LANE_END, y - LANE_WIDTH / 2, max(xs) + LANE_END, y + LANE_WIDTH / 2)
+            _square(canvas, kit.VIA2, spine, y, VIA)
             self.tracks[name].append(y)
 
     # X-FACING TOP PLATES
@@ -842,9 +849,6 @@ def _plan(capacitors, x_plates, pitch):
                 smallest = area
             worst = max(abs(value - 1) for value in _spreads(capacitors, cells, pitch).values())
             key = (worst > SPREAD_LIMIT, _cost(x_plates, rows, columns, pitch, classes, cells, area))
-            if os.environ.get("EXP_PICK") and x_plates:
-                pick = tuple(None if v == "N" else v for v in os.environ["EXP_PICK"].split(","))
-                key = (key[0], 0 if (classes == pick and f"{rows}x{columns}" == os.environ["EXP_GRID"]) else 1, key[1])
             if best is None or key < best[0]:
                 best = (key, ((rows, columns), classes, cells))
             if worst <= SPREAD_LIMIT:
