@@ -1,7 +1,7 @@
 import argparse
 import os
 
-from .blocks import goc_term
+from .blocks import conv_term, goc_term
 from .blocks.conv_term import CONV_TERM
 from .blocks.goc_term import GOC_TERM
 from .blocks.pg_amp import PG_AMP
@@ -31,9 +31,10 @@ BASE_CURRENT_MIRROR = MosMirror(device="pmos", branches=(("input", 2), ("x", 2),
 SWITCHES = [goc_term.SWITCH_X, goc_term.SWITCH_VCMI_49, goc_term.SWITCH_VCMI_32, goc_term.SWITCH_VCMI_16,
             goc_term.SWITCH_OUT_32, goc_term.SWITCH_OUT_16]
 TERM_ARRAY = goc_term.ARRAY
+CONV_ARRAY = conv_term.ARRAY
 
 MIRRORS = [TAIL_MIRROR, FOLD_MIRROR, OUTPUT_MIRROR, BASE_CURRENT_MIRROR]
-CELLS = [INPUT_ARRAY, LOAD_STRING] + MIRRORS + SWITCHES + [TERM_ARRAY, PG_AMP]
+CELLS = [INPUT_ARRAY, LOAD_STRING] + MIRRORS + SWITCHES + [TERM_ARRAY, CONV_ARRAY, PG_AMP]
 # The composer can't place pg_amp on a shelf yet, so the terminations have a schematic and no layout.
 SCHEMATIC_ONLY = [GOC_TERM, CONV_TERM]
 

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from cistermcells.build import TERM_ARRAY
+from cistermcells.build import CONV_ARRAY, TERM_ARRAY
 from cistermcells.checks import array_parasitics
 from cistermcells.library import views
 from cistermcells.library.cap_array import PLATE_MARGIN, CapArray
@@ -109,19 +109,20 @@ def extracted(tmp_path_factory):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     out = tmp_path_factory.mktemp("array_views")
-    for array in (TERM_ARRAY, ONE_UNIT):
+    arrays = (TERM_ARRAY, CONV_ARRAY, ONE_UNIT)
+    for array in arrays:
         views.write_views(array, out / "gds", out / "spice", out / "lef")
     config = out / "test_array_parasitics.toml"
     config.write_text("\n".join([
         'kind = "analog"', 'kit = "ihp-sg13g2"', "", "[library]",
-        f'cells = ["{TERM_ARRAY.name}", "{ONE_UNIT.name}"]',
+        "cells = [" + ", ".join(f'"{array.name}"' for array in arrays) + "]",
         f'layout = "{out}/gds/{{cell}}.gds"', f'schematic = "{out}/spice/{{cell}}.spice"', ""]))
     result = subprocess.run(["signoff", "run", str(config), "--only", "lvs,pex"], capture_output=True, text=True,
                             cwd=ROOT, timeout=1800)
     assert "PASS  pex" in result.stdout, result.stdout + result.stderr
     netlists = os.path.join(ROOT, "build", "signoff", "test_array_parasitics", "netlists")
     return {array.name: (os.path.join(netlists, f"{array.name}.spice"), out / "gds" / f"{array.name}.gds")
-            for array in (TERM_ARRAY, ONE_UNIT)}
+            for array in arrays}
 
 
 def test_real_extraction_is_read(extracted):
@@ -133,11 +134,20 @@ def test_real_extraction_is_read(extracted):
     assert _figure(text, "x_wiring_fF") > 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the extracted top plates of C2 and Ch carry about 88 fF "
+@pytest.mark.xfail(strict=True, reason="listed miss: the extracted top plates of C2 and Ch carry about 44 fF "
                                        "of wiring against the 20 fF allowed at X")
 def test_term_array_x_wiring_within_budget(extracted):
     status, text = _run(extracted[TERM_ARRAY.name][0], "--cell", TERM_ARRAY.name)
     assert status == 0, text
+    assert _figure(text, "x_wiring_fF") <= array_parasitics.X_BUDGET_FF, text
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the extracted top plate of C2 in conv_term's array carries "
+                                       "about 20.5 fF of wiring against the 20 fF allowed at X")
+def test_conv_array_x_wiring_within_budget(extracted):
+    status, text = _run(extracted[CONV_ARRAY.name][0], "--cell", CONV_ARRAY.name, "--x", ",".join(CONV_ARRAY.x_plates))
+    assert status == 0, text
+    assert _figure(text, "units") == 113
     assert _figure(text, "x_wiring_fF") <= array_parasitics.X_BUDGET_FF, text
 
 
@@ -156,14 +166,17 @@ def _magic_coefficients():
         "m5_perimeter": first(r"^\s*defaultperimeter\s+allm5 metal5\s+(\S+)")[0],
         "m4_area": first(r"^\s*defaultareacap\s+allm4 metal4\s+(\S+)")[0],
         "m4_perimeter": first(r"^\s*defaultperimeter\s+allm4 metal4\s+(\S+)")[0],
+        "m3_area": first(r"^\s*defaultareacap\s+allm3 metal3\s+(\S+)")[0],
+        "m3_perimeter": first(r"^\s*defaultperimeter\s+allm3 metal3\s+(\S+)")[0],
         "m5_over_m4": first(r"^\s*defaultoverlap\s+allm5 metal5 allm4 metal4\s+(\S+)")[0],
+        "m5_over_m3": first(r"^\s*defaultoverlap\s+allm5 metal5 allm3 metal3\s+(\S+)")[0],
     }
 
 
 def test_bottom_plate_to_substrate_against_hand_calculation(extracted):
     import klayout.db as db
 
-    # one unit inside eight dummies, and the shield of the channel under it, every neighbour on sub
+    # one unit inside eight dummies, every neighbour on sub
     path, gds = extracted[ONE_UNIT.name]
     status, text = _run(path, "--cell", ONE_UNIT.name, "--x", "a")
     found = re.search(r"^a_bot\s+(\S+)", text, re.M)
@@ -173,18 +186,40 @@ def test_bottom_plate_to_substrate_against_hand_calculation(extracted):
     k = _magic_coefficients()
     side = ONE_UNIT.unit + 2 * PLATE_MARGIN
     px, py = ONE_UNIT.pitch()
-    gaps = (px - side, px - side, ONE_UNIT._plate_space(), py - side)
+    gaps = (px - side, px - side, py - side, py - side)
     coefficient, offset = k["m5_sidewall"]
     sidewall = sum(coefficient * side / (gap + offset) for gap in gaps)
     plate = k["m5_area"] * side ** 2 + k["m5_perimeter"] * 4 * side
 
-    # the plate's Metal4 bus, the longest Metal4 piece, passes under the dummy column on its way out
+    # the plate's own Metal4 bus and pin and the Metal3 spine between them, each over the substrate and
+    # under the dummies' Metal5 where it passes beneath them
     layout = db.Layout()
     layout.read(str(gds))
-    metal4 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(50, 0))).merged()
-    bus = max((p.bbox() for p in metal4.each()), key=lambda b: b.width())
-    length, width = bus.width() * layout.dbu, bus.height() * layout.dbu
-    assert width == pytest.approx(0.3) and length > side
-    wire = k["m4_area"] * length * width + k["m4_perimeter"] * 2 * length + k["m5_over_m4"] * side * width
+    cell = layout.top_cell()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    m3, v3, m4, v4, m5 = (extractor.make_layer(layout.layer(*spec), f"l{spec[0]}") for spec in
+                          ((30, 0), (49, 0), (50, 0), (66, 0), (67, 0)))
+    for lower, upper in ((m3, v3), (v3, m4), (m4, v4), (v4, m5)):
+        extractor.connect(lower)
+        extractor.connect(lower, upper)
+    extractor.connect(m5)
+    extractor.extract_netlist()
+    mims = [shape.dbbox() for shape in cell.shapes(layout.layer(36, 0)).each()]
+    middle = sorted(mims, key=lambda b: (b.center().x, b.center().y))[len(mims) // 2].center()
+    net = extractor.probe_net(m5, middle)
+    assert net is not None
+
+    def own(region):
+        return extractor.shapes_of_net(net, region, True).merged()
+
+    others = db.Region(cell.begin_shapes_rec(layout.layer(67, 0))).merged() - own(m5)
+    wire = 0.0
+    for region, area, perimeter, under in ((m4, "m4_area", "m4_perimeter", "m5_over_m4"),
+                                           (m3, "m3_area", "m3_perimeter", "m5_over_m3")):
+        pieces = own(region)
+        assert not pieces.is_empty()
+        um2 = layout.dbu ** 2
+        wire += (k[area] * pieces.area() * um2 + k[perimeter] * pieces.perimeter() * layout.dbu
+                 + k[under] * (pieces & others).area() * um2)
     hand = (sidewall + plate + wire) * 1e-3  # fF
     assert 0.85 < measured / hand < 1.15, (measured, hand)

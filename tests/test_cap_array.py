@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from cistermcells.build import TERM_ARRAY
+from cistermcells import kit
+from cistermcells.build import CONV_ARRAY, TERM_ARRAY
 from cistermcells.library import views
 from cistermcells.library.cap_array import DUMMY, METAL5, TOPMETAL1, CapArray, model_terms
 
@@ -105,15 +106,22 @@ def test_placement(capacitors, x_plates):
     for dx, dy in array.centroids().values():
         assert abs(dx) < 1e-9 and abs(dy) < 1e-9
 
-    # rows of their own for the TopMetal2 capacitors
+    # rows of their own for the X-facing capacitors, which no other capacitor shares
     for row in grid:
         assert sum(1 for name in x_plates if name in row) <= 1
+        if any(name in row for name in x_plates):
+            assert all(who is DUMMY or who in x_plates for who in row)
 
 
-def test_term_array_is_spread():
-    spread = TERM_ARRAY.spread()
+@pytest.mark.parametrize("array", [TERM_ARRAY, CONV_ARRAY], ids=lambda a: a.name)
+def test_termination_arrays_are_spread(array):
+    spread = array.spread()
     assert all(0.9 < value < 1.1 for value in spread.values()), spread
-    assert TERM_ARRAY.grid() == (11, 15)
+
+
+def test_term_array_grid():
+    assert TERM_ARRAY.grid() == (17, 11)
+    assert CONV_ARRAY.grid() == (9, 13)
 
 
 def test_odd_capacitor_takes_the_centre():
@@ -152,11 +160,51 @@ def test_every_unit_is_its_own_instance():
 
 
 # VIEWS
+BUILT = [TERM_ARRAY, CONV_ARRAY, CapArray(capacitors=(("a", 2), ("b", 3))),
+         CapArray(capacitors=(("a", 4), ("b", 3)), x_plates=("a",))]
+
+
 @pytest.fixture
 def built(tmp_path):
-    arrays = [TERM_ARRAY, CapArray(capacitors=(("a", 2), ("b", 3))), CapArray(capacitors=(("a", 4), ("b", 3)),
-                                                                             x_plates=("a",))]
-    return {a.name: views.write_views(a, tmp_path / "gds", tmp_path / "spice", tmp_path / "lef") for a in arrays}
+    return {a.name: views.write_views(a, tmp_path / "gds", tmp_path / "spice", tmp_path / "lef") for a in BUILT}
+
+
+# PINS ON THE TOP EDGE
+@pytest.mark.parametrize("array", BUILT, ids=lambda a: a.name)
+def test_every_port_has_a_metal4_pin_on_the_top_edge(array):
+    layout = kit.new_layout()
+    cell, pins = array.draw(layout)
+    top = cell.dbbox().top
+    metal4 = [(port, use, box) for port, use, spec, box in pins if spec == kit.METAL4]
+    assert sorted(port for port, _, _ in metal4) == sorted(array.ports)
+    uses = {}
+    for port, use, spec, box in pins:
+        uses.setdefault(port, set()).add(use)
+    assert all(len(found) == 1 for found in uses.values()), uses
+    for port, use, (x1, y1, x2, y2) in metal4:
+        assert y2 == pytest.approx(top, abs=1e-9), port
+        assert round(y2 / kit.GRID, 6) == round(y2 / kit.GRID) and round(x1 / kit.GRID, 6) == round(x1 / kit.GRID)
+        assert x2 - x1 >= 0.6 - 1e-9 and y2 - y1 >= 0.6 - 1e-9, port
+    lefts = sorted(box[0] for _, _, box in metal4)
+    rights = sorted(box[2] for _, _, box in metal4)
+    assert all(b - a >= 0.6 - 1e-9 for a, b in zip(rights, lefts[1:]))
+
+
+@pytest.mark.parametrize("array", [TERM_ARRAY, CONV_ARRAY], ids=lambda a: a.name)
+def test_x_facing_pins_at_the_right_end(array):
+    _, pins = array.draw(kit.new_layout())
+    order = [port for port, _, spec, box in sorted(pins, key=lambda p: p[3][0]) if spec == kit.METAL4]
+    x_ports = [f"{name}_top" for name in array.x_plates]
+    assert sorted(order[-len(x_ports):]) == sorted(x_ports), order
+    driven = [order.index(f"{name}_bot") for name in array.names]
+    assert driven == sorted(driven), order
+
+
+def test_term_array_pin_order():
+    _, pins = TERM_ARRAY.draw(kit.new_layout())
+    order = [port for port, _, spec, box in sorted(pins, key=lambda p: p[3][0]) if spec == kit.METAL4]
+    assert order == ["c1_bot", "c1_top", "cq_bot", "cq_top", "c3_bot", "c3_top", "sub", "c2_bot", "ch_bot", "c2_top",
+                     "ch_top"]
 
 
 def test_lef_pins_match_labels(built):
