@@ -214,13 +214,38 @@ distance from the centre over that of all active units (1.0 is spread like the a
 Each capacitor has two ports of its own, ``<name>_top`` and ``<name>_bot``, because the cell's
 switches join them. The top plate is the TopMetal1 side, whose capacitance to the substrate is far
 lower than the Metal5 bottom plate's, so it is the plate that faces the amplifier's input X and the
-node N. ``plates(name)`` gives (top, bottom). Bottom plates reach Metal4 buses under their row and
-a Metal3 spine left of the array. The top plates of most capacitors reach Metal5 buses in the
-channel under their row and a Metal4 spine right of the array, with a Metal5 shield on ``sub``
-between the buses and the plates above. The top plates of the capacitors named in ``x_plates`` (at
-most two) take rows of their own and are joined on TopMetal2, with a TopMetal2 port outside the
-array, so that no channel bus runs beside them. ``unit_farads()`` gives the unit's capacitance from
+node N. ``plates(name)`` gives (top, bottom). ``unit_farads()`` gives the unit's capacitance from
 the area and perimeter terms of the kit's cmim model.
+
+The capacitors named in ``x_plates`` (at most two) face X and N. Each takes rows of its own, which
+no other capacitor shares; the rows are chosen in mirrored pairs so that every capacitor's spread
+stays within 0.92 to 1.08 where the list allows it, and among those the colouring with the least
+estimated wiring on the X-facing plates wins (few edges between their rows and the others, few row
+ends, short jumpers). In the extraction, the fringe of a top plate goes to the substrate unless
+another top plate lies near it, so the X-facing units are kept beside one another:
+
+* the units of a row are joined on TopMetal1 from pad to pad, and neighbouring rows of one
+  capacitor by one TopMetal1 bridge across the channel between them;
+* pieces that remain apart are joined by TopMetal2 jumpers over the rows between;
+* a TopMetal2 strap rises from the topmost unit of one column to a via stack down to the pin.
+
+The other capacitors' top plates drop on TopMetal1 to a TopVia1 landing in the channel beside
+their plate. A Metal4 jog takes each landing to its capacitor's own Metal2 track in that channel,
+and the tracks run left to a Metal3 spine beside the frame. In each column, the units reach down to
+the channels below them up to some row and up above it, so that no channel takes a drop from both
+sides at one column, and the row is chosen so that the fewest drops face an X-facing row. The
+bottom plates reach Metal4 buses under their row, spread over the plate's height, and one Metal3
+spine per capacitor in the column of its pin crosses every bus of its net. The channel is 1.74 um
+at 3.6 um units, set by the drop, which must stay 1.64 um (TM1.b) from the pad across the channel.
+
+Every port has a Metal4 pin 0.8 um wide and 1.3 um tall on the top edge of the cell, at least
+0.6 um from its neighbours, for a block that stands the array on its bottom shelf; ``sub`` also
+keeps the four Metal1 sides of the tap ring as pins. The X-facing top plates take the right end,
+each over the column of a unit of its own. The other pins are spread over the rest of the edge in
+port order, each bottom plate beside its top plate, then ``sub``, then the X-facing capacitors'
+bottom plates. The top plates of the other capacitors reach their pins through Metal4 collectors
+over the tap ring. Every port is labelled on its Metal4 pin, which the composer removes when it
+places the cell.
 
 ==========  ================================================  ======================================
 parameter   meaning                                           allowed
@@ -230,17 +255,33 @@ capacitors  (name, unit count) pairs                          lower-case names, 
                                                               most 1000 units; at most one count
                                                               of 1; as many names as there are
                                                               bus slots under a row, less one
-x_plates    capacitors whose top plates join on TopMetal2     at most two, none a single unit
+x_plates    capacitors whose top plates face X and N          at most two, none a single unit
 ==========  ================================================  ======================================
 
 =====================  ====================================================
 port                   net
 =====================  ====================================================
-<name>_top             top plate (TopMetal1) of each capacitor: a Metal4
-                       port, or a TopMetal2 port for the x_plates
-<name>_bot             bottom plate (Metal5) of each capacitor, a Metal3 port
-sub                    the ptap ring, the Metal5 frame and every dummy
+<name>_top             top plate (TopMetal1) of each capacitor, a Metal4
+                       pin on the top edge
+<name>_bot             bottom plate (Metal5) of each capacitor, a Metal4
+                       pin on the top edge
+sub                    the ptap ring, the Metal5 frame and every dummy: a
+                       Metal4 pin on the top edge and the ring's Metal1
 =====================  ====================================================
+
+Pins along the top edge, from the left, as drawn on commit 8b0c70a (x of each pin's left edge,
+with the cell's origin at its lower left corner):
+
+==============================================  =================================================
+cell                                            pins from the left (x in um)
+==============================================  =================================================
+cap_array_u3p6_c1x32_cqx16_c3x16_c2x49_chx49    c1_bot 4.8, c1_top 11.7, cq_bot 18.0, cq_top 24.0,
+_xc2_xch (goc_term)                             c3_bot 30.3, c3_top 37.2, sub 42.9, c2_bot 48.6,
+                                                ch_bot 54.6, c2_top 56.7, ch_top 61.8
+cap_array_u3p6_c1x32_cqx16_c3x15_c2x50_xc2      c1_bot 4.81, c1_top 15.01, cq_bot 24.01,
+(conv_term)                                     cq_top 33.31, c3_bot 42.91, c3_top 52.51,
+                                                sub 60.91, c2_bot 69.91, c2_top 72.01
+==============================================  =================================================
 
 Cells of the block
 ------------------
@@ -276,9 +317,11 @@ switch_pair_c_wn16_wp32_f4_l0p13                          output switch of C1: C
                                                           wp 32 um in 4 fingers each
 switch_pair_c_wn8_wp16_f2_l0p13                           output switch of Cq and C3: CMOS, wn 8 um    27.94 x 15.9    444.25      26.3
                                                           and wp 16 um in 2 fingers each
-cap_array_u3p6_c1x32_cqx16_c3x16_c2x49_chx49_xc2_xch      termination array: 3.6 um units, C1 32,      100.6 x 110.48  11114.29    937.9
+cap_array_u3p6_c1x32_cqx16_c3x16_c2x49_chx49_xc2_xch      goc_term's array: 3.6 um units, C1 32,       71.3 x 129.17   9209.82     596.0
                                                           Cq 16, C3 16, C2 49, Ch 49; C2 and Ch top
-                                                          plates on TopMetal2
+                                                          plates face X and N
+cap_array_u3p6_c1x32_cqx16_c3x15_c2x50_xc2                conv_term's array: 3.6 um units, C1 32,      81.51 x 76.85   6264.04     513.0
+                                                          Cq 16, C3 15, C2 50; C2's top plate faces X
 ========================================================  ===========================================  ==============  ==========  ===========
 
 The plan gives each side of the input pair 85 uA. Two Nx = 1 instances per side carry 42.5 uA
@@ -373,13 +416,64 @@ apart, because it adds to a capacitor rather than to X. The report fails when th
 plate net is missing or can't be read; a figure over the 20 fF is printed as a MISS line and does
 not fail it. ``.ci/run`` runs it after signoff.
 
-In the signoff run of 2026-12-23, the termination array's top plates of C2 and Ch carry
-x_wiring_fF = 88.3 fF: 50.9 fF to ``sub`` and 37.5 fF to the plates of C1, Cq and C3. Of the rest,
-29.5 fF lies between the X plates and their own bottom plates and 15.2 fF between the two X plates.
-That is over the 20 fF, and over the 75 fF past which case R5 costs a row and hides the C2 fault.
-``tests/test_array_parasitics.py``, ``test_term_array_x_wiring_within_budget``, asks for it and is
-a listed miss (an expected failure). The same run gives the top plates of C1 and C3 48.2 fF and
-52.3 fF of coupling to the top plate of Cq.
+The figures below are from ``signoff run signoff/goc_term.toml --only drc,lvs,pex,lef`` and
+``make parasitics`` on commit 8b0c70a. The arrays were redrawn to bring the wiring on X towards the
+plan's 20 fF and the area towards the plan's 0.006 mm2, and neither figure is met yet for
+goc_term's array:
+
+==============================================  ==========  ==========  ==========  ==========
+figure                                          goc_term    goc_term    conv_term   plan
+                                                before      redrawn     redrawn
+==============================================  ==========  ==========  ==========  ==========
+area of the bounding box (um2)                  11114       9210        6264        6000
+x_wiring_fF                                     88.3        43.8        20.5        20
+of it to ``sub`` (fF)                           50.9        30.9        12.1
+of it to the other capacitors' plates (fF)      37.5        12.9        8.3
+X-facing top plates to their own bottom (fF)    29.5        33.1        17.3
+between the two X-facing top plates (fF)        15.2        10.6        (none)
+==============================================  ==========  ==========  ==========  ==========
+
+Both listed misses are expected failures in ``tests/test_array_parasitics.py``
+(``test_term_array_x_wiring_within_budget`` and ``test_conv_array_x_wiring_within_budget``).
+Scratch extractions of small test layouts with the kit's Magic deck (not kept) show why. A lone
+unit's top plate has 0.36 fF to the substrate before any wiring, and every um of a wire on Metal3
+to TopMetal2 adds about 70 aF, which is what the jumpers and pin straps cost. An X-facing unit among
+others of X costs about 0.08 fF, and each unit on the edge of an X-facing row beside another row or
+the ring about 0.18 fF more. goc_term's 98 X-facing units in rows of their own therefore come to
+some 40 fF in every row colouring that keeps the spreads within 0.9 to 1.1. Four colourings were
+extracted, at 43.8 to 51.1 fF.
+
+Couplings between plate nets that the design review lists, in fF, from the same run:
+
+==========================================  =========  =========  ==========
+pair of plate nets                          goc_term   goc_term   conv_term
+                                            before     redrawn    redrawn
+==========================================  =========  =========  ==========
+c2_top to ch_top                            15.2       10.51      (none)
+c1_top to cq_top                            48.2       89.25      88.66
+c3_top to cq_top                            52.3       72.36      87.05
+c1_top to c3_top                            12.3       12.90      10.50
+c1_bot to cq_bot                            43.2       33.68      30.77
+c1_bot to c3_bot                            26.7       24.81      27.73
+cq_bot to c3_bot                            36.4       8.33       20.88
+c1_bot to c2_bot                            25.3       2.65       4.78
+cq_bot to c2_bot                            22.5       2.04       3.13
+c3_bot to c2_bot                            41.8       2.30       3.02
+c1_bot to ch_bot                            8.6        2.45
+cq_bot to ch_bot                            8.4        2.90
+c3_bot to ch_bot                            24.5       2.43
+c2_bot to ch_bot                            10.8       8.14
+==========================================  =========  =========  ==========
+
+The Metal2 tracks of the top plates of C1, Cq and C3 run side by side in the channels, so their
+couplings to one another grew. The bottom plates of C2 and Ch, in rows of their own, now couple far
+less to the others.
+
+The wiring in parallel with each unit (``own_<name>_fF_per_unit``) is no longer matched between the
+capacitors. On goc_term's array it is 0.539 fF for C1, 0.420 fF for Cq, 0.457 fF for C3 and 0.338 fF
+for C2 and Ch (before the redraw: 0.241 to 0.305 fF). The landing, jog and track of a unit behind
+a channel add more than the TopMetal1 between X-facing units, so C1 reads about 1 % larger against
+C2 than its unit count gives. This is a miss of the redraw.
 
 Layout checks of our own
 ------------------------
