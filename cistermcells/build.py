@@ -6,7 +6,7 @@ from .blocks.conv_term import CONV_TERM
 from .blocks.goc_term import GOC_TERM
 from .blocks.pg_amp import PG_AMP
 from .library import HbtPair, MosMirror, ResistorString
-from .library.views import write_schematic, write_views
+from .library.views import write_views
 
 # CELLS
 # Input array of the precise-gain amplifier: 85 uA per side over two Nx = 1 instances, and a replica
@@ -34,9 +34,7 @@ TERM_ARRAY = goc_term.ARRAY
 CONV_ARRAY = conv_term.ARRAY
 
 MIRRORS = [TAIL_MIRROR, FOLD_MIRROR, OUTPUT_MIRROR, BASE_CURRENT_MIRROR]
-CELLS = [INPUT_ARRAY, LOAD_STRING] + MIRRORS + SWITCHES + [TERM_ARRAY, CONV_ARRAY, PG_AMP]
-# The composer can't place pg_amp on a shelf yet, so the terminations have a schematic and no layout.
-SCHEMATIC_ONLY = [GOC_TERM, CONV_TERM]
+CELLS = [INPUT_ARRAY, LOAD_STRING] + MIRRORS + SWITCHES + [TERM_ARRAY, CONV_ARRAY, PG_AMP, GOC_TERM, CONV_TERM]
 
 
 def main():
@@ -47,8 +45,6 @@ def main():
         paths = write_views(primitive, os.path.join(args.out, "gds"), os.path.join(args.out, "spice"),
                             os.path.join(args.out, "lef"))
         print(f"{primitive.name}: {paths['gds']} {paths['spice']} {paths['lef']}")
-    for block in SCHEMATIC_ONLY:
-        print(f"{block.name}: {write_schematic(block, os.path.join(args.out, 'spice'))}")
 
 
 if __name__ == "__main__":
