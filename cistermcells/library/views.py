@@ -117,12 +117,3 @@ def _flatten_library_cells(layout, cell, blocks):
             _flatten_library_cells(layout, child_cell, blocks)
         else:
             child_cell.flatten(True)
-
-
-def write_schematic(primitive, spice_dir):
-    """SPICE view alone, for a cell that has no layout yet."""
-    os.makedirs(spice_dir, exist_ok=True)
-    path = os.path.join(spice_dir, f"{primitive.name}.spice")
-    with open(path, "w") as out:
-        out.write(primitive.spice())
-    return path
