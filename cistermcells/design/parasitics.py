@@ -89,8 +89,12 @@ def plate_phases(block=goc_term.GOC_TERM):
 
 # COUPLINGS
 def couplings_entries(couplings, phases, unit_ff=UNIT_FF):
-    """Model capacitors of couplings {(a, b): fF}, each following its nets' phases, in units."""
-    entries = []
+    """Model capacitors of couplings {(a, b): fF}, each following its nets' phases, in units.
+
+    Couplings that meet the same nets in both phases act as one capacitor and are summed, and those
+    that never meet a net that moves are left out."""
+    fixed = {"vss", "vcmi", "vcmo"}
+    summed = {}
     for (a, b), value in sorted(couplings.items()):
         for net in (a, b):
             if net not in phases:
@@ -99,8 +103,13 @@ def couplings_entries(couplings, phases, unit_ff=UNIT_FF):
             raise ExtractionError(f"coupling {a} to {b}: {value} fF is not a capacitance")
         first = (phases[a][0], phases[b][0])
         second = (phases[a][1], phases[b][1])
-        entries.append((f"{a}~{b}", first, second, value / unit_ff))
-    return entries
+        if set(first + second) <= fixed:
+            continue
+        if (first[1], first[0]) < first:
+            first, second = (first[1], first[0]), (second[1], second[0])
+        summed[(first, second)] = summed.get((first, second), 0.0) + value
+    return [(f"{'~'.join(first)}/{'~'.join(second)}", first, second, value / unit_ff)
+            for (first, second), value in sorted(summed.items())]
 
 
 def array_couplings(path, cell=None):
