@@ -177,7 +177,7 @@ def test_extraction_without_the_pieces_fails():
 def netlists(tmp_path_factory):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    cells = sorted({goc_term.ARRAY.name, "pg_amp"} |
+    cells = sorted({goc_term.ARRAY.name, "pg_amp", "goc_term"} |
                    {instance.primitive.name for net in ("x", "n") for instance, _ in parasitics.switches_on(net)})
     for cell in cells:
         if not os.path.isfile(os.path.join(ROOT, "build", "gds", f"{cell}.gds")):
@@ -197,14 +197,13 @@ def test_committed_extraction_figures_are_those_of_the_present_layouts(netlists,
         recorded = re.search(r"^\.\. Extraction inputs, [^:]*: (\{.*\})$", stream.read(), re.M)
     assert recorded, "the committed report records no extraction inputs"
     committed = json.loads(recorded.group(1))
-    # one run of the pieces serves the committed figures and goc_term's extraction mode
-    fresh = report.gather(netlists, str(tmp_path), extracted=os.path.join(CASES, "within.spice"),
+    fresh = report.gather(netlists, str(tmp_path), extracted=os.path.join(netlists, "goc_term.spice"),
                           corner=committed["corner"])
-    cell = fresh["goc_term"]
-    devices = sum(value for _, _, value in fresh["pieces"][1:])
-    assert cell["cx_wiring"] == pytest.approx(134.0) and cell["cn_wiring"] == pytest.approx(42.5)
-    assert 0 < cell["cx_devices"] < devices
-    assert cell["cx"] == pytest.approx(134.0 + cell["cx_devices"])
+    cell, old = fresh["goc_term"], committed["goc_term"]
+    for key in ("cx", "cn", "cx_wiring", "cn_wiring", "cx_devices", "cn_devices"):
+        assert cell[key] == pytest.approx(old[key], rel=0.01), key
+    assert cell["switched"].keys() == old["switched"].keys()
+    assert cell["cx"] == pytest.approx(cell["cx_wiring"] + cell["cx_devices"])
     text = report.extraction_sections(fresh)
     rows = [line for line in text.split("Margins at goc_term's extraction")[1].splitlines()
             if line.startswith(("lumped", "devices as C_X"))]
