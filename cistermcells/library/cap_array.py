@@ -16,7 +16,6 @@ TOPVIA1 = kit.TOPVIA1
 TOPMETAL1 = kit.TOPMETAL1
 TOPVIA2 = kit.TOPVIA2
 TOPMETAL2 = kit.TOPMETAL2
-TOPMETAL2_LABEL = kit.TOPMETAL2_LABEL
 
 # RULES
 VIA = 0.19  # Via1 to Via4
@@ -53,7 +52,7 @@ PIN_WIDTH = 0.8
 PIN_HEIGHT = 1.3  # also takes the stack from TopMetal2 of an X-facing plate
 PIN_SPACE = 0.6
 PIN_GAP = 0.4  # Metal4 from the highest collector to the pins
-STACK_ENCLOSURE = 0.5  # TopMetal1 round the TopVia2 of a pin's stack
+STACK_ENCLOSURE = 0.5  # TV2.c: TopMetal1 round the TopVia2 of a pin's stack
 RING_CLEARANCE = 1.0
 NAME = re.compile(r"^[a-z][a-z0-9]*$")
 DUMMY = None
@@ -68,7 +67,7 @@ class CapArray:
     """cap_cmim unit array: common-centroid capacitors, one ring of dummy units and a ptap ring.
 
     unit: side of one square MIM in um; capacitors: (name, unit count) pairs; x_plates: up to two
-    capacitors whose top plates are joined on TopMetal2, each in rows of its own.
+    capacitors whose top plates face X and N, each in rows of its own joined on TopMetal1.
     """
 
     unit: float = 3.6
@@ -285,7 +284,6 @@ class _Drawing:
         self.rows, self.columns = len(self.grid), len(self.grid[0])
         self.px, self.py = array.pitch()
         self.u = array.unit
-        self.inset = _pad_inset(array.unit)
         self.space = array._plate_space()
         self.special = set(array.x_plates)
         self.channel = array.channel_names
@@ -319,9 +317,6 @@ class _Drawing:
 
     def is_x(self, c, r):
         return self.who(c, r) in self.special
-
-    def inner(self, c, r):
-        return 0 < c < self.columns - 1 and 0 < r < self.rows - 1
 
     def draw(self):
         canvas, u = self.canvas, self.u
@@ -420,31 +415,28 @@ class _Drawing:
         channel, so every run of such units reaches down below some row and up above it; the row is
         chosen so that the fewest reach towards an X-facing plate. The ring rows reach outwards.
         """
-        forced = {}
         directions = {}
         for c in range(self.columns):
             run = []
             for r in range(self.rows + 1):
-                user = r < self.rows and ((c, r) in forced or not self.is_x(c, r))
+                user = r < self.rows and not self.is_x(c, r)
                 if user:
                     run.append(r)
                     continue
                 if run:
-                    directions.update(self._split(c, run, forced))
+                    directions.update(self._split(c, run))
                 run = []
         return directions
 
-    def _split(self, c, run, forced):
+    def _split(self, c, run):
         def faces_x(r, up):
             other = r + 1 if up else r - 1
-            return 0 <= other < self.rows and self.is_x(c, other) and (c, other) not in forced
+            return 0 <= other < self.rows and self.is_x(c, other)
 
         best = None
         for k in range(len(run) + 1):
             choice = {r: i >= k for i, r in enumerate(run)}
             if choice.get(0) is True or choice.get(self.rows - 1) is False:
-                continue
-            if any(choice[r] is not want for (fc, r), want in forced.items() if fc == c and r in choice):
                 continue
             cost = sum(faces_x(r, up) for r, up in choice.items())
             # mirrored columns take mirrored choices, so a tie goes down on the left and up on the right
@@ -469,13 +461,13 @@ class _Drawing:
 
     def _dummy_ties(self):
         """Every dummy's top plate to its own bottom plate, beside the MIM towards its channel."""
-        canvas, m = self.canvas, PLATE_MARGIN
+        canvas = self.canvas
         for r in range(self.rows):
             for c in range(self.columns):
                 if self.who(c, r) is not DUMMY:
                     continue
                 up = self.directions[(c, r)]
-                x, y1, _, y2 = self.plate(c, r)
+                _, y1, _, y2 = self.plate(c, r)
                 x = self.cx(c)
                 if up:
                     via = y2 - TOPVIA_METAL5 - TOPVIA
@@ -491,14 +483,6 @@ class _Drawing:
     def _lane(self, x, y1, y2):
         self.canvas.box(kit.METAL3, x - LANE_WIDTH / 2, min(y1, y2) - LANE_END, x + LANE_WIDTH / 2,
                         max(y1, y2) + LANE_END)
-
-    def _jog(self, x1, x2, y):
-        """Metal4 from a Via4 at x1 to a Via3 at x2, both at y."""
-        canvas = self.canvas
-        _square(canvas, VIA4, x1, y, VIA)
-        _square(canvas, kit.VIA3, x2, y, VIA)
-        canvas.box(kit.METAL4, min(x1, x2) - LANE_END, y - LANE_WIDTH / 2, max(x1, x2) + LANE_END,
-                   y + LANE_WIDTH / 2)
 
     # TOP PLATES BEHIND THE CHANNELS
     def _channel_tops(self):
@@ -541,12 +525,11 @@ class _Drawing:
         it; TopMetal2 jumpers between the pieces that remain apart."""
         canvas = self.canvas
         half = TOPMETAL_WIDTH / 2
-        self.x_lanes = {}
+        self.x_straps = {}
         # the TopMetal2 from each pin's unit to the top edge, before any jumper
         used = {}
-        top_edge = self.frame[3] + RING_CLEARANCE + RING_WIDTH + 10 * self.py
         for name, (c, r) in self.x_pin.items():
-            used.setdefault(c, []).append((self.cy(r) - TOPMETAL2_WIDTH / 2, top_edge))
+            used.setdefault(c, []).append((self.cy(r) - TOPMETAL2_WIDTH / 2, math.inf))
         for name in self.array.x_plates:
             cells = {(c, r) for r in range(1, self.rows - 1) for c in range(1, self.columns - 1)
                      if self.who(c, r) == name}
@@ -606,7 +589,7 @@ class _Drawing:
             # to the pin: TopMetal2 from the topmost unit of the pin's column
             c, r = self.x_pin[name]
             _square(canvas, TOPVIA2, self.cx(c), self.cy(r), TOPVIA2_SIZE)
-            self.x_lanes[name] = (self.cx(c), self.cy(r))
+            self.x_straps[name] = (self.cx(c), self.cy(r))
 
     # BOTTOM PLATES
     def _bottoms(self):
@@ -697,7 +680,7 @@ class _Drawing:
             pin(f"{name}_top", x_pin)
 
         # X-facing plates: TopMetal2 up to a stack down to the pin
-        for name, (x, y) in self.x_lanes.items():
+        for name, (x, y) in self.x_straps.items():
             via2 = pin_top - TOPMETAL2_WIDTH / 2
             canvas.box(TOPMETAL2, x - TOPMETAL2_WIDTH / 2, y - TOPMETAL2_WIDTH / 2, x + TOPMETAL2_WIDTH / 2, pin_top)
             _square(canvas, TOPVIA2, x, via2, TOPVIA2_SIZE)
