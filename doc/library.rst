@@ -219,9 +219,11 @@ the area and perimeter terms of the kit's cmim model.
 
 The capacitors named in ``x_plates`` (at most two) face X and N. Each takes rows of its own, which
 no other capacitor shares; the rows are chosen in mirrored pairs so that every capacitor's spread
-stays within 0.92 to 1.08 where the list allows it, and among those the colouring with the least
-estimated wiring on the X-facing plates wins (few edges between their rows and the others, few row
-ends, short jumpers). In the extraction, the fringe of a top plate goes to the substrate unless
+stays within 0.92 to 1.08 where the list allows it. Among those colourings, on grids up to 15 %
+larger than the smallest that takes the list, the one with the least estimated wiring on the
+X-facing plates wins (few edges between their rows and the others, few row ends, short jumpers),
+with area weighed at 2 fF per 1000 um2. goc_term's array comes out at 17 rows by 11 columns of
+active units and 25 inner dummies, conv_term's at 9 by 13 with 4. In the extraction, the fringe of a top plate goes to the substrate unless
 another top plate lies near it, so the X-facing units are kept beside one another:
 
 * the units of a row are joined on TopMetal1 from pad to pad, and neighbouring rows of one
