@@ -271,7 +271,7 @@ sub                    the ptap ring, the Metal5 frame and every dummy: a
                        Metal4 pin on the top edge and the ring's Metal1
 =====================  ====================================================
 
-Pins along the top edge, from the left, as drawn on commit 8b0c70a (x of each pin's left edge,
+Pins along the top edge, from the left, as drawn on commit ea84761 (x of each pin's left edge,
 with the cell's origin at its lower left corner):
 
 ==============================================  =================================================
@@ -419,7 +419,8 @@ plate net is missing or can't be read; a figure over the 20 fF is printed as a M
 not fail it. ``.ci/run`` runs it after signoff.
 
 The figures below are from ``signoff run signoff/goc_term.toml --only drc,lvs,pex,lef`` and
-``make parasitics`` on commit 8b0c70a. The arrays were redrawn to bring the wiring on X towards the
+``make parasitics`` on commit ea84761 (the "before" column is the run of 2026-12-23 on the
+earlier drawing). The arrays were redrawn to bring the wiring on X towards the
 plan's 20 fF and the area towards the plan's 0.006 mm2, and neither figure is met yet for
 goc_term's array:
 
@@ -451,20 +452,20 @@ Couplings between plate nets that the design review lists, in fF, from the same 
 pair of plate nets                          goc_term   goc_term   conv_term
                                             before     redrawn    redrawn
 ==========================================  =========  =========  ==========
-c2_top to ch_top                            15.2       10.51      (none)
-c1_top to cq_top                            48.2       89.25      88.66
-c3_top to cq_top                            52.3       72.36      87.05
-c1_top to c3_top                            12.3       12.90      10.50
-c1_bot to cq_bot                            43.2       33.68      30.77
-c1_bot to c3_bot                            26.7       24.81      27.73
-cq_bot to c3_bot                            36.4       8.33       20.88
-c1_bot to c2_bot                            25.3       2.65       4.78
-cq_bot to c2_bot                            22.5       2.04       3.13
-c3_bot to c2_bot                            41.8       2.30       3.02
-c1_bot to ch_bot                            8.6        2.45
-cq_bot to ch_bot                            8.4        2.90
-c3_bot to ch_bot                            24.5       2.43
-c2_bot to ch_bot                            10.8       8.14
+c2_top to ch_top                            15.2       10.57      (none)
+c1_top to cq_top                            48.2       68.94      89.48
+c3_top to cq_top                            52.3       57.39      83.50
+c1_top to c3_top                            12.3       15.56      8.20
+c1_bot to cq_bot                            43.2       29.53      36.16
+c1_bot to c3_bot                            26.7       24.74      23.17
+cq_bot to c3_bot                            36.4       7.64       21.78
+c1_bot to c2_bot                            25.3       3.05       5.69
+cq_bot to c2_bot                            22.5       1.85       3.57
+c3_bot to c2_bot                            41.8       3.14       3.60
+c1_bot to ch_bot                            8.6        2.78
+cq_bot to ch_bot                            8.4        3.49
+c3_bot to ch_bot                            24.5       2.50
+c2_bot to ch_bot                            10.8       8.54
 ==========================================  =========  =========  ==========
 
 The Metal2 tracks of the top plates of C1, Cq and C3 run side by side in the channels, so their
