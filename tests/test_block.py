@@ -10,6 +10,7 @@ import pytest
 from cistermcells import build, kit
 from cistermcells.blocks import Block, Instance
 from cistermcells.blocks import block as blocks
+from cistermcells.blocks.pg_amp import PG_AMP
 from cistermcells.library import CapArray, HbtPair, MosMirror, ResistorString
 from cistermcells.library.geometry import Canvas
 from cistermcells.library.views import write_views
@@ -460,7 +461,7 @@ def test_every_library_cell_but_the_array_can_stand_on_a_shelf(primitive, side):
 
 
 def test_a_block_with_bottom_exits_stands_only_on_the_top_shelf():
-    (amplifier,) = [c for c in build.CELLS if isinstance(c, Block)]
+    amplifier = PG_AMP
     with pytest.raises(ValueError, match=rf"^shelves: cell \({amplifier.name}\) draws the block's own metals and "
                                          rf"has no Metal4 pin for inp inn"):
         _alone(amplifier, 0).route(kit.new_layout())
@@ -471,24 +472,22 @@ def test_a_block_with_bottom_exits_stands_only_on_the_top_shelf():
 
 
 def test_a_block_without_exits_is_refused_on_a_shelf():
-    (amplifier,) = [c for c in build.CELLS if isinstance(c, Block)]
+    amplifier = PG_AMP
     closed = dataclasses.replace(amplifier, exits=None)
     with pytest.raises(ValueError, match=rf"^shelves: cell \({amplifier.name}\) draws (Via3|Metal4|Via4|Metal5).* "
                                          rf"no Metal4 pin on the top or bottom side"):
         _alone(closed, 1).route(kit.new_layout())
 
 
-def test_termination_array_is_refused():
-    with pytest.raises(ValueError, match=r"^shelves: cell \(cap_array_"):
-        _alone(build.TERM_ARRAY, 0).route(kit.new_layout())
-
-
-def test_cap_array_is_refused():
-    array = CapArray(unit=3.6, capacitors=(("a", 4), ("b", 4)))
-    block = Block("with_array", tuple(array.ports), (("c1",), ()),
-                  (Instance("c1", array, tuple((p, p) for p in array.ports)),))
-    with pytest.raises(ValueError, match=r"^shelves: c1 \(cap_array_.*\) draws (Via3|Metal4|Via4|Metal5)"):
-        block.route(kit.new_layout())
+def test_termination_arrays_stand_only_on_the_bottom_shelf():
+    for array in (build.TERM_ARRAY, build.CONV_ARRAY):
+        with pytest.raises(ValueError, match=r"^shelves: cell \(cap_array_.*\) draws the block's own metals and has "
+                                             r"no Metal4 pin for"):
+            _alone(array, 1).route(kit.new_layout())
+        layout = kit.new_layout()
+        routing = _alone(array, 0).route(layout)
+        assert len(routing.accesses) == len(array.ports)
+        assert too_close(layout, routing.cell, kit.METAL4) == 0
 
 
 # TRACKS
@@ -714,3 +713,25 @@ def test_a_macro_stands_alone_in_its_place():
     with pytest.raises(ValueError, match=r"^shelves: inner \(stacked\) draws the block's own metals, so it stands "
                                          r"alone"):
         outer.route(kit.new_layout())
+
+
+def test_quiet_and_noisy_drops_keep_apart_past_the_innermost_cell():
+    from cistermcells.blocks.goc_term import GOC_TERM
+    layout = kit.new_layout()
+    routing = GOC_TERM.route(layout)
+    checked = 0
+    for stack in GOC_TERM.stacks():
+        outer = [a for a in routing.accesses if a.instance in stack[1:]]
+        for quiet in (a for a in outer if a.net in GOC_TERM.quiet):
+            for noisy in (a for a in outer if a.net in GOC_TERM.noisy):
+                assert abs(quiet.x - noisy.x) >= blocks.QUIET_CLEARANCE - 1e-6, (quiet, noisy)
+                checked += 1
+    assert checked > 20
+    assert too_close(layout, routing.cell, kit.METAL4) == 0
+
+
+def test_quiet_and_noisy_refuse_unknown_and_shared_nets():
+    with pytest.raises(ValueError, match=r"^quiet: 'nz' is no net of the block"):
+        dataclasses.replace(_stacked(), quiet=("nz",))
+    with pytest.raises(ValueError, match=r"^quiet: na is also noisy"):
+        dataclasses.replace(_stacked(), quiet=("na",), noisy=("na", "nb"))

@@ -37,6 +37,7 @@ CELL_GAP = 3.0  # between neighbouring cells of a shelf
 CHANNEL_MARGIN = 1.0  # from a shelf's edge to the nearest track
 SEARCH_STEP = 0.05  # between the access places tried along a pin
 EXIT_LENGTH = 0.6  # of the Metal4 pin at the end of an exit
+QUIET_CLEARANCE = 1.8  # between the drops of a quiet and a noisy net in one place, centre to centre
 INSET = VIA_SIZE / 2 + VIA_ENDCAP  # from a via's centre to the edge of a pin that encloses it alone
 
 # LAYERS
@@ -130,7 +131,9 @@ class Block:
     they reach (the middle nodes of a cascode), which are not routed; exits: "bottom" or "top", the side of
     the box where every port also leaves on Metal4, so that the block can stand on another block's shelf;
     order: groups of nets whose tracks lie in that order from the top of the channel down, such as the clocks
-    above the supplies above the nodes that the supplies shield from them.
+    above the supplies above the nodes that the supplies shield from them; quiet and noisy: nets whose drops
+    keep QUIET_CLEARANCE from each other in the cells of a stack past the innermost, whose drops run side by
+    side over the cells nearer the channel.
     """
 
     name: str
@@ -141,11 +144,13 @@ class Block:
     inner: tuple = ()
     exits: str = None
     order: tuple = ()
+    quiet: tuple = ()
+    noisy: tuple = ()
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not NAME.match(self.name):
             raise ValueError(f"name: {self.name!r} is not a cell name")
-        for field_name in ("ports", "shelves", "instances", "wide", "inner", "order"):
+        for field_name in ("ports", "shelves", "instances", "wide", "inner", "order", "quiet", "noisy"):
             value = getattr(self, field_name)
             if not isinstance(value, (tuple, list)):
                 raise ValueError(f"{field_name}: must be a tuple, not {value!r}")
@@ -216,6 +221,13 @@ class Block:
         twice = sorted({net for net in ordered if ordered.count(net) > 1})
         if twice:
             raise ValueError(f"order: more than one group holds {' '.join(twice)}")
+        for field_name in ("quiet", "noisy"):
+            unknown = [net for net in getattr(self, field_name) if net not in reach]
+            if unknown:
+                raise ValueError(f"{field_name}: {' '.join(map(repr, unknown))} is no net of the block")
+        both = sorted(set(self.quiet) & set(self.noisy))
+        if both:
+            raise ValueError(f"quiet: {' '.join(both)} is also noisy")
         if self.exits is not None and self.exits not in SIDES:
             raise ValueError(f"exits: must be one of {', '.join(SIDES)} or None, not {self.exits!r}")
 
@@ -334,8 +346,18 @@ class Block:
                         continue
                     others = [centres[i.name] for i in self.instances if i.name != name and net in i.ordered_nets()]
                     target = sum(others) / len(others) if others else None
-                    access = cell_of[name].access(instance, port, net, side, dx[name], taken, facing, target)
-                    taken.append(access.x)
+                    # Only the drops of the cells past the innermost run side by side for long, so in a stack the
+                    # quiet nets gather at its left and the noisy ones at its right.
+                    hostile = self.noisy if net in self.quiet else self.quiet if net in self.noisy else ()
+                    keep_off = [a.x for a in taken if a.net in hostile and a.instance != stack[0]] \
+                        if name != stack[0] else []
+                    if len(stack) > 1 and hostile:
+                        left = min(dx[n] + cell_of[n].box.left for n in stack)
+                        right = max(dx[n] + cell_of[n].box.right for n in stack)
+                        target = left if net in self.quiet else right
+                    access = cell_of[name].access(instance, port, net, side, dx[name], [a.x for a in taken], facing,
+                                                  target, keep_off)
+                    taken.append(access)
                     accesses.append(access)
 
         # tracks
@@ -546,13 +568,14 @@ class _Footprint:
             obstacles = obstacles.not_interacting(self.db.Region(self.db.DBox(*exclude).to_itype(self.layout.dbu)))
         return obstacles.interacting(probe).is_empty()
 
-    def access(self, instance, port, net, side, dx, taken, facing, target):
-        """The access place of one port: on the pin shape nearest the channel, at a clear x."""
+    def access(self, instance, port, net, side, dx, taken, facing, target, keep_off=()):
+        """The access place of one port: on the pin shape nearest the channel, at a clear x, and at least
+        QUIET_CLEARANCE from the places in keep_off."""
         shapes = [pin for pin in self.pins if pin[0] == port]
         if not shapes:
             raise RuntimeError(f"{instance.name}.{port}: {instance.primitive.name} gives no pin shape for it")
         if self.macro:
-            return self._edge_access(instance, port, net, side, dx, taken, facing, target)
+            return self._edge_access(instance, port, net, side, dx, taken, facing, target, keep_off)
         if side == BOTTOM:
             order = sorted(shapes, key=lambda p: (self.box.top - p[3][3], -(p[3][2] - p[3][0])))
         else:
@@ -576,13 +599,15 @@ class _Footprint:
                 tried += 1
                 if any(abs(x - t) < DROP_PITCH - EPSILON for t in taken):
                     continue
+                if any(abs(x - t) < QUIET_CLEARANCE - EPSILON for t in keep_off):
+                    continue
                 if self._stack_is_clear(x - dx, y, level, shape, pin_pad):
                     return Access(instance.name, port, net, side, level, x, y, pin_pad)
         raise RuntimeError(f"{instance.name}.{port}: no clear access place on its {len(shapes)} pin shape(s) "
                            f"({tried} places tried); every one is within reach of other metal of "
                            f"{instance.primitive.name} or of another access place of the cell")
 
-    def _edge_access(self, instance, port, net, side, dx, taken, facing, target):
+    def _edge_access(self, instance, port, net, side, dx, taken, facing, target, keep_off=()):
         """The access place of a macro's port: a drop that starts on its Metal4 pin at the box's side."""
         shapes = [pin for pin in self.edge_pins(side) if pin[0] == port]
         if not shapes:
@@ -596,7 +621,8 @@ class _Footprint:
             places += [snap(k * SEARCH_STEP) for k in range(first, last + 1)]
         centre = target if target is not None else sum(places) / len(places)
         for x in sorted(places, key=lambda x: (_crowds(x, net, facing), abs(x - centre), x)):
-            if all(abs(x - t) >= DROP_PITCH - EPSILON for t in taken):
+            if all(abs(x - t) >= DROP_PITCH - EPSILON for t in taken) and \
+                    all(abs(x - t) >= QUIET_CLEARANCE - EPSILON for t in keep_off):
                 return Access(instance.name, port, net, side, 4, x, y, False)
         raise RuntimeError(f"{instance.name}.{port}: no clear access place on its {len(shapes)} Metal4 pin(s) at the "
                            f"side of {instance.primitive.name}; every one is within a drop pitch of another")

@@ -37,7 +37,8 @@ INSTANCES = (
 # the floorplan of goc_term, with the X switches of the input branches beside the array's X plate
 SHELVES = ((("s1i", "s1v", "sqi", "sqv"), ("s3o", "s3v"), "caps", ("s1x", "s1r", "sqx"), "s3x", "sqr", "s3r"),
            ("amp",))
-ORDER = (CLOCKS, ("vdd", "vss", "vcmo", "vcmi"), ("x", "c1n", "cqn", "c3n"))
+QUIET = ("x", "c1n", "cqn", "c3n")
+ORDER = (CLOCKS, ("vdd", "vss", "vcmo", "vcmi"), QUIET)
 
 CONV_TERM = Block(name="conv_term", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
-                  order=ORDER)
+                  order=ORDER, quiet=QUIET, noisy=CLOCKS)

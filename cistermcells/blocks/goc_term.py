@@ -83,7 +83,10 @@ SHELVES = ((("s1i", "s1v", "sqi", "sqv"), ("s3o", "s3v"), "caps", "s2x", ("s2n",
             ("s1n", "s1r", "s3n"), "sqn", "sqr", "s3r"),
            ("amp",))
 CLOCKS = ("p1", "p1n", "p1e", "p1en", "p2", "p2n", "p2e", "p2en")
-ORDER = (CLOCKS, ("vdd", "vss", "vcmo", "vcmi"), ("x", "n", "c1n", "cqn", "c3n", "c2n", "chn"))
+QUIET = ("x", "n", "c1n", "cqn", "c3n", "c2n", "chn")
+ORDER = (CLOCKS, ("vdd", "vss", "vcmo", "vcmi"), QUIET)
 
+# In a stack the drops of the outer cells run side by side over the inner ones, so the drops of X, N and the
+# top plates keep their distance from the clocks' drops.
 GOC_TERM = Block(name="goc_term", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
-                 order=ORDER)
+                 order=ORDER, quiet=QUIET, noisy=CLOCKS)
