@@ -185,14 +185,16 @@ def coupling_table(inputs):
                  rows)
 
 
-def pair_table(inputs, least=0.0005):
+def pair_table(inputs, least=0.0005, couplings=None, phases=None):
     """Each coupling on its own at A = 100, where it moves the error by least or more."""
-    couplings = _couplings(inputs)
-    phases = parasitics.plate_phases()
+    couplings = _couplings(inputs) if couplings is None else couplings
+    phases = parasitics.plate_phases() if phases is None else phases
     units = sizing.quantize(sizing.pog_goc(STANDARD, NOMINAL_GAIN))
     rows = []
     for pair, value in couplings.items():
         entries = parasitics.couplings_entries({pair: value}, phases, inputs["unit_ff"])
+        if not entries:
+            continue
         _, _, shift, phase = coupling_figures(units, NOMINAL_GAIN, entries)
         if abs(shift) >= least:
             first, second = zip(phases[pair[0]], phases[pair[1]])
@@ -277,8 +279,13 @@ def extraction_sections(inputs):
             "C_N piece by piece\n^^^^^^^^^^^^^^^^^^\n", "\n".join(piece_table(inputs, "n_pieces", "C_N")),
             "Margins at the pieces\n^^^^^^^^^^^^^^^^^^^^^\n", "\n".join(extraction_margin_table(inputs))]
     if inputs.get("goc_term"):
+        switched = {tuple(key.split("~")): value for key, value in inputs["goc_term"]["switched"].items()}
+        phases = parasitics.phase_nets()
         sections += ["Margins at goc_term's extraction\n^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\n",
-                     "\n".join(extracted_cell_table(inputs))]
+                     "\n".join(extracted_cell_table(inputs)),
+                     "Single couplings by net in goc_term at A = 100\n"
+                     "^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\n",
+                     "\n".join(pair_table(inputs, 0.001, switched, phases))]
     return "\n".join(sections)
 
 
