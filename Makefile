@@ -54,8 +54,8 @@ commit-views: views
 	cp build/lef/*.lef views/lef/
 
 # generated tables of the termination's design note
+# termination_model.rst reads the extracted netlists, so signoff (or signoff run ... --only lvs,pex) runs first
 doc: $(PY)
-	$(PY) -m cistermcells.design.report --out doc/generated/termination_model.rst
 	$(PY) -m cistermcells.design.report --pieces build/signoff/goc_term/netlists --extracted build/signoff/goc_term/netlists/goc_term.spice --run-dir build/pieces --label "commit $$(git rev-parse --short HEAD), make doc after signoff run signoff/goc_term.toml" --out doc/generated/termination_model.rst
 	$(PY) -m cistermcells.design.term_report cells --out doc/generated/goc_term_cells.rst
 	$(PY) -m cistermcells.design.behavioural build/behavioural --out doc/generated/behavioural.rst
