@@ -735,3 +735,20 @@ def test_quiet_and_noisy_refuse_unknown_and_shared_nets():
         dataclasses.replace(_stacked(), quiet=("nz",))
     with pytest.raises(ValueError, match=r"^quiet: na is also noisy"):
         dataclasses.replace(_stacked(), quiet=("na",), noisy=("na", "nb"))
+
+
+def test_exit_ends_move_an_exit_toward_that_end_of_its_track():
+    layout = kit.new_layout()
+    base = dataclasses.replace(_stacked(), exits="bottom")
+    xs = {}
+    for end in ("left", "right", None):
+        block = dataclasses.replace(base, exit_ends=(("na", end),) if end else ())
+        _, pins = block.draw(kit.new_layout())
+        (pin,) = [p for p in pins if p[0] == "na" and p[2] == kit.METAL4]
+        xs[end] = (pin[3][0] + pin[3][2]) / 2
+    assert xs["left"] < xs[None] < xs["right"]
+
+
+def test_exit_ends_refuse_a_bad_pair():
+    with pytest.raises(ValueError, match=r"^exit_ends: \('na', 'up'\) is not"):
+        dataclasses.replace(_stacked(), exit_ends=(("na", "up"),))

@@ -133,7 +133,8 @@ class Block:
     order: groups of nets whose tracks lie in that order from the top of the channel down, such as the clocks
     above the supplies above the nodes that the supplies shield from them; quiet and noisy: nets whose drops
     keep QUIET_CLEARANCE from each other in the cells of a stack past the innermost, whose drops run side by
-    side over the cells nearer the channel.
+    side over the cells nearer the channel; exit_ends: (net, "left" or "right") pairs, for the exits that leave
+    nearest that end of their track rather than nearest its middle.
     """
 
     name: str
@@ -146,11 +147,12 @@ class Block:
     order: tuple = ()
     quiet: tuple = ()
     noisy: tuple = ()
+    exit_ends: tuple = ()
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not NAME.match(self.name):
             raise ValueError(f"name: {self.name!r} is not a cell name")
-        for field_name in ("ports", "shelves", "instances", "wide", "inner", "order", "quiet", "noisy"):
+        for field_name in ("ports", "shelves", "instances", "wide", "inner", "order", "quiet", "noisy", "exit_ends"):
             value = getattr(self, field_name)
             if not isinstance(value, (tuple, list)):
                 raise ValueError(f"{field_name}: must be a tuple, not {value!r}")
@@ -228,6 +230,10 @@ class Block:
         both = sorted(set(self.quiet) & set(self.noisy))
         if both:
             raise ValueError(f"quiet: {' '.join(both)} is also noisy")
+        for pair in self.exit_ends:
+            if not isinstance(pair, (tuple, list)) or len(pair) != 2 or pair[0] not in self.ports \
+                    or pair[1] not in ("left", "right"):
+                raise ValueError(f"exit_ends: {pair!r} is not a (port, 'left' or 'right') pair")
         if self.exits is not None and self.exits not in SIDES:
             raise ValueError(f"exits: must be one of {', '.join(SIDES)} or None, not {self.exits!r}")
 
@@ -445,8 +451,9 @@ class Block:
             low, high = (edge, y + half) if side == BOTTOM else (y - half, edge)
             first = math.ceil((x1 + half) / SEARCH_STEP - EPSILON)
             last = math.floor((x2 - half) / SEARCH_STEP + EPSILON)
-            middle = (x1 + x2) / 2
-            places = sorted((snap(k * SEARCH_STEP) for k in range(first, last + 1)), key=lambda x: (abs(x - middle), x))
+            end = dict(self.exit_ends).get(net)
+            aim = x1 if end == "left" else x2 if end == "right" else (x1 + x2) / 2
+            places = sorted((snap(k * SEARCH_STEP) for k in range(first, last + 1)), key=lambda x: (abs(x - aim), x))
             for x in places:
                 riser = (x - half, low, x + half, high)
                 # a riser may run on in line with a drop of its own net, but never beside one
