@@ -79,6 +79,33 @@ def test_out_file(tmp_path):
     assert status == 0 and out.read_text() == text
 
 
+# OWN WIRING PER UNIT
+@pytest.mark.parametrize("case, most, least", [("own_edge.spice", "a", "b"), ("own_swapped.spice", "b", "a")])
+def test_own_spread_in_both_orders(case, most, least):
+    status, text = _run(os.path.join(CASES, case), "--cell", CELL, "--x", "b")
+    assert status == 0, text
+    assert _figure(text, "own_spread_fF_per_unit") == pytest.approx(0.01)
+    unit_ff = ONE_UNIT.unit_farads() * 1e15
+    assert _figure(text, "own_spread_percent_of_unit") == pytest.approx(0.01 / unit_ff * 100, abs=1e-4)
+    assert re.search(rf"^own_spread_between = {most} {least}$", text, re.M), text
+    assert re.search(rf"^PASS {CELL}: own_spread_fF_per_unit = 0.0100 is within", text, re.M), text
+
+
+def test_own_spread_just_past_the_bound():
+    status, text = _run(os.path.join(CASES, "own_over.spice"), "--cell", CELL, "--x", "b")
+    assert status == 0, text
+    assert _figure(text, "own_spread_fF_per_unit") == pytest.approx(0.0101)
+    assert re.search(rf"^MISS {CELL}: own_spread_fF_per_unit = 0.0101 is over the 0.01 fF", text, re.M), text
+    status, text = _run(os.path.join(CASES, "own_over.spice"), "--cell", CELL, "--x", "b", "--own-bound", "0.0101")
+    assert re.search(rf"^PASS {CELL}: own_spread_fF_per_unit", text, re.M), text
+
+
+def test_own_spread_is_not_given_without_a_plate():
+    status, text = _run(os.path.join(CASES, "plate_missing.spice"), "--cell", CELL, "--x", "a")
+    assert status == 1 and "plate net(s) missing: b_top" in text, text
+    assert "own_spread" not in text, text
+
+
 @pytest.mark.parametrize("case, args, message", [
     ("plate_missing.spice", ["--x", "a"], "plate net(s) missing: b_top"),
     ("garbled.spice", ["--x", "a"], "unparsed capacitor"),
@@ -143,12 +170,21 @@ def test_term_array_x_wiring_within_budget(extracted):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the extracted top plate of C2 in conv_term's array carries "
-                                       "about 20.5 fF of wiring against the 20 fF allowed at X")
+                                       "about 20.7 fF of wiring against the 20 fF allowed at X")
 def test_conv_array_x_wiring_within_budget(extracted):
     status, text = _run(extracted[CONV_ARRAY.name][0], "--cell", CONV_ARRAY.name, "--x", ",".join(CONV_ARRAY.x_plates))
     assert status == 0, text
     assert _figure(text, "units") == 113
     assert _figure(text, "x_wiring_fF") <= array_parasitics.X_BUDGET_FF, text
+
+
+@pytest.mark.parametrize("array", [TERM_ARRAY, CONV_ARRAY], ids=["goc_term", "conv_term"])
+def test_own_wiring_per_unit_matched(extracted, array):
+    status, text = _run(extracted[array.name][0], "--cell", array.name, "--x", ",".join(array.x_plates))
+    assert status == 0, text
+    own = [_figure(text, f"own_{name}_fF_per_unit") for name in array.names]
+    assert max(own) - min(own) <= array_parasitics.OWN_SPREAD_FF, text
+    assert re.search(rf"^PASS {array.name}: own_spread_fF_per_unit", text, re.M), text
 
 
 def _magic_coefficients():

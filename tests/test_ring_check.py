@@ -389,11 +389,19 @@ def _units(layout, cell):
     return {(xs.index(round(box.center().x, 3)), ys.index(round(box.center().y, 3))): box for box in boxes}
 
 
+def _term_grid():
+    """(rows, columns, ring units, inner dummies) of the termination's array, ring included."""
+    rows, columns = TERM_ARRAY.grid()
+    active = sum(count for _, count in TERM_ARRAY.capacitors)
+    return rows + 2, columns + 2, 2 * (rows + 2) + 2 * columns, rows * columns - active
+
+
 def test_clean_array_passes(built):
     passed, text = _check(built["array"])
     assert passed, text
-    assert text.endswith("ptap ring closed around 221 cap_cmim devices, dummy ring of 56 units around 162 active "
-                         "units and 3 inner dummies on a 17 x 13 grid")
+    rows, columns, ring, inner = _term_grid()
+    assert text.endswith(f"ptap ring closed around {rows * columns} cap_cmim devices, dummy ring of {ring} units "
+                         f"around 162 active units and {inner} inner dummies on a {columns} x {rows} grid")
 
 
 def _remove_ring_unit(layout, cell):
@@ -411,12 +419,13 @@ def test_array_without_one_ring_unit_fails(built, tmp_path):
     layout = db.Layout()
     layout.read(built["array"])
     units = _units(layout, layout.top_cell())
-    assert len(units) == 17 * 13
-    gone = units[(8, 0)]
+    rows, columns, _, _ = _term_grid()
+    assert len(units) == rows * columns
+    gone = units[(columns // 2, 0)]
     copy = _edited_copy(built["array"], tmp_path / "open_ring.gds", _remove_ring_unit)
     layout = db.Layout()
     layout.read(str(copy))
-    assert len(_units(layout, layout.top_cell())) == 17 * 13 - 1
+    assert len(_units(layout, layout.top_cell())) == rows * columns - 1
     passed, text = _check(copy)
     assert not passed
     findings = text.splitlines()[1:]

@@ -4,12 +4,31 @@ import sys
 
 SUBSTRATE = ("sub", "0")  # the ptap ring's net, and ground if a netlist names it
 X_BUDGET_FF = 20.0  # all of X's capacitance to other nodes that the sizing leaves out
+OWN_SPREAD_FF = 0.01  # own wiring per unit, most between two capacitors: 0.05 % of a 20 fF unit
 PART = re.compile(r"([a-z][a-z0-9]*)x(\d+)")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class CheckError(Exception):
     pass
+
+
+def unit_of(cell):
+    """Side of the unit in um, read from a CapArray cell name."""
+    match = re.fullmatch(r"u(\d+)(?:p(\d+))?", cell[len("cap_array_"):].split("_")[0])
+    if not cell.startswith("cap_array_u") or match is None:
+        raise CheckError(f"cannot read the unit size in the cell name {cell}")
+    return float(f"{match.group(1)}.{match.group(2) or 0}")
+
+
+def unit_farads(cell, counts):
+    """The unit's capacitance as CapArray gives it, from the kit's cmim model."""
+    from ..library.cap_array import CapArray
+
+    try:
+        return CapArray(unit=unit_of(cell), capacitors=tuple(counts.items())).unit_farads()
+    except (OSError, ValueError, RuntimeError) as error:
+        raise CheckError(f"cannot compute the unit capacitance of {cell} ({error})") from None
 
 
 def capacitors_of(cell):
@@ -151,8 +170,15 @@ def analyse(path, cell, x_caps):
     # out of X's share
     figures["x_wiring_fF"] = figures["x_to_sub_fF"] + figures["x_to_other_plates_fF"]
     # wiring in parallel with each unit, which moves the capacitor ratios when it differs between them
+    own = {}
     for name, count in counts.items():
-        figures[f"own_{name}_fF_per_unit"] = between(f"{name}_top", f"{name}_bot") * 1e15 / count
+        own[name] = between(f"{name}_top", f"{name}_bot") * 1e15 / count
+        figures[f"own_{name}_fF_per_unit"] = own[name]
+    most, least = max(own, key=own.get), min(own, key=own.get)
+    spread = own[most] - own[least]
+    figures["own_spread_fF_per_unit"] = spread
+    figures["own_spread_percent_of_unit"] = spread / (unit_farads(cell, counts) * 1e15) * 100
+    figures["own_spread_between"] = f"{most} {least}" if spread > 0 else "none"
     figures["x_between_fF"] = sum(between(a, b) for i, a in enumerate(x_nets) for b in x_nets[i + 1:]) * 1e15
     return plates, between, figures, x_nets
 
@@ -169,7 +195,7 @@ def table(plates, between):
     return out
 
 
-def run(path, cell, x_caps, budget=X_BUDGET_FF):
+def run(path, cell, x_caps, budget=X_BUDGET_FF, own_bound=OWN_SPREAD_FF):
     """(passed, report lines)."""
     try:
         plates, between, figures, x_nets = analyse(path, cell, x_caps)
@@ -178,7 +204,10 @@ def run(path, cell, x_caps, budget=X_BUDGET_FF):
     lines = [f"capacitance between nets in fF, wiring only ({path})"] + table(plates, between) + [""]
     lines.append(f"x_nets = {' '.join(x_nets)}")
     for key, value in figures.items():
-        lines.append(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
+        if isinstance(value, float):
+            lines.append(f"{key} = {value:.4f}" if key.startswith("own_") else f"{key} = {value:.3f}")
+        else:
+            lines.append(f"{key} = {value}")
     lines.append(f"x_budget_fF = {budget:.3f}")
     # The budget is the plan's, not a row of the specification: a figure over it is reported as a
     # miss, and only a report that can't be read fails.
@@ -186,6 +215,11 @@ def run(path, cell, x_caps, budget=X_BUDGET_FF):
     verdict = "within" if within else "over"
     lines.append(f"{'PASS' if within else 'MISS'} {cell}: x_wiring_fF = {figures['x_wiring_fF']:.2f} is {verdict} "
                  f"the {budget:g} fF allowed at X")
+    # compared in aF, so that the printed figure and the verdict agree at the bound
+    matched = round(figures["own_spread_fF_per_unit"] * 1000, 6) <= round(own_bound * 1000, 6)
+    lines.append(f"{'PASS' if matched else 'MISS'} {cell}: own_spread_fF_per_unit = "
+                 f"{figures['own_spread_fF_per_unit']:.4f} is {'within' if matched else 'over'} the {own_bound:g} fF "
+                 f"allowed between two capacitors")
     return True, lines
 
 
@@ -195,10 +229,12 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--x", default="c2,ch", help="capacitors whose top plates become X (default c2,ch)")
     parser.add_argument("--budget", type=float, default=X_BUDGET_FF, help="fF allowed at X")
+    parser.add_argument("--own-bound", type=float, default=OWN_SPREAD_FF,
+                        help="fF per unit allowed between the own wiring of two capacitors")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     x_caps = [name for name in args.x.split(",") if name]
-    passed, lines = run(args.netlist, args.cell, x_caps, args.budget)
+    passed, lines = run(args.netlist, args.cell, x_caps, args.budget, args.own_bound)
     text = "\n".join(lines) + "\n"
     print(text, end="")
     if args.out:

@@ -54,8 +54,26 @@ PIN_SPACE = 0.6
 PIN_GAP = 0.4  # Metal4 from the highest collector to the pins
 STACK_ENCLOSURE = 0.5  # TV2.c: TopMetal1 round the TopVia2 of a pin's stack
 RING_CLEARANCE = 1.0
+FINGER_LONGEST = 4.4  # trim Metal5 along a plate, clear of the next column's
 NAME = re.compile(r"^[a-z][a-z0-9]*$")
 DUMMY = None
+
+
+# OWN-WIRING TRIMS
+# Wiring from a capacitor's top plate to its own bottom plate adds to the capacitor, so it must be the
+# same per unit for every capacitor of an array, or the ratios move. The landings of the channel
+# capacitors and the neighbours of each unit make it unequal, so every capacitor gets a trim, a length
+# of Metal5 on its top plate beside its own plates. The landings of a channel capacitor are drawn this
+# long along their plate. An X-facing capacitor is given (bridges, length, count): at the places where
+# two of its units are stacked in one column, nearest the centre first, its TopMetal1 sheet crosses the
+# channel at the first `bridges` and a Metal5 finger this long lies in the first `count`. The figures
+# are set from Magic's extraction of each array (make parasitics); an array that is not listed is drawn
+# untrimmed.
+OWN_TRIMS = {
+    "cap_array_u3p6_c1x32_cqx16_c3x16_c2x49_chx49_xc2_xch": {
+        "c1": 0.86, "cq": 0.85, "c3": 0.84, "c2": (16, 1.5, 2), "ch": (20, 0.0, 0)},
+    "cap_array_u3p6_c1x32_cqx16_c3x15_c2x50_xc2": {"cq": 0.84, "c3": 0.69, "c2": (0, 3.74, 4)},
+}
 
 
 def _tag(value, point="p"):
@@ -285,6 +303,15 @@ class _Drawing:
         self.px, self.py = array.pitch()
         self.u = array.unit
         self.space = array._plate_space()
+        self.trims = dict(OWN_TRIMS.get(array.name, {}))
+        for name, trim in self.trims.items():
+            if name in array.x_plates:
+                bridges, length, count = trim
+                usable = bridges >= 0 and count >= 0 and (count == 0 or LANDING - 1e-9 <= length <= FINGER_LONGEST)
+            else:
+                usable = name in array.names and LANDING - 1e-9 <= trim <= FINGER_LONGEST
+            if not usable:
+                raise RuntimeError(f"{array.name}: the trim of {name!r} ({trim}) can't be drawn")
         self.special = set(array.x_plates)
         self.channel = array.channel_names
         self.lane_slots = int((self.px - LANE_WIDTH - LANE_SPACE) / LANE_PITCH + 1e-9) + 1
@@ -341,6 +368,7 @@ class _Drawing:
         self._dummy_ties()
         self._channel_tops()
         self._x_tops()
+        self._x_sheets()
         self._bottoms()
         ring = self._tap_ring()
         pins = self._pins(ring)
@@ -449,14 +477,18 @@ class _Drawing:
         return {(c, r): up for r, up in best[1].items()}
 
     def _drop(self, c, r, up):
-        """TopMetal1 from the pad's centre over its TopVia1 on a Metal5 landing in the channel; the landing's y."""
+        """TopMetal1 from the pad's centre over its TopVia1 on a Metal5 landing in the channel; the landing's y.
+
+        The landing's length along the plate is the capacitor's trim.
+        """
         canvas = self.canvas
         y = self.landing_y(r, up)
         x = self.cx(c)
         end = y + (1 if up else -1) * (TOPVIA / 2 + TOPVIA_TOPMETAL)
         canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, self.cy(r), x + TOPMETAL_WIDTH / 2, end)
         _square(canvas, TOPVIA1, x, y, TOPVIA)
-        _square(canvas, METAL5, x, y, LANDING)
+        length = self.trims.get(self.who(c, r), LANDING)
+        canvas.box(METAL5, x - length / 2, y - LANDING / 2, x + length / 2, y + LANDING / 2)
         return y
 
     def _dummy_ties(self):
@@ -490,9 +522,18 @@ class _Drawing:
         capacitor's own Metal2 track in that channel, and the tracks run left to a Metal3 spine."""
         canvas = self.canvas
         frame_left = self.frame[0]
+        # the first capacitor's bottom-plate lane lies leftmost in the array, so its top-plate spine goes
+        # outermost, away from it
+        self.spine_order = list(reversed(self.channel))
         self.top_spine = {name: _ceil(frame_left - SPINE_GAP - LANE_WIDTH / 2 - i * LANE_PITCH)
-                          for i, name in enumerate(self.channel)}
+                          for i, name in enumerate(self.spine_order)}
         self.tracks = {name: [] for name in self.channel}
+        # the capacitor with the most units takes the middle track, which lies furthest from both plates,
+        # and the others go outwards in turn
+        counts = dict(self.array.capacitors)
+        ranked = sorted(self.channel, key=lambda name: (-counts[name], self.channel.index(name)))
+        slots = sorted(range(len(ranked)), key=lambda slot: (abs(slot - (len(ranked) - 1) / 2), slot))
+        self.track_slot = dict(zip(ranked, slots))
         runs = {}
         for r in range(1, self.rows - 1):
             for c in range(1, self.columns - 1):
@@ -502,7 +543,7 @@ class _Drawing:
                 up = self.directions[(c, r)]
                 # channel k lies between rows k - 1 and k
                 k = r + 1 if up else r
-                y_track = _ceil(self.plate(0, k - 1)[3] + TRACK_MARGIN + self.channel.index(name) * TRACK_PITCH)
+                y_track = _ceil(self.plate(0, k - 1)[3] + TRACK_MARGIN + self.track_slot[name] * TRACK_PITCH)
                 y = self._drop(c, r, up)
                 x = self.cx(c)
                 _square(canvas, VIA4, x, y, VIA)
@@ -591,6 +632,51 @@ class _Drawing:
             _square(canvas, TOPVIA2, self.cx(c), self.cy(r), TOPVIA2_SIZE)
             self.x_straps[name] = (self.cx(c), self.cy(r))
 
+    def _x_sheets(self):
+        """TopMetal1 over the X-facing units: across the gap to a neighbour of the same capacitor in the row,
+        the pads' height, and at the trim's bridged places across the channel to the unit above; then the
+        trim's Metal5 fingers under the bridges."""
+        canvas = self.canvas
+        pad = self.u / 2 - _pad_inset(self.u)
+        bridged, fingers = set(), []
+        for name in self.array.x_plates:
+            bridges, length, count = self.trims.get(name, (0, 0.0, 0))
+            sites = self._trim_sites(name)
+            if max(bridges, count) > len(sites):
+                raise RuntimeError(f"{self.array.name}: {name} has {len(sites)} places between stacked units, "
+                                   f"not {max(bridges, count)}")
+            bridged.update(sites[:bridges])
+            fingers += [(c, r, length) for c, r in sites[:count]]
+
+        # each unit's piece reaches halfway to a neighbour it joins, so the pieces meet and no TopMetal1
+        # edge comes nearer another net than the pads do
+        for r in range(1, self.rows - 1):
+            for c in range(1, self.columns - 1):
+                name = self.who(c, r)
+                if name not in self.special:
+                    continue
+                left = self.px / 2 if self.who(c - 1, r) == name else pad
+                right = self.px / 2 if self.who(c + 1, r) == name else pad
+                down = self.py / 2 if (c, r - 1) in bridged else pad
+                up = self.py / 2 if (c, r) in bridged else pad
+                x, y = self.cx(c), self.cy(r)
+                canvas.box(TOPMETAL1, x - left, y - down, x + right, y + up)
+        for c, r, length in fingers:
+            x = self.cx(c)
+            canvas.box(TOPMETAL1, x - TOPMETAL_WIDTH / 2, self.cy(r), x + TOPMETAL_WIDTH / 2, self.cy(r + 1))
+            y1 = self.plate(c, r)[3] + self.space
+            y2 = self.plate(c, r + 1)[1] - self.space
+            canvas.box(METAL5, x - length / 2, y1, x + length / 2, y2)
+            _square(canvas, TOPVIA1, x, (y1 + y2) / 2, TOPVIA)
+
+    def _trim_sites(self, name):
+        """(column, row) of every unit of the capacitor with another of its units above, nearest the centre first."""
+        sites = [(c, r) for r in range(1, self.rows - 2) for c in range(1, self.columns - 1)
+                 if self.who(c, r) == name and self.who(c, r + 1) == name]
+        middle = ((self.columns - 1) / 2, (self.rows - 2) / 2)
+        return sorted(sites, key=lambda p: (round(math.hypot((p[0] - middle[0]) * self.px,
+                                                             (p[1] - middle[1]) * self.py), 6), p[1], p[0]))
+
     # BOTTOM PLATES
     def _bottoms(self):
         """Metal4 buses under each row, spread over the plate's height, and a Metal3 spine for each capacitor
@@ -652,7 +738,7 @@ class _Drawing:
     def _pins(self, ring):
         canvas = self.canvas
         y_ring = ring[3]
-        collector = {name: _ceil(y_ring + COLLECTOR_GAP + i * LANE_PITCH) for i, name in enumerate(self.channel)}
+        collector = {name: _ceil(y_ring + COLLECTOR_GAP + i * LANE_PITCH) for i, name in enumerate(self.spine_order)}
         highest = max(collector.values()) + LANE_WIDTH / 2 if self.channel else y_ring
         pin_bottom = _ceil(highest + PIN_GAP)
         pin_top = pin_bottom + PIN_HEIGHT
