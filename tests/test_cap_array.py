@@ -353,3 +353,41 @@ def test_pad_inset_matches_the_pcell(unit):
     assert pad.left == pytest.approx(_pad_inset(unit)) and pad.bottom == pytest.approx(_pad_inset(unit))
     assert pad.right == pytest.approx(unit - _pad_inset(unit))
     assert metal5.left == pytest.approx(-0.6) and metal5.right == pytest.approx(unit + 0.6)
+
+
+# TAP RING CONTACTS
+def _ring_contacts(width, height):
+    import klayout.db as db
+
+    from cistermcells.library.geometry import Canvas, tap_ring
+
+    layout = kit.new_layout()
+    cell = layout.create_cell("ring")
+    tap_ring(Canvas(layout, cell), 0.0, 0.0, width, height)
+    contacts = db.Region(cell.shapes(layout.layer(*kit.CONT)))
+    return contacts, layout.dbu
+
+
+@pytest.mark.parametrize("width", [round(4.0 + 0.005 * i, 3) for i in range(0, 73)])
+def test_tap_ring_contacts_keep_their_size(width):
+    # sides of 4 um to 4.36 um, one contact pitch, take every step of the 0.005 um grid
+    from cistermcells.library.geometry import CONT_SIZE, CONT_SPACE
+
+    contacts, dbu = _ring_contacts(width, width + 0.12)
+    size = round(CONT_SIZE / dbu)
+    assert contacts.count() > 0
+    for box in (polygon.bbox() for polygon in contacts.each()):
+        assert (box.width(), box.height()) == (size, size), box
+    assert contacts.space_check(round(CONT_SPACE / dbu)).count() == 0
+
+
+def test_tap_ring_spacing_check_sees_a_contact_just_too_near():
+    import klayout.db as db
+
+    from cistermcells.library.geometry import CONT_SPACE
+
+    contacts, dbu = _ring_contacts(4.0, 4.0)
+    box = next(iter(contacts.each())).bbox()
+    near = db.Box(box.right + round(CONT_SPACE / dbu) - 1, box.bottom, box.right + round(CONT_SPACE / dbu) - 1
+                  + box.width(), box.top)
+    assert (contacts + db.Region(near)).space_check(round(CONT_SPACE / dbu)).count() > 0

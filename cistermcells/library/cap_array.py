@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 
 from .. import kit
-from .geometry import CONT_SIZE, CONT_SPACE, RING_WIDTH, Canvas, ring_pins, snap, tap_ring
+from .geometry import RING_WIDTH, Canvas, ring_pins, tap_ring
 from .views import spice_subckt
 
 # LAYERS
@@ -720,13 +720,8 @@ class _Drawing:
         left, bottom, right, top = self.frame
         if self.channel:
             left = min(self.top_spine.values()) - LANE_WIDTH / 2
-        x1, y1, x2, y2 = left - RING_CLEARANCE, bottom - RING_CLEARANCE, right + RING_CLEARANCE, top + RING_CLEARANCE
-        # tap_ring spaces its contacts evenly, so a side is lengthened until every contact falls on the grid
-        while not _contacts_on_grid(x1 - RING_WIDTH + 0.1, x2 - x1 + 2 * RING_WIDTH - 0.2):
-            x1 -= kit.GRID
-        while not _contacts_on_grid(y1 + 0.2, y2 - y1 - 0.4):
-            y2 += kit.GRID
-        ring = tap_ring(canvas, x1, y1, x2, y2)
+        ring = tap_ring(canvas, left - RING_CLEARANCE, bottom - RING_CLEARANCE, right + RING_CLEARANCE,
+                        top + RING_CLEARANCE)
         # tied to the frame along the bottom row, away from the lanes
         y_ring = ring[1] + 0.25
         for c in sorted({1, self.columns // 2, self.columns - 2}):
@@ -801,19 +796,6 @@ class _Drawing:
 
 def _snap(value):
     return round(value / kit.GRID) * kit.GRID
-
-
-def _contacts_on_grid(start, length):
-    """Whether the contacts that tap_ring spreads along a side of this length all keep their size."""
-    pitch = CONT_SIZE + CONT_SPACE + 0.02
-    count = int((length - CONT_SIZE) / pitch) + 1
-    step = (length - CONT_SIZE) / max(count - 1, 1)
-    half = CONT_SIZE / 2
-    for i in range(count):
-        centre = start + half + i * step
-        if abs(snap(centre + half) - snap(centre - half) - CONT_SIZE) > 1e-9:
-            return False
-    return True
 
 
 def _ceil(value):

@@ -82,11 +82,13 @@ def tap_ring(canvas, x1, y1, x2, y2, width=RING_WIDTH, well=False):
         count = int((length - CONT_SIZE) / pitch) + 1
         step = (length - CONT_SIZE) / max(count - 1, 1)
         for i in range(count):
+            # the even step falls off the grid for some lengths, so each contact's lower edges are snapped
+            # and the contact keeps its size
             if bx > ax:
-                cx, cy = ax + half + i * step, ay
+                x, y = snap(ax + i * step), snap(ay - half)
             else:
-                cx, cy = ax, ay + half + i * step
-            canvas.box(kit.CONT, cx - half, cy - half, cx + half, cy + half)
+                x, y = snap(ax - half), snap(ay + i * step)
+            canvas.box(kit.CONT, x, y, x + CONT_SIZE, y + CONT_SIZE)
     return ox1, oy1, ox2, oy2
 
 
