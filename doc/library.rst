@@ -226,19 +226,91 @@ with area weighed at 2 fF per 1000 um2. goc_term's array comes out at 17 rows by
 active units and 25 inner dummies, conv_term's at 9 by 13 with 4. In the extraction, the fringe of a top plate goes to the substrate unless
 another top plate lies near it, so the X-facing units are kept beside one another:
 
-* the units of a row are joined on TopMetal1 from pad to pad, and neighbouring rows of one
-  capacitor by one TopMetal1 bridge across the channel between them;
+* the units of a row are joined on TopMetal1 the full height of their pads, and neighbouring rows of
+  one capacitor by one TopMetal1 bridge across the channel between them;
 * pieces that remain apart are joined by TopMetal2 jumpers over the rows between;
 * a TopMetal2 strap rises from the topmost unit of one column to a via stack down to the pin.
 
 The other capacitors' top plates drop on TopMetal1 to a TopVia1 landing in the channel beside
 their plate. A Metal4 jog takes each landing to its capacitor's own Metal2 track in that channel,
-and the tracks run left to a Metal3 spine beside the frame. In each column, the units reach down to
-the channels below them up to some row and up above it, so that no channel takes a drop from both
-sides at one column, and the row is chosen so that the fewest drops face an X-facing row. The
-bottom plates reach Metal4 buses under their row, spread over the plate's height, and one Metal3
-spine per capacitor in the column of its pin crosses every bus of its net. The channel is 1.74 um
-at 3.6 um units, set by the drop, which must stay 1.64 um (TM1.b) from the pad across the channel.
+and the tracks run left to a Metal3 spine beside the frame. The capacitor with the most units takes
+the middle track, which lies furthest from the plates on both sides, and the others take the outer
+tracks in turn. The first capacitor's spine lies outermost, because its bottom-plate lane rises
+at the left end of the array and a top-plate spine beside it would add to its own wiring. In each
+column, the units reach down to the channels below them up to some row and up above it, so that no
+channel takes a drop from both sides at one column, and the row is chosen so that the fewest drops
+face an X-facing row. The bottom plates reach Metal4 buses under their row, spread over the plate's
+height, and one Metal3 spine per capacitor in the column of its pin crosses every bus of its net.
+The channel is 1.74 um at 3.6 um units, set by the drop, which must stay 1.64 um (TM1.b) from the
+pad across the channel.
+
+Own wiring
+~~~~~~~~~~
+
+The wiring between a capacitor's top plate and its own bottom plate lies in parallel with its units,
+so it adds to the capacitor. It must be the same per unit for every capacitor of an array, or it
+moves the ratios. A unit's landing, jog and track, the TopMetal1 between X-facing units and the
+plates of the same capacitor next to each unit all add to it, and they differ between the
+capacitors. Each capacitor of a listed array therefore has a trim, a length of Metal5 on its top
+plate beside its own plates (``OWN_TRIMS`` in ``cistermcells/library/cap_array.py``):
+
+* the landings of a channel capacitor are drawn this long along their plate (0.62 um untrimmed);
+* an X-facing capacitor has (bridges, length, count). Where two of its units are stacked in one
+  column, taken nearest the centre first, its TopMetal1 crosses the channel the full pitch wide at
+  the first ``bridges`` places, and a Metal5 finger ``length`` long lies in the channel, on a TopVia1
+  under a TopMetal1 bridge, at the first ``count`` places.
+
+The trims are set from Magic's extraction of each array, the same extraction that signoff's pex
+runs, and hold the own wiring per unit of every capacitor within 0.01 fF of every other's
+(0.05 % of the 20 fF unit), which ``tests/test_array_parasitics.py`` checks on the extracted
+netlist. Any change to the drawing or to the placement of a listed array needs new trims. An array
+that is not listed is drawn untrimmed and its own wiring is not matched.
+
+==============================================  ===========================================================
+array                                           trims
+==============================================  ===========================================================
+cap_array_u3p6_c1x32_cqx16_c3x16_c2x49_chx49    landings C1 0.86 um, Cq 0.85 um, C3 0.84 um; C2 bridged
+_xc2_xch (goc_term)                             at all 16 places and two 1.5 um fingers; Ch bridged at all
+                                                20 places, no finger
+cap_array_u3p6_c1x32_cqx16_c3x15_c2x50_xc2      landings C1 0.62 um (untrimmed), Cq 0.84 um, C3 0.69 um;
+(conv_term)                                     C2 not bridged, four 3.74 um fingers
+==============================================  ===========================================================
+
+Bridging every place raises an X-facing capacitor's own wiring by about 0.13 fF per unit and, in
+goc_term's array, lowers its wiring to the substrate, so goc_term's array is bridged throughout.
+In conv_term's array the bridges cost 0.6 fF more on X than the fingers do, so it has fingers only.
+
+Shape
+~~~~~
+
+The pitch is 5.1 um by 6.54 um, so every cell of the grid, dummies included, takes 33.4 um2, and
+the 162 units of goc_term's array with their ring take at least about 230 cells (7,700 um2) in any
+shape. Under 60 um an array has five active rows (50.7 um tall), and the next step is seven
+(63.8 um). The X-facing capacitors of goc_term, 49 units each, are both odd. In rows of their own an
+odd capacitor needs the centre cell or three cells of its own rows whose offsets add up to zero,
+and five or seven rows can't give that to both. Only rows shared by C2 and Ch would fit, with each
+capacitor's units in blocks at opposite corners. The drawing joins the pieces of an X-facing plate
+only by TopMetal2 jumpers within one column, and in these blocks Ch has no column with units both
+above and below the middle rows, so such a plate can't be joined yet. goc_term's array therefore
+keeps 17 active rows by 11 columns.
+
+Short variants were tried in scratch runs on this checkout, with the grid and row colouring forced
+in a script that is not kept, drawn by the library where possible and extracted with the same Magic
+commands that signoff's pex uses (untrimmed):
+
+=========================  =================  ==========  ==============  ==================================
+variant                    box (um)           area (um2)  x_wiring_fF     spreads
+=========================  =================  ==========  ==============  ==================================
+goc_term, as built         71.3 x 129.17      9210        43.75           0.931 to 1.077
+goc_term, 5 x 33 shared    about 183.5 x 50.7 about 9300  not drawn       C2 0.895, Ch 1.097 (first try)
+goc_term, 7 x 27 shared    about 153 x 63.8   about 9760  not drawn       Ch 1.099 (first try)
+conv_term, as built        81.5 x 76.85       6263        20.75           0.976 to 1.013
+conv_term, 5 x 25          142.7 x 50.69      7233        27.06           C3 0.912
+conv_term, 7 x 17          101.9 x 63.77      6498        31.83           0.927 to 1.073
+=========================  =================  ==========  ==============  ==================================
+
+Both short variants of conv_term's array cost area and 6 to 11 fF on X, and the one under 60 um
+leaves C3's spread outside 0.92, so conv_term's array keeps 9 active rows by 13 columns.
 
 Every port has a Metal4 pin 0.8 um wide and 1.3 um tall on the top edge of the cell, at least
 0.6 um from its neighbours, for a block that stands the array on its bottom shelf; ``sub`` also
@@ -271,7 +343,7 @@ sub                    the ptap ring, the Metal5 frame and every dummy: a
                        Metal4 pin on the top edge and the ring's Metal1
 =====================  ====================================================
 
-Pins along the top edge, from the left, as drawn on commit ea84761 (x of each pin's left edge,
+Pins along the top edge, from the left, as drawn on commit db3e505 (x of each pin's left edge,
 with the cell's origin at its lower left corner):
 
 ==============================================  =================================================
@@ -280,9 +352,9 @@ cell                                            pins from the left (x in um)
 cap_array_u3p6_c1x32_cqx16_c3x16_c2x49_chx49    c1_bot 4.8, c1_top 11.7, cq_bot 18.0, cq_top 24.0,
 _xc2_xch (goc_term)                             c3_bot 30.3, c3_top 37.2, sub 42.9, c2_bot 48.6,
                                                 ch_bot 54.6, c2_top 56.7, ch_top 61.8
-cap_array_u3p6_c1x32_cqx16_c3x15_c2x50_xc2      c1_bot 4.81, c1_top 15.01, cq_bot 24.01,
-(conv_term)                                     cq_top 33.31, c3_bot 42.91, c3_top 52.51,
-                                                sub 60.91, c2_bot 69.91, c2_top 72.01
+cap_array_u3p6_c1x32_cqx16_c3x15_c2x50_xc2      c1_bot 4.8, c1_top 15.0, cq_bot 24.0, cq_top 33.3,
+(conv_term)                                     c3_bot 42.9, c3_top 52.5, sub 60.9, c2_bot 69.9,
+                                                c2_top 72.0
 ==============================================  =================================================
 
 Cells of the block
@@ -418,23 +490,29 @@ apart, because it adds to a capacitor rather than to X. The report fails when th
 plate net is missing or can't be read; a figure over the 20 fF is printed as a MISS line and does
 not fail it. ``.ci/run`` runs it after signoff.
 
-The figures below are from ``signoff run signoff/goc_term.toml --only drc,lvs,pex,lef`` and
-``make parasitics`` on commit ea84761 (the "before" column is the run of 2026-12-23 on the
-earlier drawing). The arrays were redrawn to bring the wiring on X towards the
-plan's 20 fF and the area towards the plan's 0.006 mm2, and neither figure is met yet for
-goc_term's array:
+The report also gives ``own_spread_fF_per_unit``, the largest difference of own wiring per unit
+(``own_<name>_fF_per_unit``) between two capacitors of the array, the same in percent of the unit's
+capacitance from ``CapArray.unit_farads()`` (``own_spread_percent_of_unit``), and the two
+capacitors (``own_spread_between``, largest first). A spread over 0.01 fF per unit is printed as a
+MISS line, like the wiring on X.
 
-==============================================  ==========  ==========  ==========  ==========
-figure                                          goc_term    goc_term    conv_term   plan
-                                                before      redrawn     redrawn
-==============================================  ==========  ==========  ==========  ==========
-area of the bounding box (um2)                  11114       9210        6264        6000
-x_wiring_fF                                     88.3        43.8        20.5        20
-of it to ``sub`` (fF)                           50.9        30.9        12.1
-of it to the other capacitors' plates (fF)      37.5        12.9        8.3
-X-facing top plates to their own bottom (fF)    29.5        33.1        17.3
-between the two X-facing top plates (fF)        15.2        10.6        (none)
-==============================================  ==========  ==========  ==========  ==========
+The figures below are from ``signoff run signoff/goc_term.toml --only drc,lvs,pex,lef`` and
+``make parasitics`` on commit db3e505 (the "trimmed" columns), on commit ea84761 (the "redrawn"
+columns) and in the run of 2026-12-23 on the earlier drawing ("before"). The wiring on X is not
+met for either array, and the area is not met for goc_term's array:
+
+===========================================  ========  ========  ========  ========  ========  ======
+figure                                       goc_term  goc_term  goc_term  conv_term conv_term plan
+                                             before    redrawn   trimmed   redrawn   trimmed
+===========================================  ========  ========  ========  ========  ========  ======
+area of the bounding box (um2)               11114     9210      9210      6264      6263      6000
+x_wiring_fF                                  88.3      43.8      43.75     20.5      20.75     20
+of it to ``sub`` (fF)                        50.9      30.9      30.56     12.1      12.18
+of it to the other capacitors' plates (fF)   37.5      12.9      13.19     8.3       8.56
+X-facing top plates to their own bottom (fF) 29.5      33.1      47.70     17.3      23.21
+between the two X-facing top plates (fF)     15.2      10.6      12.73     (none)    (none)
+own_spread_fF_per_unit                                 0.201     0.0019    0.173     0.0012    0.01
+===========================================  ========  ========  ========  ========  ========  ======
 
 Both listed misses are expected failures in ``tests/test_array_parasitics.py``
 (``test_term_array_x_wiring_within_budget`` and ``test_conv_array_x_wiring_within_budget``).
@@ -444,39 +522,51 @@ to TopMetal2 adds about 70 aF, which is what the jumpers and pin straps cost. An
 others of X costs about 0.08 fF, and each unit on the edge of an X-facing row beside another row or
 the ring about 0.18 fF more. goc_term's 98 X-facing units in rows of their own therefore come to
 some 40 fF in every row colouring that keeps the spreads within 0.9 to 1.1. Four colourings were
-extracted, at 43.8 to 51.1 fF.
+extracted, at 43.8 to 51.1 fF. The trims add 0.3 fF to conv_term's X, where the fingers' fringe
+reaches the substrate.
 
-Couplings between plate nets that the design review lists, in fF, from the same run:
+Couplings between plate nets that the design review lists, in fF, from the same runs:
 
-==========================================  =========  =========  ==========
-pair of plate nets                          goc_term   goc_term   conv_term
-                                            before     redrawn    redrawn
-==========================================  =========  =========  ==========
-c2_top to ch_top                            15.2       10.57      (none)
-c1_top to cq_top                            48.2       68.94      89.48
-c3_top to cq_top                            52.3       57.39      83.50
-c1_top to c3_top                            12.3       15.56      8.20
-c1_bot to cq_bot                            43.2       29.53      36.16
-c1_bot to c3_bot                            26.7       24.74      23.17
-cq_bot to c3_bot                            36.4       7.64       21.78
-c1_bot to c2_bot                            25.3       3.05       5.69
-cq_bot to c2_bot                            22.5       1.85       3.57
-c3_bot to c2_bot                            41.8       3.14       3.60
-c1_bot to ch_bot                            8.6        2.78
-cq_bot to ch_bot                            8.4        3.49
-c3_bot to ch_bot                            24.5       2.50
-c2_bot to ch_bot                            10.8       8.54
-==========================================  =========  =========  ==========
+==========================================  =========  =========  =========  ==========  ==========
+pair of plate nets                          goc_term   goc_term   goc_term   conv_term   conv_term
+                                            before     redrawn    trimmed    redrawn     trimmed
+==========================================  =========  =========  =========  ==========  ==========
+c2_top to ch_top                            15.2       10.57      12.73      (none)      (none)
+c1_top to cq_top                            48.2       68.94      69.86      89.48       90.13
+c3_top to cq_top                            52.3       57.39      22.77      83.50       21.04
+c1_top to c3_top                            12.3       15.56      69.56      8.20        71.98
+c1_bot to cq_bot                            43.2       29.53      29.46      36.16       36.15
+c1_bot to c3_bot                            26.7       24.74      24.69      23.17       23.16
+cq_bot to c3_bot                            36.4       7.64       7.63       21.78       21.74
+c1_bot to c2_bot                            25.3       3.05       2.98       5.69        5.69
+cq_bot to c2_bot                            22.5       1.85       1.85       3.57        3.55
+c3_bot to c2_bot                            41.8       3.14       3.13       3.60        3.58
+c1_bot to ch_bot                            8.6        2.78       2.73
+cq_bot to ch_bot                            8.4        3.49       3.49
+c3_bot to ch_bot                            24.5       2.50       2.49
+c2_bot to ch_bot                            10.8       8.54       8.54
+==========================================  =========  =========  =========  ==========  ==========
 
 The Metal2 tracks of the top plates of C1, Cq and C3 run side by side in the channels, so their
-couplings to one another grew. The bottom plates of C2 and Ch, in rows of their own, now couple far
-less to the others.
+couplings to one another are large, and C1's track now lies between the two others. The bottom
+plates of C2 and Ch, in rows of their own, couple far less to the others.
 
-The wiring in parallel with each unit (``own_<name>_fF_per_unit``) is no longer matched between the
-capacitors. On goc_term's array it is 0.539 fF for C1, 0.420 fF for Cq, 0.457 fF for C3 and 0.338 fF
-for C2 and Ch (before the redraw: 0.241 to 0.305 fF). The landing, jog and track of a unit behind
-a channel add more than the TopMetal1 between X-facing units, so C1 reads about 1 % larger against
-C2 than its unit count gives. This is a miss of the redraw.
+The own wiring per unit of each capacitor, in fF, from the same runs (before the redraw it was 0.241
+to 0.305 fF):
+
+=========  ========  ========  =========  =========
+capacitor  goc_term  goc_term  conv_term  conv_term
+           redrawn   trimmed   redrawn    trimmed
+=========  ========  ========  =========  =========
+C1         0.539     0.4874    0.519      0.4636
+Cq         0.420     0.4856    0.397      0.4646
+C3         0.457     0.4865    0.459      0.4648
+C2         0.338     0.4860    0.346      0.4643
+Ch         0.338     0.4875
+=========  ========  ========  =========  =========
+
+Before the trims, C1 read about 1 % larger against C2 than its unit count gives. The trimmed
+arrays hold every difference under 0.002 fF per unit (0.01 % of the unit).
 
 Layout checks of our own
 ------------------------
