@@ -294,9 +294,10 @@ only by TopMetal2 jumpers within one column, and in these blocks Ch has no colum
 above and below the middle rows, so such a plate can't be joined yet. goc_term's array therefore
 keeps 17 active rows by 11 columns.
 
-Short variants were tried in scratch runs on this checkout, with the grid and row colouring forced
-in a script that is not kept, drawn by the library where possible and extracted with the same Magic
-commands that signoff's pex uses (untrimmed):
+Short variants were tried in scratch runs on commit db3e505, with the grid and row colouring forced
+in a script that is not kept, drawn by the library where possible and extracted untrimmed with the
+same Magic commands that signoff's pex uses. The rows "as built" are the trimmed arrays of the run
+given under Parasitics of the array.
 
 =========================  =================  ==========  ==============  ==================================
 variant                    box (um)           area (um2)  x_wiring_fF     spreads
