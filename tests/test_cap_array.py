@@ -391,3 +391,30 @@ def test_tap_ring_spacing_check_sees_a_contact_just_too_near():
     near = db.Box(box.right + round(CONT_SPACE / dbu) - 1, box.bottom, box.right + round(CONT_SPACE / dbu) - 1
                   + box.width(), box.top)
     assert (contacts + db.Region(near)).space_check(round(CONT_SPACE / dbu)).count() > 0
+
+
+# OWN-WIRING TRIMS
+@pytest.mark.parametrize("trims", [
+    {"c1": 0.61},  # shorter than a landing
+    {"c1": 4.41},  # past the longest
+    {"c2": (16, 0.61, 2)},  # a finger too short for its TopVia1
+    {"c2": (16, 4.41, 2)},
+    {"c2": (-1, 1.0, 2)},
+    {"c2": (17, 1.0, 2)},  # more bridges than stacked places
+    {"c2": (16, 1.0, 17)},  # more fingers than stacked places
+])
+def test_unusable_trims_are_refused(monkeypatch, trims):
+    from cistermcells.library import cap_array
+
+    monkeypatch.setitem(cap_array.OWN_TRIMS, TERM_ARRAY.name, trims)
+    with pytest.raises(RuntimeError, match=r"trim of|places between stacked units"):
+        TERM_ARRAY.draw(kit.new_layout())
+
+
+def test_trims_at_their_limits_are_drawn(monkeypatch):
+    from cistermcells.library import cap_array
+
+    monkeypatch.setitem(cap_array.OWN_TRIMS, TERM_ARRAY.name, {"c1": 0.62, "cq": 4.4, "c2": (16, 4.4, 16),
+                                                               "ch": (0, 0.62, 1)})
+    cell, _ = TERM_ARRAY.draw(kit.new_layout())
+    assert cell is not None
