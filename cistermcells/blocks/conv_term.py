@@ -1,7 +1,7 @@
 from ..design.sizing import STANDARD, pog_conventional, quantize
 from ..library import CapArray
 from .block import Block, Instance
-from .goc_term import (CLOCKS, GAIN, PORTS, SWITCH_OUT_16, SWITCH_OUT_32, SWITCH_OUTPUT, SWITCH_VCMI_16, SWITCH_VCMI_32,
+from .goc_term import (CLOCKS, GAIN, PORTS, SIGNALS, SWITCH_OUT_16, SWITCH_OUT_32, SWITCH_OUTPUT, SWITCH_VCMI_16, SWITCH_VCMI_32,
                        UNIT, output_switch, vcmi_switch)
 from .pg_amp import PG_AMP
 
@@ -38,7 +38,7 @@ INSTANCES = (
 SHELVES = ((("s1i", "s1v", "sqi", "sqv"), ("s3o", "s3v"), "caps", ("s1x", "s1r", "sqx"), "s3x", "sqr", "s3r"),
            ("amp",))
 QUIET = ("x", "c1n", "cqn", "c3n")
-ORDER = (CLOCKS, ("vdd", "vss", "vcmo", "vcmi"), QUIET)
+ORDER = (CLOCKS, SIGNALS, ("vdd", "vss", "vcmo", "vcmi"), QUIET)
 
 CONV_TERM = Block(name="conv_term", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
                   order=ORDER, quiet=QUIET, noisy=CLOCKS)

@@ -77,14 +77,16 @@ INSTANCES = (
 # The array stands between the output-domain switches on its left and the X/N-domain switches on its right,
 # with the X switch beside the array's X plates and below the amplifier's X exit. Switches stack outward
 # from the channel, the amplifier stands alone on the top shelf, and the clocks run at the top of the channel,
-# shielded by the references and supplies from X, N and the top plates that join N in phase 2.
+# then the signals, then the references and supplies, which shield X, N and the top plates that join N in
+# phase 2 from both.
 # A switch of 9 um or less has room for its own drops only, so it stands alone or outermost in a stack.
 SHELVES = ((("s1i", "s1v", "sqi", "sqv"), ("s3o", "s3v"), "caps", "s2x", ("s2n", "shn", "shr", "snr"),
             ("s1n", "s1r", "s3n"), "sqn", "sqr", "s3r"),
            ("amp",))
 CLOCKS = ("p1", "p1n", "p1e", "p1en", "p2", "p2n", "p2e", "p2en")
 QUIET = ("x", "n", "c1n", "cqn", "c3n", "c2n", "chn")
-ORDER = (CLOCKS, ("vdd", "vss", "vcmo", "vcmi"), QUIET)
+SIGNALS = ("vin", "voq", "vamp", "out", "c1v", "cqv", "c3o")
+ORDER = (CLOCKS, SIGNALS, ("vdd", "vss", "vcmo", "vcmi"), QUIET)
 
 # In a stack the drops of the outer cells run side by side over the inner ones, so the drops of X, N and the
 # top plates keep their distance from the clocks' drops.
