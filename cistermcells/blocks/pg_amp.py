@@ -6,7 +6,7 @@ PORTS = ("inp", "inn", "out", "vcmo", "vcmi", "vdd", "vss")
 # PTAT CORE
 # npn13G2 1:24 sets the bias current, VT ln 24 / R_B, about 10 uA at tt; every current of the amplifier
 # is a PMOS copy of it.
-PTAT_ARRAY = HbtPair(units=1, ratio=24, dummies=1)
+PTAT_ARRAY = HbtPair(units=1, ratio=24, dummies=1, rows=5)
 PTAT_RESISTOR = ResistorString(segments=4, w=1.0, l=7.66)
 PTAT_MIRROR = MosMirror(device="pmos", branches=(("q", 2), ("b", 2), ("tail", 4), ("bias", 1), ("ota", 1),
                                                  ("casc", 4)), w=8.0, l=4.0, order="interdigitated")
@@ -33,16 +33,17 @@ TAIL_AMPLIFIER_LOAD = MosMirror(device="nmos", branches=(("diode", 1), ("out", 1
 FOLD = MosMirror(device="pmos", branches=(("ref", 5), ("outa", 22), ("outb", 22)), w=8.0, l=0.5,
                  order="common_centroid", cascode=True, cascode_w=8.0, cascode_l=0.5)
 FOLD_BIAS = ResistorString(segments=2, w=1.0, l=10.0)  # sets the fold sources' Vsd in the reference
-FOLD_DECOUPLING = MosMirror(device="pmos", branches=(("cap", 4), ("capb", 4)), w=20.0, l=5.0,
-                            order="common_centroid")
+# 200 um2 of gate; at 100 um2 the settling at ss_cold and 125 C took 9.1 ns
+FOLD_DECOUPLING = MosMirror(device="pmos", branches=(("cap", 1), ("capb", 1)), w=20.0, l=5.0,
+                            order="interdigitated")
 OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 4), ("out", 4)), w=4.0, l=0.5,
                           order="common_centroid", cascode=True, cascode_w=15.0, cascode_l=1.0)
 CASCODE_BIAS = MosMirror(device="nmos", branches=(("casc", 1), ("cascb", 1)), w=16.5, l=2.0,
                          order="interdigitated")
 CASCODE_RESISTOR = ResistorString(segments=2, w=1.0, l=24.0)  # the output mirror's Vds, I R about 0.25 V
 # The output cascodes' gates couple their sources' swing onto gcn, which its bias recovers slowly.
-CASCODE_DECOUPLING = MosMirror(device="nmos", branches=(("cap", 4), ("capb", 4)), w=20.0, l=5.0,
-                               order="common_centroid")
+CASCODE_DECOUPLING = MosMirror(device="nmos", branches=(("cap", 1), ("capb", 1)), w=20.0, l=5.0,
+                               order="interdigitated")
 LOAD = ResistorString(segments=16, w=1.0, l=19.65)  # R_L
 
 # BASE-CURRENT CANCELLATION
@@ -53,7 +54,8 @@ BASE_LOAD = MosMirror(device="pmos", branches=(("diode", 1), ("out", 1)), w=4.0,
 BASE_ZERO = ResistorString(segments=2, w=0.5, l=19.0)
 # A PMOS with its channel at vdd sees only a mirror's Vsg; an NMOS to vss leaked up to 0.26 uA through its gate
 # when hot, which unbalanced the loop.
-BASE_CAP = MosMirror(device="pmos", branches=(("cap", 2), ("capb", 2)), w=20.0, l=5.0, order="common_centroid")
+BASE_CAP = MosMirror(device="pmos", branches=(("cap", 1), ("capb", 1)), w=10.0, l=5.0,
+                     order="interdigitated")
 # The sense side's base current comes from br and goes back into X, so the loop's tail is kept small.
 BASE_BIAS = MosMirror(device="nmos", branches=(("ref", 12), ("ota", 1)), w=2.0, l=2.0, order="common_centroid")
 BASE_PAIR = HbtPair(units=2, replica=0, dummies=1)
