@@ -460,13 +460,14 @@ def test_every_library_cell_but_the_array_can_stand_on_a_shelf(primitive, side):
         assert too_close(layout, routing.cell, spec) == 0
 
 
-def test_a_block_with_bottom_exits_stands_only_on_the_top_shelf():
+def test_a_block_with_top_exits_stands_only_on_the_bottom_shelf():
     amplifier = PG_AMP
+    assert amplifier.exits == "top"
     with pytest.raises(ValueError, match=rf"^shelves: cell \({amplifier.name}\) draws the block's own metals and "
                                          rf"has no Metal4 pin for inp inn"):
-        _alone(amplifier, 0).route(kit.new_layout())
+        _alone(amplifier, 1).route(kit.new_layout())
     layout = kit.new_layout()
-    routing = _alone(amplifier, 1).route(layout)
+    routing = _alone(amplifier, 0).route(layout)
     assert len(routing.accesses) == len(amplifier.ports)
     assert all(access.level == 4 for access in routing.accesses)
 
@@ -476,7 +477,7 @@ def test_a_block_without_exits_is_refused_on_a_shelf():
     closed = dataclasses.replace(amplifier, exits=None)
     with pytest.raises(ValueError, match=rf"^shelves: cell \({amplifier.name}\) draws (Via3|Metal4|Via4|Metal5).* "
                                          rf"no Metal4 pin on the top or bottom side"):
-        _alone(closed, 1).route(kit.new_layout())
+        _alone(closed, 0).route(kit.new_layout())
 
 
 def test_termination_arrays_stand_only_on_the_bottom_shelf():
@@ -726,7 +727,7 @@ def test_quiet_and_noisy_drops_keep_apart_past_the_innermost_cell():
             for noisy in (a for a in outer if a.net in GOC_TERM.noisy):
                 assert abs(quiet.x - noisy.x) >= blocks.QUIET_CLEARANCE - 1e-6, (quiet, noisy)
                 checked += 1
-    assert checked > 20
+    assert checked > 10
     assert too_close(layout, routing.cell, kit.METAL4) == 0
 
 

@@ -34,9 +34,9 @@ INSTANCES = (
     output_switch("s3o", SWITCH_OUTPUT, "c3o", "out", "p2"),
 )
 
-# the floorplan of goc_term, with the X switches of the input branches beside the array's X plate
-SHELVES = ((("s1i", "s1v", "sqi", "sqv"), ("s3o", "s3v"), "caps", ("s1x", "s1r", "sqx"), "s3x", "sqr", "s3r"),
-           ("amp",))
+# the floorplan of goc_term, with the X switches of the input branches over the array's X plate
+SHELVES = (("caps", "amp"),
+           (("s1i", "s1v"), ("sqi", "sqv"), ("s3o", "s3v"), ("s1x", "sqx"), ("s1r", "sqr"), "s3x", "s3r"))
 QUIET = ("x", "c1n", "cqn", "c3n")
 ORDER = (CLOCKS, SIGNALS, ("vdd", "vss", "vcmo", "vcmi"), QUIET)
 

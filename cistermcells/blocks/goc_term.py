@@ -74,15 +74,13 @@ INSTANCES = (
 )
 
 # FLOORPLAN
-# The array stands between the output-domain switches on its left and the X/N-domain switches on its right,
-# with the X switch beside the array's X plates and below the amplifier's X exit. Switches stack outward
-# from the channel, the amplifier stands alone on the top shelf, and the clocks run at the top of the channel,
-# then the signals, then the references and supplies, which shield X, N and the top plates that join N in
-# phase 2 from both.
-# A switch of 9 um or less has room for its own drops only, so it stands alone or outermost in a stack.
-SHELVES = ((("s1i", "s1v", "sqi", "sqv"), ("s3o", "s3v"), "caps", "s2x", ("s2n", "shn", "shr", "snr"),
-            ("s1n", "s1r", "s3n"), "sqn", "sqr", "s3r"),
-           ("amp",))
+# The array and the amplifier stand on the bottom shelf, the array's X plates beside the amplifier's X exit, and
+# the switches stand above the channel in stacks of two, outward from it: the output-domain CMOS pairs over the
+# array's bottom plates, then the X switch and the X/N-domain PMOS pairs over the X plates and the amplifier's
+# left end. A switch of 9 um or less has room for its own drops only, so it stands alone or outermost in a stack.
+SHELVES = (("caps", "amp"),
+           (("s1i", "s1v"), ("sqi", "sqv"), ("s3o", "s3v"), "s2x", ("s2n", "snr"), ("shn", "sqn"), ("shr", "sqr"),
+            ("s1n", "s3n"), ("s1r", "s3r")))
 CLOCKS = ("p1", "p1n", "p1e", "p1en", "p2", "p2n", "p2e", "p2en")
 QUIET = ("x", "n", "c1n", "cqn", "c3n", "c2n", "chn")
 SIGNALS = ("vin", "voq", "vamp", "out", "c1v", "cqv", "c3o")

@@ -104,11 +104,13 @@ INSTANCES = (
     _instance("bpair", BASE_PAIR, ca="gb", ba="vcmi", ea="ot", cb="gl", bb="br", eb="ot", sub="vss"),
 )
 
-# The base-current mirror stands beside the pair, so that X and vamp run short.
-SHELVES = (("ptat", "rb", "startup", "pbias", "bbias", "bpair", "rbn", "cbias", "cdec", "pdec"),
-           ("rl", "omirror", "fold", "rfc", "bcap", "rz", "bload", "bmirror", "pair", "rea", "reb", "tail", "rd", "tamp",
-            "tload", "rsu"))
+# Cells stack outward from the channel. The pair stands at the left end of the top shelf, beside the
+# base-current mirror, so that X and vamp run short and X leaves the box near the capacitor array that stands
+# left of the amplifier in the terminations; every port also leaves at the top of the box, where their
+# channel runs.
+SHELVES = ((("tail", "fold"), "ptat", ("pbias", "bbias", "bpair"), ("rd", "rz"), ("cbias", "rb")),
+           (("pair", "rl", "tload"), ("rsu", "bmirror"), ("omirror", "pdec"), ("rfc", "rea", "reb"), "cdec", "bcap",
+            "tamp", "bload", "startup", "rbn"))
 
-# The ports also leave at the bottom of the box, where the terminations' channel runs.
 PG_AMP = Block(name="pg_amp", ports=PORTS, shelves=SHELVES, instances=INSTANCES, wide=("vdd", "vss"),
-               inner=("mref", "mnr", "mno"), exits="bottom")
+               inner=("mref", "mnr", "mno"), exits="top", exit_ends=(("inn", "left"),))
