@@ -44,7 +44,7 @@ CASCODE_RESISTOR = ResistorString(segments=2, w=1.0, l=24.0)  # the output mirro
 # The output cascodes' gates couple their sources' swing onto gcn, which its bias recovers slowly.
 CASCODE_DECOUPLING = MosMirror(device="nmos", branches=(("cap", 1), ("capb", 1)), w=20.0, l=5.0,
                                order="interdigitated")
-LOAD = ResistorString(segments=16, w=1.0, l=19.65)  # R_L
+LOAD = ResistorString(segments=16, w=1.0, l=19.42)  # R_L
 
 # BASE-CURRENT CANCELLATION
 BASE_MIRROR = MosMirror(device="pmos", branches=(("input", 1), ("x", 1), ("vamp", 1)), w=4.0, l=2.0,
