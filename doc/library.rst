@@ -41,7 +41,9 @@ units       instances of side a                         at least 1, even unless 
                                                         is even
 ratio       instances of side b per instance of side a  at least 1
 replica     instances of the replica                    0 or even, only at ratio 1
-dummies     instances at each end of the row            at least 1
+dummies     instances at each end of every row          at least 1
+rows        rows that the active instances fill         at least 1, dividing the
+                                                        active count
 nx, le, we  npn13G2 size                                1, 0.9 um, 0.07 um only
 ==========  ==========================================  ==============================
 
@@ -72,6 +74,31 @@ centre. The buses of side ``a`` are 2.2 um stubs over the middle instance, and t
 ``bb`` 20.6 fF to ``sub`` and couples ``cb`` to ``eb`` by 17.3 fF, and ``ba`` carries under 1 fF in
 all. Signoff extracts no wire resistance for this cell, even with parasitics = "rc", so the figures
 above are hand estimates.
+
+Folded array
+^^^^^^^^^^^^
+
+With ``rows`` above 1 the active instances of the row above, in the same order, fill that many rows
+of equal length from the bottom row up, each row read from left to right, and every row gets its own
+end dummies. Because the active row is a mirror image about its middle, half a turn about the
+array's centre maps the array onto itself, so every side keeps its centroid at the centre in both
+directions. Every instance is unrotated and unmirrored. The name ends in the row count
+(``hbt_pair_u1_x24_d1_rows5``), and the schematic numbers the instances row by row, bottom row first.
+
+Each row has its own buses, collectors and emitters above and bases below, for the sides that it
+holds. Rows lie 1.2 um apart between the outermost buses of neighbouring rows. The buses of one net
+meet on a vertical Metal2 link beside the array, through Via2 at each bus end, and the nets take
+turns on the left and right sides (three a side for a pair without replica). Each bus is a pin, so
+the block can take a net from any row. The dummies of one column share a Metal2 bar from the ring's
+bottom side to its top side, because three straps per dummy would lie 0.2 um apart where they pass
+the next row, under M2.b.
+
+The PTAT core uses five rows of five, with the ``a`` instance at the centre of the middle row and
+24 ``b`` instances around it. The cell is 55.9 um by 59.55 um (3328.8 um2, 4 % more than the single
+row) with 35 instances. It is clean in signoff's drc and lvs on a scratch configuration of the cell
+alone, passes the guard-ring and dummy check (one dummy at each end of each of the five rows) and the
+antenna check, and is clean in drc and lvs inside pg_amp. The side ``b`` buses of one row span five
+instances (about 30 um), so the emitter bus resistance that the single row had is cut to a few ohm.
 
 ResistorString
 --------------
@@ -121,6 +148,9 @@ cascode_w,  one cascode unit (default w and l)              as w and l, only wit
 cascode_l
 dummies     units at each end of every row                  at least 1
 gates       ``common`` or ``split`` (one gate per branch)   with cascode, no branch named ``c``
+rows        rows that the units fill                        at least 1, dividing the unit count;
+                                                            a common-centroid row must be a
+                                                            mirror image
 ==========  ==============================================  =====================================
 
 =====================  ==================================================
@@ -154,6 +184,30 @@ to the source bus, so the extraction gives ``ga`` 6.99 fF to ``s`` and ``gb`` 2.
 couples to ``gb`` by 1.85 fF. That is small beside the gate capacitance of four 10 / 2 um units, but
 the pair's two inputs are not loaded alike. Both pairs are clean in the same signoff run as the 1:24
 pair, and pass the guard-ring and dummy check and the antenna check.
+
+Folded mirror
+^^^^^^^^^^^^^
+
+With ``rows`` above 1 the row of units (without its dummies) is cut into that many equal parts, which
+stand one above the other from the bottom up, each with its own end dummies, cascode row, buses and
+bus order as a single-row mirror has. A common-centroid row is folded only when it is its own mirror
+image (every branch even, or one odd branch at the centre), because half a turn about the array's
+centre then maps it onto itself and every centroid stays at the centre. Other common-centroid rows
+are refused. An interdigitated row folds as it is. The name ends in the row count
+(``mos_mirror_n_ref2_outa8_outb8_outr8_fold4_w20_l2_cc_d1_rows2``).
+
+One tap ring surrounds all rows. Between two rows a tap strip of the ring's width crosses the
+ring, with its Metal1 joined to the ring's sides and its Activ stopping 0.3 um short of them, so
+that the ring stays one closed tap around every unit for the guard-ring check while each row keeps
+a tap within the latch-up reach above and below it. Each net's buses of every row meet on a Metal3
+link outside the ring, through Via2 at the bus ends (three on the source bus), the nets taking turns
+left and right of the ring 0.8 um apart. Each bus is a pin. A branch without units in one row has no
+bus there.
+
+The amplifier's tail folded into two rows of fifteen units is 69.76 um by 58.3 um against 119.96 um
+by 29.5 um in one row. The folded tail, a folded cascoded PMOS mirror and a folded split-gate PMOS
+mirror of three rows are clean in signoff's drc and lvs on a scratch configuration and pass the
+guard-ring and dummy check.
 
 SwitchPair
 ----------

@@ -23,11 +23,12 @@ The signal path is the plan's.
   about 0.2 V of Vds. gcn and the PMOS cascode gate pc each carry a MOS decoupling capacitor
   (cdec, pdec). Without them the output's swing reaches those gates through the cascodes' Cgs, and
   their slow recovery added 2 to 5 ns of settling at ff_hot.
-- R_L is a string of 16 rppd segments of about 5.3 kohm from out to vcmo (rl).
+- R_L is a string of 16 rppd segments of about 5.1 kohm from out to vcmo (rl).
 
 The bias comes from one current.
 
-- A PTAT core, npn13G2 1:24 (``hbt_pair_u1_x24_d1``) with R_B of about 8.2 kohm, sets about
+- A PTAT core, npn13G2 1:24 (``hbt_pair_u1_x24_d1_rows5``, five rows of five instances with the
+  single one at the centre) with R_B of about 8.2 kohm, sets about
   10 uA at tt through a self-biased PMOS mirror (pbias). A start-up resistor and two NMOS devices
   pull the mirror's gate pb down while the core is off. Every current of the amplifier is a
   copy of this one, so gm of the pair is a resistor ratio.
@@ -67,13 +68,58 @@ library cell as a child cell, so the ring and dummy check reads them in place.
 =====================  =============================  ===============================
 item                   figure                         run
 =====================  =============================  ===============================
-size                   627.42 x 70.62 um              ``make views``, views/lef/pg_amp.lef
-area                   44 308 um2                     signoff run at 178ab93
-device calls           348                            extracted netlist at 178ab93
-wiring of inn (X)      18.7 fF                        extracted netlist at 178ab93
-wiring of inp          15.4 fF                        extracted netlist at 178ab93
-wiring of out          65.1 fF                        extracted netlist at 178ab93
+size                   614.06 x 100.55 um             ``make views`` at 7cb15c8
+area                   61 744 um2                     signoff run at 7cb15c8
+cells' boxes           21 902 um2                     ``make views`` at 7cb15c8
+device calls           342                            extracted netlist at 7cb15c8
+wiring of inn (X)      20.0 fF                        extracted netlist at 7cb15c8
+wiring of inp          14.8 fF                        extracted netlist at 7cb15c8
+wiring of out          66.5 fF                        extracted netlist at 7cb15c8
 =====================  =============================  ===============================
+
+The cells' boxes are below, read from the block's GDS at 7cb15c8. The last column gives the box
+of the cells that changed, as they were at 597e5b7, where the 26 boxes added up to 24 627 um2
+and the block was 627.42 x 70.62 um (44 308 um2, 348 device calls, 18.7 fF on inn, 15.4 fF on inp
+and 65.1 fF on out).
+
+========  =======================================================  ===============  ======  ==================
+instance  cell                                                     box (um)         um2     before (um)
+========  =======================================================  ===============  ======  ==================
+ptat      hbt_pair_u1_x24_d1_rows5                                 55.90 x 59.55    3329    191.10 x 16.71
+rb        resistor_string_series4_w1_l7p66_d1                      14.60 x 12.08    176
+pbias     mos_mirror_p_q2_b2_tail4_bias1_ota1_casc4_w8_l4_ic_d1    93.50 x 18.72    1750
+rsu       resistor_string_series20_w0p5_l19_d1                     35.60 x 23.42    834
+startup   mos_mirror_n_sense1_start1_w2_l1_ic_sg_d1                12.92 x 9.90     128
+pair      hbt_pair_u2_r2_d1                                        58.10 x 20.31    1180
+rea       resistor_string_series1_w4_l3p58_d1                      17.60 x 8.00     141
+reb       resistor_string_series1_w4_l3p58_d1                      17.60 x 8.00     141
+tail      mos_mirror_n_ref2_outa8_outb8_outr8_fold4_w20_l2_cc_d1   119.96 x 29.50   3539
+rd        resistor_string_series2_w1_l19p08_d1                     10.60 x 23.50    249
+tamp      mos_mirror_p_p2_m2_start1_w4_l2_cc_sg_d1                 28.38 x 13.92    395
+tload     mos_mirror_n_diode1_out1_w5_l1_ic_d1                     12.92 x 12.10    156
+fold      mos_mirror_p_ref5_outa22_outb22_w8_l0p5_cc_cw8_cl0p5_d1  113.80 x 28.42   3234
+rfc       resistor_string_series2_w1_l10_d1                        10.60 x 14.42    153
+pdec      mos_mirror_p_cap1_capb1_w20_l5_ic_d1                     29.34 x 27.52    807     69.42 x 27.52
+omirror   mos_mirror_n_ref4_out4_w4_l0p5_cc_cw15_cl1_d1            29.00 x 29.40    853
+cbias     mos_mirror_n_casc1_cascb1_w16p5_l2_ic_d1                 16.92 x 23.60    399
+rbn       resistor_string_series2_w1_l24_d1                        10.60 x 28.42    301
+cdec      mos_mirror_n_cap1_capb1_w20_l5_ic_d1                     28.92 x 27.10    784     69.00 x 27.10
+rl        resistor_string_series16_w1_l19p42_d1                    38.60 x 23.84    920     38.60 x 24.07
+bmirror   mos_mirror_p_input1_x1_vamp1_w4_l2_ic_d1                 21.02 x 12.32    259
+bload     mos_mirror_p_diode1_out1_w4_l2_ic_d1                     17.34 x 11.52    200
+rz        resistor_string_series2_w0p5_l19_d1                      8.60 x 23.42     201
+bcap      mos_mirror_p_cap1_capb1_w10_l5_ic_d1                     29.34 x 17.52    514     42.70 x 27.52
+bbias     mos_mirror_n_ref12_ota1_w2_l2_cc_d1                      57.40 x 9.10     522
+bpair     hbt_pair_u2_r0_d1                                        44.10 x 16.71    737
+========  =======================================================  ===============  ======  ==================
+
+The folded PTAT core is 59.55 um high, twice the height of the next tallest cells, and the
+composer puts the shelves' cells side by side, so its shelf and the block grew by 29.9 um while
+the block became 13.4 um narrower. The cells are meant to be stacked in one place of a shelf once
+the composer can do so: the tail (119.96 x 29.5 um) over the fold mirror (113.8 x 28.42 um) makes
+a place 57.9 um high plus the gap between them, pdec over cdec one of 29.3 x 54.6 um, and bcap
+(29.34 x 17.52 um) under omirror (29.0 x 29.4 um) one of 29.3 x 46.9 um.
+The wiring of inn grew by 1.3 fF with the new placement of the shelves' cells.
 
 The wiring figures are sums of the extracted capacitors on each net, and the device calls are the
 subcircuit calls of the extracted netlist. The cancellation loop's zero and capacitor stand on the
@@ -81,11 +127,53 @@ lower shelf beside the base-current mirror, which made the block 43 um wider tha
 was redrawn (40 925 um2 at faf2435). The cell's drc, lvs, pex and lef checks pass in signoff, and the ring
 and dummy check and the kit's antenna deck pass in ``make check``.
 
+Decoupling devices
+------------------
+
+pdec and cdec hold the cascode gates pc and gcn, and bcap with rz gives the cancellation loop its
+zero. Each is a MosMirror whose gates are the node and whose other terminals sit on a supply. They
+were 4 + 4 units of 20/5 um (pdec, cdec, 800 um2 of gate each) and 2 + 2 units of 20/5 um (bcap,
+400 um2). They are now 1 + 1 units of 20/5 um for pdec and cdec (200 um2) and 1 + 1 units of
+10/5 um for bcap (100 um2), which takes their cells from 4 955 to 2 105 um2.
+
+Smaller devices slowed the settling in every run below, most at the two crossings held in CI. The
+sizes were chosen from the runs below, each of the benches amp_settle and amp_loop on the extracted
+netlist (``signoff sim signoff/goc_term.toml amp_settle amp_loop --corner tt,ss_cold,ff_hot
+--samples 0 -j 3``). With the corners given, that command also runs the rows held at ss_cold's
+devices at 125 C and at ff_hot's devices at 1.14 V. Every row after the first ran on the working
+tree of caebe25 with the PTAT core folded and only the sizes in the table changed in
+``cistermcells/blocks/pg_amp.py``. The first row is a run of 597e5b7 with the same corners and all
+five benches. The gate areas are in um2, the settling times in ns and the phase margin (at ff_hot,
+the worst corner) in degrees. R_L was shortened after these runs (Figures below), which moved the
+settling by under 0.01 ns.
+
+====  ====  ====  ====  ========  ========  ========  ========  ========  =====  ============
+pdec  cdec  bcap  PTAT  tt        ss_cold   ff_hot    ss_cold,  ff_hot,   phase  result
+                                                      125 C     1.14 V    margin
+====  ====  ====  ====  ========  ========  ========  ========  ========  =====  ============
+800   800   400   row   4.84      5.62      7.14      7.42      7.41      63.9   before
+800   800   400   5x5   4.88      5.67      7.20      7.46      7.46      64.4   met
+200   200   400   5x5   4.80      5.52      7.33      7.72      7.58      64.8   met
+200   200   200   5x5   4.80      5.51      7.36      7.76      7.69      65.0   met
+200   200   100   5x5   4.80      5.51      7.36      7.76      7.77      65.0   chosen
+200   100   100   5x5   4.81      5.52      7.43      7.99      7.84      65.1   met by 13 ps
+100   200   100   5x5   4.74      5.41      7.36      9.15      8.05      65.1   missed
+100   100   200   5x5   4.75      5.42      7.43      9.00      8.03      65.3   missed
+====  ====  ====  ====  ========  ========  ========  ========  ========  =====  ============
+
+pdec can't go below 200 um2, because at 100 um2 the settling at ss_cold's devices and 125 C took
+9.15 ns.
+cdec at 100 um2 met every row, but by 13 ps at that crossing, and a change of wiring alone can move
+it by more (folding the PTAT core moved it by 0.04 ns), so cdec was kept at 200 um2. bcap had the least effect of
+the three (0.08 ns at ff_hot and 1.14 V between 200 and 100 um2), and smaller sizes were not run.
+The chosen sizes leave the settling rows 0.23 ns inside 8 ns at both crossings, against 0.58 ns
+before. The phase margin at ff_hot rose by about a degree.
+
 Headroom at ss_cold
 -------------------
 
 This table and the gain budget below were generated by ``make doc-amp`` from the schematic of the
-design at 178ab93 (the extracted netlist has the same devices, and these are dc figures).
+design at 7cb15c8 (the extracted netlist has the same devices, and these are dc figures).
 
 .. include:: generated/pg_amp_headroom.rst
 
@@ -121,33 +209,53 @@ widened.
 Figures
 -------
 
-All figures below come from the signoff run of commit 178ab93 (``signoff run
-signoff/goc_term.toml``, 2026-12-23) on the extracted netlist, except where a row says otherwise.
-Each bench is a command in ``benches/amp/amp_bench.py`` that first runs its own circuit from a
-supply ramp and takes the end state as the .nodeset of its operating point; a plain operating
-point fails at ss_cold because the kit's npn13G2 heats itself.
+All figures below come from the signoff run of commit 7cb15c8 (``signoff run
+signoff/goc_term.toml -j 3``, 2026-12-23) on the extracted netlist, except where a row says
+otherwise. The signoff run of 178ab93, before the decoupling devices were reduced and the PTAT core
+folded, is given for comparison; a run of its five benches at 597e5b7 (``signoff sim`` at the three
+corners) gave the same figures. Each bench is a command in ``benches/amp/amp_bench.py`` that first runs
+its own circuit from a supply ramp and takes the end state as the .nodeset of its operating point;
+a plain operating point fails at ss_cold because the kit's npn13G2 heats itself.
 
 ================================================  ==========  ==========  ==========  ===============
 figure                                            tt          ss_cold     ff_hot      limit or goal
 ================================================  ==========  ==========  ==========  ===============
-amp_dc_gain (V/V)                                 100.80      99.32       98.50       92 to 108
-amp_settling, worse edge (ns)                     4.84        5.62        7.14        at most 8
-phase margin in the phase-2 network (deg)         69.2        71.1        63.9        at least 60
+amp_dc_gain (V/V)                                 99.93       98.47       97.68       92 to 108
+amp_dc_gain at 178ab93                            100.80      99.32       98.50
+amp_settling, worse edge (ns)                     4.80        5.51        7.36        at most 8
+amp_settling at 178ab93                           4.84        5.62        7.14
+phase margin in the phase-2 network (deg)         69.8        71.6        65.0        at least 60
+phase margin at 178ab93                           69.2        71.1        63.9
 net current into X over its base current (%)      -0.15       -0.10       -0.22       -5 to 5
-start-up, v(nr) over VT ln 24                     1.024       1.011       1.046       0.95 to 1.05
-fold node less its base, falling step (mV)        -164        -180        -162        (reported)
+start-up, v(nr) over VT ln 24                     1.024       1.010       1.046       0.95 to 1.05
+fold node less its base, falling step (mV)        -165        -180        -161        (reported)
 supply current (mA), amp_gain bench               0.635       0.466       0.902       1 or less
 ================================================  ==========  ==========  ==========  ===============
 
-Over 40 fixed-seed mismatch samples at tt the gain is 99.82 on average with a standard
-deviation of 2.31 (2.3 %), from 95.9 to 105.4, so mean - 3 sigma to mean + 3 sigma is 92.9 to
-106.8 against 92 to 108 (amp_dc_gain_mc, met with 0.9 V/V to spare at the bottom). The output
-mirror of four units a side (it had six) raised the sigma from 2.21 at faf2435. With four units
-of 3.0 um the same run gave 91.1 to 108.3 and missed the row, and 3.5 um gave 91.5 to 107.4;
-4.0 um is the width in the design. The statistic moves by a few tenths between layouts, because
-the extracted devices are numbered anew and each seed then falls on other devices: the run of
-37617ba, with R_L 1 % longer, gave 94.3 to 107.8. With the plan's first sizes the same row gave
-89.3 to 107.8.
+The residual, start-up and supply current differ from those of 178ab93 by at most one in the last
+digit shown, and the fold-node figure by 1 mV at most. The rows held at crossings read as follows.
+
+==========================================  ==========  ==========  ===============
+row                                         7cb15c8     178ab93     limit or goal
+==========================================  ==========  ==========  ===============
+amp_x_residual_hot, ss_cold at 125 C (%)    -0.11       -0.10       -5 to 5
+amp_settling_hot, ss_cold at 125 C (ns)     7.76        7.42        at most 8
+amp_dc_gain_low_supply, ff_hot at 1.14 V    95.53       96.32       92 to 108
+amp_settling_low_supply, ff_hot at 1.14 V   7.78        7.41        at most 8
+==========================================  ==========  ==========  ===============
+
+Over 40 fixed-seed mismatch samples at tt the gain is 99.97 on average with a standard
+deviation of 2.48 (2.5 %), from 94.6 to 105.9, so mean - 3 sigma to mean + 3 sigma is 92.5 to
+107.4 against 92 to 108 (amp_dc_gain_mc, met with 0.54 V/V to spare at the bottom and 0.59 V/V
+at the top). The statistic moves between layouts, because the extracted devices are numbered anew
+and each seed then falls on other devices. At 178ab93 the same run gave 99.82 and 2.31, so 92.9 to
+106.8. The first run of the new layout, with R_L as at 178ab93 and the gain at 100.80, gave 100.84
+and 2.50, so 93.3 to 108.3, and missed the row at the top. The segments of R_L were therefore
+shortened from 19.65 to 19.42 um (1.2 %), which brings the typical gain to 99.93, near the middle
+of the row, and the new draw then meets it on both sides. The output mirror of four units a side
+(it had six) raised the sigma from 2.21 at faf2435. With four units of 3.0 um the same run gave
+91.1 to 108.3 and missed the row, and 3.5 um gave 91.5 to 107.4; 4.0 um is the width in the
+design. With the plan's first sizes the same row gave 89.3 to 107.8.
 
 During the design, runs of the schematic with the kit's mismatch libraries for one kind of
 device at a time (20 seeds each, scratch runs that the repository does not keep) put 3.7 % of
@@ -162,21 +270,21 @@ Cq to voq, C2 and C3 to out, Ch to X, 0.1 pF at out) with X floating on Ch. Each
 its own power-up with X held where out sits at 0.4 V or 0.8 V; an ideal bench switch lets X go
 5 ns before a 0.2 ns step of vin through C1, and the run ends 16 ns after it. The settling time is
 the last exit from 0.1 % of the final value (``cistermcells.measure.settling``). ff_hot is the
-tight corner: 7.14 ns, with 0.86 ns to spare. The run is sensitive to any net current into X,
+tight locked corner: 7.36 ns, with 0.64 ns to spare. The run is sensitive to any net current into X,
 because X floats on Ch: in this network 1 nA moves out by about 2.5 mV/us (the charge on Ch
 moves N, and out follows it through C2 and C3), so a few nA make a drift that the 0.1 mV band
 reads inside the 16 ns window. The old loop's residue of 100 nA at hot, low-beta crossings
 drifted the output by 0.25 mV/ns, and its residue of -2.2 nA at ff_hot left 0.12 ns of margin.
 
 The fold-node figure reports whether a fold node fell below its HBT's base during the falling
-step, as the issue asks. It did at every corner, by 162 to 180 mV, and the bench prints
+step, as the issue asks. It did at every corner, by 161 to 180 mV, and the bench prints
 fold_below_base = 1. This is not the starvation of R6: the fold sources carry 2.2 times the tail,
 and the dip comes from X itself, which the edge kicks 60 to 160 mV above vcmi, while the fold
 nodes sit near 0.96 to 1.02 V. A forward base-collector voltage of 0.15 V is far from conduction
 in npn13G2, but the check as worded is missed, and it stays a listed miss.
 
 The planted fault amp_load_missized (``tests/faults/amp_load_missized.patch``, R_L of 20
-segments instead of 16) gives 115.2 to 118.4 in the same run and fails amp_dc_gain, as R8 asks.
+segments instead of 16) gives 114.3 to 117.4 in the same run and fails amp_dc_gain, as R8 asks.
 
 Corner crossings
 ----------------
@@ -289,28 +397,34 @@ run, at corners the configuration has, by ``at`` entries:
 ss_cold at 125 C is enough for the residual: the loop's accuracy no longer depends on the base
 current, and this crossing had the most base current (379 nA) and the least supply of the
 crossings the locked corners reach, which is where the old loop ran out. The gain's worst
-crossing (94.2 at ff with hbt wcs) is 2.1 V/V below the held one (96.3), so the held row would
-not catch a loss of less than that at the worst crossing; ``make crossings`` does.
+crossing (94.2 at ff with hbt wcs) was 2.1 V/V below the held one (96.3) at 178ab93, so the held
+row would not catch a loss of less than that at the worst crossing; ``make crossings`` does.
 
 Margins
 ^^^^^^^
 
 The design target is 20 % of a row's span. For a row with one bound we take 20 % of that bound.
+The locked column is the signoff run of 7cb15c8. The crossing column is ``make crossings`` of
+178ab93 and was not run again for the reduced decoupling devices; the settling held at the two
+crossings in CI rose by 0.34 and 0.37 ns (table above), so the hot crossings of that column are
+likely to have grown by as much.
 
 ================================  =================  ======  ======================  ======  ======
 row                               worst locked       margin  worst crossing          margin  target
 ================================  =================  ======  ======================  ======  ======
-amp_dc_gain (92 to 108)           ff_hot, 98.50      6.50    ff hbt wcs, 94.19       2.19    3.2
-amp_dc_gain_mc (92 to 108)        92.9 to 106.8      0.88    not run                         3.2
-amp_settling (at most 8 ns)       ff_hot, 7.14       0.86    ff wcs 1.14 V, 9.18     -1.18   1.6
+amp_dc_gain (92 to 108)           ff_hot, 97.68      5.68    ff hbt wcs, 94.19       2.19    3.2
+amp_dc_gain_mc (92 to 108)        92.5 to 107.4      0.54    not run                         3.2
+amp_settling (at most 8 ns)       ff_hot, 7.36       0.64    ff wcs 1.14 V, 9.18     -1.18   1.6
 x residual (-5 to 5 %)            ff_hot, -0.22      4.78    ss bcs -40 C, 1.67      3.33    2.0
-phase margin (at least 60 deg)    ff_hot, 63.9       3.9     ff_hot 1.14 V, 63.4     3.4     12
+phase margin (at least 60 deg)    ff_hot, 65.0       5.0     ff_hot 1.14 V, 63.4     3.4     12
 start-up (0.95 to 1.05)           ff_hot, 1.046      0.004   ff_hot, 1.046           0.004   0.02
 ================================  =================  ======  ======================  ======  ======
 
-Only the residual and the gain at the locked corners meet the target. The settling margin at ff_hot rose from 0.12 to 0.86 ns, for
-which the phase margin at ff_hot fell from 65.4 to 63.9 degrees and the mismatch row's margin
-from 1.0 to 0.9 V/V. The start-up ratio is unchanged.
+Only the residual and the gain at the locked corners meet the target. At 178ab93 the settling at
+ff_hot had 0.86 ns of margin and the mismatch row 0.88 V/V; the reduced decoupling devices took
+0.22 ns of the first, and the new extraction's draw with the centred gain leaves 0.54 V/V of the
+second. The gain at ff with hbt wcs, 1.14 V and 125 C will have fallen by about 0.8 V/V with
+R_L, which is not run. The start-up ratio is unchanged.
 
 Bench time
 ----------

@@ -110,6 +110,12 @@ def test_ptat_ratio_is_at_least_24():
     assert row.count("b") / row.count("a") >= 24
 
 
+def test_ptat_core_is_folded_into_a_square_with_side_a_at_the_centre():
+    grid = PG_AMP.instance("ptat").primitive.grid()
+    assert len(grid) == 5 and all(len(line) == 7 for line in grid)
+    assert [line.count("a") for line in grid] == [0, 0, 1, 0, 0] and grid[2][3] == "a"
+
+
 # FOLD AGAINST THE TAIL
 def test_every_fold_source_carries_twice_its_sides_tail_current():
     ptat_mirror, tail, fold, pair = (PG_AMP.instance(n) for n in ("pbias", "tail", "fold", "pair"))
