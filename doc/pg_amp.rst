@@ -133,8 +133,18 @@ Decoupling devices
 pdec and cdec hold the cascode gates pc and gcn, and bcap with rz gives the cancellation loop its
 zero. Each is a MosMirror whose gates are the node and whose other terminals sit on a supply. They
 were 4 + 4 units of 20/5 um (pdec, cdec, 800 um2 of gate each) and 2 + 2 units of 20/5 um (bcap,
-400 um2). They are now 1 + 1 units of 20/5 um for pdec and cdec (200 um2) and 1 + 1 units of
-10/5 um for bcap (100 um2), which takes their cells from 4 955 to 2 105 um2.
+400 um2). They are now 1 + 1 units of 20/5 um for pdec and cdec (200 um2), and bcap is back at its
+2 + 2 units of 20/5 um, which takes the three cells from 4 955 to 2 766 um2.
+
+bcap was 1 + 1 units of 10/5 um for a while, as the table below chose. In goc_term's dc steps on the
+extracted cell the cancellation loop then rang at about 1 mV over some twenty periods, and the level
+of term_response missed its settle test (574 uV between two groups of 8 reads, against 150 uV, at tt
+on commit f61ca5b). Runs of 90 periods with only the two dc levels, at tt on goc_term extracted with
+each bcap (scratch runs of ngspice on decks copied from term_response), left 527 uV between the last
+two groups of 8 reads at 10/5 um, 41 uV at 1 + 1 units of 20/5 um and 84 uV at 2 + 2 units of 20/5 um,
+with the 1 + 1 units still swinging by 0.1 mV and the 2 + 2 units approaching without a swing. bcap
+stands alone in its place on the top shelf, which is shorter than the bottom one, so the larger device
+leaves pg_amp's box as it was (308.88 x 135.27 um).
 
 Smaller devices slowed the settling in every run below, most at the two crossings held in CI. The
 sizes were chosen from the runs below, each of the benches amp_settle and amp_loop on the extracted

@@ -54,8 +54,8 @@ BASE_LOAD = MosMirror(device="pmos", branches=(("diode", 1), ("out", 1)), w=4.0,
 BASE_ZERO = ResistorString(segments=2, w=0.5, l=19.0)
 # A PMOS with its channel at vdd sees only a mirror's Vsg; an NMOS to vss leaked up to 0.26 uA through its gate
 # when hot, which unbalanced the loop.
-BASE_CAP = MosMirror(device="pmos", branches=(("cap", 1), ("capb", 1)), w=10.0, l=5.0,
-                     order="interdigitated")
+# At 1 + 1 units of 10/5 um the loop rang at about 1 mV for some twenty periods after the termination's dc steps.
+BASE_CAP = MosMirror(device="pmos", branches=(("cap", 2), ("capb", 2)), w=20.0, l=5.0, order="common_centroid")
 # The sense side's base current comes from br and goes back into X, so the loop's tail is kept small.
 BASE_BIAS = MosMirror(device="nmos", branches=(("ref", 12), ("ota", 1)), w=2.0, l=2.0, order="common_centroid")
 BASE_PAIR = HbtPair(units=2, replica=0, dummies=1)
