@@ -84,6 +84,86 @@ The parts alone exceed the row by 22 % before any wiring, so every part changes.
      - 246 x 202 um = 49,700 um2
      - see Layout
 
+Layout
+------
+
+The layout departs from the plan above. With pg_amp restacked on two shelves (308.88 x 135.27 um)
+the plan's floor could not be routed, because the track groups' order crossed the drops of the
+amplifier's exits in a cycle, and a floor whose bottom shelf holds the array and a bottom shelf of
+switches in columns as tall as the array (129 um) would have been wider than the amplifier. The
+drawn floor puts the array and the amplifier side by side on the bottom shelf and the switches in
+stacks of two on the top shelf:
+
+- **Bottom shelf.** The array (71.30 x 129.17 um), then pg_amp, whose exits leave at the top of its
+  box. pg_amp's pair and base-current mirror stand at the left end of its top shelf, so X leaves
+  pg_amp 40 um from its left edge, beside the array's X plates.
+- **Top shelf, left to right.** The output-domain CMOS pairs (s1i over s1v, sqi over sqv, s3o over
+  s3v) over the array's bottom-plate pins, then s2x, then the X/N-domain PMOS pairs in stacks of two
+  (s2n and snr, shn and sqn, shr and sqr, s1n and s3n, s1r and s3r) over the X plates and the
+  amplifier's left end. conv_term takes the same floor with its own switches.
+- **Channel.** From the top down: the clocks, the signals (vin, voq, vamp, out and the bottom
+  plates), the references and supplies (vss, vcmo, vcmi and vdd, which run the whole width), then
+  X, N and the top plates that join N in phase 2. In the cells of a stack past the innermost, the
+  drops of X, N and the top plates keep 1.8 um from the clocks' drops, the quiet ones gathered at
+  the stack's left and the clocks at its right.
+
+.. list-table:: Boxes of the drawn cells (``cistermcells.build`` at commit 6fb930a... see the runs below)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - Box, um
+     - Area, um2
+   * - goc_term
+     - 383.18 x 185.97
+     - 71,260
+   * - conv_term
+     - 393.38 x 183.57
+     - 72,213
+   * - pg_amp
+     - 308.88 x 135.27
+     - 41,782
+   * - goc_term's array
+     - 71.30 x 129.17
+     - 9,210
+   * - conv_term's array
+     - 81.50 x 76.85
+     - 6,263
+
+.. image:: pictures/goc_term.png
+   :width: 100%
+
+goc_term as drawn, rendered by ``make pictures`` (``cistermcells.pictures``) from the GDS of the
+commit named under Runs of the layout. The array stands at the left of the bottom shelf and pg_amp
+right of it, with the switch stacks above the channel. ``doc/pictures`` also holds conv_term and
+pg_amp.
+
+Area (listed miss)
+^^^^^^^^^^^^^^^^^^
+
+goc_term's box is 71,260 um2 against the row's 50,000 um2. Its library cells take 37,321 um2
+(pg_amp's 27 cells 22,563, the array 9,210 and the 19 switches 5,548), so the row asks for 75 % of the
+box to be cells, and the shelves reach 52 %. pg_amp alone fills 54 % of its box, because the stacks
+of one shelf differ in height by up to 40 um and each place keeps 3 um from the next. The array
+can't go much below its 9,210 um2 at its pitch (about 7,700 um2 for 162 units and their ring, by the
+array's note in the library document).
+
+Three attempts are recorded:
+
+1. The plan's floor, with pg_amp at its former box (627.42 x 70.62 um) on the top shelf and the
+   array with switch columns on the bottom shelf: 614.06 x 243.62 um = 149,597 um2 once pg_amp's
+   PTAT array was folded (commit 3fcfbf4 and the folded core of the merge f61ca5b, before pg_amp was
+   restacked).
+2. Smaller parts: pg_amp's decoupling devices pdec and cdec at a quarter of their gate area, its PTAT
+   array folded into five rows of five, and the array redrawn from 11,114 to 9,210 um2. pg_amp
+   restacked on two shelves came to 308.88 x 135.50 um (41,853 um2) from 44,308 um2, and the plan's
+   floor around it could not be routed.
+3. The drawn floor: 383.18 x 186.20 um = 71,348 um2, and 71,260 um2 once bcap was enlarged again
+   (pg_amp's note).
+
+Meeting the row would need pg_amp at about 75 % fill, that is cells that tile in both directions
+rather than shelves, or a smaller amplifier, and a switch shelf no wider than what it serves.
+
 Circuits
 --------
 
