@@ -20,10 +20,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=20
 let period = 1/54e6
 let step = period/50
-let stop = 45*period + 1n
+let stop = 36*period + 1n
 tran $&step $&stop 0 $&step
 wrdata offset.txt v(out)
 .endc

@@ -11,12 +11,19 @@ Vamp vamp vcmi 0
 
 * HELD INPUT
 * One run, so that the operating point is found once; one after a reset failed at ss_cold. Four tones of
-* 25 mV about vcmo for 100 periods (1.0, 2.35, 4.2 and 6.105 MHz, more than fs/64 apart), then vcmo +0.1 V
-* for 45 periods and vcmo -0.1 V for 45 periods, the dc point. The source is tracked in phase 1 and held
+* 25 mV about vcmo for 85 periods (1.0, 2.35, 4.2 and 6.105 MHz, more than fs/64 apart), then vcmo +0.1 V
+* for 30 periods and vcmo -0.1 V for 30 periods, the dc point. The source is tracked in phase 1 and held
 * from p1's fall through phase 2, so the cell sees one value per period.
+* Each dc level starts with three periods beyond it by boost times the step, which brings the output to
+* its level in those three periods for the cell's pole of 0.7585 per period; without it the output
+* needs about 30 periods to settle. The tones end at a period where their response crosses vcmo, so
+* the first level's step is taken from vcmo.
 .param amplitude = 25m
-Bsource source vcmo v = time < {100*tclk} ? {amplitude}*(sin(2*pi*1.0e6*time) + sin(2*pi*2.35e6*time)
-+ + sin(2*pi*4.2e6*time) + sin(2*pi*6.105e6*time)) : (time < {145*tclk} ? 0.1 : -0.1)
+.param dc_level = 0.1
+.param boost = 0.774
+Bsource source vcmo v = time < {85*tclk} ? {amplitude}*(sin(2*pi*1.0e6*time) + sin(2*pi*2.35e6*time)
++ + sin(2*pi*4.2e6*time) + sin(2*pi*6.105e6*time)) : (time < {88*tclk} ? {dc_level*(1+boost)}
++ : (time < {115*tclk} ? {dc_level} : (time < {118*tclk} ? {-dc_level*(1+2*boost)} : {-dc_level})))
 Strack source track p1 0 trackswitch
 .model trackswitch sw vt={vdd/2} vh=0 ron=10 roff=1e12
 Ctrack track 0 1p
@@ -34,11 +41,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=20
 let period = 1/54e6
 let step = period/100
-* 190 whole periods and a little more; $& gives the stop time only six digits
-let stop = 190*period + 1n
+* 145 whole periods and a little more; $& gives the stop time only six digits
+let stop = 145*period + 1n
 tran $&step $&stop 0 $&step
 wrdata response.txt v(vin) v(out) i(vdd)
 .endc

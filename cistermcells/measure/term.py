@@ -14,11 +14,12 @@ PERIOD = 1 / CLOCK
 SAMPLE = PERIOD - 0.5e-9  # 0.05 ns before p2e falls, where the output of phase 2 is read
 TONES = (1.0e6, 2.35e6, 4.2e6, 6.105e6)
 PHASE_AT = 2.35e6  # f_p
-DISCARDED = 36
-FITTED = 64
-# term_response holds the tones for 100 periods, then vcmo + 0.1 V and vcmo - 0.1 V for 45 periods each
-TONE_PERIODS = 100
-DC_PERIODS = 45
+DISCARDED = 28
+FITTED = 57
+# term_response holds the tones for 85 periods, then vcmo + 0.1 V and vcmo - 0.1 V for 30 periods each
+TONE_PERIODS = 85
+DC_PERIODS = 30
+BOOSTED = 3  # periods at the start of each dc level in which the deck drives the input beyond it
 VCMO = 0.6
 # A level is the mean of the last AVERAGED reads, and has settled when it differs from the mean of the
 # AVERAGED reads before them by at most the bench's tolerance. The simulator's own noise from period to
@@ -29,6 +30,7 @@ LEVEL_SETTLED = 150e-6  # decks at reltol 1e-4, whose reads also wander by up to
 # deck runs at reltol 1e-5 and its levels must settle far below that.
 RATIO_SETTLED = {"goc": 15e-6, "conv": 200e-6}  # the peer moves about a hundred times more
 SMALLEST_SHIFT = 5 * RATIO_SETTLED["goc"]
+SHAPED_READS = 4  # reads of vamp between its first level and its last, while the ratio deck boosts its step
 
 
 def integral(time, values, start, end):
@@ -93,6 +95,9 @@ def response(folder):
     with about(path):
         if DISCARDED + FITTED > TONE_PERIODS:
             raise MeasureError(f"{DISCARDED + FITTED} periods of tones to read, the run holds {TONE_PERIODS}")
+        if DC_PERIODS < BOOSTED + 2 * AVERAGED:
+            raise MeasureError(f"{DC_PERIODS} periods of each dc level leave fewer than {2 * AVERAGED} reads "
+                               f"after its {BOOSTED} boosted periods")
         measured = tone_response(time, column(data, "v(vin)", path), column(data, "v(out)", path), TONES,
                                  PERIOD, SAMPLE, DISCARDED, FITTED)
         # ngspice's source current flows into the positive node, so the current that vdd gives is -i
@@ -124,7 +129,9 @@ def offset(folder):
 
 def ratio(folder):
     """Output shift of the conventional cell over that of the GOC cell for one step of vamp, with both
-    shifts in volts and the step. The run holds vamp at vcmi, steps it once in a phase 1, and holds it."""
+    shifts in volts and the step. The run holds vamp at vcmi, moves it in a phase 1 and holds it at its
+    new level after at most SHAPED_READS periods of a shaped step. Each level is read only where vamp
+    holds."""
     path = os.path.join(folder, "ratio.txt")
     data = read_wrdata(path)
     with about(path):
@@ -133,13 +140,17 @@ def ratio(folder):
         if moved.size == 0:
             raise MeasureError("vamp never moves more than 1 mV from its first level, so there is no shift")
         first = moved[0]
-        if np.abs(vamp[first:] - vamp[-1]).max() > 1e-6 or np.abs(vamp[:first] - vamp[0]).max() > 1e-6:
-            raise MeasureError("vamp moves more than once")
+        last = np.flatnonzero(np.abs(vamp - vamp[-1]) > 1e-6)[-1] + 1
+        if np.abs(vamp[:first] - vamp[0]).max() > 1e-6:
+            raise MeasureError("vamp moves before its step")
+        if last - first > SHAPED_READS:
+            raise MeasureError(f"vamp takes {last - first} reads to reach its last level, more than "
+                               f"{SHAPED_READS}, so it moves more than once")
         shifts = {}
         for cell in ("goc", "conv"):
             reads = _ends(path, f"v(out_{cell})", data)
             base = settled_level(reads[:first], RATIO_SETTLED[cell])
-            shifted = settled_level(reads[first:], RATIO_SETTLED[cell])
+            shifted = settled_level(reads[last:], RATIO_SETTLED[cell])
             shifts[cell] = shifted - base
     if abs(shifts["goc"]) < SMALLEST_SHIFT:
         raise MeasureError(f"the GOC cell's output moves by {shifts['goc'] * 1e6:.3g} uV, within "
