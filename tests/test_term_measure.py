@@ -34,24 +34,34 @@ def held(time, value):
     return value(np.maximum(start, 0.0))
 
 
-def tone_folder(folder, gain=GAIN, dc_gain=None, current=None, periods=190, dc_step=0.1):
-    """response.txt of a cell whose response is gain times the ideal one: 100 periods of tones, then the
-    input at vcmo + dc_step and vcmo - dc_step for 45 periods each."""
+RUN_PERIODS = term.TONE_PERIODS + 2 * term.DC_PERIODS
+
+
+def tone_folder(folder, gain=GAIN, dc_gain=None, current=None, periods=RUN_PERIODS, dc_step=0.1, boosted_error=0.05):
+    """response.txt of a cell whose response is gain times the ideal one: tones, then the input at
+    vcmo + dc_step and vcmo - dc_step, each level for term.DC_PERIODS periods. In the first term.BOOSTED
+    periods of each level the input lies 1.5 times as far and the output misses its level by boosted_error."""
     time = grid(periods)
     tones_end = term.TONE_PERIODS * PERIOD
     plus_end = (term.TONE_PERIODS + term.DC_PERIODS) * PERIOD
     dc = abs(gain * ideal_ldi(0.0)) if dc_gain is None else dc_gain
 
+    def boosted(t):
+        return ((t >= tones_end) & (t < tones_end + term.BOOSTED * PERIOD)) | \
+            ((t >= plus_end) & (t < plus_end + term.BOOSTED * PERIOD))
+
     def vin_value(t):
         tones = 0.6 + sum(AMPLITUDE * np.cos(2 * np.pi * f * t + k) for k, f in enumerate(term.TONES))
-        return np.where(t < tones_end, tones, np.where(t < plus_end, 0.6 + dc_step, 0.6 - dc_step))
+        level = np.where(t < plus_end, dc_step, -dc_step) * np.where(boosted(t), 1.5, 1.0)
+        return np.where(t < tones_end, tones, 0.6 + level)
 
     def out_value(t):
         total = 0.6 + 0.003
         for k, f in enumerate(term.TONES):
             h = gain * ideal_ldi(f)
             total = total + AMPLITUDE * abs(h) * np.cos(2 * np.pi * f * t + k + cmath.phase(h))
-        return np.where(t < tones_end, total, np.where(t < plus_end, 0.603 - dc * dc_step, 0.603 + dc * dc_step))
+        level = 0.603 - dc * np.where(t < plus_end, dc_step, -dc_step) + np.where(boosted(t), boosted_error, 0.0)
+        return np.where(t < tones_end, total, level)
 
     # the output responds to the held input of its own period
     vin = held(time, vin_value)
@@ -61,17 +71,25 @@ def tone_folder(folder, gain=GAIN, dc_gain=None, current=None, periods=190, dc_s
     return folder
 
 
-def ratio_folder(folder, goc=(0.0, 0.4e-3), conv=(0.0, 40e-3), vamp=(0.0, 10e-3), late_move=0.0, step_at=30,
-                 periods=66):
+def ratio_folder(folder, goc=(0.0, 0.4e-3), conv=(0.0, 40e-3), vamp=(0.0, 10e-3), late_move=0.0, step_at=28,
+                 periods=52, shaped=(), early_move=0.0):
     """ratio.txt: both outputs at their base levels until vamp steps at period step_at, then at their shifted
-    levels; late_move is added to the GOC output over the last four periods."""
+    levels; late_move is added to the GOC output over the last four periods. vamp takes the values of shaped
+    in the periods from step_at on before its new level, and both outputs lie 5 mV off their levels there;
+    early_move is added to vamp from period 5 until the step."""
     time = grid(periods)
-    after = time > step_at * PERIOD + PERIOD / 4
+    start = step_at * PERIOD + PERIOD / 4
+    after = time > start
+    level = time > start + len(shaped) * PERIOD
     last = time > (periods - 4) * PERIOD
-    goc_out = 0.602 + np.where(after, goc[1], goc[0]) + np.where(last, late_move, 0.0)
+    vamp_value = np.where(level, vamp[1], vamp[0]) + np.where((time > 5 * PERIOD) & ~after, early_move, 0.0)
+    for k, value in enumerate(shaped):
+        vamp_value = np.where((time > start + k * PERIOD) & (time <= start + (k + 1) * PERIOD), value, vamp_value)
+    off = np.where(after & ~level, 5e-3, 0.0)
+    goc_out = 0.602 + np.where(level, goc[1], goc[0]) + off + np.where(last, late_move, 0.0)
     write_wrdata(folder / "ratio.txt", {"time": time, "v(out_goc)": goc_out,
-                                        "v(out_conv)": 0.61 + np.where(after, conv[1], conv[0]),
-                                        "v(vamp)": 1.0 + np.where(after, vamp[1], vamp[0]),
+                                        "v(out_conv)": 0.61 + np.where(level, conv[1], conv[0]) + off,
+                                        "v(vamp)": 1.0 + vamp_value,
                                         "v(vcmi)": np.full_like(time, 1.0)})
     return folder
 
@@ -130,10 +148,27 @@ def test_response_supply_current_is_taken_over_the_fitted_periods(tmp_path):
     assert idd == pytest.approx(0.5, rel=1e-3)
 
 
-@pytest.mark.parametrize("periods, reason", [(99, "run ends"), (189, "must hold 190")])
+@pytest.mark.parametrize("periods, reason", [(term.DISCARDED + term.FITTED - 1, "run ends"),
+                                             (RUN_PERIODS - 1, f"must hold {RUN_PERIODS}")])
 def test_response_short_run_fails(tmp_path, periods, reason):
     with pytest.raises(MeasureError, match=reason):
         term.response(str(tone_folder(tmp_path, periods=periods)))
+
+
+def test_response_reads_no_boosted_period(tmp_path):
+    # an output 50 mV off in the boosted periods changes nothing
+    (tmp_path / "calm").mkdir()
+    (tmp_path / "boosted").mkdir()
+    _, calm, _ = term.response(str(tone_folder(tmp_path / "calm", boosted_error=0.0)))
+    _, boosted, _ = term.response(str(tone_folder(tmp_path / "boosted", boosted_error=0.05)))
+    assert boosted.mag_err_pct == pytest.approx(calm.mag_err_pct, abs=1e-9)
+
+
+def test_response_dc_level_shorter_than_its_boost_and_reads_fails(tmp_path, monkeypatch):
+    folder = tone_folder(tmp_path)
+    monkeypatch.setattr(term, "BOOSTED", term.DC_PERIODS - 2 * term.AVERAGED + 1)
+    with pytest.raises(MeasureError, match="boosted periods"):
+        term.response(str(folder))
 
 
 def test_response_dc_levels_too_close_fail(tmp_path):
@@ -237,12 +272,37 @@ def test_ratio_needs_the_cell_settled_to_microvolts(tmp_path, move, fails):
         term.ratio(folder)
 
 
+@pytest.mark.parametrize("reads, fails", [(term.SHAPED_READS, False), (term.SHAPED_READS + 1, True)])
+def test_ratio_shaped_step_just_either_side_of_its_reads(tmp_path, reads, fails):
+    # vamp held at 2.36 times its step before its level, as the deck does
+    folder = str(ratio_folder(tmp_path, shaped=[23.6e-3] * reads))
+    if fails:
+        with pytest.raises(MeasureError, match="moves more than once"):
+            term.ratio(folder)
+    else:
+        value, shifts, step = term.ratio(folder)
+        assert value == pytest.approx(100.0, rel=1e-9)
+        assert shifts["goc"] == pytest.approx(0.4e-3, rel=1e-9)
+        assert step == pytest.approx(10e-3, rel=1e-9)
+
+
+def test_ratio_reads_no_period_of_the_shaped_step(tmp_path):
+    # the outputs lie 5 mV off while vamp is shaped; a read of them would leave neither level settled
+    value, _, _ = term.ratio(str(ratio_folder(tmp_path, shaped=[23.6e-3, 23.6e-3])))
+    assert value == pytest.approx(100.0, rel=1e-9)
+
+
+def test_ratio_vamp_moving_before_its_step_fails(tmp_path):
+    with pytest.raises(MeasureError, match="moves before its step"):
+        term.ratio(str(ratio_folder(tmp_path, early_move=0.5e-3)))
+
+
 def test_ratio_without_a_shift_of_vamp_fails(tmp_path):
     with pytest.raises(MeasureError, match="no shift"):
         term.ratio(str(ratio_folder(tmp_path, vamp=(0.0, 0.5e-3))))
 
 
-@pytest.mark.parametrize("step_at, reason", [(5, "need at least 16"), (56, "need at least 16")])
+@pytest.mark.parametrize("step_at, reason", [(15, "need at least 16"), (37, "need at least 16")])
 def test_ratio_needs_both_levels_long_enough(tmp_path, step_at, reason):
     with pytest.raises(MeasureError, match=reason):
         term.ratio(str(ratio_folder(tmp_path, step_at=step_at)))
