@@ -28,10 +28,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 * The GOC cell's output moves by about 0.4 mV, so the tolerance is ten times tighter than elsewhere.
-option method=gear reltol=1e-5 trtol=20
+option method=gear reltol=1e-5
 let period = 1/54e6
 let step = period/50
-let stop = 52*period + 1n
+let stop = 56*period + 1n
 tran $&step $&stop 0 $&step
 wrdata ratio.txt v(out_goc) v(out_conv) v(vamp) v(vcmi)
 .endc
