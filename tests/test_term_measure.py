@@ -71,25 +71,17 @@ def tone_folder(folder, gain=GAIN, dc_gain=None, current=None, periods=RUN_PERIO
     return folder
 
 
-def ratio_folder(folder, goc=(0.0, 0.4e-3), conv=(0.0, 40e-3), vamp=(0.0, 10e-3), late_move=0.0, step_at=28,
-                 periods=52, shaped=(), early_move=0.0):
+def ratio_folder(folder, goc=(0.0, 0.4e-3), conv=(0.0, 40e-3), vamp=(0.0, 10e-3), late_move=0.0, step_at=30,
+                 periods=66):
     """ratio.txt: both outputs at their base levels until vamp steps at period step_at, then at their shifted
-    levels; late_move is added to the GOC output over the last four periods. vamp takes the values of shaped
-    in the periods from step_at on before its new level, and both outputs lie 5 mV off their levels there;
-    early_move is added to vamp from period 5 until the step."""
+    levels; late_move is added to the GOC output over the last four periods."""
     time = grid(periods)
-    start = step_at * PERIOD + PERIOD / 4
-    after = time > start
-    level = time > start + len(shaped) * PERIOD
+    after = time > step_at * PERIOD + PERIOD / 4
     last = time > (periods - 4) * PERIOD
-    vamp_value = np.where(level, vamp[1], vamp[0]) + np.where((time > 5 * PERIOD) & ~after, early_move, 0.0)
-    for k, value in enumerate(shaped):
-        vamp_value = np.where((time > start + k * PERIOD) & (time <= start + (k + 1) * PERIOD), value, vamp_value)
-    off = np.where(after & ~level, 5e-3, 0.0)
-    goc_out = 0.602 + np.where(level, goc[1], goc[0]) + off + np.where(last, late_move, 0.0)
+    goc_out = 0.602 + np.where(after, goc[1], goc[0]) + np.where(last, late_move, 0.0)
     write_wrdata(folder / "ratio.txt", {"time": time, "v(out_goc)": goc_out,
-                                        "v(out_conv)": 0.61 + np.where(level, conv[1], conv[0]) + off,
-                                        "v(vamp)": 1.0 + vamp_value,
+                                        "v(out_conv)": 0.61 + np.where(after, conv[1], conv[0]),
+                                        "v(vamp)": 1.0 + np.where(after, vamp[1], vamp[0]),
                                         "v(vcmi)": np.full_like(time, 1.0)})
     return folder
 
@@ -272,37 +264,12 @@ def test_ratio_needs_the_cell_settled_to_microvolts(tmp_path, move, fails):
         term.ratio(folder)
 
 
-@pytest.mark.parametrize("reads, fails", [(term.SHAPED_READS, False), (term.SHAPED_READS + 1, True)])
-def test_ratio_shaped_step_just_either_side_of_its_reads(tmp_path, reads, fails):
-    # vamp held at 2.36 times its step before its level, as the deck does
-    folder = str(ratio_folder(tmp_path, shaped=[23.6e-3] * reads))
-    if fails:
-        with pytest.raises(MeasureError, match="moves more than once"):
-            term.ratio(folder)
-    else:
-        value, shifts, step = term.ratio(folder)
-        assert value == pytest.approx(100.0, rel=1e-9)
-        assert shifts["goc"] == pytest.approx(0.4e-3, rel=1e-9)
-        assert step == pytest.approx(10e-3, rel=1e-9)
-
-
-def test_ratio_reads_no_period_of_the_shaped_step(tmp_path):
-    # the outputs lie 5 mV off while vamp is shaped; a read of them would leave neither level settled
-    value, _, _ = term.ratio(str(ratio_folder(tmp_path, shaped=[23.6e-3, 23.6e-3])))
-    assert value == pytest.approx(100.0, rel=1e-9)
-
-
-def test_ratio_vamp_moving_before_its_step_fails(tmp_path):
-    with pytest.raises(MeasureError, match="moves before its step"):
-        term.ratio(str(ratio_folder(tmp_path, early_move=0.5e-3)))
-
-
 def test_ratio_without_a_shift_of_vamp_fails(tmp_path):
     with pytest.raises(MeasureError, match="no shift"):
         term.ratio(str(ratio_folder(tmp_path, vamp=(0.0, 0.5e-3))))
 
 
-@pytest.mark.parametrize("step_at, reason", [(15, "need at least 16"), (37, "need at least 16")])
+@pytest.mark.parametrize("step_at, reason", [(5, "need at least 16"), (56, "need at least 16")])
 def test_ratio_needs_both_levels_long_enough(tmp_path, step_at, reason):
     with pytest.raises(MeasureError, match=reason):
         term.ratio(str(ratio_folder(tmp_path, step_at=step_at)))
@@ -351,6 +318,9 @@ def test_response_deck_holds_the_segments_that_the_measure_reads():
     tones, dc = term.TONE_PERIODS, term.DC_PERIODS
     assert f"time < {{{tones}*tclk}}" in deck
     assert f"time < {{{tones + dc}*tclk}}" in deck
+    # each dc level opens with its boosted periods
+    assert f"time < {{{tones + term.BOOSTED}*tclk}}" in deck
+    assert f"time < {{{tones + dc + term.BOOSTED}*tclk}}" in deck
     assert f"let stop = {tones + 2 * dc}*period + 1n" in deck
     written = [float(word) for word in re.findall(r"sin\(2\*pi\*([0-9.e]+)\*time\)", deck)]
     assert written == list(term.TONES)

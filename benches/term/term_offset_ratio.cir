@@ -3,17 +3,12 @@ Output shift of goc_term and conv_term for one amplifier offset, applied on vamp
 .include $ROOT/benches/term/clocks.inc
 
 * SUPPLY AND REFERENCES
-* vamp sits on vcmi for 28 periods and steps 10 mV up a quarter period into the 29th, in phase 1. It
-* first holds boost times that step for two periods, which brings both outputs to their new levels in
-* those two periods for the cells' poles of about 0.76 per period; a plain step needs about 20 periods.
+* vamp sits on vcmi for 30 periods and steps 10 mV up a quarter period into the 31st, in phase 1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcmi vcmi 0 1.0
 Vcmo vcmo 0 0.6
-.param vamp_step = 10m
-.param boost = 2.36
-Vamp vamp vcmi pwl(0 0 {28.25*tclk} 0 {28.25*tclk+edge} {boost*vamp_step} {30.25*tclk} {boost*vamp_step}
-+ {30.25*tclk+edge} {vamp_step})
+Vamp vamp vcmi pwl(0 0 {30.25*tclk} 0 {30.25*tclk+edge} 10m)
 
 * CELLS AT ZERO INPUT, EACH WITH THE NEXT-STAGE LOAD
 Cnext_goc out_goc 0 100f
@@ -31,7 +26,7 @@ set numdgt=12
 option method=gear reltol=1e-5
 let period = 1/54e6
 let step = period/50
-let stop = 56*period + 1n
+let stop = 66*period + 1n
 tran $&step $&stop 0 $&step
 wrdata ratio.txt v(out_goc) v(out_conv) v(vamp) v(vcmi)
 .endc

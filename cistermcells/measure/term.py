@@ -30,7 +30,6 @@ LEVEL_SETTLED = 150e-6  # decks at reltol 1e-4, whose reads also wander by up to
 # deck runs at reltol 1e-5 and its levels must settle far below that.
 RATIO_SETTLED = {"goc": 15e-6, "conv": 200e-6}  # the peer moves about a hundred times more
 SMALLEST_SHIFT = 5 * RATIO_SETTLED["goc"]
-SHAPED_READS = 4  # reads of vamp between its first level and its last, while the ratio deck boosts its step
 
 
 def integral(time, values, start, end):
@@ -129,9 +128,7 @@ def offset(folder):
 
 def ratio(folder):
     """Output shift of the conventional cell over that of the GOC cell for one step of vamp, with both
-    shifts in volts and the step. The run holds vamp at vcmi, moves it in a phase 1 and holds it at its
-    new level after at most SHAPED_READS periods of a shaped step. Each level is read only where vamp
-    holds."""
+    shifts in volts and the step. The run holds vamp at vcmi, steps it once in a phase 1, and holds it."""
     path = os.path.join(folder, "ratio.txt")
     data = read_wrdata(path)
     with about(path):
@@ -140,17 +137,13 @@ def ratio(folder):
         if moved.size == 0:
             raise MeasureError("vamp never moves more than 1 mV from its first level, so there is no shift")
         first = moved[0]
-        last = np.flatnonzero(np.abs(vamp - vamp[-1]) > 1e-6)[-1] + 1
-        if np.abs(vamp[:first] - vamp[0]).max() > 1e-6:
-            raise MeasureError("vamp moves before its step")
-        if last - first > SHAPED_READS:
-            raise MeasureError(f"vamp takes {last - first} reads to reach its last level, more than "
-                               f"{SHAPED_READS}, so it moves more than once")
+        if np.abs(vamp[first:] - vamp[-1]).max() > 1e-6 or np.abs(vamp[:first] - vamp[0]).max() > 1e-6:
+            raise MeasureError("vamp moves more than once")
         shifts = {}
         for cell in ("goc", "conv"):
             reads = _ends(path, f"v(out_{cell})", data)
             base = settled_level(reads[:first], RATIO_SETTLED[cell])
-            shifted = settled_level(reads[last:], RATIO_SETTLED[cell])
+            shifted = settled_level(reads[first:], RATIO_SETTLED[cell])
             shifts[cell] = shifted - base
     if abs(shifts["goc"]) < SMALLEST_SHIFT:
         raise MeasureError(f"the GOC cell's output moves by {shifts['goc'] * 1e6:.3g} uV, within "
