@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-4 trtol=20
+option method=gear reltol=1e-4
 let period = 1/54e6
 let step = period/50
 let stop = 36*period + 1n
