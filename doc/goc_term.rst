@@ -378,28 +378,114 @@ was a loosened bound, and the 25 % set before the runs is back.
 Bench times and the CI budget
 -----------------------------
 
-The minutes of each run are in the table of figures above. They were taken with eight to eleven
-runs at once on an eight-core machine, so each is one core's time or somewhat more. term_response
-took 6.6 to 7.0 minutes at the corners in an earlier run with eight at once, against 9.7 to 10.7 in
-the table. CI does not run the termination
-benches yet, because signoff measures their rows only on the extracted cell. ``.ci/run`` on a
-fresh clone of commit da2ee61 took 398 s here with the eight cores (install 6, build 1, tests 171,
-signoff 220, parasitics 0); the one on 061ac33 before it failed in signoff's fault builds on the
-kit's shared temporary file (Primitive library).
+signoff gives every corner and every mismatch sample of a bench one ngspice run on one core, and
+runs as many at once as it has cores (``-j``, by default every core the process may use, so two on
+the 2-core CI machine). Rows of one bench at one corner share a run. magnitude_error, supply_current
+and phase_error_fp take one term_response run a corner, and output_offset_corners and
+output_offset_mc take three corner runs and 40 sample runs of term_offset. The fault
+integrating_cap_short simulates magnitude_error alone, in three more term_response runs. Once
+goc_term is laid out, CI therefore runs 6 term_response, 43 term_offset and 3 term_offset_ratio runs
+on the extracted cell. CI does not run them yet, because signoff measures their rows only on the
+extracted cell. ``.ci/run`` on a fresh clone of commit da2ee61 took 398 s here with the eight cores
+(install 6, build 1, tests 171, signoff 220, parasitics 0).
 
-Once goc_term is laid out, signoff will run in CI term_response at three corners (about 6.8 minutes
-each), term_offset at three corners and over 40 samples (about 1.4 minutes each), term_offset_ratio
-at three corners (about 8.2 minutes each) and the fault's term_response at three corners. That is
-about 130 minutes of one core, or 65 minutes on two, on top of about 15 minutes for the rest of CI
-on two cores, against the 60-minute budget. The 40 samples of term_offset take 56 of those 130
-minutes. The next issue shortens the benches by count on the extracted netlist. The costs measured
-so far are:
+Two benches were shortened by count. term_offset_ratio is unchanged.
 
-- term_offset at reltol 1e-3 instead of 1e-4 runs in half the time and reads 0.25 mV low at tt.
-- A step of T/25 instead of T/50, or ngspice's KLU solver, saves nothing, because reltol sets the step.
-- term_offset at 30 periods instead of 45 left one of 40 mismatch samples unsettled, and the level at
-  24 periods differs from the one at 30 by up to 66 uV (29 uV rms) over 46 runs, with 10 of them
-  unsettled at 24.
+.. list-table:: Bench lengths
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Bench
+     - Before
+     - Now
+   * - term_response
+     - 100 periods of tones (36 discarded, 64 fitted), then two dc levels of 45 periods, 190 periods
+     - 85 periods of tones (28 discarded, 57 fitted), then two dc levels of 30 periods that each open
+       with 3 boosted periods, 145 periods
+   * - term_offset
+     - 45 periods
+     - 36 periods
+
+Each dc level of term_response opens with three periods in which the input lies beyond the level by
+0.774 times the step from the previous level (0.1774 V above vcmo, then 0.2548 V below it). For a
+first-order response with a pole of 0.7585 per period, which the present bench's dc steps show at
+every corner (0.7584 to 0.7588), this puts the output on its level at the end of the three periods.
+Without it the output needs about 30 periods to come within 100 uV. The tones stop after 85
+periods because their response crosses vcmo there (within 0.3 mV at every corner), so the first
+boost starts from vcmo. The tones themselves are unchanged, and the first 85 periods of the new
+run are those of the old one, so the new tone figures equal the old run's read over periods 28 to
+84 (equal to four digits in the runs below). A fit over fewer periods moves the figures by the
+simulator's noise from read to read (about 17 uV rms at reltol 1e-4). Over 37 periods this moved
+the magnitude error at ff_hot by 0.050 %, and a discard of 24 periods moved the phase at f_p by
+0.02 to 0.03 deg.
+
+The runs below were made on the schematic with ``signoff sim signoff/goc_term.toml BENCH
+--schematic --corner tt,ss_cold,ff_hot --samples 0 -j 3`` at commit 597e5b7 (before) and 0d7eebe
+(term_response now), and for term_response's fault in a copy of 0d7eebe with
+``tests/faults/integrating_cap_short.patch`` applied. The 40 samples of term_offset came from
+``--samples 40`` at 597e5b7, samples 10 to 40 as the same decks run by ngspice directly. Three runs
+were kept going at once on the eight-core machine, which other work loaded to between 5 and 14, so
+each minute figure is one core's time or more.
+
+.. list-table:: term_response before and now
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - magnitude_error, %
+     - phase_error_fp, deg
+     - supply_current, mA
+     - dc point, %
+     - largest settle difference, uV
+     - minutes
+   * - tt
+     - 0.7387, now 0.7541
+     - -0.0785, now -0.0756
+     - 0.63491, now 0.63494
+     - -0.6023, now -0.6040
+     - 54, now 11
+     - 9.05, now 6.35
+   * - ss_cold
+     - 3.8639, now 4.3236
+     - -0.6323, now -0.3308
+     - 0.46563, now 0.46566
+     - -2.1674, now -2.1732
+     - 34, now 24
+     - 9.39, now 6.63
+   * - ff_hot
+     - 0.7775, now 0.7667
+     - -0.1086, now -0.1095
+     - 0.90199, now 0.90203
+     - -0.4948, now -0.4962
+     - 39, now 24
+     - 10.12, now 6.81
+
+At tt and ff_hot the figures moved by at most 0.016 % and 0.003 deg. At ss_cold the old bench is not
+steady itself. Its own run read over periods 28 to 91, 30 to 93, 32 to 95 and 36 to 99 gives 4.21,
+4.11, 4.03 and 3.86 % and -0.39, -0.55, -0.63 and -0.63 deg, because the tone response at ss_cold
+still drifts (its fitted dc level moves by about 0.6 mV from period 16 to period 100), so the new figures lie
+within the old bench's own spread. magnitude_error and phase_error_fp miss at ss_cold either way.
+With the fault the new bench reads 0.819, 4.052 and 0.772 % at tt, ss_cold and ff_hot (5.2 to 5.6
+minutes) and its dc levels settle within 85 uV, although C2's missing unit moves the pole and leaves
+up to 5.2 mV after the boost. The old bench was not run with the fault here.
+
+OFFSET_PLACEHOLDER
+
+Tried and dropped, each against the same runs before:
+
+- trtol 20 in term_offset ran in about 0.6 of the time, but read the mismatch samples 0.14 mV low on
+  average (0.31 mV at most, 12 samples), and trtol 40 read 0.2 mV low at tt with no further saving.
+  In term_response it saved nothing and moved the response at f_p by 0.16 %.
+- A step of T/50 in term_response moved the magnitude error by -0.09 % at tt and +0.07 % at ff_hot
+  against the same bench at T/100.
+- A first part of 12 periods at reltol 1e-3, whose end state started the offset run, left the start
+  ten times nearer its level, but X kept the 0.12 mV bias of reltol 1e-3, which left a slow tail and
+  a level 70 uV low in the sample tried.
+- A vamp step in term_offset_ratio boosted to 2.36 times for two periods settled both cells in 24
+  periods instead of 36, but left the GOC cell's level drifting (its two groups of reads 14 uV apart,
+  against the test's 15 uV), so the ratio read 1.4 to 2.4 % high at tt. reltol 2e-5 there read 7 % high at tt and left ff_hot unsettled.
+
+BUDGET_PLACEHOLDER
 
 Listed misses
 -------------

@@ -23,7 +23,7 @@ set numdgt=12
 option method=gear reltol=1e-4
 let period = 1/54e6
 let step = period/50
-let stop = 36*period + 1n
+let stop = 32*period + 1n
 tran $&step $&stop 0 $&step
 wrdata offset.txt v(out)
 .endc
