@@ -34,24 +34,34 @@ def held(time, value):
     return value(np.maximum(start, 0.0))
 
 
-def tone_folder(folder, gain=GAIN, dc_gain=None, current=None, periods=190, dc_step=0.1):
-    """response.txt of a cell whose response is gain times the ideal one: 100 periods of tones, then the
-    input at vcmo + dc_step and vcmo - dc_step for 45 periods each."""
+RUN_PERIODS = term.TONE_PERIODS + 2 * term.DC_PERIODS
+
+
+def tone_folder(folder, gain=GAIN, dc_gain=None, current=None, periods=RUN_PERIODS, dc_step=0.1, boosted_error=0.05):
+    """response.txt of a cell whose response is gain times the ideal one: tones, then the input at
+    vcmo + dc_step and vcmo - dc_step, each level for term.DC_PERIODS periods. In the first term.BOOSTED
+    periods of each level the input lies 1.5 times as far and the output misses its level by boosted_error."""
     time = grid(periods)
     tones_end = term.TONE_PERIODS * PERIOD
     plus_end = (term.TONE_PERIODS + term.DC_PERIODS) * PERIOD
     dc = abs(gain * ideal_ldi(0.0)) if dc_gain is None else dc_gain
 
+    def boosted(t):
+        return ((t >= tones_end) & (t < tones_end + term.BOOSTED * PERIOD)) | \
+            ((t >= plus_end) & (t < plus_end + term.BOOSTED * PERIOD))
+
     def vin_value(t):
         tones = 0.6 + sum(AMPLITUDE * np.cos(2 * np.pi * f * t + k) for k, f in enumerate(term.TONES))
-        return np.where(t < tones_end, tones, np.where(t < plus_end, 0.6 + dc_step, 0.6 - dc_step))
+        level = np.where(t < plus_end, dc_step, -dc_step) * np.where(boosted(t), 1.5, 1.0)
+        return np.where(t < tones_end, tones, 0.6 + level)
 
     def out_value(t):
         total = 0.6 + 0.003
         for k, f in enumerate(term.TONES):
             h = gain * ideal_ldi(f)
             total = total + AMPLITUDE * abs(h) * np.cos(2 * np.pi * f * t + k + cmath.phase(h))
-        return np.where(t < tones_end, total, np.where(t < plus_end, 0.603 - dc * dc_step, 0.603 + dc * dc_step))
+        level = 0.603 - dc * np.where(t < plus_end, dc_step, -dc_step) + np.where(boosted(t), boosted_error, 0.0)
+        return np.where(t < tones_end, total, level)
 
     # the output responds to the held input of its own period
     vin = held(time, vin_value)
@@ -130,10 +140,27 @@ def test_response_supply_current_is_taken_over_the_fitted_periods(tmp_path):
     assert idd == pytest.approx(0.5, rel=1e-3)
 
 
-@pytest.mark.parametrize("periods, reason", [(99, "run ends"), (189, "must hold 190")])
+@pytest.mark.parametrize("periods, reason", [(term.DISCARDED + term.FITTED - 1, "run ends"),
+                                             (RUN_PERIODS - 1, f"must hold {RUN_PERIODS}")])
 def test_response_short_run_fails(tmp_path, periods, reason):
     with pytest.raises(MeasureError, match=reason):
         term.response(str(tone_folder(tmp_path, periods=periods)))
+
+
+def test_response_reads_no_boosted_period(tmp_path):
+    # an output 50 mV off in the boosted periods changes nothing
+    (tmp_path / "calm").mkdir()
+    (tmp_path / "boosted").mkdir()
+    _, calm, _ = term.response(str(tone_folder(tmp_path / "calm", boosted_error=0.0)))
+    _, boosted, _ = term.response(str(tone_folder(tmp_path / "boosted", boosted_error=0.05)))
+    assert boosted.mag_err_pct == pytest.approx(calm.mag_err_pct, abs=1e-9)
+
+
+def test_response_dc_level_shorter_than_its_boost_and_reads_fails(tmp_path, monkeypatch):
+    folder = tone_folder(tmp_path)
+    monkeypatch.setattr(term, "BOOSTED", term.DC_PERIODS - 2 * term.AVERAGED + 1)
+    with pytest.raises(MeasureError, match="boosted periods"):
+        term.response(str(folder))
 
 
 def test_response_dc_levels_too_close_fail(tmp_path):
@@ -291,6 +318,9 @@ def test_response_deck_holds_the_segments_that_the_measure_reads():
     tones, dc = term.TONE_PERIODS, term.DC_PERIODS
     assert f"time < {{{tones}*tclk}}" in deck
     assert f"time < {{{tones + dc}*tclk}}" in deck
+    # each dc level opens with its boosted periods
+    assert f"time < {{{tones + term.BOOSTED}*tclk}}" in deck
+    assert f"time < {{{tones + dc + term.BOOSTED}*tclk}}" in deck
     assert f"let stop = {tones + 2 * dc}*period + 1n" in deck
     written = [float(word) for word in re.findall(r"sin\(2\*pi\*([0-9.e]+)\*time\)", deck)]
     assert written == list(term.TONES)

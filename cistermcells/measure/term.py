@@ -14,11 +14,12 @@ PERIOD = 1 / CLOCK
 SAMPLE = PERIOD - 0.5e-9  # 0.05 ns before p2e falls, where the output of phase 2 is read
 TONES = (1.0e6, 2.35e6, 4.2e6, 6.105e6)
 PHASE_AT = 2.35e6  # f_p
-DISCARDED = 36
-FITTED = 64
-# term_response holds the tones for 100 periods, then vcmo + 0.1 V and vcmo - 0.1 V for 45 periods each
-TONE_PERIODS = 100
-DC_PERIODS = 45
+DISCARDED = 28
+FITTED = 57
+# term_response holds the tones for 85 periods, then vcmo + 0.1 V and vcmo - 0.1 V for 30 periods each
+TONE_PERIODS = 85
+DC_PERIODS = 30
+BOOSTED = 3  # periods at the start of each dc level in which the deck drives the input beyond it
 VCMO = 0.6
 # A level is the mean of the last AVERAGED reads, and has settled when it differs from the mean of the
 # AVERAGED reads before them by at most the bench's tolerance. The simulator's own noise from period to
@@ -93,6 +94,9 @@ def response(folder):
     with about(path):
         if DISCARDED + FITTED > TONE_PERIODS:
             raise MeasureError(f"{DISCARDED + FITTED} periods of tones to read, the run holds {TONE_PERIODS}")
+        if DC_PERIODS < BOOSTED + 2 * AVERAGED:
+            raise MeasureError(f"{DC_PERIODS} periods of each dc level leave fewer than {2 * AVERAGED} reads "
+                               f"after its {BOOSTED} boosted periods")
         measured = tone_response(time, column(data, "v(vin)", path), column(data, "v(out)", path), TONES,
                                  PERIOD, SAMPLE, DISCARDED, FITTED)
         # ngspice's source current flows into the positive node, so the current that vdd gives is -i
