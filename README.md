@@ -8,8 +8,9 @@ The primitive library has npn13G2 pairs, rppd strings, lv MOS mirrors and cascod
 pairs with half-size dummies and cap_cmim unit arrays (see `doc/library.rst`). The precise-gain
 amplifier pg_amp is built from them, laid out by the block composer in `cistermcells/blocks`, and
 signed off after extraction with its own benches in `benches/amp` (see `doc/pg_amp.rst`). The
-terminations goc_term and conv_term are built as schematics from the same cells, with their benches
-in `benches/term` (see `doc/goc_term.rst`); their layout is not drawn yet. The termination's capacitor sizing, its z-domain model, a behavioural
+terminations goc_term and conv_term are built from the same cells and pg_amp, laid out by the same
+composer and signed off after extraction with their benches in `benches/term` (see
+`doc/goc_term.rst`). The termination's capacitor sizing, its z-domain model, a behavioural
 ngspice bench of the GOC and conventional cells and the measurement code of the signoff benches
 are described in `doc/termination_design.rst`. The design review's findings and what covers each are in
 `doc/design_review.rst`, and the rules that the amplifier, the cell and their benches must meet
@@ -29,7 +30,9 @@ On a fresh machine, from the repository's root:
 behavioural deck `benches/behavioural/term_cells.cir`, the mirror, capacitor and switch-charge
 benches in ngspice, and a signoff run of the capacitor array on its own (about two minutes in all).
 
-    make doc      # regenerates the tables in doc/generated from the model and a behavioural run
+    make doc      # regenerates the tables in doc/generated from the model, a behavioural run and the
+                  # extracted netlists of a signoff run (run signoff first)
+    make pictures # renders goc_term, conv_term and pg_amp from build/gds into doc/pictures
     make doc-amp  # regenerates pg_amp's gain budget, headroom and device tables (ngspice, about 40 s)
     make crossings CORES=6  # pg_amp's benches at the corner crossings, outside CI, and their table
                             # in doc/generated (about 10 minutes on six cores); fails on a miss
