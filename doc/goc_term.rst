@@ -404,7 +404,7 @@ Two benches were shortened by count. term_offset_ratio is unchanged.
        with 3 boosted periods, 145 periods
    * - term_offset
      - 45 periods
-     - 36 periods
+     - 32 periods
 
 Each dc level of term_response opens with three periods in which the input lies beyond the level by
 0.774 times the step from the previous level (0.1774 V above vcmo, then 0.2548 V below it). For a
@@ -469,7 +469,57 @@ With the fault the new bench reads 0.819, 4.052 and 0.772 % at tt, ss_cold and f
 minutes) and its dc levels settle within 85 uV, although C2's missing unit moves the pole and leaves
 up to 5.2 mV after the boost. The old bench was not run with the fault here.
 
-OFFSET_PLACEHOLDER
+term_offset's first 32 periods are those of the old run too, so the old runs read over their first
+32 periods give the new figures, and the new corner runs at commit f61fd94 read the same to the
+last digit printed (0.77687, 0.24173 and 1.3281 mV). The level at 32 periods differs from the one
+at 45 by no more than the old bench's own noise. Read over 40, 36, 34, 32 and 30 periods, the 40
+samples move by at most 60, 107, 99, 90 and 91 uV (rms 23 to 40 uV) without a trend, and the largest
+settle difference is 74, 99, 71, 95 and 109 uV against 106 uV at 45 periods and the test's 150 uV.
+
+.. list-table:: term_offset before and now
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - 45 periods
+     - 32 periods
+     - Difference
+   * - output_offset_corners at tt, mV
+     - +0.760
+     - +0.777
+     - +17 uV
+   * - at ss_cold, mV
+     - +0.275
+     - +0.242
+     - -33 uV
+   * - at ff_hot, mV
+     - +1.347
+     - +1.328
+     - -19 uV
+   * - output_offset_mc, mean of 40 samples, mV
+     - +0.301
+     - +0.302
+     - +1 uV
+   * - sigma, mV
+     - 1.711
+     - 1.718
+     - +7 uV
+   * - mean + 3 sigma, mV
+     - +5.435
+     - +5.456
+     - +21 uV
+   * - least and greatest sample, mV
+     - -4.786, +4.177
+     - -4.804, +4.210
+     - -18 uV, +33 uV
+   * - largest difference of one sample
+     - 
+     - 
+     - 90 uV (rms 39 uV)
+   * - largest settle difference, uV
+     - 106
+     - 95
+     - none of 40 over 150
 
 Tried and dropped, each against the same runs before:
 
@@ -481,11 +531,49 @@ Tried and dropped, each against the same runs before:
 - A first part of 12 periods at reltol 1e-3, whose end state started the offset run, left the start
   ten times nearer its level, but X kept the 0.12 mV bias of reltol 1e-3, which left a slow tail and
   a level 70 uV low in the sample tried.
+- ngspice's trap method in term_offset took 0.82 of the time a period but read one of three runs
+  0.12 mV low.
 - A vamp step in term_offset_ratio boosted to 2.36 times for two periods settled both cells in 24
   periods instead of 36, but left the GOC cell's level drifting (its two groups of reads 14 uV apart,
-  against the test's 15 uV), so the ratio read 1.4 to 2.4 % high at tt. reltol 2e-5 there read 7 % high at tt and left ff_hot unsettled.
+  against the test's 15 uV), so the ratio read 1.4 to 2.4 % high at tt. reltol 2e-5 there read 7 %
+  high at tt and left ff_hot unsettled.
 
-BUDGET_PLACEHOLDER
+With the machine quiet (load 2 to 10), the present and the new term_response ran side by side at
+tt in 7.02 and 5.50 minutes, and term_offset in 1.35 to 1.44 and 0.97 to 1.06 minutes (``ngspice
+-b`` on the decks that signoff wrote, one core each). With ss_cold and ff_hot about 5 % slower
+than tt, as in the loaded runs above, and term_offset_ratio at 8.2 minutes as before, the CI set
+costs:
+
+.. list-table:: Minutes of one core for CI's runs, on the schematic
+   :header-rows: 1
+   :widths: 30 10 20 20
+
+   * - Bench
+     - Runs
+     - Before
+     - Now
+   * - term_response, with the fault's three
+     - 6
+     - 44
+     - 35
+   * - term_offset, corners and samples
+     - 43
+     - 60
+     - 43
+   * - term_offset_ratio
+     - 3
+     - 25
+     - 25
+   * - All
+     - 52
+     - 129
+     - 103
+
+On two cores that is about 52 minutes of simulation instead of 65, and at 1.3 times on the extracted
+cell 67 minutes, which with the 15 minutes of the rest of CI still misses the 60-minute budget. The aim
+of 70 minutes of one core is not met. What remains is mostly term_offset's 43 runs, whose start
+from X at vcmi leaves a mismatch sample up to 5 mV from its level, and term_offset_ratio, which
+keeps reltol 1e-5 and its 66 periods.
 
 Listed misses
 -------------
