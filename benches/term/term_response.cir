@@ -14,10 +14,9 @@ Vamp vamp vcmi 0
 * 25 mV about vcmo for 85 periods (1.0, 2.35, 4.2 and 6.105 MHz, more than fs/64 apart), then vcmo +0.1 V
 * for 30 periods and vcmo -0.1 V for 30 periods, the dc point. The source is tracked in phase 1 and held
 * from p1's fall through phase 2, so the cell sees one value per period.
-* Each dc level starts with three periods beyond it by boost times the step, which brings the output to
-* its level in those three periods for the cell's pole of 0.7585 per period; without it the output
-* needs about 30 periods to settle. The tones end at a period where their response crosses vcmo, so
-* the first level's step is taken from vcmo.
+* Each dc level opens with three periods beyond it by boost times its step from the level before, which
+* puts the output on its level within them for the cell's pole of 0.7585 per period; a plain step needs
+* about 30 periods. The tones end where their response crosses vcmo, so the first step starts at vcmo.
 .param amplitude = 25m
 .param dc_level = 0.1
 .param boost = 0.774
