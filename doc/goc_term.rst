@@ -107,7 +107,7 @@ stacks of two on the top shelf:
   drops of X, N and the top plates keep 1.8 um from the clocks' drops, the quiet ones gathered at
   the stack's left and the clocks at its right.
 
-.. list-table:: Boxes of the drawn cells (``cistermcells.build`` at commit 6fb930a... see the runs below)
+.. list-table:: Boxes of the drawn cells (``cistermcells.build`` at commit 359838a)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -133,10 +133,63 @@ stacks of two on the top shelf:
 .. image:: pictures/goc_term.png
    :width: 100%
 
-goc_term as drawn, rendered by ``make pictures`` (``cistermcells.pictures``) from the GDS of the
-commit named under Runs of the layout. The array stands at the left of the bottom shelf and pg_amp
+goc_term as drawn, rendered by ``make pictures`` (``cistermcells.pictures``) from the GDS of commit
+359838a. The array stands at the left of the bottom shelf and pg_amp
 right of it, with the switch stacks above the channel. ``doc/pictures`` also holds conv_term and
 pg_amp.
+
+X, N and the couplings
+^^^^^^^^^^^^^^^^^^^^^^
+
+``make doc`` reads C_X and C_N from signoff's extraction into the sizing model's report
+(``doc/generated/termination_model.rst``, sections C_X piece by piece, C_N piece by piece and
+Margins at goc_term's extraction, made at commit 359838a after ``signoff run signoff/goc_term.toml
+--only drc,lvs,pex,lef``). The pieces of C_X are the array's wiring on Ch's top plate (36.08 fF), s2x
+open (10.39 fF) and pg_amp's input (32.68 fF, of which 29.15 fF is pg_amp's own wiring on inn), 79.15
+fF in all. goc_term's flat extraction adds its own tracks and reads 105.17 fF of wiring on X, so
+C_X is 117.17 fF with the devices, against the plan's 20 fF (R5), and C_N is 715.04 fF.
+
+.. list-table:: The model's margins at goc_term's extraction (A = 92 to 108)
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Case
+     - C_X, fF
+     - C_N, fF
+     - clean cell, worst %
+     - C2 fault, least %
+     - C2 fault, worst %
+   * - C_X and C_N lumped
+     - 117.17
+     - 715.04
+     - 1.079
+     - 0.423
+     - 0.847
+   * - devices lumped, every wiring coupling by net and phase
+     - 12.00
+     - 371.68
+     - 0.502
+     - 0.950
+     - 1.330
+
+The second case is the one to use. The single couplings that move the error most are listed in the
+model's report. Each capacitor's wiring from its top to its own bottom plate (0.486 to 0.488 fF per
+unit after the array's trims) moves its capacitor, and they cancel against one another. Of the
+rest, the array's own couplings from top plates on N to other capacitors' bottom plates dominate
+(c1v to c3n 5.94 fF, +0.93 %; c3o to chn 2.49 fF, -0.77 %; out to chn 8.57 fF, -0.65 %), since
+each fF between N and out or C3's bottom plate acts as part of C3 (320 fF). The channel added
+6.3 fF between c1n and out and 3.2 fF between c1n and c3o while the signals shared rows with the top
+plates (c1n to out alone cost 0.48 %). With the signals above the references, on the drawn floor, it
+adds 0.07 and 0.05 fF. The channel's largest couplings now join X to C2's top plate (11.0 fF, which
+acts as part of Ch in phase 2 and costs about 0.08 %) and N to out (0.58 fF). In the cells of a stack the drops of N and the clocks first ran side by side for up to
+67 um, which put 18 fF from p2e and 7.9 fF from p1 on N. The clearance of 1.8 um between the drops
+of quiet and noisy nets brought the clocks' share on N to 7.2 fF, most of it the switches' own
+wiring, with each clock and its complement within a few fF of each other.
+
+The array's couplings listed in the design review are now part of the model and of every bench
+run on the extracted cell. C2's top to Ch's top (10.57 fF) adds -0.07 to -0.08 %, C1's and C3's top
+to Cq's top add nothing because the three plates join the same nets in both phases, and the
+bottom-to-bottom couplings add -0.41 % together (``doc/termination_design.rst``).
 
 Area (listed miss)
 ^^^^^^^^^^^^^^^^^^
