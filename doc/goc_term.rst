@@ -340,17 +340,19 @@ post-processing command (``python3 -m cistermcells.measure.term``) that reads th
      - Run
      - Figures
    * - term_response
-     - One run of 190 periods: four held tones of 25 mV (1.0, 2.35, 4.2 and 6.105 MHz, more than fs/64
-       apart) tracked in phase 1 and held through phase 2 for 100 periods, 36 discarded and 64 fitted,
-       then vin at vcmo + 0.1 V for 45 periods and at vcmo - 0.1 V for 45. reltol 1e-4, step T/100.
+     - One run of 145 periods: four held tones of 25 mV (1.0, 2.35, 4.2 and 6.105 MHz, more than fs/64
+       apart) tracked in phase 1 and held through phase 2 for 85 periods, 28 discarded and 57 fitted,
+       then vin at vcmo + 0.1 V for 30 periods and at vcmo - 0.1 V for 30, each level opening with three
+       boosted periods (Bench times and the CI budget). reltol 1e-4, step T/100.
      - mag_err_pct over dc, the four tones (the 4.2 MHz tone lies between f_p and f_g), phase_err_deg
-       at f_p, idd_ma as the mean of -i(vdd) over the 64 fitted periods
+       at f_p, idd_ma as the mean of -i(vdd) over the 57 fitted periods
    * - term_offset
-     - Zero input, 45 periods from the reference levels, reltol 1e-4, step T/50
+     - Zero input, 32 periods from the reference levels, reltol 1e-4, step T/50
      - offset_mv, the mean of the last 8 reads against vcmo
    * - term_offset_ratio
      - Both cells at zero input in one run. vamp steps 10 mV above vcmi a quarter period into the 31st
-       period and the run ends after 66. reltol 1e-5, step T/50.
+       period and the run ends after 90, 66 on the schematic until the extracted GOC cell was seen to
+       settle more slowly. reltol 1e-5, step T/50.
      - offset_ratio, the shift of conv_term's output over goc_term's, each the difference of two
        settled levels
    * - term_charge
@@ -372,8 +374,8 @@ three parts now share one run and one operating point. That operating point in t
 ss_cold with C2 one unit short while out was held at vcmo, so it now holds only X and N. term_offset first ran 30
 periods, and one of 40 mismatch samples had not settled (109 uV between the two groups of 8 reads),
 because a mismatch sample starts up to 5 mV from its level and part of the approach is slow (about
-0.9 per period near the end). 45 periods leave more than 1.25 times the 30 that the slowest sample
-needed.
+0.9 per period near the end). It then ran 45 periods, and now 32, at which every one of the same 40
+samples settles (95 uV at most) and the level lies within 90 uV of the one at 45 periods.
 
 Rows on the schematic
 ---------------------
