@@ -87,7 +87,7 @@ The parts alone exceed the row by 22 % before any wiring, so every part changes.
 Layout
 ------
 
-The layout departs from the plan above. With pg_amp restacked on two shelves (308.88 x 135.27 um)
+The layout departs from the plan above. With pg_amp restacked on two shelves (308.88 x 135.27 um, then 343.88 x 136.99 um with the PTAT core of pg_amp's note)
 the plan's floor could not be routed, because the track groups' order crossed the drops of the
 amplifier's exits in a cycle, and a floor whose bottom shelf holds the array and a bottom shelf of
 switches in columns as tall as the array (129 um) would have been wider than the amplifier. The
@@ -107,7 +107,7 @@ stacks of two on the top shelf:
   drops of X, N and the top plates keep 1.8 um from the clocks' drops, the quiet ones gathered at
   the stack's left and the clocks at its right.
 
-.. list-table:: Boxes of the drawn cells (``cistermcells.build`` at commit 359838a)
+.. list-table:: Boxes of the drawn cells (``cistermcells.build`` with the PTAT core of 2:48)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -115,14 +115,14 @@ stacks of two on the top shelf:
      - Box, um
      - Area, um2
    * - goc_term
-     - 383.18 x 185.97
-     - 71,260
+     - 418.18 x 187.69
+     - 78,488
    * - conv_term
-     - 393.38 x 183.57
-     - 72,213
+     - 428.38 x 185.29
+     - 79,375
    * - pg_amp
-     - 308.88 x 135.27
-     - 41,782
+     - 343.88 x 136.99
+     - 47,108
    * - goc_term's array
      - 71.30 x 129.17
      - 9,210
@@ -133,8 +133,8 @@ stacks of two on the top shelf:
 .. image:: pictures/goc_term.png
    :width: 100%
 
-goc_term as drawn, rendered by ``make pictures`` (``cistermcells.pictures``) from the GDS of commit
-359838a. The array stands at the left of the bottom shelf and pg_amp
+goc_term as drawn, rendered by ``make pictures`` (``cistermcells.pictures``) from the GDS built with
+the PTAT core of 2:48. The array stands at the left of the bottom shelf and pg_amp
 right of it, with the switch stacks above the channel. ``doc/pictures`` also holds conv_term and
 pg_amp.
 
@@ -143,11 +143,11 @@ X, N and the couplings
 
 ``make doc`` reads C_X and C_N from signoff's extraction into the sizing model's report
 (``doc/generated/termination_model.rst``, sections C_X piece by piece, C_N piece by piece and
-Margins at goc_term's extraction, made at commit 359838a after ``signoff run signoff/goc_term.toml
---only drc,lvs,pex,lef``). The pieces of C_X are the array's wiring on Ch's top plate (36.08 fF), s2x
-open (10.39 fF) and pg_amp's input (32.68 fF, of which 29.15 fF is pg_amp's own wiring on inn), 79.15
-fF in all. goc_term's flat extraction adds its own tracks and reads 105.17 fF of wiring on X, so
-C_X is 117.17 fF with the devices, against the plan's 20 fF (R5), and C_N is 715.04 fF.
+Margins at goc_term's extraction, made by ``make doc`` after ``signoff run signoff/goc_term.toml
+--only drc,lvs,pex,lef`` on the layout with the PTAT core of 2:48; the report names the commit). The pieces of C_X are the array's wiring on Ch's top plate (36.08 fF), s2x
+open (10.39 fF) and pg_amp's input (32.64 fF, of which 29.16 fF is pg_amp's own wiring on inn), 79.11
+fF in all. goc_term's flat extraction adds its own tracks and reads 105.18 fF of wiring on X, so
+C_X is 117.13 fF with the devices, against the plan's 20 fF (R5), and C_N is 715.04 fF.
 
 .. list-table:: The model's margins at goc_term's extraction (A = 92 to 108)
    :header-rows: 1
@@ -160,13 +160,13 @@ C_X is 117.17 fF with the devices, against the plan's 20 fF (R5), and C_N is 715
      - C2 fault, least %
      - C2 fault, worst %
    * - C_X and C_N lumped
-     - 117.17
+     - 117.13
      - 715.04
      - 1.079
      - 0.423
      - 0.847
    * - devices lumped, every wiring coupling by net and phase
-     - 12.00
+     - 11.94
      - 371.68
      - 0.502
      - 0.950
@@ -194,9 +194,9 @@ bottom-to-bottom couplings add -0.41 % together (``doc/termination_design.rst``)
 Area (listed miss)
 ^^^^^^^^^^^^^^^^^^
 
-goc_term's box is 71,260 um2 against the row's 50,000 um2. Its library cells take 37,321 um2
-(pg_amp's 27 cells 22,563, the array 9,210 and the 19 switches 5,548), so the row asks for 75 % of the
-box to be cells, and the shelves reach 52 %. pg_amp alone fills 54 % of its box, because the stacks
+goc_term's box is 78,488 um2 against the row's 50,000 um2. Its library cells take 39,737 um2
+(pg_amp's 27 cells 24,979, the array 9,210 and the 19 switches 5,548), so the row asks for 79 % of the
+box to be cells, and the shelves reach 51 %. pg_amp alone fills 53 % of its box, because the stacks
 of one shelf differ in height by up to 40 um and each place keeps 3 um from the next. The array
 can't go much below its 9,210 um2 at its pitch (about 7,700 um2 for 162 units and their ring, by the
 array's note in the library document).
@@ -212,7 +212,8 @@ Three attempts are recorded:
    restacked on two shelves came to 308.88 x 135.50 um (41,853 um2) from 44,308 um2, and the plan's
    floor around it could not be routed.
 3. The drawn floor: 383.18 x 186.20 um = 71,348 um2, and 71,260 um2 once bcap was enlarged again
-   (pg_amp's note).
+   (pg_amp's note). The PTAT core then took two instances on its small side, because the gain's
+   mismatch row missed on the stacked layout (pg_amp's note, Figures), which made it 78,488 um2.
 
 Meeting the row would need pg_amp at about 75 % fill, that is cells that tile in both directions
 rather than shelves, or a smaller amplifier, and a switch shelf no wider than what it serves.
@@ -351,8 +352,8 @@ post-processing command (``python3 -m cistermcells.measure.term``) that reads th
      - offset_mv, the mean of the last 8 reads against vcmo
    * - term_offset_ratio
      - Both cells at zero input in one run. vamp steps 10 mV above vcmi a quarter period into the 31st
-       period and the run ends after 90, 66 on the schematic until the extracted GOC cell was seen to
-       settle more slowly. reltol 1e-5, step T/50.
+       period and the run ends after 110 (66 until the extracted GOC cell was seen to ring by 0.06 mV
+       for some thirty periods after the step). reltol 1e-5, step T/50.
      - offset_ratio, the shift of conv_term's output over goc_term's, each the difference of two
        settled levels
    * - term_charge

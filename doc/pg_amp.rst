@@ -27,8 +27,8 @@ The signal path is the plan's.
 
 The bias comes from one current.
 
-- A PTAT core, npn13G2 1:24 (``hbt_pair_u1_x24_d1_rows5``, five rows of five instances with the
-  single one at the centre) with R_B of about 8.2 kohm, sets about
+- A PTAT core, npn13G2 2:48 (``hbt_pair_u2_x24_d1_rows5``, five rows of ten instances with the
+  two of the small side placed point-symmetrically about the centre) with R_B of about 8.2 kohm, sets about
   10 uA at tt through a self-biased PMOS mirror (pbias). A start-up resistor and two NMOS devices
   pull the mirror's gate pb down while the core is off. Every current of the amplifier is a
   copy of this one, so gm of the pair is a resistor ratio.
@@ -61,9 +61,18 @@ Every device of every cell is in this table, generated from the design by ``make
 Layout
 ------
 
-The 26 cells stand on two shelves either side of a routing channel. Each port of a cell drops on
-Metal4 from its pin to one Metal5 track of its net in the channel. The block's GDS keeps every
-library cell as a child cell, so the ring and dummy check reads them in place.
+The 26 cells stand on two shelves either side of a routing channel, several of them stacked in one
+place (the tail over the fold mirror, the pair under rl and tload, and others; ``SHELVES`` in
+``cistermcells/blocks/pg_amp.py``). Each port of a cell drops on Metal4 from its pin to one Metal5
+track of its net in the channel, and every port of the block also leaves at the top of its box on a
+Metal4 exit, where the terminations reach it. X leaves at the left end of its track, near the
+capacitor array that stands left of pg_amp in the terminations. The block's GDS keeps every library
+cell as a child cell, so the ring and dummy check reads them in place.
+
+The block as now drawn is 343.88 x 136.99 um (47,108 um2, ``cistermcells.build`` at the commit
+that brought the PTAT core of 2:48). Its PTAT core is 90.9 x 63.2 um, bcap is again 2 + 2 units
+of 20/5 um (Decoupling devices) and R_L's segments are 19.51 um (Figures). The table and the
+paragraphs below record the block at 7cb15c8, before it was stacked.
 
 =====================  =============================  ===============================
 item                   figure                         run
@@ -266,6 +275,16 @@ of the row, and the new draw then meets it on both sides. The output mirror of f
 (it had six) raised the sigma from 2.21 at faf2435. With four units of 3.0 um the same run gave
 91.1 to 108.3 and missed the row, and 3.5 um gave 91.5 to 107.4; 4.0 um is the width in the
 design. With the plan's first sizes the same row gave 89.3 to 107.8.
+
+Stacking the block for the terminations renumbered the devices again. In the signoff run of that
+layout (commit 7b85a51 and its successors up to 55400dc, with bcap back at 2 + 2 units) the row
+read 91.77 to 107.32 and missed at the bottom. A run with R_L at 19.51 um centred the typical gain
+(100.27) but read 91.77 to 108.01, a sigma of 2.7: centring alone can't hold a sigma above 2.67 in
+the 16 V/V of the row. The PTAT core's small side then took two instances (2:48, the same ratio),
+which halves the variance of the one device that sets every current, and the same 40 samples read
+95.03 to 105.68 (a sigma of 1.78) with the typical gain at 100.17. Both runs were ``signoff sim
+signoff/goc_term.toml amp_gain --corner tt --samples 40`` in a scratch copy of the working tree,
+and the signoff run of CI holds the row since.
 
 During the design, runs of the schematic with the kit's mismatch libraries for one kind of
 device at a time (20 seeds each, scratch runs that the repository does not keep) put 3.7 % of

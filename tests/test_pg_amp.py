@@ -110,10 +110,13 @@ def test_ptat_ratio_is_at_least_24():
     assert row.count("b") / row.count("a") >= 24
 
 
-def test_ptat_core_is_folded_into_a_square_with_side_a_at_the_centre():
+def test_ptat_core_is_folded_into_five_rows_with_side_a_about_the_centre():
     grid = PG_AMP.instance("ptat").primitive.grid()
-    assert len(grid) == 5 and all(len(line) == 7 for line in grid)
-    assert [line.count("a") for line in grid] == [0, 0, 1, 0, 0] and grid[2][3] == "a"
+    assert len(grid) == 5 and all(len(line) == 12 for line in grid)
+    places = [(r, c) for r, line in enumerate(grid) for c, role in enumerate(line) if role == "a"]
+    assert len(places) == 2
+    (r1, c1), (r2, c2) = places
+    assert (r1 + r2, c1 + c2) == (len(grid) - 1, len(grid[0]) - 1)
 
 
 # FOLD AGAINST THE TAIL

@@ -1,6 +1,8 @@
 Output offset of goc_term at zero input
 
 .include $ROOT/benches/term/clocks.inc
+* pg_amp's bias nodes, without which the operating point of the extracted cell failed at ss_cold
+.include $ROOT/benches/term/nodeset_dut.inc
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}

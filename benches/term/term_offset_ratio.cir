@@ -1,10 +1,12 @@
 Output shift of goc_term and conv_term for one amplifier offset, applied on vamp
 
 .include $ROOT/benches/term/clocks.inc
+* pg_amp's bias nodes, without which the operating point of the extracted cells failed at ss_cold
+.include $ROOT/benches/term/nodeset_ratio.inc
 
 * SUPPLY AND REFERENCES
 * vamp sits on vcmi for 30 periods and steps 10 mV up a quarter period into the 31st, in phase 1. The run
-* holds 60 periods after the step, since the extracted GOC cell still moves by 0.1 mV some twenty periods
+* holds 80 periods after the step, since the extracted GOC cell rings by 0.06 mV over some thirty periods
 * after it.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -28,7 +30,7 @@ set numdgt=12
 option method=gear reltol=1e-5
 let period = 1/54e6
 let step = period/50
-let stop = 90*period + 1n
+let stop = 110*period + 1n
 tran $&step $&stop 0 $&step
 wrdata ratio.txt v(out_goc) v(out_conv) v(vamp) v(vcmi)
 .endc

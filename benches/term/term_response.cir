@@ -1,6 +1,8 @@
 Response of goc_term to held tones, and its dc gain from two settled levels
 
 .include $ROOT/benches/term/clocks.inc
+* pg_amp's bias nodes, without which the operating point of the extracted cell failed at ss_cold
+.include $ROOT/benches/term/nodeset_dut.inc
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
