@@ -112,8 +112,9 @@ margin, minor).
        fits 64 end-of-phase-2 samples after 36 discarded periods, and on
        ``benches/behavioural/term_cells.cir`` it agrees with the z-domain model within 0.001 %
        (``tests/test_behavioural.py``, limit 0.02 %). term_response runs it on goc_term's schematic
-       (``doc/goc_term.rst``, ``make term-schematic``). The row stays pending until the layout
-       (goc_term:spec:magnitude_error), and misses at ss_cold on the schematic.
+       (``doc/goc_term.rst``, ``make term-schematic``), and signoff runs it on the extracted cell,
+       where the row misses (goc_term:spec:magnitude_error, ``doc/goc_term.rst``). term_response
+       now fits 57 samples after 28 discarded periods, over a run in which the tones are unchanged.
    * - R4
      - The dc point of term_response reads the output offset.
      - A 30 mV dc input with 5 mV of output offset gives 8.3 % error at dc on a good cell.
@@ -122,8 +123,8 @@ margin, minor).
      - Measurement built. In the behavioural runs with vamp at vcmi and 10 mV above, the dc
        gain from the +50 mV and -50 mV runs is the same to 1e-6 in both cells
        (``test_dc_gain_ignores_the_amplifier_offset``). term_response takes its dc point from two
-       settled runs at vcmo + 0.1 V and - 0.1 V on goc_term's schematic (``doc/goc_term.rst``).
-       The row stays pending until the layout (goc_term:spec:magnitude_error).
+       settled levels at vcmo + 0.1 V and - 0.1 V of one run, on the extracted cell in signoff
+       (``doc/goc_term.rst``).
    * - R5
      - The capacitance at X is left out of the POG sizing.
      - With 5 fF units, 80 fF at X costs 0.98 % on a clean cell and hides the C2 fault
@@ -134,16 +135,20 @@ margin, minor).
      - Model built. ``python -m cistermcells.design.report`` takes C_X and C_N and gives the
        magnitude error over A = 92 to 108 for the nominal sizing and for C2 one unit short
        (tables in ``doc/termination_design.rst``). It reproduces this failing case (0.975 % and
-       0.530 % at 5 fF units) and gives 0.33 % and 1.19 % at 20 fF units and 80 fF. Reading
-       C_X and C_N from the extraction waits for goc_term:pex:goc_term. The fault is the
+       0.530 % at 5 fF units) and gives 0.33 % and 1.19 % at 20 fF units and 80 fF. ``make doc``
+       reads C_X and C_N from goc_term's extraction: C_X is 117 fF (79 fF of pieces, the rest
+       goc_term's own tracks) and the model's margins by net give 0.50 % for the clean cell and
+       0.95 % at least for the C2 fault (``doc/goc_term.rst``, Layout). The fault is the
        [[fault]] integrating_cap_short; on the schematic it reads about 0.8 % at tt and ff_hot and is
-       not caught there (goc_term:faults:integrating_cap_short, ``doc/goc_term.rst``). Run S1 gives the share of one mirror output device
+       not caught there, and on the extracted cell the clean cell misses the row itself
+       (goc_term:faults:integrating_cap_short, ``doc/goc_term.rst``). Run S1 gives the share of one mirror output device
        (0.19 to 11.8 fF). The array's share is read by the parasitics report
        (``python -m cistermcells.checks.array_parasitics``, ``make parasitics``) from
-       signoff's extraction. In the signoff run of 2026-12-23 the top plates of C2 and Ch carry
-       88.3 fF (50.9 fF to sub, 37.5 fF to the other plates): over the 20 fF, and past the
-       75 fF of this case. The array must be redrawn before goc_term; the test that asks for
-       20 fF is a listed miss (``test_term_array_x_wiring_within_budget``).
+       signoff's extraction. In the signoff run of 2026-12-23 the top plates of C2 and Ch carried
+       88.3 fF (50.9 fF to sub, 37.5 fF to the other plates). The redrawn array carries 43.8 fF,
+       still over the 20 fF, and the array's note in ``doc/library.rst`` shows that about 40 fF is
+       the floor of its layout family; the test that asks for 20 fF stays a listed miss
+       (``test_term_array_x_wiring_within_budget``).
    * - R6
      - The fold current is below the largest collector current.
      - Fold 150 uA against a fully steered collector at 200 uA. Falling steps above 126 mV
@@ -240,15 +245,18 @@ One reviewer each time read and ran the landed design. Each finding has its fail
        fault is caught by only 0.11 %.
      - Costs fault margin
      - The plan's 20 fF budget for X stands, and the array is redrawn.
-     - Not built yet. ``test_term_array_x_wiring_within_budget`` is a listed miss; the cell's
-       layout is held by goc_term:pex:goc_term.
+     - Built in part. The array was redrawn (88.3 to 43.8 fF on its X plates) and goc_term is
+       laid out, with C_X at 117 fF in its extraction. ``test_term_array_x_wiring_within_budget``
+       stays a listed miss (``doc/goc_term.rst``, Layout).
    * - L3
      - The parts do not fit the area row as drawn.
      - pg_amp was 40,925 um2 at 56 % fill, the array 11,114 um2 against the plan's 6,000, and
        the parts' boxes summed to about 37,000 um2 of the 50,000 um2 row.
      - Blocks the area row
      - Floorplan first, pg_amp recomposed and the array redrawn.
-     - Not built yet (goc_term:spec:area). The L1 repair made pg_amp 44,308 um2.
+     - Built and missed (goc_term:spec:area). The composer stacks cells and places a block on a
+       shelf, pg_amp was restacked (47,108 um2) and the array redrawn (9,210 um2), and goc_term
+       is 78,488 um2 with three attempts recorded in ``doc/goc_term.rst`` (Layout).
 
 Cases of the second reading
 ---------------------------

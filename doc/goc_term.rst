@@ -378,15 +378,93 @@ because a mismatch sample starts up to 5 mV from its level and part of the appro
 0.9 per period near the end). It then ran 45 periods, and now 32, at which every one of the same 40
 samples settles (95 uV at most) and the level lies within 90 uV of the one at 45 periods.
 
+Rows on the extracted cell
+--------------------------
+
+signoff holds every termination row to goc_term's extracted netlist. The figures below are from
+``.ci/run`` on a fresh clone of commit c5b11ff (its signoff run, ``build/signoff/goc_term``), with
+the benches as described above. Where a figure comes from another run, the text names it.
+
+.. list-table:: Rows on the extracted cell (c5b11ff)
+   :header-rows: 1
+   :widths: 26 16 16 16 26
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - magnitude_error, at most 1 %
+     - 2.33
+     - 9.21
+     - 1.61
+     - missed at every corner (pending)
+   * - output_offset_corners, -5 to 5 mV
+     - -0.470
+     - -0.529
+     - -1.336
+     - met
+   * - supply_current, at most 2 mA
+     - 0.634
+     - 0.465
+     - 0.902
+     - met
+   * - phase_error_fp (stretch), -0.1 to 0.1 deg
+     - -0.082
+     - -0.662
+     - -0.043
+     - missed at ss_cold
+   * - output_offset_mc, 40 samples at tt
+     - mean -1.01, sigma 1.98: -6.95 to +4.93 mV
+     -
+     -
+     - missed (pending)
+
+offset_ratio_conventional (stretch) is not measured on the extracted cell. The GOC cell's output moves
+by 4.3 mV for the 10 mV step of vamp (0.4 mV on the schematic) and then rings by 0.06 mV over some
+thirty periods, so its level had not settled at 90 periods (16.7 uV between the last two groups of
+8 reads against 15 uV, signoff run of 55400dc at tt, where the peer moved 48.5 mV, a ratio of about
+11). The bench now holds 80 periods after the step; its figure in the CI run is in the closing note
+of the issue. The fault integrating_cap_short can catch nothing on the extracted cell, because the
+clean cell misses magnitude_error at every corner; the model of the extraction puts the fault at
+0.95 to 1.33 % against the clean cell's 0.50 %.
+
+The fault's array is drawn without the trims of the clean array (its own wiring per unit spreads by
+0.12 fF, 0.6 % of a unit, between C1 and Ch, from an extraction of that array alone), because the
+trims are set for the clean array's placement, and one unit fewer of C2 moves every unit. The fault
+therefore differs from the clean cell by more than its missing unit.
+
+At tt the error is flat from dc to f_g (-2.3 % at every point), which is a ratio error, not the
+amplifier's settling. The schematic reads -0.60 % at dc on the same bench. The model of the
+extraction by net (X, N and the couplings above) puts the parasitics' share at 0.50 %, while the
+simulation shows about 1.7 %, so the model holds a third of what the wiring does. Two further
+checks were made at tt on an earlier floor with the old array (scratch decks of 90 periods with only
+the dc levels, made from the run folder of term_response): the extracted netlist read a dc gain of
+-1.9330, and the same netlist with every wiring capacitor removed -1.9867, within 0.1 % of the
+schematic. The wiring alone therefore moved the dc gain by 2.7 % on that floor.
+
+Three attempts on the extracted magnitude error are recorded, each at tt with term_response on
+signoff's extraction (``signoff sim ... --corner tt``, scratch runs):
+
+1. The plan's floor with the first redrawn array: 2.41 %. Its top plates' tracks shared rows with
+   out and vin, and the array's own wiring differed per unit by up to 0.2 fF (C1/C2 +1.0 %).
+2. The clearance between quiet and noisy drops in stacks: 3.35 % (the offset moved from +8.6 mV to
+   -7.7 mV with the clocks' coupling onto N cut from 28.7 to 7.5 fF, and the gain error grew).
+3. The array's own wiring equal per unit (trims), the signals above the references, and the drawn
+   floor: 2.31 % (before the PTAT core of 2:48) and 2.33 % in CI.
+
+At ss_cold the error grew from 3.86 % on the schematic to 9.21 %. The dc point reads -5.7 %, and
+the tones -7.5 to -9.2 %, so the extracted cell neither settles in phase 2 (as on the schematic)
+nor holds its ratio. Its cause was not separated in this issue.
+
 Rows on the schematic
 ---------------------
 
-signoff holds a row to the schematic (its ROW/schematic item) only for a cell whose layout is
-``""``, and for such a cell it also drops the drc, lvs, pex and lef items, whose pending rows it then
-asks to remove. Those rows must stay until the layout lands, so the cells keep their layout paths,
-the termination rows fail as not measured, and their pending rows carry a reason starting with
-'tool:'. ``make term-schematic`` stands in. It runs the benches with ``signoff sim --schematic``,
-which judges each row against the specification, and writes the tables below.
+``make term-schematic`` runs the benches on the schematic with ``signoff sim --schematic``, which
+judges each row against the specification, and writes the tables below. They are the reference
+for the extracted cell's figures above. Before goc_term was laid out they stood in for signoff's
+rows, which signoff holds to a schematic only for a cell without a layout. The tables were made with
+the benches as they were before they were shortened (Bench times and the CI budget).
 
 .. include:: generated/goc_term_figures.rst
 
@@ -806,5 +884,16 @@ Listed misses
   models' 103.7, against the 25 % that their second calculations allow (two expected failures in
   ``tests/test_term_reports.py``). No model of the switches' charge against the level of X and N
   was tried.
-- Bench times projected past the CI budget once the rows run in CI (above).
+- Bench times past the CI budget (above): on the extracted cell, term_response took 7.0 to 7.2
+  minutes and term_offset 1.1 to 1.7 minutes a run (58 core-minutes for its 43 runs), with eight runs
+  at once in the CI run of c5b11ff, and term_offset_ratio more than 20 minutes a corner at 110
+  periods. On two cores the termination runs alone come to over 90 minutes against the 60 of all CI.
+- magnitude_error on the extracted cell: 2.33 %, 9.21 % and 1.61 % (Rows on the extracted cell,
+  three attempts there). The model of the extraction accounts for a third of the wiring's share.
+- output_offset_mc on the extracted cell: -6.95 to +4.93 mV. No attempt was made.
+- offset_ratio_conventional (stretch) unmeasured on the extracted cell, the GOC cell ringing after
+  the vamp step, and its offset gain 10 times that of the schematic.
+- The fault's array is drawn untrimmed (above).
+- The area row: 78,488 um2 against 50,000 (Layout, three attempts).
+- C_X is 117 fF against the plan's 20 fF, and the array's X wiring 43.8 fF (Layout).
 - The corner crossings of the cells are not run (brief:crossings:corner_crossings).

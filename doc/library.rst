@@ -463,8 +463,10 @@ The load string is about 60 kohm for a first amplifier; it will be retuned with 
 ``res_typ`` models at 27 C gives 59.42 kohm (``tests/test_library.py``, which holds the two within
 2 %).
 
-All thirteen cells are clean in signoff's drc, lvs, pex, lef and rebuilt checks in the signoff run
-of 2026-12-23 on this checkout, and pass the guard-ring and dummy check and the antenna check below
+All seventeen cells of ``signoff/goc_term.toml`` (the library cells, both arrays, pg_amp, goc_term and
+conv_term) are clean in signoff's drc, lvs, pex, lef and rebuilt checks in the signoff runs of
+2026-12-24 (``--only drc,lvs,pex,lef,rebuilt`` on the commit that brought pg_amp's PTAT core of 2:48),
+and pass the guard-ring and dummy check and the antenna check below
 (``make check``). Of the input array's wiring, about 4.2 fF lies on ``ba``, the net that becomes
 X, with 1.2 fF of it to ``bb`` and 2.4 fF to ``sub``
 (``build/signoff/goc_term/netlists/hbt_pair_u2_r2_d1.spice``).
