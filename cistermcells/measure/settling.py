@@ -73,6 +73,68 @@ def worse_edge(rising, falling):
     return falling, "falling"
 
 
+# HELD PHASE
+# A phase held long gives the settled value, but X floats on Ch there and its net current drifts the
+# output. The drift is a line fitted over the last fit seconds of the held phase, and settling is judged
+# against that line.
+FIT_RESIDUE = 0.25  # of the band, the largest distance of a point in the fit window from its line
+
+
+def held_settling(time, values, start, initial, read, end, fit, fraction=1e-3):
+    """Settling of a step that starts at start from initial, in a phase held until end.
+
+    Returns the time from start to the last exit from the band of fraction times the step around the
+    drift line, the step to the line at read, the drift in V/s and what is left at read, all in the
+    step's own sense, as a share of the step.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or time.shape != values.shape:
+        raise MeasureError(f"{time.size} time points against {values.size} values, need at least 2 of each")
+    if not np.isfinite(values).all():
+        raise MeasureError("waveform holds NaN or inf")
+    if not 0 < fraction < 1:
+        raise MeasureError(f"band fraction {fraction} lies outside 0 to 1")
+    if not start < read <= end - fit or not fit > 0:
+        raise MeasureError(f"step at {start:.6g} s, read at {read:.6g} s and a fit of {fit:.6g} s "
+                           f"before the end at {end:.6g} s are out of order")
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(f"held phase from {start:.6g} s to {end:.6g} s lies outside the run "
+                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+
+    # drift line
+    window = (time >= end - fit) & (time <= end)
+    if window.sum() < 10:
+        raise MeasureError(f"{window.sum()} time points in the last {fit * 1e9:.4g} ns of the held phase, need 10")
+    slope, level = np.polyfit(time[window] - end, values[window], 1)
+    step = level + slope * (read - end) - initial
+    if abs(step) < SMALLEST_STEP:
+        raise MeasureError(f"step of {step * 1e3:.3g} mV is below {SMALLEST_STEP * 1e3:g} mV, nothing to measure")
+    band = fraction * abs(step)
+    residue = np.abs(values[window] - (level + slope * (time[window] - end))).max()
+    if residue > FIT_RESIDUE * band:
+        raise MeasureError(f"the last {fit * 1e9:.4g} ns lie up to {residue * 1e6:.3g} uV from their line, more than "
+                           f"{FIT_RESIDUE * band * 1e6:.3g} uV, so the output is still settling there")
+
+    # last exit
+    inside = (time > start) & (time <= end)
+    t = np.concatenate(([start], time[inside]))
+    v = np.concatenate((sample(time, values, start), values[inside]))
+    error = v - (level + slope * (t - end))
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        settled = start
+    else:
+        i = outside[-1]
+        if t[i] >= end - fit:
+            raise MeasureError(f"leaves the band at {(t[i] - start) * 1e9:.4g} ns, inside the fit window, so the "
+                               f"settling is undecided")
+        edge = np.copysign(band, error[i])
+        settled = t[i] + (t[i + 1] - t[i]) * (error[i] - edge) / (error[i] - error[i + 1])
+    left = float(sample(t, error, read)[0] / step)
+    return float(settled - start), float(step), float(slope), left
+
+
 # CLI
 
 def window(text):
