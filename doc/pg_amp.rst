@@ -12,18 +12,20 @@ Circuit
 
 The signal path is the plan's.
 
-- The input pair is ``hbt_pair_u2_r2_d1``: two npn13G2 instances a side, 82 uA a side at tt, with
-  its two-instance replica in the same row. R_E is two rppd halves of about 250 ohm between the
+- The input pair is ``hbt_pair_u2_r2_d1``: two npn13G2 instances a side, 144 uA a side at tt, with
+  its two-instance replica in the same row. R_E is two rppd halves of about 143 ohm between the
   emitters (rea, reb), so that its centre em carries the emitters' common mode and no dc current.
-- Each fold source carries 180 uA at tt, 2.2 times its side's tail current (R6). The fold sources
+- Each fold source carries 316 uA at tt, 2.2 times its side's tail current (R6). The fold sources
   and the PMOS cascodes are one cascoded mirror; a resistor in its reference (rfc) sets the fold
-  sources' Vsd to about 0.2 V.
-- An lv NMOS cascode mirror turns the fold single-ended. Its cascode gate gcn comes from a diode
-  at the cascode's current density above a resistor (cbias, rbn), which gives the lower devices
-  about 0.2 V of Vds. gcn and the PMOS cascode gate pc each carry a MOS decoupling capacitor
+  sources' Vsd to about 0.2 V. The cascodes are 10.5 um wide against the sources' 14 um, so they
+  work at 1.33 times the sources' current density.
+- An lv NMOS cascode mirror turns the fold single-ended. Its cascodes are 0.5 um long. Their gate
+  gcn comes from a diode of the same length at the cascodes' current density above a resistor
+  (cbias, rbn), which gives the lower devices 0.20 V of Vds at tt, 0.15 V at ss_cold and 0.27 V at
+  ff_hot. gcn and the PMOS cascode gate pc each carry a MOS decoupling capacitor
   (cdec, pdec). Without them the output's swing reaches those gates through the cascodes' Cgs, and
   their slow recovery added 2 to 5 ns of settling at ff_hot.
-- R_L is a string of 16 rppd segments of about 5.1 kohm from out to vcmo (rl).
+- R_L is a string of 8 rppd segments of about 7.0 kohm from out to vcmo (rl).
 
 The bias comes from one current.
 
@@ -57,6 +59,39 @@ The bias comes from one current.
 Every device of every cell is in this table, generated from the design by ``make doc-amp``:
 
 .. include:: generated/pg_amp_devices.rst
+
+Loop bandwidth
+--------------
+
+In goc_term, phase 2 took 12.5 ns to settle to 0.1 % at tt, against 8 ns. We therefore raised the
+signal path's currents by 1.75 at equal current density and cut R_E and R_L by about as much, so that the
+gain stays at 100 while the output pole against the cell's fixed load moves up. The pair, the
+replica, the tail and the fold carry 1.75 times their former current (tail outputs of 14 units,
+fold sources of 14 um units, the output mirror at 8 units of 3.5 um a side). Twice the current
+settled in 6.7 ns at tt, but it took 1.70 mA at ff_hot and left 56.8 degrees of phase margin in the
+bench's network. The mirror path of the fold holds three poles between 400 and 800 MHz (the fold node, ta and
+the output cascodes' sources), so we also made the fold cascodes and the output cascodes smaller,
+which moved those poles up and took gate capacitance off out.
+
+The figures of this design on the extracted netlist are below. The gain's mismatch row over 40
+samples reads 95.28 to 105.19 (sigma 1.65). ss_cold stays slow in the cell, while the amplifier alone
+settles in 5.0 ns there (amp_settle), which points at the cell's switches rather than the amplifier.
+
+=========================================  ============  ============  ============
+figure                                     tt            ss_cold       ff_hot
+=========================================  ============  ============  ============
+term_settle, rising and falling (ns)       7.04, 6.91    12.15, 12.09  5.05, 4.87
+term_settle at cefd235 (ns)                12.45, 12.59
+amp_dc_gain (V/V)                          100.25        101.30        95.67
+phase margin in the phase-2 network (deg)  63.9          66.2          61.0
+supply current (mA)                        1.059         0.777         1.502
+=========================================  ============  ============  ============
+
+The generated tables (``make doc-amp``) are of this design. At ss_cold the emitters now sit at
+0.155 V, 4.6 mV above the plan's 0.15 V, because each instance of the pair carries 1.75 times its
+former current. The prose of Headroom at ss_cold and Gain budget, and the Layout, Figures and Corner
+crossings sections, still describe the amplifier before this change. R_o is now 1.8 times R_L at
+tt.
 
 Layout
 ------

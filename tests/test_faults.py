@@ -47,7 +47,7 @@ def test_fault_touches_only_the_load():
     added = [line for line in lines if line.startswith("+") and not line.startswith("+++")]
     assert [line for line in lines if line.startswith("+++ ")] == ["+++ b/cistermcells/blocks/pg_amp.py"]
     assert len(removed) == len(added) == 1
-    assert removed[0].replace("segments=16", "segments=20", 1)[1:] == added[0][1:]
+    assert removed[0].replace("segments=8", "segments=10", 1)[1:] == added[0][1:]
 
 
 def test_fault_applies_to_a_copy(tmp_path):
@@ -65,7 +65,7 @@ def test_fault_makes_the_load_a_quarter_longer(tmp_path):
                             env=dict(os.environ, PYTHONPATH=str(copy)))
     assert result.returncode == 0, result.stderr
     segments, ohms = result.stdout.split()
-    assert int(segments) == 20
+    assert int(segments) == 10
     assert float(ohms) / pg_amp.LOAD.ohms() == pytest.approx(1.25, rel=1e-12)
 
 

@@ -204,14 +204,14 @@ def test_loop_base_current_is_under_half_a_percent_of_the_replica_s():
 
 
 # LOAD
-def test_load_is_16_segments_and_the_fault_adds_a_quarter():
+def test_load_is_8_segments_and_the_fault_adds_a_quarter():
     load = PG_AMP.instance("rl")
     assert load.primitive is pg_amp.LOAD
     assert {load.net("a"), load.net("b")} == {"out", "vcmo"}
-    assert pg_amp.LOAD.segments == 16
+    assert pg_amp.LOAD.segments == 8
 
     added = [line for line in open(FAULT).read().splitlines() if line.startswith("+LOAD = ")]
     assert len(added) == 1, added
     segments = int(re.search(r"\bsegments=(\d+)", added[0]).group(1))
-    assert segments == 20
+    assert segments == 10
     assert segments / pg_amp.LOAD.segments == pytest.approx(1.25)

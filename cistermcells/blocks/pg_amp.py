@@ -18,9 +18,9 @@ STARTUP = MosMirror(device="nmos", branches=(("sense", 1), ("start", 1)), w=2.0,
 
 # INPUT PAIR AND SPLIT TAIL
 INPUT_ARRAY = HbtPair(units=2, replica=2, dummies=1)
-DEGENERATION = ResistorString(segments=1, w=4.0, l=3.58)  # one half of R_E, about 250 ohm
-# Tail reference, outputs of 82 uA and the fold reference sink, all on one gate.
-TAIL = MosMirror(device="nmos", branches=(("ref", 2), ("outa", 8), ("outb", 8), ("outr", 8), ("fold", 4)),
+DEGENERATION = ResistorString(segments=1, w=7.0, l=3.58)  # one half of R_E, about 143 ohm
+# Tail reference, outputs of 144 uA and the fold reference sink, all on one gate.
+TAIL = MosMirror(device="nmos", branches=(("ref", 2), ("outa", 14), ("outb", 14), ("outr", 14), ("fold", 7)),
                  w=20.0, l=2.0, order="common_centroid")
 # The reference's drain is held at the emitters' common mode by an error amplifier, so that every tail
 # device works at the same drain voltage; the resistor keeps that node's impedance low for the loop.
@@ -31,24 +31,28 @@ TAIL_AMPLIFIER_LOAD = MosMirror(device="nmos", branches=(("diode", 1), ("out", 1
                                 order="interdigitated")
 
 # FOLD, CASCODES AND OUTPUT MIRROR
-FOLD = MosMirror(device="pmos", branches=(("ref", 5), ("outa", 22), ("outb", 22)), w=8.0, l=0.5,
-                 order="common_centroid", cascode=True, cascode_w=8.0, cascode_l=0.5)
-FOLD_BIAS = ResistorString(segments=2, w=1.0, l=10.0)  # sets the fold sources' Vsd in the reference
+# The cascodes work at 1.33 times the sources' current density; their smaller gates raise the fold nodes' pole.
+FOLD = MosMirror(device="pmos", branches=(("ref", 5), ("outa", 22), ("outb", 22)), w=14.0, l=0.5,
+                 order="common_centroid", cascode=True, cascode_w=10.5, cascode_l=0.5)
+FOLD_BIAS = ResistorString(segments=1, w=1.0, l=11.47)  # sets the fold sources' Vsd in the reference
 # 200 um2 of gate; at 100 um2 the settling at ss_cold and 125 C took 9.1 ns
 FOLD_DECOUPLING = MosMirror(device="pmos", branches=(("cap", 1), ("capb", 1)), w=20.0, l=5.0,
                             order="interdigitated")
-OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 4), ("out", 4)), w=4.0, l=0.5,
-                          order="common_centroid", cascode=True, cascode_w=15.0, cascode_l=1.0)
-CASCODE_BIAS = MosMirror(device="nmos", branches=(("casc", 1), ("cascb", 1)), w=16.5, l=2.0,
+# short cascodes, for the pole of the mirror's inner nodes
+OUTPUT_MIRROR = MosMirror(device="nmos", branches=(("ref", 8), ("out", 8)), w=3.5, l=0.5,
+                          order="common_centroid", cascode=True, cascode_w=6.56, cascode_l=0.5)
+# The diode has the output cascodes' length and current density, so that their sources sit near I R at every
+# corner.
+CASCODE_BIAS = MosMirror(device="nmos", branches=(("casc", 1), ("cascb", 1)), w=3.1, l=0.5,
                          order="interdigitated")
-CASCODE_RESISTOR = ResistorString(segments=2, w=1.0, l=24.0)  # the output mirror's Vds, I R about 0.25 V
+CASCODE_RESISTOR = ResistorString(segments=2, w=1.0, l=18.5)  # the output mirror's Vds, I R about 0.2 V
 # The output cascodes' gates couple their sources' swing onto gcn, which its bias recovers slowly.
 CASCODE_DECOUPLING = MosMirror(device="nmos", branches=(("cap", 1), ("capb", 1)), w=20.0, l=5.0,
                                order="interdigitated")
-LOAD = ResistorString(segments=16, w=1.0, l=19.51)  # R_L
+LOAD = ResistorString(segments=8, w=1.0, l=26.9)  # R_L
 
 # BASE-CURRENT CANCELLATION
-BASE_MIRROR = MosMirror(device="pmos", branches=(("input", 1), ("x", 1), ("vamp", 1)), w=4.0, l=2.0,
+BASE_MIRROR = MosMirror(device="pmos", branches=(("input", 2), ("x", 2), ("vamp", 2)), w=4.0, l=2.0,
                         order="interdigitated")
 # loop that holds br at vcmi: active load, and a series zero on gb
 BASE_LOAD = MosMirror(device="pmos", branches=(("diode", 1), ("out", 1)), w=4.0, l=2.0, order="interdigitated")
