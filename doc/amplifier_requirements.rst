@@ -144,7 +144,9 @@ Where the rules are held
      - Held by term_response's input levels (``doc/goc_term.rst``)
    * - amp_settle steps of 0.1 V from each end of the range
      - amp_settle bench
-     - Met (amp_settling); no fold node below its base is a listed miss (``doc/pg_amp.rst``)
+     - Stretch rows at two crossings (``doc/pg_amp.rst``); no fold node below its base is a listed
+       miss. amp_settling itself is held by term_settle in the extracted goc_term
+       (goc_term:spec:amp_settling at ss_cold)
    * - Held tones at full amplitude, H from held values
      - term_response bench
      - term_response on goc_term's schematic (``doc/goc_term.rst``); goc_term:spec:magnitude_error

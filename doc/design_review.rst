@@ -136,9 +136,9 @@ margin, minor).
        magnitude error over A = 92 to 108 for the nominal sizing and for C2 one unit short
        (tables in ``doc/termination_design.rst``). It reproduces this failing case (0.975 % and
        0.530 % at 5 fF units) and gives 0.33 % and 1.19 % at 20 fF units and 80 fF. ``make doc``
-       reads C_X and C_N from goc_term's extraction: C_X is 117 fF (79 fF of pieces, the rest
-       goc_term's own tracks) and the model's margins by net give 0.50 % for the clean cell and
-       0.95 % at least for the C2 fault (``doc/goc_term.rst``, Layout). The fault is the
+       reads C_X and C_N from goc_term's extraction: C_X is 122 fF (84 fF of pieces, the rest
+       goc_term's own tracks) and the model's margins by net give 0.57 % for the clean cell and
+       0.88 % at least for the C2 fault (``doc/goc_term.rst``, Layout). The fault is the
        [[fault]] integrating_cap_short; on the schematic it reads about 0.8 % at tt and ff_hot and is
        not caught there, and on the extracted cell the clean cell misses the row itself
        (goc_term:faults:integrating_cap_short, ``doc/goc_term.rst``). Run S1 gives the share of one mirror output device
@@ -180,9 +180,9 @@ margin, minor).
      - Costs margin (fault coverage)
      - Typical gain centred at 100 and R_L planted 25 % long, which moves A by a factor of at
        least 1.2 (above 108/92 = 1.174).
-     - The typical gain is 100.3 at tt. The [[fault]] amp_load_missized draws R_L of 20
-       segments instead of 16; it reads 114.0 to 117.7 and fails amp_dc_gain in signoff's
-       faults check (signoff run at faf2435).
+     - The typical gain is 100.3 at tt. The [[fault]] amp_load_missized draws R_L of 10
+       segments instead of 8; it reads 108.9 to 116.6 and fails amp_dc_gain in signoff's
+       faults check (CI run of 21bfebe), with 0.9 V/V to spare at ff_hot.
    * - R9
      - The phase-2 feedback factor and load were misstated.
      - The feedback factor is 0.52 to 0.58, not 0.37. With poles at 3 x 370 MHz the phase
@@ -246,7 +246,7 @@ One reviewer each time read and ran the landed design. Each finding has its fail
      - Costs fault margin
      - The plan's 20 fF budget for X stands, and the array is redrawn.
      - Built in part. The array was redrawn (88.3 to 43.8 fF on its X plates) and goc_term is
-       laid out, with C_X at 117 fF in its extraction. ``test_term_array_x_wiring_within_budget``
+       laid out, with C_X at 122 fF in its extraction. ``test_term_array_x_wiring_within_budget``
        stays a listed miss (``doc/goc_term.rst``, Layout).
    * - L3
      - The parts do not fit the area row as drawn.
@@ -255,8 +255,15 @@ One reviewer each time read and ran the landed design. Each finding has its fail
      - Blocks the area row
      - Floorplan first, pg_amp recomposed and the array redrawn.
      - Built and missed (goc_term:spec:area). The composer stacks cells and places a block on a
-       shelf, pg_amp was restacked (47,108 um2) and the array redrawn (9,210 um2), and goc_term
-       is 78,488 um2 with three attempts recorded in ``doc/goc_term.rst`` (Layout).
+       shelf, pg_amp was restacked and the array redrawn (9,210 um2). With the faster amplifier of
+       L4, pg_amp is 63,098 um2 and goc_term 99,294 um2; three attempts are recorded in
+       ``doc/goc_term.rst`` (Layout).
+   * - L4
+     - Phase 2 does not settle in the extracted cell.
+     - goc_term extracted, before the fix: phase 2 settled in 9.6 to 17 ns against 8.
+     - Costs magnitude_error
+     - pg_amp sized in the cell's network, 1.75 times the current.
+     - term_settle (amp_settling). ss_cold misses, set by the output-domain switches.
 
 Cases of the second reading
 ---------------------------

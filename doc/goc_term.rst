@@ -87,7 +87,7 @@ The parts alone exceed the row by 22 % before any wiring, so every part changes.
 Layout
 ------
 
-The layout departs from the plan above. With pg_amp restacked on two shelves (308.88 x 135.27 um, then 343.88 x 136.99 um with the PTAT core of pg_amp's note)
+The layout departs from the plan above. With pg_amp restacked on two shelves (308.88 x 135.27 um at first)
 the plan's floor could not be routed, because the track groups' order crossed the drops of the
 amplifier's exits in a cycle, and a floor whose bottom shelf holds the array and a bottom shelf of
 switches in columns as tall as the array (129 um) would have been wider than the amplifier. The
@@ -107,7 +107,7 @@ stacks of two on the top shelf:
   drops of X, N and the top plates keep 1.8 um from the clocks' drops, the quiet ones gathered at
   the stack's left and the clocks at its right.
 
-.. list-table:: Boxes of the drawn cells (``cistermcells.build`` with the PTAT core of 2:48)
+.. list-table:: Boxes of the drawn cells (``cistermcells.build`` at commit 5b1b84c)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -115,14 +115,14 @@ stacks of two on the top shelf:
      - Box, um
      - Area, um2
    * - goc_term
-     - 418.18 x 187.69
-     - 78,488
+     - 493.14 x 201.35
+     - 99,294
    * - conv_term
-     - 428.38 x 185.29
-     - 79,375
+     - 503.34 x 198.95
+     - 100,139
    * - pg_amp
-     - 343.88 x 136.99
-     - 47,108
+     - 418.84 x 150.65
+     - 63,098
    * - goc_term's array
      - 71.30 x 129.17
      - 9,210
@@ -133,8 +133,8 @@ stacks of two on the top shelf:
 .. image:: pictures/goc_term.png
    :width: 100%
 
-goc_term as drawn, rendered by ``make pictures`` (``cistermcells.pictures``) from the GDS built with
-the PTAT core of 2:48. The array stands at the left of the bottom shelf and pg_amp
+goc_term as drawn, rendered by ``make pictures`` (``cistermcells.pictures``) from the GDS built at
+commit 5b1b84c. The array stands at the left of the bottom shelf and pg_amp
 right of it, with the switch stacks above the channel. ``doc/pictures`` also holds conv_term and
 pg_amp.
 
@@ -144,10 +144,10 @@ X, N and the couplings
 ``make doc`` reads C_X and C_N from signoff's extraction into the sizing model's report
 (``doc/generated/termination_model.rst``, sections C_X piece by piece, C_N piece by piece and
 Margins at goc_term's extraction, made by ``make doc`` after ``signoff run signoff/goc_term.toml
---only drc,lvs,pex,lef`` on the layout with the PTAT core of 2:48; the report names the commit). The pieces of C_X are the array's wiring on Ch's top plate (36.08 fF), s2x
-open (10.39 fF) and pg_amp's input (32.64 fF, of which 29.16 fF is pg_amp's own wiring on inn), 79.11
-fF in all. goc_term's flat extraction adds its own tracks and reads 105.18 fF of wiring on X, so
-C_X is 117.13 fF with the devices, against the plan's 20 fF (R5), and C_N is 715.04 fF.
+--only drc,lvs,pex,lef`` on the layout of commit 5b1b84c; the report names the commit). The pieces of C_X are the array's wiring on Ch's top plate (36.08 fF), s2x
+open (10.39 fF) and pg_amp's input (37.30 fF, of which 31.94 fF is pg_amp's own wiring on inn), 83.77
+fF in all. goc_term's flat extraction adds its own tracks and reads 107.97 fF of wiring on X, so
+C_X is 121.80 fF with the devices, against the plan's 20 fF (R5), and C_N is 714.70 fF.
 
 .. list-table:: The model's margins at goc_term's extraction (A = 92 to 108)
    :header-rows: 1
@@ -160,17 +160,17 @@ C_X is 117.13 fF with the devices, against the plan's 20 fF (R5), and C_N is 715
      - C2 fault, least %
      - C2 fault, worst %
    * - C_X and C_N lumped
-     - 117.13
-     - 715.04
-     - 1.079
-     - 0.423
-     - 0.847
+     - 121.80
+     - 714.70
+     - 1.094
+     - 0.408
+     - 0.834
    * - devices lumped, every wiring coupling by net and phase
-     - 11.94
+     - 13.82
      - 371.68
-     - 0.502
-     - 0.950
-     - 1.330
+     - 0.568
+     - 0.882
+     - 1.264
 
 The second case is the one to use. The single couplings that move the error most are listed in the
 model's report. Each capacitor's wiring from its top to its own bottom plate (0.486 to 0.488 fF per
@@ -194,9 +194,9 @@ bottom-to-bottom couplings add -0.41 % together (``doc/termination_design.rst``)
 Area (listed miss)
 ^^^^^^^^^^^^^^^^^^
 
-goc_term's box is 78,488 um2 against the row's 50,000 um2. Its library cells take 39,737 um2
-(pg_amp's 27 cells 24,979, the array 9,210 and the 19 switches 5,548), so the row asks for 79 % of the
-box to be cells, and the shelves reach 51 %. pg_amp alone fills 53 % of its box, because the stacks
+goc_term's box is 99,294 um2 against the row's 50,000 um2. Its library cells take 42,681 um2
+(pg_amp's 26 cells 27,923, the array 9,210 and the 19 switches 5,548), so the row asks for 85 % of the
+box to be cells, and the shelves reach 43 %. pg_amp alone fills 44 % of its box, because the stacks
 of one shelf differ in height by up to 40 um and each place keeps 3 um from the next. The array
 can't go much below its 9,210 um2 at its pitch (about 7,700 um2 for 162 units and their ring, by the
 array's note in the library document).
@@ -214,6 +214,7 @@ Three attempts are recorded:
 3. The drawn floor: 383.18 x 186.20 um = 71,348 um2, and 71,260 um2 once bcap was enlarged again
    (pg_amp's note). The PTAT core then took two instances on its small side, because the gain's
    mismatch row missed on the stacked layout (pg_amp's note, Figures), which made it 78,488 um2.
+   The amplifier that settles phase 2 (pg_amp's note, Loop bandwidth) then made it 99,294 um2.
 
 Meeting the row would need pg_amp at about 75 % fill, that is cells that tile in both directions
 rather than shelves, or a smaller amplifier, and a switch shelf no wider than what it serves.
@@ -328,10 +329,11 @@ pulses with the same edges.
 Benches
 -------
 
-All three are plain ngspice decks in ``benches/term`` listed in ``signoff/goc_term.toml``, with a
-post-processing command (``python3 -m cistermcells.measure.term``) that reads their wrdata files
-(``numdgt`` 12). Each holds the cell with a 100 fF next-stage load. X and N start at vcmi by
-``.ic``, because they float on capacitors.
+term_response, term_offset and term_offset_ratio are plain ngspice decks in ``benches/term`` listed
+in ``signoff/goc_term.toml``, with a post-processing command (``python3 -m cistermcells.measure.term``)
+that reads their wrdata files (``numdgt`` 12). term_settle and term_charge are commands that write
+and run their own decks. Each bench holds the cell with a 100 fF next-stage load. X and N start at
+vcmi by ``.ic``, because they float on capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +358,15 @@ post-processing command (``python3 -m cistermcells.measure.term``) that reads th
        for some thirty periods after the step). reltol 1e-5, step T/50.
      - offset_ratio, the shift of conv_term's output over goc_term's, each the difference of two
        settled levels
+   * - term_settle
+     - The cell from kit clock buffers (sg13g2_buf_8 for each phase, sg13g2_inv_8 for its complement, driven
+       at the edges above), vcmi and vcmo through 100 ohm with 20 pF at the cell, vamp at vcmi, voq at vcmo.
+       vin sits at vcmo + 0.1 V for 16 periods and at vcmo - 0.1 V from the 17th, whose phase 2 is held
+       30 ns longer; 16 periods later it returns to vcmo + 0.1 V in a second held period. reltol 1e-4, step
+       T/200 (``benches/term/term_settle.py``).
+     - settle_ns, the worse of the two steps (out rising from about 0.4 V, falling from about 0.8 V): the
+       time from p2's rise until out stays within 0.1 % of the step around a line fitted over the last 8 ns
+       of the held phase, which takes out the drift of the floating X
    * - term_charge
      - A copy of the cell's schematic with 0 V probes in series with the island side of each switch,
        zero input, 30 periods, reltol 1e-5, step T/200 (``benches/term/term_charge.py``)
@@ -382,10 +393,10 @@ Rows on the extracted cell
 --------------------------
 
 signoff holds every termination row to goc_term's extracted netlist. The figures below are from
-``.ci/run`` on a fresh clone of commit c5b11ff (its signoff run, ``build/signoff/goc_term``), with
+``.ci/run`` on a fresh clone of commit 21bfebe (its signoff run, ``build/signoff/goc_term``), with
 the benches as described above. Where a figure comes from another run, the text names it.
 
-.. list-table:: Rows on the extracted cell (c5b11ff)
+.. list-table:: Rows on the extracted cell (21bfebe)
    :header-rows: 1
    :widths: 26 16 16 16 26
 
@@ -394,56 +405,65 @@ the benches as described above. Where a figure comes from another run, the text 
      - ss_cold
      - ff_hot
      - Status
+   * - amp_settling (term_settle), at most 8 ns
+     - 7.04
+     - 12.15
+     - 5.05
+     - missed at ss_cold (pending)
    * - magnitude_error, at most 1 %
-     - 2.33
-     - 9.21
-     - 1.61
+     - 1.06
+     - 4.73
+     - 1.20
      - missed at every corner (pending)
    * - output_offset_corners, -5 to 5 mV
-     - -0.470
-     - -0.529
-     - -1.336
+     - +2.217
+     - +1.949
+     - +1.669
      - met
    * - supply_current, at most 2 mA
-     - 0.634
-     - 0.465
-     - 0.902
+     - 1.059
+     - 0.777
+     - 1.502
      - met
    * - phase_error_fp (stretch), -0.1 to 0.1 deg
-     - -0.082
-     - -0.662
-     - -0.043
+     - +0.065
+     - -0.224
+     - +0.014
      - missed at ss_cold
    * - output_offset_mc, 40 samples at tt
-     - mean -1.01, sigma 1.98: -6.95 to +4.93 mV
+     - -5.33 to +8.10 mV at mean -+ 3 sigma
      -
      -
      - missed (pending)
 
-offset_ratio_conventional (stretch) is not measured on the extracted cell. The GOC cell's output moves
-by 4.3 mV for the 10 mV step of vamp (0.4 mV on the schematic) and then rings by 0.06 mV over some
-thirty periods, so its level had not settled at 90 periods (16.7 uV between the last two groups of
-8 reads against 15 uV, signoff run of 55400dc at tt, where the peer moved 48.5 mV, a ratio of about
-11). The bench now holds 80 periods after the step; its figure in the CI run is in the closing note
-of the issue. The fault integrating_cap_short can catch nothing on the extracted cell, because the
-clean cell misses magnitude_error at every corner; the model of the extraction puts the fault at
-0.95 to 1.33 % against the clean cell's 0.50 %.
+Phase 2 settles at tt and ff_hot (term_settle, both edges): it leaves -0.014 and +0.020 % of the
+step at the read instant at tt and +0.005 and +0.065 % at ff_hot. At ss_cold it leaves -0.69 and
+-0.59 %, and there the output-domain CMOS switches set the settling. On goc_term's schematic at
+ss_cold term_settle reads 9.60 and 10.18 ns with the drawn switches, and 4.12 and 3.62 ns with the
+six output-domain pairs replaced by ideal 100 ohm switches on their main phase (a scratch copy of
+the run folder of ``signoff sim signoff/goc_term.toml term_settle --schematic --corner ss_cold`` at
+5b1b84c with the two pair subcircuits redefined). Those switches sit near threshold in the middle of
+the output range at 1.14 V and -40 C (Output switch, below). The settling reading of
+term_settle was checked at tt against a run at reltol 1e-5 and T/400: 12.278 and 12.350 ns at
+reltol 1e-4 against 12.291 and 12.362 ns, on the amplifier before this design (commit cefd235).
+
+At tt and ff_hot the magnitude error is flat from dc to f_g (-0.89 to -1.06 % at tt, -1.03 to
+-1.20 % at ff_hot), and phase 2 is settled at the read, so it is a ratio error of the wiring. The
+model of the extraction by net (X, N and the couplings above) holds 0.57 % of it. At ss_cold the
+dc point reads -2.26 % and the tones -3.65 to -4.73 %, the unsettled phase 2 above.
+
+The GOC cell's offset ratio (stretch) has no figure: at every corner the GOC cell's level after the
+vamp step had not settled at the end of term_offset_ratio (31 to 55 uV between the last two groups
+of 8 reads, against 15 uV). The fault integrating_cap_short can catch nothing on the extracted cell,
+because the clean cell misses magnitude_error at every corner; the model of the extraction puts the
+fault at 0.88 to 1.26 % against the clean cell's 0.57 %.
 
 The fault's array is drawn without the trims of the clean array (its own wiring per unit spreads by
 0.12 fF, 0.6 % of a unit, between C1 and Ch, from an extraction of that array alone), because the
 trims are set for the clean array's placement, and one unit fewer of C2 moves every unit. The fault
 therefore differs from the clean cell by more than its missing unit.
 
-At tt the error is flat from dc to f_g (-2.3 % at every point), which is a ratio error, not the
-amplifier's settling. The schematic reads -0.60 % at dc on the same bench. The model of the
-extraction by net (X, N and the couplings above) puts the parasitics' share at 0.50 %, while the
-simulation shows about 1.7 %, so the model holds a third of what the wiring does. Two further
-checks were made at tt on an earlier floor with the old array (scratch decks of 90 periods with only
-the dc levels, made from the run folder of term_response): the extracted netlist read a dc gain of
--1.9330, and the same netlist with every wiring capacitor removed -1.9867, within 0.1 % of the
-schematic. The wiring alone therefore moved the dc gain by 2.7 % on that floor.
-
-Three attempts on the extracted magnitude error are recorded, each at tt with term_response on
+Four attempts on the extracted magnitude error are recorded, each at tt with term_response on
 signoff's extraction (``signoff sim ... --corner tt``, scratch runs):
 
 1. The plan's floor with the first redrawn array: 2.41 %. Its top plates' tracks shared rows with
@@ -452,10 +472,9 @@ signoff's extraction (``signoff sim ... --corner tt``, scratch runs):
    -7.7 mV with the clocks' coupling onto N cut from 28.7 to 7.5 fF, and the gain error grew).
 3. The array's own wiring equal per unit (trims), the signals above the references, and the drawn
    floor: 2.31 % (before the PTAT core of 2:48) and 2.33 % in CI.
-
-At ss_cold the error grew from 3.86 % on the schematic to 9.21 %. The dc point reads -5.7 %, and
-the tones -7.5 to -9.2 %, so the extracted cell neither settles in phase 2 (as on the schematic)
-nor holds its ratio. Its cause was not separated in this issue.
+4. pg_amp sized in the cell's phase-2 network (pg_amp's note, Loop bandwidth), so that phase 2
+   settles at tt and ff_hot: 1.06 % in CI (21bfebe). The first three attempts were made with an
+   amplifier that left about 1.1 % of the step unsettled at the read at tt.
 
 Rows on the schematic
 ---------------------
@@ -888,12 +907,17 @@ Listed misses
   minutes and term_offset 1.1 to 1.7 minutes a run (58 core-minutes for its 43 runs), with eight runs
   at once in the CI run of c5b11ff, and term_offset_ratio more than 20 minutes a corner at 110
   periods. On two cores the termination runs alone come to over 90 minutes against the 60 of all CI.
-- magnitude_error on the extracted cell: 2.33 %, 9.21 % and 1.61 % (Rows on the extracted cell,
-  three attempts there). The model of the extraction accounts for a third of the wiring's share.
-- output_offset_mc on the extracted cell: -6.95 to +4.93 mV. No attempt was made.
+  term_settle adds three runs of 10 to 11 minutes each and term_response took 17 minutes a corner in
+  the CI run of 21bfebe, with eight runs at once and ``make crossings`` sharing the machine.
+- amp_settling at ss_cold: 12.15 ns against 8 ns, set by the output-domain CMOS switches (Rows on
+  the extracted cell). Three sizings of pg_amp were tried there (11.86, 12.86 and 12.15 ns).
+- magnitude_error on the extracted cell: 1.06 %, 4.73 % and 1.20 % (Rows on the extracted cell,
+  four attempts there). At tt and ff_hot it is a ratio error of the wiring, of which the model of
+  the extraction holds 0.57 %; at ss_cold phase 2 does not settle.
+- output_offset_mc on the extracted cell: -5.33 to +8.10 mV. No attempt was made.
 - offset_ratio_conventional (stretch) unmeasured on the extracted cell, the GOC cell ringing after
   the vamp step, and its offset gain 10 times that of the schematic.
 - The fault's array is drawn untrimmed (above).
-- The area row: 78,488 um2 against 50,000 (Layout, three attempts).
-- C_X is 117 fF against the plan's 20 fF, and the array's X wiring 43.8 fF (Layout).
+- The area row: 99,294 um2 against 50,000 (Layout, three attempts).
+- C_X is 121.8 fF against the plan's 20 fF, and the array's X wiring 43.8 fF (Layout).
 - The corner crossings of the cells are not run (brief:crossings:corner_crossings).

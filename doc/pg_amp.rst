@@ -63,35 +63,26 @@ Every device of every cell is in this table, generated from the design by ``make
 Loop bandwidth
 --------------
 
-In goc_term, phase 2 took 12.5 ns to settle to 0.1 % at tt, against 8 ns. We therefore raised the
-signal path's currents by 1.75 at equal current density and cut R_E and R_L by about as much, so that the
-gain stays at 100 while the output pole against the cell's fixed load moves up. The pair, the
-replica, the tail and the fold carry 1.75 times their former current (tail outputs of 14 units,
-fold sources of 14 um units, the output mirror at 8 units of 3.5 um a side). Twice the current
-settled in 6.7 ns at tt, but it took 1.70 mA at ff_hot and left 56.8 degrees of phase margin in the
-bench's network. The mirror path of the fold holds three poles between 400 and 800 MHz (the fold node, ta and
-the output cascodes' sources), so we also made the fold cascodes and the output cascodes smaller,
-which moved those poles up and took gate capacitance off out.
+pg_amp is sized in the termination's own phase-2 network. There Ch and C_X divide the feedback
+from out to X (about 0.38 with the wiring on X and N) and out carries about 1.4 pF, so the loop's
+unity-gain frequency is the effective transconductance 1/(R_E/2 + r_e + 1/gm) times the feedback
+factor over that load. Settling to 0.1 % of a 95 mV step within 8 ns of p2's rise, from the kick of
+about 60 % of the step that C3's bottom plate gives out at that edge, asks for a closed-loop time
+constant of about 1.2 ns. The pair therefore runs at 146 uA a side, with R_E/2 of 143 ohm and R_L
+of about 56 kohm, which keeps the gain at 100.
 
-The figures of this design on the extracted netlist are below. The gain's mismatch row over 40
-samples reads 95.28 to 105.19 (sigma 1.65). ss_cold stays slow in the cell, while the amplifier alone
-settles in 5.0 ns there (amp_settle), which points at the cell's switches rather than the amplifier.
+The fold's mirror path holds three poles between 400 and 800 MHz (the fold node, ta and the output
+cascodes' sources), each set mostly by cascode gate capacitance. The fold cascodes are therefore
+narrower than the fold sources, and the output cascodes are 0.5 um long with a bias diode of the
+same length, which keeps the lower devices' Vds over corners. These poles set the phase margin in
+amp_loop's network, which has no wiring and a larger feedback factor than the cell and so a higher
+unity-gain frequency (232, 213 and 247 MHz at tt, ss_cold and ff_hot).
 
-=========================================  ============  ============  ============
-figure                                     tt            ss_cold       ff_hot
-=========================================  ============  ============  ============
-term_settle, rising and falling (ns)       7.04, 6.91    12.15, 12.09  5.05, 4.87
-term_settle at cefd235 (ns)                12.45, 12.59
-amp_dc_gain (V/V)                          100.25        101.30        95.67
-phase margin in the phase-2 network (deg)  63.9          66.2          61.0
-supply current (mA)                        1.059         0.777         1.502
-=========================================  ============  ============  ============
-
-The generated tables (``make doc-amp``) are of this design. At ss_cold the emitters now sit at
-0.155 V, 4.6 mV above the plan's 0.15 V, because each instance of the pair carries 1.75 times its
-former current. The prose of Headroom at ss_cold and Gain budget, and the Layout, Figures and Corner
-crossings sections, still describe the amplifier before this change. R_o is now 1.8 times R_L at
-tt.
+In the cell phase 2 settles in 7.04 ns at tt and 5.05 ns at ff_hot (term_settle, worse edge, signoff
+sim of commit 5b1b84c). At ss_cold it takes 12.15 ns, while the amplifier settles in 5.0 ns in
+amp_settle's network there. On goc_term's schematic at ss_cold the same bench reads 10.18 ns with
+the cell's CMOS output-domain switches and 4.12 ns with those six switches replaced by ideal 100 ohm
+switches, so at ss_cold the output-domain switches set the settling (``doc/goc_term.rst``).
 
 Layout
 ------
@@ -104,9 +95,9 @@ Metal4 exit, where the terminations reach it. X leaves at the left end of its tr
 capacitor array that stands left of pg_amp in the terminations. The block's GDS keeps every library
 cell as a child cell, so the ring and dummy check reads them in place.
 
-The block as now drawn is 343.88 x 136.99 um (47,108 um2, ``cistermcells.build`` at the commit
-that brought the PTAT core of 2:48). Its PTAT core is 90.9 x 63.2 um, bcap is again 2 + 2 units
-of 20/5 um (Decoupling devices) and R_L's segments are 19.51 um (Figures). The table and the
+The block as now drawn is 418.84 x 150.65 um (63,098 um2, signoff run of commit 5b1b84c). Its
+PTAT core is 90.9 x 63.2 um, bcap is 2 + 2 units of 20/5 um (Decoupling devices) and R_L is 8
+segments of 26.9 um. The table and the
 paragraphs below record the block at 7cb15c8, before it was stacked.
 
 =====================  =============================  ===============================
@@ -201,19 +192,19 @@ five benches. The gate areas are in um2, the settling times in ns and the phase 
 the worst corner) in degrees. R_L was shortened after these runs (Figures below), which moved the
 settling by under 0.01 ns.
 
-====  ====  ====  ====  ========  ========  ========  ========  ========  =====  ============
-pdec  cdec  bcap  PTAT  tt        ss_cold   ff_hot    ss_cold,  ff_hot,   phase  result
+====  ====  ====  ====  ========  ========  ========  ========  ========  ======  ============
+pdec  cdec  bcap  PTAT  tt        ss_cold   ff_hot    ss_cold,  ff_hot,   phase   result
                                                       125 C     1.14 V    margin
-====  ====  ====  ====  ========  ========  ========  ========  ========  =====  ============
-800   800   400   row   4.84      5.62      7.14      7.42      7.41      63.9   before
-800   800   400   5x5   4.88      5.67      7.20      7.46      7.46      64.4   met
-200   200   400   5x5   4.80      5.52      7.33      7.72      7.58      64.8   met
-200   200   200   5x5   4.80      5.51      7.36      7.76      7.69      65.0   met
-200   200   100   5x5   4.80      5.51      7.36      7.76      7.77      65.0   chosen
-200   100   100   5x5   4.81      5.52      7.43      7.99      7.84      65.1   met by 13 ps
-100   200   100   5x5   4.74      5.41      7.36      9.15      8.05      65.1   missed
-100   100   200   5x5   4.75      5.42      7.43      9.00      8.03      65.3   missed
-====  ====  ====  ====  ========  ========  ========  ========  ========  =====  ============
+====  ====  ====  ====  ========  ========  ========  ========  ========  ======  ============
+800   800   400   row   4.84      5.62      7.14      7.42      7.41      63.9    before
+800   800   400   5x5   4.88      5.67      7.20      7.46      7.46      64.4    met
+200   200   400   5x5   4.80      5.52      7.33      7.72      7.58      64.8    met
+200   200   200   5x5   4.80      5.51      7.36      7.76      7.69      65.0    met
+200   200   100   5x5   4.80      5.51      7.36      7.76      7.77      65.0    chosen
+200   100   100   5x5   4.81      5.52      7.43      7.99      7.84      65.1    met by 13 ps
+100   200   100   5x5   4.74      5.41      7.36      9.15      8.05      65.1    missed
+100   100   200   5x5   4.75      5.42      7.43      9.00      8.03      65.3    missed
+====  ====  ====  ====  ========  ========  ========  ========  ========  ======  ============
 
 pdec can't go below 200 um2, because at 100 um2 the settling at ss_cold's devices and 125 C took
 9.15 ns.
@@ -227,128 +218,100 @@ Headroom at ss_cold
 -------------------
 
 This table and the gain budget below were generated by ``make doc-amp`` from the schematic of the
-design at 7cb15c8 (the extracted netlist has the same devices, and these are dc figures).
+design (the extracted netlist has the same devices, and these are dc figures).
 
 .. include:: generated/pg_amp_headroom.rst
 
-Two rows miss. X sits 0.3 mV under the 1.0 V of the plan's range, because the servo holds it at
+Two rows miss. X sits 0.4 mV under the 1.0 V of the plan's range, because the servo holds it at
 vcmi less the input offset. The highest output that keeps the PMOS cascode at its vdsat is
-0.834 V against the plan's 0.85 V (0.843 V before the fold cascodes were widened); the cell
-needs 0.8 V. The replica's base now sits at vcmi. The base-collector junctions of the PTAT core's
-24-instance side and of the loop's reference HBT are forward-biased by about 0.27 V at ss_cold,
-which the plan sets no limit for. At the failing crossing of the old loop (ss, wcs, 1.14 V,
-125 C) they were forward-biased by 0.13 and 0.20 V and their beta (238 and 236) was that of the
-other HBTs at their currents, so they were not the cause of that miss (Corner crossings below).
+0.837 V against the plan's 0.85 V; the cell needs 0.8 V. The emitters sit at about 0.155 V, just
+above the plan's 0.15 V. The replica's
+base sits at vcmi. The base-collector junctions of the PTAT core's 24-instance side and of the
+loop's reference HBT are forward-biased by 0.25 and 0.26 V at ss_cold, which the plan sets no limit
+for. At the failing crossing of the old cancellation loop (ss, wcs, 1.14 V, 125 C) they were
+forward-biased by 0.13 and 0.20 V and their beta (238 and 236) was that of the other HBTs at their
+currents, so they were not the cause of that miss (Corner crossings below).
 
 Gain budget
 -----------
 
 .. include:: generated/pg_amp_budget.rst
 
-The plan's expression reads 4.9 to 7.5 % above the simulated gain at the three corners, which
-misses the 5 % that the issue of the amplifier asked for at tt (+5.5 %)
+The plan's expression reads 6.6 to 8.9 % above the simulated gain at the three corners, which
+misses the 5 % that the issue of the amplifier asked for at tt (+7.2 %)
 (``test_hand_gain_within_5_percent_of_simulation_at_tt`` is a listed miss). Three terms are
-missing from it. The fold PMOS takes 2.8 to 3.4 % of the signal current at the fold nodes, the
-tail outputs take about 1.3 % at the emitters, and the model's own gm is about 4 % lower than
-Ic/VT. With those terms the expression lands within 1.4 % at every corner (-1.29 % at tt against
-a test bound of 1 %, also a listed miss).
+missing from it. The fold PMOS takes 3.4 to 4.1 % of the signal current at the fold nodes, the
+tail outputs take about 1.3 % at the emitters, and the model's own gm is about 5 % lower than
+Ic/VT. With those terms the expression lands within 1 % at every corner (-0.99 % at tt).
 
-R_o is 2.6 to 2.9 times R_L, not the plan's 30 times. About a quarter of the gain is therefore
+R_o is 1.5 to 1.9 times R_L, not the plan's 30 times. Over a third of the gain is therefore
 set by MOS output resistance, and R_L is sized for a gain of 100 with that loss included. R_o
 depends on the Vds margins of the fold sources and of the output mirror, which scale with the
-bias current, so the gain follows the PTAT current more closely than the plan's expression says:
-3 % more R_B lowered the gain by 3 % in an early version, and by 1.35 % after those margins were
-widened.
+bias current, so the gain follows the PTAT current more closely than the plan's expression says.
 
 Figures
 -------
 
-All figures below come from the signoff run of commit 7cb15c8 (``signoff run
-signoff/goc_term.toml -j 3``, 2026-12-23) on the extracted netlist, except where a row says
-otherwise. The signoff run of 178ab93, before the decoupling devices were reduced and the PTAT core
-folded, is given for comparison; a run of its five benches at 597e5b7 (``signoff sim`` at the three
-corners) gave the same figures. Each bench is a command in ``benches/amp/amp_bench.py`` that first runs
-its own circuit from a supply ramp and takes the end state as the .nodeset of its operating point;
-a plain operating point fails at ss_cold because the kit's npn13G2 heats itself.
+The figures below come from ``signoff sim signoff/goc_term.toml BENCH --corner tt,ss_cold,ff_hot
+--samples 0`` on the extracted netlist of commit 5b1b84c (the gain over 40 samples with
+``--samples 40``). The CI run of 21bfebe, which has the same amplifier, read the same figures for
+every row and goal that it runs. Each bench is a
+command in ``benches/amp/amp_bench.py`` that first runs its own circuit from a supply ramp and
+takes the end state as the .nodeset of its operating point; a plain operating point fails at
+ss_cold because the kit's npn13G2 heats itself.
 
 ================================================  ==========  ==========  ==========  ===============
 figure                                            tt          ss_cold     ff_hot      limit or goal
 ================================================  ==========  ==========  ==========  ===============
-amp_dc_gain (V/V)                                 99.93       98.47       97.68       92 to 108
-amp_dc_gain at 178ab93                            100.80      99.32       98.50
-amp_settling, worse edge (ns)                     4.80        5.51        7.36        at most 8
-amp_settling at 178ab93                           4.84        5.62        7.14
-phase margin in the phase-2 network (deg)         69.8        71.6        65.0        at least 60
-phase margin at 178ab93                           69.2        71.1        63.9
-net current into X over its base current (%)      -0.15       -0.10       -0.22       -5 to 5
-start-up, v(nr) over VT ln 24                     1.024       1.010       1.046       0.95 to 1.05
-fold node less its base, falling step (mV)        -165        -180        -161        (reported)
-supply current (mA), amp_gain bench               0.635       0.466       0.902       1 or less
+amp_dc_gain (V/V)                                 100.25      101.30      95.67       92 to 108
+phase-2 settling in goc_term, worse edge (ns)     7.04        12.15       5.05        at most 8
+phase margin in amp_loop's network (deg)          63.9        66.2        61.0        at least 60
+unity-gain frequency there (MHz)                  232         213         247
+net current into X over its base current (%)      -0.10       -0.07       -0.17       -5 to 5
+start-up, v(nr) over VT ln 24                     1.023       1.009       1.045       0.95 to 1.05
+supply current (mA), amp_gain bench               1.059       0.777       1.502       2 (the cell's row)
 ================================================  ==========  ==========  ==========  ===============
 
-The residual, start-up and supply current differ from those of 178ab93 by at most one in the last
-digit shown, and the fold-node figure by 1 mV at most. The rows held at crossings read as follows.
+The phase-2 settling is term_settle on the extracted goc_term (``doc/goc_term.rst``), which holds
+amp_settling. The rows held at crossings read as follows.
 
-==========================================  ==========  ==========  ===============
-row                                         7cb15c8     178ab93     limit or goal
-==========================================  ==========  ==========  ===============
-amp_x_residual_hot, ss_cold at 125 C (%)    -0.11       -0.10       -5 to 5
-amp_settling_hot, ss_cold at 125 C (ns)     7.76        7.42        at most 8
-amp_dc_gain_low_supply, ff_hot at 1.14 V    95.53       96.32       92 to 108
-amp_settling_low_supply, ff_hot at 1.14 V   7.78        7.41        at most 8
-==========================================  ==========  ==========  ===============
+==========================================  ==========  ===============
+row                                         5b1b84c     limit or goal
+==========================================  ==========  ===============
+amp_x_residual_hot, ss_cold at 125 C (%)    -0.15       -5 to 5
+amp_settling_hot, ss_cold at 125 C (ns)     6.89        at most 8
+amp_dc_gain_low_supply, ff_hot at 1.14 V    94.22       92 to 108
+amp_settling_low_supply, ff_hot at 1.14 V   5.99        at most 8
+==========================================  ==========  ===============
 
-Over 40 fixed-seed mismatch samples at tt the gain is 99.97 on average with a standard
-deviation of 2.48 (2.5 %), from 94.6 to 105.9, so mean - 3 sigma to mean + 3 sigma is 92.5 to
-107.4 against 92 to 108 (amp_dc_gain_mc, met with 0.54 V/V to spare at the bottom and 0.59 V/V
-at the top). The statistic moves between layouts, because the extracted devices are numbered anew
-and each seed then falls on other devices. At 178ab93 the same run gave 99.82 and 2.31, so 92.9 to
-106.8. The first run of the new layout, with R_L as at 178ab93 and the gain at 100.80, gave 100.84
-and 2.50, so 93.3 to 108.3, and missed the row at the top. The segments of R_L were therefore
-shortened from 19.65 to 19.42 um (1.2 %), which brings the typical gain to 99.93, near the middle
-of the row, and the new draw then meets it on both sides. The output mirror of four units a side
-(it had six) raised the sigma from 2.21 at faf2435. With four units of 3.0 um the same run gave
-91.1 to 108.3 and missed the row, and 3.5 um gave 91.5 to 107.4; 4.0 um is the width in the
-design. With the plan's first sizes the same row gave 89.3 to 107.8.
+Over 40 fixed-seed mismatch samples at tt the gain is 100.23 on average with a standard deviation
+of 1.65, from 97.09 to 104.44, so mean - 3 sigma to mean + 3 sigma is 95.28 to 105.19 against 92
+to 108 (amp_dc_gain_mc). The statistic moves between layouts, because the extracted devices are
+numbered anew and each seed then falls on other devices. The PTAT core's small side has two
+instances (2:48), which halves the variance of the one device that sets every current. Runs of the
+schematic with the kit's mismatch libraries for one kind of device at a time (20 seeds each,
+scratch runs of an earlier sizing that the repository does not keep) put most of the gain's sigma
+on the PTAT core's npn13G2, because the gain follows the bias current through R_o as well as gm.
 
-Stacking the block for the terminations renumbered the devices again. In the signoff run of that
-layout (commit 7b85a51 and its successors up to 55400dc, with bcap back at 2 + 2 units) the row
-read 91.77 to 107.32 and missed at the bottom. A run with R_L at 19.51 um centred the typical gain
-(100.27) but read 91.77 to 108.01, a sigma of 2.7: centring alone can't hold a sigma above 2.67 in
-the 16 V/V of the row. The PTAT core's small side then took two instances (2:48, the same ratio),
-which halves the variance of the one device that sets every current, and the same 40 samples read
-95.03 to 105.68 (a sigma of 1.78) with the typical gain at 100.17. Both runs were ``signoff sim
-signoff/goc_term.toml amp_gain --corner tt --samples 40`` in a scratch copy of the working tree,
-and the signoff run of CI holds the row since.
+amp_settle applies 0.1 V steps in an idealized phase-2 network at 20 fF units (C1 to vin, Cq to voq,
+C2 and C3 to out, Ch to X, 0.1 pF at out, no switches and no wiring) with X floating on Ch. Each edge
+runs from its own power-up with X held where out sits at 0.4 V or 0.8 V; an ideal bench switch lets
+X go 5 ns before a 0.2 ns step of vin through C1, and the run ends 16 ns after it. The settling time
+is the last exit from 0.1 % of the final value (``cistermcells.measure.settling``). It serves the
+stretch rows at two crossings; at ss_cold it reads 5.01 ns. The run is sensitive to any net current
+into X, because X floats on Ch: in this network 1 nA moves out by about 2.5 mV/us.
 
-During the design, runs of the schematic with the kit's mismatch libraries for one kind of
-device at a time (20 seeds each, scratch runs that the repository does not keep) put 3.7 % of
-gain sigma on the HBTs, 1.6 % on the MOS devices and 0.6 % on the resistors; with mismatch in the
-PTAT core's npn13G2 alone it was 3.8 %, in the input pair alone 0.2 %. The PTAT core's single
-instance sets the current, and the gain then followed the current one for one, because R_o fell
-with the Vds margins that the current sets. Wider margins in the fold sources and the output
-mirror brought the whole to 2.2 %.
-
-The settling bench applies 0.1 V steps in the cell's phase-2 network at 20 fF units (C1 to vin,
-Cq to voq, C2 and C3 to out, Ch to X, 0.1 pF at out) with X floating on Ch. Each edge runs from
-its own power-up with X held where out sits at 0.4 V or 0.8 V; an ideal bench switch lets X go
-5 ns before a 0.2 ns step of vin through C1, and the run ends 16 ns after it. The settling time is
-the last exit from 0.1 % of the final value (``cistermcells.measure.settling``). ff_hot is the
-tight locked corner: 7.36 ns, with 0.64 ns to spare. The run is sensitive to any net current into X,
-because X floats on Ch: in this network 1 nA moves out by about 2.5 mV/us (the charge on Ch
-moves N, and out follows it through C2 and C3), so a few nA make a drift that the 0.1 mV band
-reads inside the 16 ns window. The old loop's residue of 100 nA at hot, low-beta crossings
-drifted the output by 0.25 mV/ns, and its residue of -2.2 nA at ff_hot left 0.12 ns of margin.
-
-The fold-node figure reports whether a fold node fell below its HBT's base during the falling
-step, as the issue asks. It did at every corner, by 161 to 180 mV, and the bench prints
+The fold-node figure of amp_settle reports whether a fold node fell below its HBT's base during the
+falling step. It does at every crossing run, by 139 to 207 mV, and the bench prints
 fold_below_base = 1. This is not the starvation of R6: the fold sources carry 2.2 times the tail,
-and the dip comes from X itself, which the edge kicks 60 to 160 mV above vcmi, while the fold
-nodes sit near 0.96 to 1.02 V. A forward base-collector voltage of 0.15 V is far from conduction
-in npn13G2, but the check as worded is missed, and it stays a listed miss.
+and the dip comes from X itself, which the edge kicks well above vcmi. A forward base-collector
+voltage of 0.2 V is far from conduction in npn13G2, but the check as worded is missed, and it stays
+a listed miss.
 
-The planted fault amp_load_missized (``tests/faults/amp_load_missized.patch``, R_L of 20
-segments instead of 16) gives 114.3 to 117.4 in the same run and fails amp_dc_gain, as R8 asks.
+The planted fault amp_load_missized (``tests/faults/amp_load_missized.patch``, R_L of 10 segments
+instead of 8) reads 115.03, 116.58 and 108.89 at tt, ss_cold and ff_hot in the faults check of the CI
+run of 21bfebe and fails amp_dc_gain, as R8 asks. At ff_hot it clears 108 by only 0.89 V/V, because
+R_o is 1.5 times R_L there, so a longer R_L raises the gain by less.
 
 Corner crossings
 ----------------
@@ -430,21 +393,23 @@ After the repair
 
 .. include:: generated/pg_amp_crossings.rst
 
-The output mirror went from six to four units a side (4.0 um wide) and the fold cascodes from
-5 to 8 um, to raise the settling margin at hot corners. The output mirror's pole set the
-overshoot at ff and 125 C: with four 3.0 um units the hot crossings settled in 5.8 to 7.3 ns on
-the schematic, but the gain fell to 90.4 at ff with hbt wcs, 1.14 V, 125 C, and the wider
-cascodes that restored the gain slowed the settling again. R_L was shortened by 1.3 % to keep the
-typical gain at 100.
+The table is ``make crossings CORES=6`` at commit 21bfebe. Every figure at the locked corners' own
+devices meets its bound at every temperature and supply. Six figures miss, all at crossings that
+the locked corners can't name:
 
-Three settling figures still miss: ff with hbt wcs and ff with wcs passives at 125 C and 1.14 V
-(9.15 and 9.18 ns) and ff with wcs passives at 125 C and 1.26 V (8.62 ns). Their residual is
--0.3 % and their phase margin 64 to 66 degrees, so the miss is the amplifier's own ringing with
-the hot fast MOS devices and wcs resistors. Four sizings of the output mirror and the fold
-cascodes were tried (recorded above). The best of these figures was 7.28 ns at ff with wcs,
-1.14 V, 125 C on the schematic (four 3.0 um units, 5 um cascodes), which cost the gain at the hbt
-wcs crossing (90.4); with the cascodes widened to restore the gain, the mismatch row missed
-(91.1 to 108.3 on the extracted netlist). They stay listed misses.
+- The gain at ff with hbt wcs, 125 C and 1.14 V reads 90.93 against 92. R_o is 1.5 to 1.9 times R_L
+  at the corners, so the hot, fast MOS devices take more of the gain than they did when R_L was
+  larger.
+- amp_settle at ff with hbt wcs and at ff with wcs passives, 125 C, reads 10.4 to 12.2 ns. These
+  crossings also missed before the amplifier was sped up (8.6 to 9.2 ns). At ff with hbt wcs,
+  125 C and 1.14 V the falling edge ends on a slow, nearly straight approach of about 0.05 % of the
+  step per 2 ns from 8 ns on (the rising edge is inside 0.1 % from 6 ns). Whether that is the drift
+  of the floating X (1.9 nA net of 805 nA of base current there) or a slow internal node was not
+  separated. The cell's own settling at these crossings (term_settle) was not run.
+- amp_loop at ss with bcs passives, -40 C and 1.26 V printed no value, because ngspice found no
+  operating point for the loop deck (the power-up run itself finished).
+
+They stay listed misses.
 
 Held in CI
 ^^^^^^^^^^
@@ -459,36 +424,33 @@ run, at corners the configuration has, by ``at`` entries:
   gain miss at ff with hbt wcs, which the locked corners can't name.
 
 ss_cold at 125 C is enough for the residual: the loop's accuracy no longer depends on the base
-current, and this crossing had the most base current (379 nA) and the least supply of the
-crossings the locked corners reach, which is where the old loop ran out. The gain's worst
-crossing (94.2 at ff with hbt wcs) was 2.1 V/V below the held one (96.3) at 178ab93, so the held
-row would not catch a loss of less than that at the worst crossing; ``make crossings`` does.
+current, and this crossing has the most base current of the crossings the locked corners reach
+and the least supply, which is where the old loop ran out. The gain's worst crossing (90.93 at ff
+with hbt wcs, a listed miss) lies 3.3 V/V below the held one (94.22), so the held row would not
+catch a loss of less than that at the worst crossing; ``make crossings`` does.
 
 Margins
 ^^^^^^^
 
 The design target is 20 % of a row's span. For a row with one bound we take 20 % of that bound.
-The locked column is the signoff run of 7cb15c8. The crossing column is ``make crossings`` of
-178ab93 and was not run again for the reduced decoupling devices; the settling held at the two
-crossings in CI rose by 0.34 and 0.37 ns (table above), so the hot crossings of that column are
-likely to have grown by as much.
+The locked column is the ``signoff sim`` runs of commit 5b1b84c (Figures) and the crossing column
+is ``make crossings`` at 21bfebe.
 
-================================  =================  ======  ======================  ======  ======
-row                               worst locked       margin  worst crossing          margin  target
-================================  =================  ======  ======================  ======  ======
-amp_dc_gain (92 to 108)           ff_hot, 97.68      5.68    ff hbt wcs, 94.19       2.19    3.2
-amp_dc_gain_mc (92 to 108)        92.5 to 107.4      0.54    not run                         3.2
-amp_settling (at most 8 ns)       ff_hot, 7.36       0.64    ff wcs 1.14 V, 9.18     -1.18   1.6
-x residual (-5 to 5 %)            ff_hot, -0.22      4.78    ss bcs -40 C, 1.67      3.33    2.0
-phase margin (at least 60 deg)    ff_hot, 65.0       5.0     ff_hot 1.14 V, 63.4     3.4     12
-start-up (0.95 to 1.05)           ff_hot, 1.046      0.004   ff_hot, 1.046           0.004   0.02
-================================  =================  ======  ======================  ======  ======
+======================================  =================  ======  ========================  ======  ======
+row                                     worst locked       margin  worst crossing            margin  target
+======================================  =================  ======  ========================  ======  ======
+amp_dc_gain (92 to 108)                 ff_hot, 95.67      3.67    ff hbt wcs 125 C, 90.93   -1.07   3.2
+amp_dc_gain_mc (92 to 108)              95.28 to 105.19    2.81    not run                           3.2
+amp_settling, term_settle (at most 8)   ss_cold, 12.15     -4.15   not run                           1.6
+amp_settle (at most 8 ns)               ss_cold, 5.01      2.99    ff hbt wcs 125 C, 12.15   -4.15   1.6
+x residual (-5 to 5 %)                  ff_hot, -0.17      4.83    ss bcs -40 C, 1.67        3.33    2.0
+phase margin (at least 60 deg)          ff_hot, 61.0       1.0     ss bcs 125 C, 60.12       0.12    12
+start-up (0.95 to 1.05)                 ff_hot, 1.045      0.005   ff_hot 125 C, 1.045       0.005   0.02
+======================================  =================  ======  ========================  ======  ======
 
-Only the residual and the gain at the locked corners meet the target. At 178ab93 the settling at
-ff_hot had 0.86 ns of margin and the mismatch row 0.88 V/V; the reduced decoupling devices took
-0.22 ns of the first, and the new extraction's draw with the centred gain leaves 0.54 V/V of the
-second. The gain at ff with hbt wcs, 1.14 V and 125 C will have fallen by about 0.8 V/V with
-R_L, which is not run. The start-up ratio is unchanged.
+Only the residual meets the target everywhere, and the gain and its mismatch row at the locked
+corners come near it. The phase margin has about a degree at ff_hot: the faster loop moved the
+crossing frequency in amp_loop's network to 213 to 247 MHz, closer to the fold's mirror-path poles.
 
 Bench time
 ----------
