@@ -72,7 +72,9 @@ inside both.
      - Reason
    * - out
      - 0.4 to 0.8 V (vcmo +- 0.2 V)
-     - switch range 0.4 to 0.8 V, amplifier range 0.35 to 0.85 V
+     - switch range 0.4 to 0.8 V. pg_amp's gain stays at 92 or more over the whole range only at
+       ss_cold. At tt it does so from about 0.42 V up, and at ff_hot only from about 0.55 to 0.75 V
+       (table below)
    * - vin and voq together
      - -0.2 V <= 2 (vin - vcmo) + (voq - vcmo) <= 0.2 V
      - keeps the dc output within vcmo +- 0.2 V
@@ -82,6 +84,72 @@ inside both.
    * - vin and voq moving independently
      - vin within vcmo +- 0.05 V, voq within vcmo +- 0.1 V
      - follows from the joint range
+
+.. list-table:: Incremental dc gain of the extracted pg_amp against the level of out (V/V)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - out, V
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.35
+     - 80.37
+     - 90.90
+     - 25.36
+   * - 0.40
+     - 90.36
+     - 93.88
+     - 43.98
+   * - 0.42
+     - 92.28
+     - 94.91
+     - 53.61
+   * - 0.45
+     - 94.38
+     - 96.35
+     - 67.90
+   * - 0.50
+     - 96.92
+     - 98.44
+     - 84.46
+   * - 0.55
+     - 98.84
+     - 100.12
+     - 92.13
+   * - 0.60
+     - 100.25
+     - 101.30
+     - 95.67
+   * - 0.65
+     - 101.08
+     - 101.85
+     - 97.26
+   * - 0.70
+     - 101.06
+     - 101.52
+     - 97.04
+   * - 0.75
+     - 99.49
+     - 99.75
+     - 93.32
+   * - 0.78
+     - 96.89
+     - 97.40
+     - 87.40
+   * - 0.80
+     - 93.67
+     - 94.75
+     - 80.98
+   * - 0.85
+     - 74.21
+     - 77.08
+     - 57.51
+
+The gain is read as amp_gain reads it (1 kHz, inp at vcmi), with the bench's servo holding out at
+each level in place of vcmo. These are scratch runs of that deck on signoff's extraction at commit
+8ca8bc3, each from amp_gain's own power-up at its corner. At 0.6 V they give amp_gain's figures of
+the CI run (21bfebe). Which device leaves saturation at each end was not read from these runs.
 
 Within these ranges the output changes by at most (C3 x 0.2 V + C3 x 0.2 V)/(C2 + C3) from one
 phase 2 to the next, which is 6.4/65 = 98 mV at 16 and 49 units. This is the largest output

@@ -264,6 +264,12 @@ One reviewer each time read and ran the landed design. Each finding has its fail
      - Costs magnitude_error
      - pg_amp sized in the cell's network, 1.75 times the current.
      - term_settle (amp_settling). ss_cold misses, set by the output-domain switches.
+   * - L5
+     - No reference drive was given, and the amplifier range and magnitude cause were overstated.
+     - Extracted goc_term, references through 100 ohm undecoupled: -11.49 mV offset at ff_hot.
+     - Misleads users
+     - Notes corrected.
+     - Scratch runs named in the notes.
 
 Cases of the second reading
 ---------------------------
@@ -308,7 +314,8 @@ it. The rules that follow from them are in ``doc/amplifier_requirements.rst``.
      - No signal range is set, and an input driven over the switch range clips the output.
      - Calculation only.
      - Holds. A 0.2 V input excursion asks for 0.2 to 1.0 V at the output against the
-       amplifier's 0.35 to 0.85 V.
+       plan's amplifier range of 0.35 to 0.85 V. The gain that pg_amp holds over 0.4 to 0.8 V is in
+       the requirements (Signal ranges).
      - Built. term_response drives vin within vcmo +- 0.1 V (four 25 mV tones, dc points at +- 0.1 V),
        so out stays within 0.4 to 0.8 V (``doc/goc_term.rst``).
 
@@ -500,7 +507,7 @@ magnitude of its denominator C2 + C3 - C2 z^-1 is never smaller than C3 on the u
 which also pass vin and voq, are specified for 0.4 to 0.8 V, so a user may read the input
 range as vcmo +- 0.2 V.
 
-.. list-table:: Output at dc against the amplifier's range of 0.35 to 0.85 V (calculation)
+.. list-table:: Output at dc against the plan's amplifier range of 0.35 to 0.85 V (calculation)
    :header-rows: 1
 
    * - vin - vcmo

@@ -237,7 +237,9 @@ Circuits
      - cell output, valid at the end of phase 2
    * - vcmi, vcmo
      - in
-     - references of the X/N domain (1.0 V) and of the output domain (0.6 V)
+     - references of the X/N domain (1.0 V) and of the output domain (0.6 V). Each must be fed
+       through at most 100 ohm and decoupled to vss by at least 20 pF at the cell. With 100 ohm
+       and no decoupling goc_term's output offset misses its row (table below)
    * - vamp
      - in
      - the amplifier's + input, tied to vcmi in use and moved by a bench to apply an offset
@@ -247,6 +249,38 @@ Circuits
    * - vdd, vss
      - supply
      - 1.2 V +-5 %
+
+.. list-table:: Output offset of the extracted goc_term at zero input against the drive of vcmi and vcmo (mV; row -5 to 5)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Drive of the references
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff, bcs, 125 C, 1.14 V
+   * - ideal sources and clocks
+     - +2.22
+     - +1.96
+     - +1.71
+     - +1.69
+   * - 100 ohm and 20 pF
+     - +2.58
+     - +1.46
+     - +3.83
+     - +7.41
+   * - 100 ohm, no decoupling
+     - -7.24
+     - -2.83
+     - -11.49
+     - -9.49
+
+These are scratch runs at commit 8ca8bc3 on signoff's extraction of goc_term, 32 periods at T/50
+and reltol 1e-4, with the offset read as term_offset reads it (the mean of the last 8 reads against
+0.6 V). The ideal row drives the cell as term_offset does. The other two rows take the clocks from
+kit buffers as term_settle does, and vin and voq each through 1 kohm from a 0.6 V source. The last
+column is the corner crossing of fast devices, hot, at low supply, where 20 pF does not hold the
+row. conv_term was not run with these drives.
 
 The capacitor counts are computed in code from the POG equations and rounded to units of Cq/16
 (20.016 fF at cap_typ). goc_term takes C1 32, Cq 16, C3 16, C2 49 and Ch 49 units from equation (8),
@@ -448,9 +482,12 @@ term_settle was checked at tt against a run at reltol 1e-5 and T/400: 12.278 and
 reltol 1e-4 against 12.291 and 12.362 ns, on the amplifier before this design (commit cefd235).
 
 At tt and ff_hot the magnitude error is flat from dc to f_g (-0.89 to -1.06 % at tt, -1.03 to
--1.20 % at ff_hot), and phase 2 is settled at the read, so it is a ratio error of the wiring. The
-model of the extraction by net (X, N and the couplings above) holds 0.57 % of it. At ss_cold the
-dc point reads -2.26 % and the tones -3.65 to -4.73 %, the unsettled phase 2 above.
+-1.20 % at ff_hot). Two causes stand there until a run separates them. One is incomplete settling
+in phase 2. term_settle leaves under 0.07 % of the step at the read, but it judges the step against
+a line fitted over the last 8 ns of a phase held 30 ns longer, so a tail slower than that is taken
+as drift and not seen. The other is the array's couplings (X, N and the couplings above), of which
+the model of the extraction by net holds 0.57 %. At ss_cold the dc point reads -2.26 % and the
+tones -3.65 to -4.73 %, the unsettled phase 2 above.
 
 The GOC cell's offset ratio (stretch) has no figure: at every corner the GOC cell's level after the
 vamp step had not settled at the end of term_offset_ratio (31 to 55 uV between the last two groups
@@ -912,12 +949,16 @@ Listed misses
 - amp_settling at ss_cold: 12.15 ns against 8 ns, set by the output-domain CMOS switches (Rows on
   the extracted cell). Three sizings of pg_amp were tried there (11.86, 12.86 and 12.15 ns).
 - magnitude_error on the extracted cell: 1.06 %, 4.73 % and 1.20 % (Rows on the extracted cell,
-  four attempts there). At tt and ff_hot it is a ratio error of the wiring, of which the model of
-  the extraction holds 0.57 %; at ss_cold phase 2 does not settle.
+  four attempts there). At tt and ff_hot incomplete settling in phase 2 and the array's couplings
+  both stand as causes until a run separates them (the model of the extraction holds 0.57 %). At
+  ss_cold phase 2 does not settle.
 - output_offset_mc on the extracted cell: -5.33 to +8.10 mV. No attempt was made.
 - offset_ratio_conventional (stretch) unmeasured on the extracted cell, the GOC cell ringing after
   the vamp step, and its offset gain 10 times that of the schematic.
 - The fault's array is drawn untrimmed (above).
 - The area row: 99,294 um2 against 50,000 (Layout, three attempts).
 - C_X is 121.8 fF against the plan's 20 fF, and the array's X wiring 43.8 fF (Layout).
-- The corner crossings of the cells are not run (brief:crossings:corner_crossings).
+- The corner crossings of the cells are not run (brief:crossings:corner_crossings). At one of them
+  (ff, bcs, 125 C, 1.14 V) goc_term already misses output offset at zero input, +7.41 mV with its
+  references through 100 ohm and 20 pF and kit-buffered clocks (Circuits, scratch runs). It holds
+  with ideal clocks and references.
