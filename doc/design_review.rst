@@ -270,6 +270,12 @@ One reviewer each time read and ran the landed design. Each finding has its fail
      - Misleads users
      - Notes corrected.
      - Scratch runs named in the notes.
+   * - L6
+     - The base-current loop oscillated by itself.
+     - pg_amp of 003c019 extracted, ff, bcs, -40 C: br swings 236 to 265 mV after a 5 fC kick.
+     - Costs offset
+     - Gone since 5b1b84c, cure not isolated.
+     - amp_base_loop (amp_base_loop_cold).
 
 Cases of the second reading
 ---------------------------

@@ -52,6 +52,11 @@ The bias comes from one current.
   (gb and br), so a series zero of about 20 kohm (rz) and a PMOS capacitor to vdd (bcap) sit on
   gb. The capacitor is a PMOS with its channel at vdd, because an NMOS capacitor from gb's level
   to vss leaked 0.26 uA through its gate in a design run at ff with hbt wcs, 125 C and 1.26 V.
+- After a kick of 5 fC into gb the loop comes to rest at ff devices with bcs passives and HBTs at
+  -40 C. Over the last 40 us of a 100 us run br swings by 7.9 nV at 1.14 V and by 9.3 nV at 1.26 V,
+  against the 1 mV of amp_base_loop_cold (bench amp_base_loop, with X held by a source and 2.1 pF
+  on out, ``signoff sim signoff/goc_term.toml amp_base_loop --corner ff_hot`` on the extraction of
+  the amplifier of 5b1b84c). The kick moves gb by 3.86 mV, of which 100 nA across rz gives 1.98 mV.
 - The loop's tail is 1/12 of a PTAT unit, about 0.4 uA at tt. Its sense side draws its base current
   from br, which the copies then also return into X, so that share is kept under 0.5 % of the
   replica's base current (``tests/test_pg_amp.py``).
@@ -316,10 +321,10 @@ R_o is 1.5 times R_L there, so a longer R_L raises the gain by less.
 Corner crossings
 ----------------
 
-The amplifier's five benches run on the extracted netlist at the crossings of the plan's
-Verification section: the three locked corners at 1.14 and 1.26 V and at -40, 27 and 125 C, and
-ff with hbt wcs, ss with bcs passives, ff with wcs passives, sf and fs (typical passives and
-HBTs), each at 1.14 and 1.26 V and at -40 and 125 C. ``signoff/crossings.toml`` adds those
+Five of the amplifier's benches (all but amp_base_loop) run on the extracted netlist at the
+crossings of the plan's Verification section: the three locked corners at 1.14 and 1.26 V and at
+-40, 27 and 125 C, and ff with hbt wcs, ss with bcs passives, ff with wcs passives, sf and fs
+(typical passives and HBTs), each at 1.14 and 1.26 V and at -40 and 125 C. ``signoff/crossings.toml`` adds those
 corners to ``signoff/goc_term.toml``, and ``make crossings CORES=6`` runs them outside CI and
 writes the table below with ``python -m cistermcells.design.crossings``. The cell output shift
 column applies the plan's 0.12 mV/nA to the net current into X.
@@ -470,7 +475,11 @@ amp_xcurrent    0.20    0.16     0.19    0.19
 amp_startup     0.15    0.16     0.15
 ==============  ======  =======  ======  ===============  ==============  ==================
 
-The runs add up to 16.4 minutes of one core, of which the four crossing runs take 1.95, and the
-spec group of the signoff run took 2.6 minutes on this machine. On CI's two cores that is about
-8 minutes of benches, inside the 20 minutes of the plan's budget for benches; the fault adds one
-build and three gain runs, under a minute.
+amp_base_loop runs only for its row, at ff_hot's devices at -40 C and 1.14 and 1.26 V. A run of
+its 100 us takes 4.6 to 4.8 minutes (``signoff sim`` at both supplies with a CI run sharing the
+machine, and the bench run directly at 1.14 V).
+
+The runs of the table add up to 16.4 minutes of one core, of which the four crossing runs take 1.95,
+and the spec group of the signoff run took 2.6 minutes on this machine. On CI's two cores that is
+about 8 minutes of benches, inside the 20 minutes of the plan's budget for benches; the fault adds
+one build and three gain runs, under a minute.

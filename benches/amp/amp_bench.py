@@ -283,7 +283,80 @@ def startup(folder):
     print(f"startup_ptat_ratio = {found['vnr'] / expected:.6g}")
 
 
-BENCHES = {"gain": gain, "settle": settle, "loop": loop, "xcurrent": xcurrent, "startup": startup}
+# BASE-CURRENT LOOP
+KICK_AT = 1e-6
+KICK_CURRENT = 100e-9
+KICK_WIDTH = 49e-9  # with edges of 1 ns, 5 fC in all
+KICK_EDGE = 1e-9
+LOOP_RUN = 100e-6
+LOOP_STEP = 2e-9
+SWING_FROM = 60e-6  # the last 40 us
+OUT_LOAD = 2.1e-12
+# least move of gb over the kick, a quarter of what 100 nA makes across rz (about 20 kohm) alone, so that
+# a kick that misses gb fails the run rather than reading quiet
+KICK_FLOOR = 0.5e-3
+
+
+def base_loop(folder):
+    """The replica's base loop left to itself after a kick of charge into the mirror's gate. X is held
+    at its operating point by a source, through a servo of 1e6 s that keeps out at vcmo at dc and takes
+    no part in the run."""
+    body = ["Eservo sv 0 vcmo out 1000", "Rservo sv sf 1meg", "Cservo sf 0 1",
+            "Einn inn vcmi sf 0 -0.001", "Vinp inp vcmi 0", f"Cout out 0 {OUT_LOAD}", DUT]
+    nodeset = power_up(folder, supplies(True) + body)
+    kick = (f"Ikick 0 xdut.gb pulse(0 {KICK_CURRENT} {KICK_AT} {KICK_EDGE} {KICK_EDGE} {KICK_WIDTH} "
+            f"{2 * LOOP_RUN})")
+    data = os.path.join(folder, "base_loop.txt")
+    # the swing sits near 10 nV on a base at 1 V, at the last of wrdata's usual nine digits
+    control = ["option method=gear", f"tran {LOOP_STEP} {LOOP_RUN} 0 {LOOP_STEP}", "set wr_singlescale",
+               "set wr_vecnames", "set numdgt=12", f"wrdata {os.path.basename(data)} v(xdut.br) v(xdut.gb)"]
+    run(folder, "base_loop", deck("the base-current loop after a kick into gb", supplies() + body + [kick],
+                                  control, nodeset))
+    try:
+        found = read_wrdata(data)
+        time = column(found, "time", data)
+        br = column(found, "v(xdut.br)", data)
+        gb = column(found, "v(xdut.gb)", data)
+    except MeasureError as error:
+        raise BenchError(f"base loop: {error}") from None
+    moved = kick_move(time, gb, KICK_AT, KICK_AT + 2 * KICK_EDGE + KICK_WIDTH)
+    if moved < KICK_FLOOR:
+        raise BenchError(f"base loop: the kick moved gb by {moved * 1e3:.4g} mV, under {KICK_FLOOR * 1e3:.4g} mV")
+    swing = peak_to_peak(time, br, SWING_FROM, LOOP_RUN)
+    print(f"# the kick moved gb by {moved * 1e3:.4g} mV")
+    print(f"br_swing_mv = {swing * 1e3:.6g}")
+
+
+def _window(time, values, start, end, name):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or values.shape != time.shape:
+        raise BenchError(f"{name}: {time.size} time points against {values.size} values")
+    if not np.isfinite(time).all() or not np.isfinite(values).all():
+        raise BenchError(f"{name}: the run holds a value that is not a number")
+    if time[0] > start or time[-1] < end:
+        raise BenchError(f"{name}: the run covers {time[0]:.6g} to {time[-1]:.6g} s, not {start:.6g} to {end:.6g} s")
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 2:
+        raise BenchError(f"{name}: fewer than two time points from {start:.6g} to {end:.6g} s")
+    return time, values, inside
+
+
+def peak_to_peak(time, values, start, end):
+    """Highest less lowest value from start to end, which the run must cover."""
+    time, values, inside = _window(time, values, start, end, "swing")
+    return float(values[inside].max() - values[inside].min())
+
+
+def kick_move(time, values, start, end):
+    """Largest distance of values from their level at start, from start to end."""
+    time, values, inside = _window(time, values, start, end, "kick")
+    level = float(np.interp(start, time, values))
+    return float(np.abs(values[inside] - level).max())
+
+
+BENCHES = {"gain": gain, "settle": settle, "loop": loop, "xcurrent": xcurrent, "startup": startup,
+           "base_loop": base_loop}
 
 
 def main(argv=None):
