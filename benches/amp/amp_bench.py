@@ -112,10 +112,16 @@ def figures(log, names):
 
 # BENCHES
 
+def x_servo(capacitance):
+    """Bench-only servo that holds out at vcmo at dc by moving inn about vcmi, a low-pass of 1 Mohm and
+    capacitance."""
+    return ["Eservo sv 0 vcmo out 1000", "Rservo sv sf 1meg", f"Cservo sf 0 {capacitance}",
+            "Einn inn vcmi sf 0 -0.001"]
+
+
 def gain(folder):
-    # bench-only servo: a low-pass of 100 s holds out at vcmo, so at 1 kHz the amplifier is open
-    servo = ["Eservo sv 0 vcmo out 1000", "Rservo sv sf 1meg", "Cservo sf 0 100u",
-             "Einn inn vcmi sf 0 -0.001", "Vinp inp vcmi dc 0 ac 1", DUT]
+    # a servo of 100 s, so at 1 kHz the amplifier is open
+    servo = x_servo("100u") + ["Vinp inp vcmi dc 0 ac 1", DUT]
     nodeset = power_up(folder, supplies(True) + servo)
     log = run(folder, "gain", deck("open-loop gain at 1 kHz", supplies() + servo,
                                    ["op", "print v(out) v(inn)", "let supply = -i(vdd)", "print supply",
@@ -301,8 +307,7 @@ def base_loop(folder):
     """The replica's base loop left to itself after a kick of charge into the mirror's gate. X is held
     at its operating point by a source, through a servo of 1e6 s that keeps out at vcmo at dc and takes
     no part in the run."""
-    body = ["Eservo sv 0 vcmo out 1000", "Rservo sv sf 1meg", "Cservo sf 0 1",
-            "Einn inn vcmi sf 0 -0.001", "Vinp inp vcmi 0", f"Cout out 0 {OUT_LOAD}", DUT]
+    body = x_servo("1") + ["Vinp inp vcmi 0", f"Cout out 0 {OUT_LOAD}", DUT]
     nodeset = power_up(folder, supplies(True) + body)
     kick = (f"Ikick 0 xdut.gb pulse(0 {KICK_CURRENT} {KICK_AT} {KICK_EDGE} {KICK_EDGE} {KICK_WIDTH} "
             f"{2 * LOOP_RUN})")
