@@ -277,8 +277,9 @@ Circuits
 
 These are scratch runs at commit 8ca8bc3 on signoff's extraction of goc_term, 32 periods at T/50
 and reltol 1e-4, with the offset read as term_offset reads it (the mean of the last 8 reads against
-0.6 V). The ideal row drives the cell as term_offset does. The other two rows take the clocks from
-kit buffers as term_settle does, and vin and voq each through 1 kohm from a 0.6 V source. The last
+0.6 V). The ideal row ties vin and voq to vcmo as term_offset does, with ideal references and
+ideal clocks at term_settle's edges, and lies within 0.05 mV of term_offset's figures in CI (+2.217,
++1.949 and +1.669 mV). The other two rows take the clocks from kit buffers as term_settle does, and vin and voq each through 1 kohm from a 0.6 V source. The last
 column is the corner crossing of fast devices, hot, at low supply, where 20 pF does not hold the
 row. conv_term was not run with these drives.
 

@@ -56,7 +56,7 @@ The bias comes from one current.
   -40 C. Over the last 40 us of a 100 us run br swings by 7.9 nV at 1.14 V and by 9.3 nV at 1.26 V,
   against the 1 mV of amp_base_loop_cold (bench amp_base_loop, with X held by a source and 2.1 pF
   on out, ``signoff sim signoff/goc_term.toml amp_base_loop --corner ff_hot`` on the extraction of
-  the amplifier of 5b1b84c). The kick moves gb by 3.86 mV, of which 100 nA across rz gives 1.98 mV.
+  the amplifier of 5b1b84c, and the same in the CI run of 73c3982). The kick moves gb by 3.86 mV, of which 100 nA across rz gives 1.98 mV.
 - The loop's tail is 1/12 of a PTAT unit, about 0.4 uA at tt. Its sense side draws its base current
   from br, which the copies then also return into X, so that share is kept under 0.5 % of the
   replica's base current (``tests/test_pg_amp.py``).
@@ -324,10 +324,11 @@ Corner crossings
 Five of the amplifier's benches (all but amp_base_loop) run on the extracted netlist at the
 crossings of the plan's Verification section: the three locked corners at 1.14 and 1.26 V and at
 -40, 27 and 125 C, and ff with hbt wcs, ss with bcs passives, ff with wcs passives, sf and fs
-(typical passives and HBTs), each at 1.14 and 1.26 V and at -40 and 125 C. ``signoff/crossings.toml`` adds those
-corners to ``signoff/goc_term.toml``, and ``make crossings CORES=6`` runs them outside CI and
-writes the table below with ``python -m cistermcells.design.crossings``. The cell output shift
-column applies the plan's 0.12 mV/nA to the net current into X.
+(typical passives and HBTs), each at 1.14 and 1.26 V and at -40 and 125 C.
+``signoff/crossings.toml`` adds those corners to ``signoff/goc_term.toml``, and
+``make crossings CORES=6`` runs them outside CI and writes the table below with
+``python -m cistermcells.design.crossings``. The cell output shift column applies the plan's
+0.12 mV/nA to the net current into X.
 
 Before the repair
 ^^^^^^^^^^^^^^^^^
